@@ -1,0 +1,305 @@
+# Tests of the gm/ID tables and their lookup (architecture, section 3.1; design review F6).
+# Run as `tclsh tests/gmid.test`; exits non-zero on a failure. Builds what it needs: a
+# small-grid table in build/test/gmid/, and the real tables at tt, 27 C in build/gmid/
+# (`tool/abs tables`, only those missing). Each accuracy case prints the value from the
+# table, from a direct ngspice op of the same device, and the error in %.
+package require Tcl 8.6
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tool abs]
+namespace eval ::gmidtest {
+    variable root $::root
+    variable work [file join $::root build test gmid]
+    variable cases [file join $::root tests cases gmid]
+    # The small grid of the format tests: 5 x 2 x 2 points.
+    variable small {-vgs {0 0.1 0.025} -vds {0.1 1.0} -vsb {0 0.5}}
+}
+file mkdir $::gmidtest::work
+
+# A direct ngspice op of DEV (W = 10 um, one finger) at L um and |VGS|, |VDS|, |VSB| V, at
+# tt, 27 C, in its own folder under build/test/gmid/: per-um id (A/um) and gm (S/um).
+proc ::gmidtest::op {name dev l vgs vds vsb} {
+    variable work
+    set sg [expr {$dev eq "sg13_hv_pmos" ? -1 : 1}]
+    set i "@n.xm1.n$dev"
+    set t "* direct op for tests/gmid.test: $dev, L $l um, |VGS| $vgs V, |VDS| $vds V, |VSB| $vsb V\n"
+    append t ".lib cornerMOShv.lib mos_tt\n.temp 27\n"
+    append t "vd d 0 dc [expr {$sg * $vds}]\nvg g 0 dc [expr {$sg * $vgs}]\n"
+    append t "vs s 0 dc 0\nvb b 0 dc [expr {-$sg * $vsb}]\n"
+    append t "xm1 d g s b $dev w=10u l=${l}u ng=1 m=1\n"
+    append t ".control\nset num_threads=1\nop\n"
+    append t "let op_id = $i\[ids\] / 10\nlet op_gm = $i\[gm\] / 10\nprint op_id op_gm\n"
+    append t ".endc\n.end\n"
+    set v [::ngspice::parse_values [::ngspice::run_deck [file join $work op_$name] $t]]
+    foreach k {op_id op_gm} {
+        if {![dict exists $v $k]} { error "direct op $name printed no $k" }
+    }
+    return [dict create id [dict get $v op_id] gm [dict get $v op_gm]]
+}
+
+# Compare the lookup at an off-grid point with the direct op: prints both and the error;
+# returns the errors above LIMIT % as a list (empty when all hold).
+proc ::gmidtest::compare {name dev l vgs vds vsb limit} {
+    set r [::gmid::lookup $dev tt 27 $l $vgs $vds $vsb]
+    set o [::gmidtest::op $name $dev $l $vgs $vds $vsb]
+    set bad {}
+    puts [format "  %s: %s L %g um, |VGS| %.4f V, |VDS| %g V, |VSB| %g V, gm/ID %.2f /V (table)" \
+              $name $dev $l $vgs $vds $vsb [dict get $r gmid]]
+    foreach {q unit} {id A/um gm S/um} {
+        set a [dict get $r $q]
+        set b [dict get $o $q]
+        set e [expr {100.0 * ($a / $b - 1.0)}]
+        puts [format "    %-2s table %.5g %s, ngspice %.5g %s, error %+.2f %%" $q $a $unit $b $unit $e]
+        if {abs($e) > $limit} {
+            lappend bad [format "%s %+.2f %%" $q $e]
+        }
+    }
+    return $bad
+}
+
+# The point of a test: VGS mid-way between two grid steps near gm/ID TARGET.
+proc ::gmidtest::midstep_vgs {dev l target vds vsb} {
+    set v [dict get [::gmid::for_gmid $dev tt 27 $l $target $vds $vsb] vgs]
+    return [expr {(floor($v / 0.025) + 0.5) * 0.025}]
+}
+
+# ---------------------------------------------------------------------------------------
+# ngspice.tcl
+
+test ngspice-1.1 {parse_values reads name = value lines, numbers and complex pairs} -body {
+    ::ngspice::parse_values "Doing analysis at TEMP = 27.0 and TNOM = 27.0\nzin_1mhz_ohm = 4.5e+01\nv(out) = 1.0,-2.5e-3\nname = text\n"
+} -result {zin_1mhz_ohm 4.5e+01 v(out) {1.0 -2.5e-3}}
+
+test ngspice-1.2 {a deck that ngspice rejects fails with the folder and its error lines} -body {
+    set dir [file join $::gmidtest::work bad_deck]
+    ::ngspice::run_deck $dir "* a deck naming a device the kit does not have\n.lib cornerMOShv.lib mos_tt\nxm1 d g s b nokit_nmos w=1u l=1u\nvd d 0 1\n.control\nop\n.endc\n.end\n"
+} -returnCodes error -match glob -result "ngspice in *build/test/gmid/bad_deck *rror*"
+
+test ngspice-1.3 {a wrdata file with a non-number fails with the file's name and line} -body {
+    set f [file join $::gmidtest::work bad.dat]
+    set fh [open $f w]
+    puts $fh " v-sweep  v(g)\n 0.0  1.0\n 0.1  nan"
+    close $fh
+    ::ngspice::read_wrdata $f
+} -returnCodes error -match glob -result "*bad.dat line 3: 'nan' is not a number"
+
+# ---------------------------------------------------------------------------------------
+# One table on a small grid: format, magnitudes, the deck
+
+test gmid-1.1 {a small-grid pmos table: header, 20 rows, magnitudes, the deck's settings} -body {
+    set t0 [clock milliseconds]
+    set f [::gmid::build_table sg13_hv_pmos tt 27 1 -dir [file join $::gmidtest::work small] \
+               {*}$::gmidtest::small -cmd "::gmid::build_table sg13_hv_pmos tt 27 1 $::gmidtest::small"]
+    puts "  small pmos table: [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] s"
+    set t [::gmid::read_table $f]
+    set fh [open [file join [file dirname $f] deck.spice]]
+    set deck [read $fh]
+    close $fh
+    set fh [open $f]
+    set first [gets $fh]
+    close $fh
+    # ln(ID/W) rises with |VGS| along each column and gm/ID is positive: magnitudes.
+    set data [dict get $t data]
+    set rising 1
+    for {set c 0} {$c < 4} {incr c} {
+        for {set k 1} {$k < 5} {incr k} {
+            set a [lindex $data [expr {(($c * 5) + $k - 1) * 9}]]
+            set b [lindex $data [expr {(($c * 5) + $k) * 9}]]
+            if {$b <= $a} { set rising 0 }
+        }
+    }
+    list [string match "# Generated by `::gmid::build_table sg13_hv_pmos*" $first] \
+        [dict get $t n] [dict get $t device] [dict get $t l] [dict get $t w] $rising \
+        [expr {[lindex $data 1] > 0}] [regexp {set num_threads=1} $deck] \
+        [regexp {\.lib cornerMOShv\.lib mos_tt} $deck] [file exists [file join [file dirname $f] .spiceinit]] \
+        [glob -nocomplain -directory [file dirname $f] *.tmp*]
+} -result {1 20 sg13_hv_pmos 1 10 1 1 1 1 1 {}}
+
+test gmid-1.2 {a short ngspice output fails naming the file and leaves no table} -setup {
+    rename ::ngspice::exec_deck ::ngspice::real_exec_deck
+    # Run ngspice, then cut its output in half, as a run killed midway would leave it.
+    proc ::ngspice::exec_deck {dir args} {
+        set log [::ngspice::real_exec_deck $dir {*}$args]
+        set f [file join $dir sweep.dat]
+        set fh [open $f]
+        set lines [split [read $fh] \n]
+        close $fh
+        set fh [open $f w]
+        puts $fh [join [lrange $lines 0 [expr {[llength $lines] / 2}]] \n]
+        close $fh
+        return $log
+    }
+} -body {
+    set dir [file join $::gmidtest::work short]
+    set r [catch {::gmid::build_table sg13_hv_nmos tt 27 1 -dir $dir {*}$::gmidtest::small} msg]
+    puts "  message: $msg"
+    list $r [string match "*sweep.dat*" $msg] \
+        [file exists [::gmid::table_file sg13_hv_nmos tt 27 1 $dir]] \
+        [glob -nocomplain -directory [file dirname [::gmid::table_file sg13_hv_nmos tt 27 1 $dir]] *.tmp*]
+} -cleanup {
+    rename ::ngspice::exec_deck {}
+    rename ::ngspice::real_exec_deck ::ngspice::exec_deck
+} -result {1 1 0 {}}
+
+test gmid-1.3 {a truncated table fails with the file's name} -body {
+    ::gmid::read_table [file join $::gmidtest::cases truncated.tsv]
+} -returnCodes error -match glob -result "gm/ID table *tests/cases/gmid/truncated.tsv is short: 7 rows of 20"
+
+test gmid-1.4 {a table with a garbled number fails with the file's name and line} -body {
+    ::gmid::read_table [file join $::gmidtest::cases garbled.tsv]
+} -returnCodes error -match glob -result "gm/ID table *tests/cases/gmid/garbled.tsv line 28: '2.3x2876e-11' is not a number"
+
+test gmid-1.5 {a missing table fails with the file's name, in the lookup too} -setup {
+    set saved $::gmid::dir
+    set ::gmid::dir [file join $::gmidtest::work missing]
+    file delete -force $::gmid::dir
+    # The folder of tt, 27 C exists, its L 1 um table does not.
+    file mkdir [file join $::gmid::dir sg13_hv_nmos tt_27 L1]
+    ::gmid::forget
+} -body {
+    ::gmid::lookup sg13_hv_nmos tt 27 1 0.8 1.0 0
+} -cleanup {
+    set ::gmid::dir $saved
+    ::gmid::forget
+} -returnCodes error -match glob -result "gm/ID table *build/test/gmid/missing/sg13_hv_nmos/tt_27/L1/table.tsv is missing*"
+
+# ---------------------------------------------------------------------------------------
+# The real tables at tt, 27 C
+
+puts "building the tables at tt, 27 C that are missing (tool/abs tables)"
+set ::gmidtest::tables_ok [expr {![catch {::gmid::tables_cmd {--corners tt --temps 27}} ::gmidtest::tables_msg]}]
+if {!$::gmidtest::tables_ok} { puts "tables failed: $::gmidtest::tables_msg" }
+testConstraint tables $::gmidtest::tables_ok
+
+test gmid-2.0 {the tables at tt, 27 C are built} -body {
+    set ::gmidtest::tables_ok
+} -result 1
+
+# Design review F6: weak inversion, off the grid in every axis.
+test gmid-2.1 {nmos, weak inversion off-grid (L 1.2 um, VGS mid-step, VDS 1.3 V, VSB 0.25 V): id, gm within 2 % of ngspice} -constraints tables -body {
+    set vgs [::gmidtest::midstep_vgs sg13_hv_nmos 1.2 22.5 1.3 0.25]
+    set g [dict get [::gmid::lookup sg13_hv_nmos tt 27 1.2 $vgs 1.3 0.25] gmid]
+    list [expr {$g >= 20 && $g <= 25}] [::gmidtest::compare weak_nmos sg13_hv_nmos 1.2 $vgs 1.3 0.25 2.0]
+} -result {1 {}}
+
+test gmid-2.2 {pmos, weak inversion off-grid (L 1.2 um, VGS mid-step, VDS 1.3 V, VSB 0.25 V): id, gm within 2 % of ngspice} -constraints tables -body {
+    set vgs [::gmidtest::midstep_vgs sg13_hv_pmos 1.2 22.5 1.3 0.25]
+    set g [dict get [::gmid::lookup sg13_hv_pmos tt 27 1.2 $vgs 1.3 0.25] gmid]
+    list [expr {$g >= 20 && $g <= 25}] [::gmidtest::compare weak_pmos sg13_hv_pmos 1.2 $vgs 1.3 0.25 2.0]
+} -result {1 {}}
+
+test gmid-2.3 {nmos, strong inversion off-grid (L 0.7 um, VGS mid-step, VDS 2.0 V, VSB 0.75 V): id, gm within 2 % of ngspice} -constraints tables -body {
+    set vgs [::gmidtest::midstep_vgs sg13_hv_nmos 0.7 7 2.0 0.75]
+    set g [dict get [::gmid::lookup sg13_hv_nmos tt 27 0.7 $vgs 2.0 0.75] gmid]
+    list [expr {$g >= 5 && $g <= 9}] [::gmidtest::compare strong_nmos sg13_hv_nmos 0.7 $vgs 2.0 0.75 2.0]
+} -result {1 {}}
+
+test gmid-2.4 {pmos, strong inversion off-grid (L 0.7 um, VGS mid-step, VDS 2.0 V, VSB 0.75 V): id, gm within 2 % of ngspice} -constraints tables -body {
+    set vgs [::gmidtest::midstep_vgs sg13_hv_pmos 0.7 7 2.0 0.75]
+    set g [dict get [::gmid::lookup sg13_hv_pmos tt 27 0.7 $vgs 2.0 0.75] gmid]
+    list [expr {$g >= 5 && $g <= 9}] [::gmidtest::compare strong_pmos sg13_hv_pmos 0.7 $vgs 2.0 0.75 2.0]
+} -result {1 {}}
+
+# Inverse lookups against the forward one.
+test gmid-3.1 {vgs_for_idw, then lookup, gives the ID/W back within 0.5 %} -constraints tables -body {
+    set bad {}
+    foreach {dev l idw vds vsb} {
+        sg13_hv_nmos 1.2 1e-7 1.3 0.25   sg13_hv_nmos 0.5 3e-6 2.0 2.2   sg13_hv_nmos 10 1e-9 0.15 0
+        sg13_hv_pmos 1.2 1e-8 1.3 0.25   sg13_hv_pmos 0.45 1e-5 3.3 0     sg13_hv_pmos 4 2e-7 0.8 1.2
+    } {
+        set vgs [::gmid::vgs_for_idw $dev tt 27 $l $idw $vds $vsb]
+        set back [dict get [::gmid::lookup $dev tt 27 $l $vgs $vds $vsb] id]
+        set e [expr {100.0 * ($back / $idw - 1.0)}]
+        puts [format "  %s L %g: ID/W %.3g A/um -> |VGS| %.5f V -> ID/W %.5g A/um, error %+.4f %%" $dev $l $idw $vgs $back $e]
+        if {abs($e) > 0.5} { lappend bad "$dev $l $idw: $e %" }
+    }
+    set bad
+} -result {}
+
+test gmid-3.2 {for_gmid, then lookup, gives the gm/ID and ID/W back within 0.5 %, past the peak} -constraints tables -body {
+    set bad {}
+    foreach {dev l gmid vds vsb} {
+        sg13_hv_nmos 1.2 22 1.3 0.25   sg13_hv_nmos 0.5 8 2.0 2.2   sg13_hv_nmos 10 15 0.15 0
+        sg13_hv_pmos 1.2 20 1.3 0.25   sg13_hv_pmos 0.45 5 3.3 0     sg13_hv_pmos 4 12 0.8 1.2
+    } {
+        set r [::gmid::for_gmid $dev tt 27 $l $gmid $vds $vsb]
+        set f [::gmid::lookup $dev tt 27 $l [dict get $r vgs] $vds $vsb]
+        set eg [expr {100.0 * ([dict get $f gmid] / $gmid - 1.0)}]
+        set ei [expr {100.0 * ([dict get $f id] / [dict get $r idw] - 1.0)}]
+        # Past the peak: a little more VGS lowers gm/ID.
+        set up [dict get [::gmid::lookup $dev tt 27 $l [expr {[dict get $r vgs] + 0.02}] $vds $vsb] gmid]
+        puts [format "  %s L %g: gm/ID %g /V -> |VGS| %.5f V, ID/W %.4g A/um -> gm/ID %.4f /V (%+.4f %%), ID/W %+.4f %%" \
+                  $dev $l $gmid [dict get $r vgs] [dict get $r idw] [dict get $f gmid] $eg $ei]
+        if {abs($eg) > 0.5 || abs($ei) > 0.5 || $up >= [dict get $f gmid]} {
+            lappend bad "$dev $l $gmid: $eg %, $ei %, gm/ID at +20 mV $up"
+        }
+    }
+    set bad
+} -result {}
+
+test gmid-3.3 {for_gmid above the peak is an error} -constraints tables -body {
+    ::gmid::for_gmid sg13_hv_nmos tt 27 1 60 1.0 0
+} -returnCodes error -match glob -result "gm/ID 60 /V is above the peak * /V of sg13_hv_nmos*"
+
+# Past each edge of the grid: an error naming the axis and the value, never a clamp.
+foreach {n what args pattern} {
+    1 {VGS above 3.6 V}  {sg13_hv_nmos tt 27 1 3.65 1.0 0}  {VGS 3.65 V is outside*}
+    2 {VGS below 0 V}    {sg13_hv_nmos tt 27 1 -0.05 1.0 0} {VGS -0.05 V is outside*}
+    3 {VDS below 0.1 V}  {sg13_hv_nmos tt 27 1 0.8 0.05 0}  {VDS 0.05 V is outside*}
+    4 {VDS above 3.6 V}  {sg13_hv_pmos tt 27 1 0.8 3.7 0}   {VDS 3.7 V is outside*}
+    5 {VSB below 0 V}    {sg13_hv_nmos tt 27 1 0.8 1.0 -0.1} {VSB -0.1 V is outside*}
+    6 {VSB above 3.0 V}  {sg13_hv_nmos tt 27 1 0.8 1.0 3.1} {VSB 3.1 V is outside*}
+    7 {L below lmin}     {sg13_hv_nmos tt 27 0.4 0.8 1.0 0} {L 0.4 um is outside*}
+    8 {L above 10 um}    {sg13_hv_pmos tt 27 12 0.8 1.0 0}  {L 12 um is outside*}
+    9 {a temperature without tables} {sg13_hv_nmos tt 50 1 0.8 1.0 0} {temperature 50 C: no gm/ID tables*}
+} {
+    test gmid-4.$n "lookup past the grid: $what is an error" -constraints tables -body {
+        ::gmid::lookup {*}$args
+    } -returnCodes error -match glob -result $pattern
+}
+
+test gmid-4.10 {lookup at a corner without tables is an error naming the corner} -setup {
+    # A folder that holds tt, 27 C only, so that the test does not depend on which corners
+    # build/gmid holds.
+    set saved $::gmid::dir
+    set ::gmid::dir [file join $::gmidtest::work small]
+    ::gmid::forget
+} -body {
+    ::gmid::lookup sg13_hv_pmos ss 27 1 0.8 1.0 0
+} -cleanup {
+    set ::gmid::dir $saved
+    ::gmid::forget
+} -returnCodes error -match glob -result "corner ss: no gm/ID tables*"
+
+test gmid-4.11 {the grid edges themselves are inside} -constraints tables -body {
+    list [dict exists [::gmid::lookup sg13_hv_nmos tt 27 0.45 3.6 3.6 3.0] id] \
+        [dict exists [::gmid::lookup sg13_hv_pmos tt 27 10 0 0.1 0] id]
+} -result {1 1}
+
+# The time of one lookup, the tables loaded (the sizing calls it some 1e5 times). In a
+# proc, so that the loop is compiled as the sizing's will be.
+proc ::gmidtest::time_lookup {l n} {
+    # The first call loads the tables.
+    ::gmid::lookup sg13_hv_nmos tt 27 $l 0.5 1.3 0.25
+    set t0 [clock microseconds]
+    for {set i 0} {$i < $n} {incr i} {
+        ::gmid::lookup sg13_hv_nmos tt 27 $l [expr {0.5 + $i * 1e-4}] 1.3 0.25
+    }
+    return [expr {([clock microseconds] - $t0) / double($n)}]
+}
+
+test gmid-5.1 {lookup speed, printed} -constraints tables -body {
+    set a [::gmidtest::time_lookup 1.2 5000]
+    set b [::gmidtest::time_lookup 1 5000]
+    puts [format "  lookup: %.1f us a call with L off the grid, %.1f us with L on it (VDS, VSB off)" $a $b]
+    expr {$a > 0 && $b > 0}
+} -result 1
+
+proc ::tcltest::cleanupTestsHook {} {
+    variable numTests
+    set ::gmidtest::failed $numTests(Failed)
+}
+cleanupTests
+exit [expr {$::gmidtest::failed > 0}]

@@ -1,0 +1,128 @@
+# The input stage's equations against ngspice (design review F1): the tool's Lf and Rin at
+# one bias point, tt, 27 C, 3.3 V, nominal VDAC and IB, against an ngspice op and ac of the
+# same sizes (the schematic netlist that xschem writes), within 3 %. Needs the tables at
+# tt, 27 C and build/netlist/input_stage.spice (`make build`).
+package require Tcl 8.6
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tool abs]
+::abs::load_block input_stage
+set work [file join $root build test sizing]
+file mkdir $work
+
+set sp [::input_stage::load_spec]
+set sizes [::spec::load_sizes [::input_stage::sizesfile]]
+set p [dict get $sizes params]
+set ibs [expr {[dict get $p IB] / [dict get $p n]}]
+set vdac [dict get $sp vdac_nom_v]
+set vdd [dict get $sp vdd_nom_v]
+set netlist [file join $root build netlist input_stage.spice]
+
+# An ngspice op and ac of the stage at tt, 27 C: each device's gm, gmb, gds (with its m)
+# and Zin at 10 kHz and 1 MHz. Returns a dict of the printed values.
+proc sim_point {} {
+    global root work ibs vdac vdd netlist
+    if {![file exists $netlist]} { error "no schematic netlist $netlist: run make build" }
+    set t "* F1 check: input_stage op and ac at tt, 27 C (tests/sizing.test)\n"
+    append t [::ngspice::header tt 27 $vdd]
+    append t ".include $netlist\n"
+    append t [regsub -all -line {^\.(lib|include) .*$} [::input_stage::dut_lines $ibs $vdac] {}]
+    append t "Iin 0 in dc 0 ac 1\n.control\nset num_threads=1\nop\n"
+    foreach {d model} {M1 sg13_hv_pmos M2 sg13_hv_nmos M3 sg13_hv_nmos M4 sg13_hv_nmos} {
+        set i "@n.xdut.x[string tolower $d].n$model"
+        foreach q {gm gmb gds ids} {
+            append t "let ${q}_[string tolower $d] = $i\[$q\]\n"
+        }
+        append t "print gm_[string tolower $d] gmb_[string tolower $d] gds_[string tolower $d] ids_[string tolower $d]\n"
+    }
+    append t "let i_vdd = -i(vdd)\nlet i_copies = -i(vhg) - i(vlg) - i(vtrig)\nprint i_vdd i_copies\n"
+    append t "let v_in = v(in)\nlet v_x = v(xdut.x)\nlet v_n2 = v(xdut.n2)\nprint v_in v_x v_n2\n"
+    append t "ac lin 1 10k 10k\nlet rin_sim = real(v(in))\nprint rin_sim\n"
+    append t "ac lin 1 1meg 1meg\nlet zin1m_sim = mag(v(in))\nprint zin1m_sim\n"
+    # the pole of n2: -3 dB of v(n2) per unit input current, against its value at 10 kHz
+    append t "ac dec 50 10k 10g\nlet zn2 = mag(v(xdut.n2))\nlet zn2_3db = zn2\[0\] / sqrt(2)\n"
+    append t "meas ac fp_n2_sim when zn2=zn2_3db fall=1\n"
+    append t ".endc\n.end\n"
+    return [::ngspice::parse_values [::ngspice::run_deck [file join $work f1] $t]]
+}
+
+set tool_op [::input_stage::solve_op $sizes tt 27 $vdd $ibs $vdac]
+set tool_fig [::input_stage::figures $tool_op [dict get $sp f_zin_hz]]
+set sim [sim_point]
+
+# A device quantity from ngspice: the OSDI device reports the whole device, its m included
+# (the kit's subcircuit passes m as mult).
+proc simq {q d} {
+    global sim
+    return [dict get $sim ${q}_[string tolower $d]]
+}
+
+proc pct {a b} { expr {100.0 * ($a / $b - 1.0)} }
+
+test sizing-1.1 {ngspice's device currents within 3 % of the tool's operating point} -body {
+    set bad {}
+    foreach d {M1 M2 M3 M4} {
+        set e [pct [dict get $tool_op dev $d id] [simq ids $d]]
+        puts [format "  I(%s): tool %.2f uA, ngspice %.2f uA, %+.2f %%" $d [expr {[dict get $tool_op dev $d id] * 1e6}] [expr {[simq ids $d] * 1e6}] $e]
+        if {abs($e) > 3} { lappend bad $d }
+    }
+    set bad
+} -result {}
+
+test sizing-1.2 {node voltages: the tool's Vin, Vx, Vn2 within 10 mV of ngspice} -body {
+    set bad {}
+    foreach {n k} {in vin x vx n2 vn2} {
+        set s [dict get $sim v_$n]
+        set e [expr {1000.0 * ([dict get $tool_op $k] - $s)}]
+        puts [format "  V(%s): tool %.4f V, ngspice %.4f V, %+.1f mV" $n [dict get $tool_op $k] $s $e]
+        if {abs($e) > 10} { lappend bad $n }
+    }
+    set bad
+} -result {}
+
+test sizing-1.3 {F1: the tool's Lf within 3 % of Lf from ngspice's device parameters} -body {
+    set gms4 [expr {[simq gm M4] + [simq gmb M4] + [simq gds M4]}]
+    set lf_sim [expr {([simq gm M1] * [simq gm M3] / ($gms4 + [simq gds M3]) - [simq gds M1]) / ([simq gm M2] + [simq gds M2])}]
+    set e [pct [dict get $tool_fig lf] $lf_sim]
+    puts [format "  Lf: tool %.4f, ngspice op %.4f, %+.2f %%" [dict get $tool_fig lf] $lf_sim $e]
+    expr {abs($e) <= 3}
+} -result 1
+
+test sizing-1.4 {F1: the tool's Rin within 3 % of Re Zin at 10 kHz from ngspice ac} -body {
+    set e [pct [dict get $tool_fig rin] [dict get $sim rin_sim]]
+    puts [format "  Rin: tool %.2f ohm, ngspice ac %.2f ohm, %+.2f %%" [dict get $tool_fig rin] [dict get $sim rin_sim] $e]
+    expr {abs($e) <= 3}
+} -result 1
+
+test sizing-1.5 {the tool's |Zin(1 MHz)| within 3 % of ngspice ac on the schematic} -body {
+    set e [pct [dict get $tool_fig zin_mag] [dict get $sim zin1m_sim]]
+    puts [format "  |Zin(1 MHz)|: tool %.2f ohm, ngspice ac %.2f ohm, %+.2f %%" [dict get $tool_fig zin_mag] [dict get $sim zin1m_sim] $e]
+    expr {abs($e) <= 3}
+} -result 1
+
+test sizing-1.6 {the same Rin from the full formula with ngspice's own device parameters (a check of the formula, not the tables)} -body {
+    set gms4 [expr {[simq gm M4] + [simq gmb M4] + [simq gds M4]}]
+    set lf_sim [expr {([simq gm M1] * [simq gm M3] / ($gms4 + [simq gds M3]) - [simq gds M1]) / ([simq gm M2] + [simq gds M2])}]
+    set rin_f [expr {(1.0 - $lf_sim) / ([simq gm M1] + [simq gds M1])}]
+    set e [pct $rin_f [dict get $sim rin_sim]]
+    puts [format "  Rin from the formula with ngspice's gm, gds: %.2f ohm, ngspice ac %.2f ohm, %+.2f %%" $rin_f [dict get $sim rin_sim] $e]
+    expr {abs($e) <= 3}
+} -result 1
+
+test sizing-1.7 {the supply current in sizing.md (vdd plus what the copies sink) within 2 % of ngspice} -body {
+    set sim_i [expr {[dict get $sim i_vdd] + [dict get $sim i_copies]}]
+    set e [pct [dict get $tool_op itot] $sim_i]
+    puts [format "  supply current: tool %.1f uA, ngspice %.1f uA (vdd %.1f, copies %.1f), %+.2f %%" \
+              [expr {[dict get $tool_op itot] * 1e6}] [expr {$sim_i * 1e6}] [expr {[dict get $sim i_vdd] * 1e6}] [expr {[dict get $sim i_copies] * 1e6}] $e]
+    expr {abs($e) <= 2}
+} -result 1
+
+test sizing-1.8 {the pole of n2 in sizing.md within 25 % of the -3 dB point of v(n2) in ngspice (catches a factor of 2 in C_n2)} -body {
+    set e [pct [dict get $tool_fig fp_n2] [dict get $sim fp_n2_sim]]
+    puts [format "  pole of n2: tool %.1f MHz, ngspice %.1f MHz, %+.1f %%" [expr {[dict get $tool_fig fp_n2] / 1e6}] [expr {[dict get $sim fp_n2_sim] / 1e6}] $e]
+    expr {abs($e) <= 25}
+} -result 1
+
+cleanupTests

@@ -1,0 +1,139 @@
+# The zin bench (row 1 and the stability row): its figures on the schematic at tt, the
+# unstable case of design review F3 (M4 narrowed so that Lf > 1), and its measurement
+# logic on stand-in circuits whose answers are known in closed form.
+package require Tcl 8.6
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tool abs]
+::abs::load_block input_stage
+set work [file join $root build test zin]
+file mkdir $work
+set sp [::input_stage::load_spec]
+set sizes [::spec::load_sizes [::input_stage::sizesfile]]
+set p [dict get $sizes params]
+set ibs [expr {[dict get $p IB] / [dict get $p n]}]
+set vdac [dict get $sp vdac_nom_v]
+
+# Run the zin deck alone at tt, 27 C, VDD V with the netlist NET; returns the printed values.
+proc run_zin {name net {vdd 3.3} {deck ""}} {
+    global work ibs vdac
+    if {$deck eq ""} { set deck [::input_stage::zin_deck $ibs $vdac] }
+    set deck [regsub -line {^\.include \.\./netlist/input_stage\.spice$} $deck ".include $net"]
+    set text [::ngspice::standalone $deck $work tt 27 $vdd]
+    return [::ngspice::parse_values [::ngspice::run_deck [file join $work $name] $text]]
+}
+
+# The zin deck with the block replaced by stand-in elements LINES (nets in, hg). With
+# acOnly, the pulse run is cut out (a stand-in with a negative resistance has no stable
+# transient).
+proc standin_deck {lines {acOnly 0}} {
+    global ibs vdac
+    set deck [::input_stage::zin_deck $ibs $vdac]
+    set deck [regsub -line {^\.include .*$} $deck ""]
+    if {$acOnly} {
+        set deck [regsub {alter Csipm.*print settled\n} $deck ""]
+    }
+    return [regsub -line {^Xdut .*$} $deck $lines]
+}
+
+proc show {v keys} {
+    set out {}
+    foreach k $keys { lappend out "$k = [expr {[dict exists $v $k] ? [dict get $v $k] : {absent}}]" }
+    puts "  [join $out {, }]"
+}
+
+test zin-1.1 {the sized stage at tt, 3.3 V: 0 < zin_1mhz_ohm <= 50 and settled = 1} -body {
+    set v [run_zin design [file join $root build netlist input_stage.spice]]
+    show $v {zin_1mhz_ohm settled peak resid}
+    list [expr {[dict get $v zin_1mhz_ohm] > 0 && [dict get $v zin_1mhz_ohm] <= 50}] [dict get $v settled]
+} -result {1 1.000000e+00}
+
+# F3: M4 narrowed, a finger at a time, until the tool predicts Lf above LFMIN at tt; the
+# schematic of that copy.
+proc narrowed {name lfmin} {
+    global sizes sp ibs vdac work
+    set s $sizes
+    set nf [dict get $s devices M4 nf]
+    while {$nf > 1} {
+        set nf [expr {$nf - 1}]
+        dict set s devices M4 nf $nf
+        set lf [dict get [::input_stage::figures [::input_stage::solve_op $s tt 27 3.3 $ibs $vdac] 1e6] lf]
+        if {$lf > $lfmin} break
+    }
+    puts [format "  M4 narrowed to %d fingers: the tool predicts Lf %.3f" $nf $lf]
+    set dir [file join $work $name]
+    file mkdir $dir
+    ::input_stage::write_sizes $s [file join $dir sizes.tcl]
+    return [::input_stage::schematic [file join $dir sizes.tcl] $dir $dir ""]
+}
+
+# A listed miss (tests/misses): at Lf about 1.06 the loop settles after the pulse with
+# 100 pF, so only the negative zin figure marks it. Zin = (1 - Lf(s))/gm1 then has a zero,
+# not a pole, on the positive real axis, and with a current-driven input that does not
+# make the node run away; row 1 (zin, a lone max that a negative figure fails) catches it.
+test zin-1.2 {F3: with M4 narrowed so that Lf > 1, zin_1mhz_ohm is negative and settled = 0} -body {
+    set v [run_zin narrowed [narrowed narrowed 1.02]]
+    show $v {zin_1mhz_ohm zr10k settled peak resid}
+    list [expr {[dict get $v zin_1mhz_ohm] < 0}] [dict get $v settled]
+} -result {1 0.000000e+00}
+
+test zin-1.3 {F3: with M4 narrowed further, Lf > 1.1, zin_1mhz_ohm is negative and the stage latches: settled = 0} -body {
+    set v [run_zin narrowed_more [narrowed narrowed_more 1.1]]
+    show $v {zin_1mhz_ohm zr10k settled peak resid}
+    list [expr {[dict get $v zin_1mhz_ohm] < 0}] [dict get $v settled]
+} -result {1 0.000000e+00}
+
+# Stand-ins: a resistor at in gives Zin in closed form; a behavioural sink on hg gives an HG
+# current that decays with a chosen time constant after the pulse, so the residue 2 us
+# later is a known share of the peak: exp(-2 us / tau).
+set hg_ok {Bhg hg 0 I = 50u}
+
+test zin-2.1 {a 40 ohm resistor at in reads +40 ohm} -body {
+    set v [run_zin r40 "" 3.3 [standin_deck "Rin in 0 40\n$hg_ok"]]
+    show $v {zin_1mhz_ohm}
+    format %.3f [dict get $v zin_1mhz_ohm]
+} -result 40.000
+
+test zin-2.2 {a negative resistance at in (Re Zin < 0) reads negative: -40 ohm} -body {
+    set v [run_zin rneg "" 3.3 [standin_deck "Bneg in 0 I = -v(in)/40\nRbig in 0 1e9\n$hg_ok" 1]]
+    show $v {zin_1mhz_ohm}
+    format %.2f [dict get $v zin_1mhz_ohm]
+} -result -40.00
+
+proc decay {name share} {
+    # tau such that exp(-2 us / tau) = share
+    set tau [expr {2e-6 / log(1.0 / $share)}]
+    set v [run_zin $name "" 3.3 [standin_deck "Rin in 0 40\nBhg hg 0 I = 50u + 1e-7 * exp(-(time - 1.012u) / $tau) * u(time - 1.012u)"]]
+    show $v {peak resid settled}
+    return [dict get $v settled]
+}
+
+test zin-2.3 {an HG residue of 0.98 % of the peak 2 us after the pulse is settled} -body {
+    decay under 0.0098
+} -result 1.000000e+00
+
+test zin-2.4 {an HG residue of 1.02 % of the peak is not settled} -body {
+    decay over 0.0102
+} -result 0.000000e+00
+
+test zin-2.5 {an HG current that rings (a 1 MHz tone after the pulse) is not settled} -body {
+    set v [run_zin ring "" 3.3 [standin_deck "Rin in 0 40\nBhg hg 0 I = 50u + 1e-7 * sin(6.2832e6 * (time - 1.012u)) * u(time - 1.012u)"]]
+    show $v {peak resid settled}
+    dict get $v settled
+} -result 0.000000e+00
+
+test zin-2.6 {no HG excursion at all is not settled} -body {
+    set v [run_zin flat "" 3.3 [standin_deck "Rin in 0 40\n$hg_ok"]]
+    show $v {peak resid settled}
+    dict get $v settled
+} -result 0.000000e+00
+
+test zin-3.1 {the bench writer fails, naming the file, when sizes.tcl is missing} -body {
+    set keep [::input_stage::sizesfile]
+    proc ::input_stage::sizesfile {} { return [file join $::work absent sizes.tcl] }
+    try { ::input_stage::benches } finally { proc ::input_stage::sizesfile {} [list return $keep] }
+} -returnCodes error -match glob -result "sizes file *absent/sizes.tcl is missing*"
+
+cleanupTests

@@ -1,0 +1,262 @@
+# input_stage layout: Magic Tcl from designs/input_stage/sizes.tcl, then
+# build/gds/input_stage.gds (architecture, sections 1.1 and 5). The devices come from the
+# kit's generators; ::magic::array_block places them as units in bands and wires them.
+namespace eval ::input_stage {
+    # Bands of the floorplan, bottom to top, each a list of columns side by side, a
+    # column one or more of the sizes' layout groups (their units in one block of
+    # rows): one n-well per pmos bulk net (the bias pmos on vdd, M1 on its own source
+    # `in`), nmos over the substrate. The mirror sits next to M1 so that n2 is short;
+    # the cascodes and the follower share the column beside the mirror's two rows.
+    variable layout_bands {
+        {pbias}
+        {mirror {cascode follower}}
+        {input}
+    }
+    # Rows fixed by the floorplan (architecture 5: the mirror array in two rows);
+    # other groups take as many rows as keep their band within the block's width.
+    variable layout_rows {mirror 2}
+    # Nets that carry the input current IB (up to 0.6 mA), and x with the feedback
+    # current: their tracks are 1 um wide.
+    variable layout_wide {in 1.0 n2 1.0 vdd 1.0 vss 1.0 x 1.0}
+    # Each row's sources on its well net (vss under the mirror, vdd under the bias
+    # pmos, in under M1) land on a bus over the row's tie: Metal1, Metal2 and Metal3
+    # with vias all along; heights in um. Zin takes the in path's resistance in
+    # series (0.3 ohm is 1 % of 30 ohm), so its bus is the tallest and its trunk
+    # the one next to the array (the last here); the mirror's sources must see one vss.
+    variable layout_bus {vdd 2.0 vss 2.0 in 4.0}
+    # Trunks of the bus nets, um: the paths from the buses to the pins.
+    variable layout_trunk {vss 3.0 vdd 2.0 in 4.0}
+    # Kelvin taps: the gates on n2 (M2, M3, the copies) and on x (M1) carry no
+    # current, so they go on their own tracks and meet the net at one column of the
+    # device named: the diode M2 and the follower M4's source. A drop along the
+    # wires that carry current (M1 drains to M2, M4 to M3) then moves no gate.
+    variable layout_sense {n2 M2 x M4}
+    # The substrate net: every nmos bulk, and the one ground.
+    variable layout_sub vss
+}
+
+# tool/abs layout input_stage. The optional arguments let the tests write elsewhere:
+# SIZES (designs/input_stage/sizes.tcl), RUNDIR (build/layout/input_stage), GDSDIR (build/gds).
+proc ::input_stage::layout {{sizes ""} {rundir ""} {gdsdir ""}} {
+    variable layout_bands
+    variable layout_wide
+    variable layout_bus
+    variable layout_trunk
+    variable layout_sense
+    variable layout_sub
+    set root $::abs::root
+    if {$sizes eq ""}  { set sizes [file join $root designs input_stage sizes.tcl] }
+    if {$rundir eq ""} { set rundir [file join $root build layout input_stage] }
+    if {$gdsdir eq ""} { set gdsdir [file join $root build gds] }
+
+    set sz [::spec::load_sizes $sizes]
+    set cell [dict get $sz block]
+    if {$cell ne "input_stage"} { error "sizes file $sizes: 'block' is '$cell', not input_stage" }
+    set devices [dict get $sz devices]
+    set groups [dict get $sz groups]
+
+    # Every device in exactly one group, every group in one band.
+    set seen {}
+    dict for {gname members} $groups {
+        foreach name $members {
+            if {![dict exists $devices $name]} { error "sizes file $sizes: group $gname names no device '$name'" }
+            if {[dict exists $seen $name]} { error "sizes file $sizes: device $name is in groups [dict get $seen $name] and $gname" }
+            dict set seen $name $gname
+        }
+    }
+    dict for {name dev} $devices {
+        if {![dict exists $seen $name]} { error "sizes file $sizes: device $name is in no layout group" }
+    }
+    set placed [concat {*}[concat {*}$layout_bands]]
+    dict for {gname members} $groups {
+        if {$gname ni $placed} { error "layout group '$gname' of $sizes has no band in the floorplan" }
+    }
+    foreach gname $placed {
+        if {![dict exists $groups $gname]} { error "the floorplan names group '$gname', which $sizes does not have" }
+    }
+
+    # Bands of units; rows chosen to keep each band within the target width. A band
+    # that can't fit it (the mirror in its fixed rows) sets the block's width, and
+    # the other bands then take as few rows as fit that width.
+    set width [layout_target_width $devices]
+    set grouped {}
+    foreach band $layout_bands {
+        set grps {}
+        set kind ""
+        foreach column $band {
+            set units {}
+            foreach gname $column {
+                lappend units {*}[layout_order $gname [layout_units $devices [dict get $groups $gname]]]
+            }
+            foreach u $units {
+                set k [expr {[dict get $u model] eq "sg13_hv_pmos" ? "p" : "n"}]
+                if {$kind ne "" && $k ne $kind} { error "band {$band} mixes nmos and pmos" }
+                set kind $k
+            }
+            lappend grps [dict create name [join $column +] units $units rows 1]
+        }
+        lappend grouped [list $kind $grps]
+    }
+    foreach kg $grouped {
+        lassign [layout_band_size [layout_fit_rows [lindex $kg 1] $width]] w h
+        set width [expr {max($width, $w)}]
+    }
+    set bands {}
+    foreach kg $grouped {
+        lassign $kg kind grps
+        lappend bands [dict create kind $kind groups [layout_fit_rows $grps $width]]
+    }
+
+    set pins [dict get $sz pins]
+    ::magic::begin $cell "tool/abs layout $cell"
+    set res [::magic::array_block [dict create top $cell bands $bands sub $layout_sub \
+        pins $pins wide $layout_wide bus $layout_bus trunk $layout_trunk sense $layout_sense]]
+
+    file mkdir $rundir $gdsdir
+    set gds [file normalize [file join $gdsdir $cell.gds]]
+    file delete -force $gds
+    ::magic::end $cell [layout_relpath $gds $rundir]
+    set script [file join $rundir $cell.tcl]
+    set fh [open $script w]
+    puts -nonewline $fh [::magic::script]
+    close $fh
+    set log [::magic::run $rundir $cell.tcl]
+    if {![file exists $gds]} { error "magic wrote no $gds (see [file join $rundir magic.log])" }
+    if {![regexp {abs-magic: drc (\d+)} $log - drc]} {
+        error "magic printed no DRC count (see [file join $rundir magic.log])"
+    }
+    puts [format "input_stage layout: %d units, %.1f x %.1f um, magic drc count %s; wrote %s" \
+        [dict size [dict get $res units]] [dict get $res width] [dict get $res height] $drc $gds]
+    return $res
+}
+
+# One unit per drawn instance: a device of m instances gives m units of nf fingers.
+proc ::input_stage::layout_units {devices names} {
+    set units {}
+    foreach name $names {
+        set dev [dict get $devices $name]
+        set m [dict get $dev m]
+        if {$m != int($m)} { error "device $name: m = $m is not a whole number" }
+        for {set i 0} {$i < int($m)} {incr i} {
+            lappend units [dict create inst ${name}_$i dev $name model [dict get $dev model] \
+                wf [dict get $dev wf] l [dict get $dev l] nf [dict get $dev nf] \
+                d [dict get $dev d] g [dict get $dev g] s [dict get $dev s] b [dict get $dev b]]
+        }
+    }
+    return $units
+}
+
+# The drawing order of a group's units, row 0 first: the one place a common-centroid
+# order or row-end dummies will go. Now: as sizes.tcl lists the devices.
+proc ::input_stage::layout_order {group units} {
+    return $units
+}
+
+# Target width of the block, um: routing channels about double the diffusion area, and
+# the block is to be near square; never narrower than its widest unit.
+proc ::input_stage::layout_target_width {devices} {
+    set area 0.0
+    set widest 0.0
+    dict for {name dev} $devices {
+        set g [::magic::mos_geom [dict get $dev model] [dict get $dev wf] [dict get $dev l] [dict get $dev nf]]
+        set area [expr {$area + [dict get $dev m] * [dict get $g dw] * [dict get $g dh]}]
+        set widest [expr {max($widest, [dict get $g dw])}]
+    }
+    return [expr {max($widest, sqrt(2.0 * $area))}]
+}
+
+# Rows of each group in a band. Groups named in layout_rows keep theirs; the band then
+# takes the fewest rows R (at least the fixed ones) at which it fits the target width,
+# each other group getting rows up to R, the widest first. When no R fits, the band
+# takes the R with the least width times rows.
+proc ::input_stage::layout_fit_rows {grps width} {
+    variable layout_rows
+    set fixed {}
+    set rmin 1
+    set rmax 1
+    set i 0
+    foreach g $grps {
+        set name [dict get $g name]
+        if {[dict exists $layout_rows $name]} {
+            set r [dict get $layout_rows $name]
+            lset grps $i [dict replace $g rows $r]
+            lappend fixed $i
+            set rmin [expr {max($rmin, $r)}]
+        }
+        set rmax [expr {max($rmax, [llength [dict get $g units]])}]
+        incr i
+    }
+    set best {}
+    for {set r $rmin} {$r <= $rmax} {incr r} {
+        set try [layout_fill_rows $grps $fixed $width $r]
+        lassign [layout_band_size $try] w h
+        if {$w <= $width} { return $try }
+        if {$best eq "" || $w * $h < $bestcost} {
+            set best $try
+            set bestcost [expr {$w * $h}]
+        }
+    }
+    return $best
+}
+
+# Rows of the free groups at band rows R: one each, then one more for the widest
+# free group until the band fits WIDTH or every free group has min(R, units) rows.
+proc ::input_stage::layout_fill_rows {grps fixed width r} {
+    while 1 {
+        lassign [layout_band_size $grps] w h
+        if {$w <= $width} { break }
+        set widest -1
+        set wmax 0.0
+        set i 0
+        foreach g $grps {
+            set gw [layout_group_width $g]
+            set cap [expr {min($r, [llength [dict get $g units]])}]
+            if {$i ni $fixed && [dict get $g rows] < $cap && $gw > $wmax} {
+                set wmax $gw
+                set widest $i
+            }
+            incr i
+        }
+        if {$widest < 0} { break }
+        set g [lindex $grps $widest]
+        lset grps $widest [dict replace $g rows [expr {[dict get $g rows] + 1}]]
+    }
+    return $grps
+}
+
+# Width (um) and rows of a band of groups side by side.
+proc ::input_stage::layout_band_size {grps} {
+    set w 0.0
+    set h 0
+    foreach g $grps {
+        set w [expr {$w + [layout_group_width $g] + [::magic::d group_gap]}]
+        set per [expr {int(ceil([llength [dict get $g units]] / double([dict get $g rows])))}]
+        set h [expr {max($h, int(ceil([llength [dict get $g units]] / double($per))))}]
+    }
+    return [list [expr {$w - [::magic::d group_gap]}] $h]
+}
+
+proc ::input_stage::layout_group_width {g} {
+    set units [dict get $g units]
+    set per [expr {int(ceil([llength $units] / double([dict get $g rows])))}]
+    set w 0.0
+    for {set i 0} {$i < [llength $units]} {incr i $per} {
+        set rw 0.0
+        foreach u [lrange $units $i [expr {$i + $per - 1}]] {
+            set geo [::magic::mos_geom [dict get $u model] [dict get $u wf] [dict get $u l] [dict get $u nf]]
+            set rw [expr {$rw + [dict get $geo dw] + [::magic::d unit_gap]}]
+        }
+        set w [expr {max($w, $rw - [::magic::d unit_gap])}]
+    }
+    return $w
+}
+
+# PATH relative to DIR (both absolute), so the generated script names no machine path.
+proc ::input_stage::layout_relpath {path dir} {
+    set p [file split [file normalize $path]]
+    set d [file split [file normalize $dir]]
+    set i 0
+    while {$i < [llength $p] && $i < [llength $d] && [lindex $p $i] eq [lindex $d $i]} { incr i }
+    set up [lrepeat [expr {[llength $d] - $i}] ..]
+    return [file join {*}$up {*}[lrange $p $i end]]
+}
