@@ -8,24 +8,10 @@ set ::spec::kits {ihp-sg13g2}
 # Read FILE and return its spec() array as a dict. Every key in REQUIRED must be there;
 # each key but the text keys must be a number. Errors name the file and the key.
 proc ::spec::load {file required {textkeys {kit}}} {
-    if {![file readable $file]} {
-        error "specs file $file is missing or unreadable"
-    }
-    set interp [interp create -safe]
-    try {
-        set fh [open $file r]
-        set text [read $fh]
-        close $fh
-        if {[catch {$interp eval $text} msg]} {
-            error "specs file $file does not parse: $msg"
-        }
-        if {![$interp eval {array exists spec}]} {
-            error "specs file $file sets no spec() values"
-        }
-        set d [$interp eval {array get spec}]
-    } finally {
-        interp delete $interp
-    }
+    set d [::spec::read_safe $file "specs file" {
+        if {![array exists spec]} { return -code error "sets no spec() values" }
+        array get spec
+    }]
     foreach key $required {
         if {![dict exists $d $key]} {
             error "specs file $file: key '$key' is missing"
@@ -39,6 +25,30 @@ proc ::spec::load {file required {textkeys {kit}}} {
         ::spec::check_kit [dict get $d kit] $file
     }
     return $d
+}
+
+# Evaluate FILE in a safe interpreter (it can set values and nothing else), then SCRIPT
+# there; returns SCRIPT's result. WHAT names the file in errors: missing, not Tcl, or
+# SCRIPT's own error.
+proc ::spec::read_safe {file what script} {
+    if {![file readable $file]} {
+        error "$what $file is missing or unreadable"
+    }
+    set fh [open $file r]
+    set text [read $fh]
+    close $fh
+    set interp [interp create -safe]
+    try {
+        if {[catch {$interp eval $text} msg]} {
+            error "$what $file does not parse: $msg"
+        }
+        if {[catch {$interp eval $script} result]} {
+            error "$what $file: $result"
+        }
+    } finally {
+        interp delete $interp
+    }
+    return $result
 }
 
 # Refuse a kit the tool does not size for, or one that is not installed.
@@ -56,24 +66,14 @@ proc ::spec::load_sizes {file} {
     if {![file readable $file]} {
         error "sizes file $file is missing; run `tool/abs size` first"
     }
-    set interp [interp create -safe]
-    try {
-        set fh [open $file r]
-        set text [read $fh]
-        close $fh
-        if {[catch {$interp eval $text} msg]} {
-            error "sizes file $file does not parse: $msg"
-        }
+    set d [::spec::read_safe $file "sizes file" {
         set d {}
         foreach key {block pins params devices groups} {
-            if {[catch {$interp eval [list set $key]} v]} {
-                error "sizes file $file: '$key' is missing"
-            }
-            dict set d $key $v
+            if {![info exists $key]} { return -code error "'$key' is missing" }
+            dict set d $key [set $key]
         }
-    } finally {
-        interp delete $interp
-    }
+        set d
+    }]
     dict for {name dev} [dict get $d devices] {
         foreach key {model d g s b wf l nf m} {
             if {![dict exists $dev $key]} {
