@@ -11,24 +11,28 @@ Case 1: an unstable loop and the lone maximum of the Zin rows
 Claim: with Lf above 1 the zin and channel benches print a negative figure, and a row
 with only ``max = 50`` would pass it, so a latching channel could ship.
 
-State: **already handled** for the rows that exist. ``signoff`` fails a figure that meets
-a lone maximum only by being negative (its specification help, "A figure fails if it
-meets a lone max only by being negative"), so rows zin and zin_channel need no ``min``
-and the locked limits stay as they are.
+State: **fixed** for the input stage; the case held. ``signoff`` questions a figure that
+meets a lone maximum only when its magnitude lies above that maximum (a mis-signed large
+value); a negative Zin of -15 to -27 ohm is smaller in magnitude than 50 ohm and passed
+row 1. The first CI run of this issue showed it: with M4 narrowed, the zin figure was
+-15.6 to -27.1 ohm at the nine corners on the extracted layout, and row zin passed.
+
+Fix, easing no limit: the locked limits stay as they are, and the project's
+configuration has its own row ``zin_stable`` (the same figure, ``min = 0``), so Re Zin at
+10 kHz must be positive at every corner. Its planted fault ``m4_narrowed``
+(``tests/faults/m4_narrowed.patch``: M4 at half its fingers in the block generator, so
+schematic and layout change together) must fail that row in every ``signoff run``.
 
 Shortest run: ``tests/zin.test`` narrows M4 of the sized input stage until the tool
 predicts Lf 1.06 (case zin-1.2) and 1.11 (zin-1.3); the zin bench prints -10.8 ohm and
--20.5 ohm at tt. The project keeps the case as a ``[[fault]]`` of its own configuration,
-``m4_narrowed`` (``tests/faults/m4_narrowed.patch``): M4 at half its fingers in the
-block generator, ``fails = "spec:zin"``, run by every ``signoff run``.
+-20.5 ohm at tt on the schematic. At Lf 1.06 the stage still settles after the 1 uA pulse
+with 100 pF (settled = 1), so the stability row alone does not catch it; that case stays
+in the tests as a listed miss.
 
-What the run also showed: at Lf 1.06 the stage still settles after the 1 uA pulse with
-100 pF (settled = 1), because Zin(s) = (1 - Lf(s))/gm1 then has its zero, not a pole, on
-the positive real axis; only the sign of the zin figure marks it. That case stays in the
-tests as a listed miss of the stability row. The channel part of the case (IB from
-bias_ref above nominal, the nominal VDAC outside the tuning span) is **not built yet**:
-the channel bench will print its Zin signed in the same way at the nominal VDAC, which
-the pending row of zin_channel now says.
+The channel part of the case (IB from bias_ref above nominal, the nominal VDAC outside
+the tuning span) is **not built yet**: the pending row of zin_channel says that the
+channel bench prints its Zin signed at the nominal VDAC and gets a signed row of its own,
+as zin_stable, when afe_core is built.
 
 Case 2: the 10 us supply ramp can start a reference that a slow ramp leaves off
 -------------------------------------------------------------------------------

@@ -8,7 +8,7 @@ test or run exists and passes. Figures name the run that made them.
 |---|---|---|---|
 | F1 | the ideal Rin of the thesis, equation 5.1, is 14 % off; Lf moves with VDAC | tests/sizing.test: sizing-1.3 (the tool's Lf against Lf from ngspice's device parameters) and sizing-1.4 (the tool's Rin against Re Zin at 10 kHz from ngspice ac), both within 3 % at tt, 27 C, 3.3 V, nominal VDAC and IB, on the schematic netlist | closed: `make test` at this commit gave Lf -0.23 %, Rin +1.13 % |
 | F2 | first cut reached Lf 0.82-1.01 over corners; no 50 ohm at ss_hot, fs_hot | sizing.md: Lf and Zin per corner at both span ends; signoff rows zin and tuning_range at all 9 corners | open: row zin is met at all 9 corners on the extracted layout (the closing `signoff run` of this issue); sizing.md covers tt only until the tables over corners exist; no tuning bench yet |
-| F3 | Lf > 1 passed rows 1 and 2 on \|Zin\| alone | tests/zin.test zin-1.2 and zin-1.3 (M4 narrowed), the stand-in cases zin-2.1 to zin-2.6, and the [[fault]] m4_narrowed (fails spec:zin) | open: with M4 narrowed to Lf 1.06 the zin figure is negative but the stage settles after the pulse with 100 pF (settled 1; a listed miss, tests/misses); at Lf 1.11 both figures fail it |
+| F3 | Lf > 1 passed rows 1 and 2 on \|Zin\| alone | tests/zin.test zin-1.2 and zin-1.3 (M4 narrowed), the stand-in cases zin-2.1 to zin-2.6; the project's row zin_stable (min 0 on the zin figure) and its [[fault]] m4_narrowed | open: row 1's lone maximum passes a negative figure under 50 ohm (-15.6 to -27.1 ohm with M4 narrowed, first CI run of this issue), hence zin_stable; at Lf 1.06 the stage settles after the pulse with 100 pF (settled 1, a listed miss in tests/misses), at Lf 1.11 it latches (settled 0) |
 | F4 | an uncascoded copy is +3.5 % off at vdd/2; row 6 yields ~0 | copy bench at tt without mismatch: \|error\| < 0.2 % each branch; sizing.md shows the unit's sigma and area | open: copies are cascoded (vcas from a replica stack); no copy bench yet |
 | F5 | dividing by the drawn ratio hides a widened leg | the widened_mirror_leg [[fault]] fails spec:copy_error_spread with drc and lvs passing | open: no copy bench yet |
 | F6 | the grid ended at VSB 2.0 V, VDS 3.0 V; linear ID errs 5-7 % mid-step | tests/gmid.test: gmid-2.1 to gmid-2.4 (off-grid lookups in weak and strong inversion, nmos and pmos, within 2 % of a direct ngspice op) and the past-grid cases | closed at tt, 27 C: the 2 % held only after the VSB grid went to 0.1 V steps, L 0.5 um was added and ln(ID/W) became cubic (Hermite) in VGS and VSB with the model's own gm/ID and gmb/ID slopes; the 0.5 V VSB step of the plan erred by 16 % (nmos) and 31 % (pmos) in weak inversion. Other corners come with the tables over corners |
