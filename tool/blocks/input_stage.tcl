@@ -645,8 +645,8 @@ Rmark mark 0 1k
 * sensor capacitance, 1 aF for the ac run and 100 pF for the pulse
 Csipm in 0 1e-18
 * the HG excursion is about 0.1 uA on 50 uA, its 1 % about 1 nA: reltol 1e-4 (not ngspice's
-* 1e-3) keeps the settled residue at about 1 pA on the extracted stage, and a latching loop
-* still runs in under a minute (1e-5 took 200 s)
+* 1e-3) keeps the settled residue at about 1 pA on the extracted stage; a latching loop
+* (M4 narrowed) took 66 s at tt extracted, where reltol 1e-5 with 20 ns steps took 200 s
 .options reltol=1e-4 abstol=1e-12 vntol=1e-6
 .control
 set num_threads=1

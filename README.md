@@ -54,5 +54,17 @@ runs `make`. `designs/` holds the generated, committed results; each says so on 
 
 ## Status
 
-See `signoff/pending` for every row, cell, check and fault of the specification that is not built
-or not met yet; CI prints it. No release is cut while it holds a row.
+The input stage is a first cut, sized at tt, 27 C by the tool and drawn without the common-
+centroid order, dummies and guard rings that come later. In the `.ci/run` of commit f863d16
+(signoff 1.6c, extracted with parasitics "rc"), drc, lvs and pex of input_stage passed, and:
+
+| row | figure | limit | extracted, over the nine corners |
+|---|---|---|---|
+| zin (row 1) | \|Zin\| at 1 MHz, nominal VDAC 2.0 V, IB 400 uA | at most 50 ohm | 19.8 ohm (sf_cold) to 38.8 ohm (fs_hot); 30.1 ohm at tt |
+| stability (row 1) | settled after a 1 uA, 10 ns pulse with 100 pF | 1 | 1 at every corner |
+| zin_stable (project row) | the zin figure, signed by Re Zin at 10 kHz | at least 0 | as row zin |
+
+input_stage measures 17,662 um2 in that run. The tool's predictions at tt (designs/input_stage/sizing.md)
+and their comparison with ngspice are in tests/sizing.test. `signoff/pending` lists every row,
+cell, check and fault of the specification that is not built or not met yet; CI prints it,
+and no release is cut while it holds a row.
