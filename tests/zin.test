@@ -102,10 +102,14 @@ test zin-2.2 {a negative resistance at in (Re Zin < 0) reads negative: -40 ohm} 
     format %.2f [dict get $v zin_1mhz_ohm]
 } -result -40.00
 
+# End of the bench's pulse, as the deck writes it (us).
+set t1 [format %.4gu [dict get [::input_stage::zin_times] t1]]
+
 proc decay {name share} {
+    global t1
     # tau such that exp(-2 us / tau) = share
     set tau [expr {2e-6 / log(1.0 / $share)}]
-    set v [run_zin $name "" 3.3 [standin_deck "Rin in 0 40\nBhg hg 0 I = 50u + 1e-7 * exp(-(time - 0.512u) / $tau) * u(time - 0.512u)"]]
+    set v [run_zin $name "" 3.3 [standin_deck "Rin in 0 40\nBhg hg 0 I = 50u + 1e-7 * exp(-(time - $t1) / $tau) * u(time - $t1)"]]
     show $v {peak resid settled}
     return [dict get $v settled]
 }
@@ -119,7 +123,7 @@ test zin-2.4 {an HG residue of 1.02 % of the peak is not settled} -body {
 } -result 0.000000e+00
 
 test zin-2.5 {an HG current that rings (a 1 MHz tone after the pulse) is not settled} -body {
-    set v [run_zin ring "" 3.3 [standin_deck "Rin in 0 40\nBhg hg 0 I = 50u + 1e-7 * sin(6.2832e6 * (time - 0.512u)) * u(time - 0.512u)"]]
+    set v [run_zin ring "" 3.3 [standin_deck "Rin in 0 40\nBhg hg 0 I = 50u + 1e-7 * sin(6.2832e6 * (time - $t1)) * u(time - $t1)"]]
     show $v {peak resid settled}
     dict get $v settled
 } -result 0.000000e+00
