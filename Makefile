@@ -1,10 +1,8 @@
-# analogbiassizer: size, draw and sign off the SiPM front-end channel on IHP SG13G2.
-#   make        tables, sizing, schematic, benches and layout, then `signoff run`
-#   make test   the project's tests (tcltest), closing with "N passed, N failed"
+# SiPM front-end channel
 SHELL := /bin/bash
 .DELETE_ON_ERROR:
 
-# ngspice finds the kit's models through its .spiceinit only with PDK set so
+# ngspice reads the kit's .spiceinit only with PDK set to the kit's name.
 export PDK := ihp-sg13g2
 ifeq ($(strip $(PDK_ROOT)),)
 $(error PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2)
@@ -21,8 +19,8 @@ include mk/tables.mk
 
 build: size schematic benches layout
 
-# Sizing writes the committed sizes.tcl and sizing.md; the stamp keeps make from
-# rerunning it when only their time stamps moved.
+# Make a stamp in build/ the target, not the committed sizes.tcl and sizing.md, so that
+# a checkout that moves their time stamps neither starts nor skips the sizing.
 size: build/stamp/size_input_stage
 build/stamp/size_input_stage: $(TABLE_FILES) specs/input_stage.tcl $(BLOCK_SRC)
 	@mkdir -p $(@D)
@@ -41,7 +39,7 @@ layout: build/gds/input_stage.gds
 build/gds/input_stage.gds: build/stamp/size_input_stage $(BLOCK_SRC)
 	$(ABS) layout input_stage
 
-# The project's sign-off: only SIGNOFF PASS on the last line is signed off.
+# Sign off
 signoff: build
 	signoff run signoff/sipm_afe.toml
 

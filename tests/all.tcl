@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
-# Runs every tests/*.test file in its own tclsh and sums the results. A failing test
-# that tests/misses lists is a known miss: printed, and it does not fail the run.
-# Any other failure, a file that crashes or a file whose summary can't be read fails.
+# Test runner
 set here [file dirname [file normalize [info script]]]
+
+# Read listed misses
 set misses {}
 if {[file exists [file join $here misses]]} {
     set fh [open [file join $here misses]]
@@ -13,6 +13,8 @@ if {[file exists [file join $here misses]]} {
     }
     close $fh
 }
+
+# Run each test file in its own tclsh
 set only [lrange $argv 0 end]
 set passed 0; set failed 0; set known {}; set unlisted {}; set broken {}
 foreach f [lsort [glob -directory $here *.test]] {
@@ -34,8 +36,11 @@ foreach f [lsort [glob -directory $here *.test]] {
         if {$tname in $misses} { lappend known $tname } else { lappend unlisted $tname }
     }
 }
+
+# Report misses, failures and broken files
 foreach m $known { puts "known miss (tests/misses): $m" }
 foreach u $unlisted { puts "FAILED: $u" }
 foreach b $broken { puts "BROKEN: $b" }
-puts "$passed passed, $failed failed ([llength $known] of them listed misses)"
+puts "listed misses: [llength $known] of $failed failed"
+puts "$passed passed, $failed failed"
 exit [expr {[llength $unlisted] || [llength $broken] ? 1 : 0}]

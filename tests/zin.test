@@ -1,6 +1,4 @@
-# The zin bench (row 1 and the stability row): its figures on the schematic at tt, the
-# unstable case of design review F3 (M4 narrowed so that Lf > 1), and its measurement
-# logic on stand-in circuits whose answers are known in closed form.
+# zin bench tests
 package require Tcl 8.6
 package require tcltest 2
 namespace import ::tcltest::*
@@ -16,7 +14,7 @@ set p [dict get $sizes params]
 set ibs [expr {[dict get $p IB] / [dict get $p n]}]
 set vdac [dict get $sp vdac_nom_v]
 
-# Run the zin deck alone at tt, 27 C, VDD V with the netlist NET; returns the printed values.
+# Run the zin deck alone at tt, 27 C, VDD V with the netlist NET and return its values.
 proc run_zin {name net {vdd 3.3} {deck ""}} {
     global work ibs vdac
     if {$deck eq ""} { set deck [::input_stage::zin_deck $ibs $vdac] }
@@ -25,9 +23,9 @@ proc run_zin {name net {vdd 3.3} {deck ""}} {
     return [::ngspice::parse_values [::ngspice::run_deck [file join $work $name] $text]]
 }
 
-# The zin deck with the block replaced by stand-in elements LINES (nets in, hg). With
-# acOnly, the pulse run is cut out (a stand-in with a negative resistance has no stable
-# transient).
+# Replace the block in the zin deck by the stand-in elements LINES on nets in and hg.
+# With acOnly the pulse run is cut out, because a negative resistance at in has no stable
+# transient.
 proc standin_deck {lines {acOnly 0}} {
     global ibs vdac
     set deck [::input_stage::zin_deck $ibs $vdac]
@@ -50,8 +48,8 @@ test zin-1.1 {the sized stage at tt, 3.3 V: 0 < zin_1mhz_ohm <= 50 and settled =
     list [expr {[dict get $v zin_1mhz_ohm] > 0 && [dict get $v zin_1mhz_ohm] <= 50}] [dict get $v settled]
 } -result {1 1.000000e+00}
 
-# F3: M4 narrowed, a finger at a time, until the tool predicts Lf above LFMIN at tt; the
-# schematic of that copy.
+# Narrow M4 a finger at a time until the tool predicts Lf above LFMIN at tt, and write
+# the schematic of that copy.
 proc narrowed {name lfmin} {
     global sizes sp ibs vdac work
     set s $sizes
@@ -69,25 +67,25 @@ proc narrowed {name lfmin} {
     return [::input_stage::schematic [file join $dir sizes.tcl] $dir $dir ""]
 }
 
-# A listed miss (tests/misses): at Lf about 1.06 the loop settles after the pulse with
-# 100 pF, so only the negative zin figure marks it. Zin = (1 - Lf(s))/gm1 then has a zero,
-# not a pole, on the positive real axis, and with a current-driven input that does not
-# make the node run away; row 1 (zin, a lone max that a negative figure fails) catches it.
-test zin-1.2 {F3: with M4 narrowed so that Lf > 1, zin_1mhz_ohm is negative and settled = 0} -body {
+# A listed miss. At Lf about 1.06 the loop settles after the pulse with 100 pF, so only
+# the negative zin figure marks it, and row zin (min 0) fails it. Zin = (1 - Lf(s))/gm1
+# then has a zero, not a pole, on the positive real axis, and a current-driven input
+# does not make the node run away.
+test zin-1.2 {with M4 narrowed so that Lf > 1, zin_1mhz_ohm is negative and settled = 0} -body {
     set v [run_zin narrowed [narrowed narrowed 1.02]]
     show $v {zin_1mhz_ohm zr10k settled peak resid}
     list [expr {[dict get $v zin_1mhz_ohm] < 0}] [dict get $v settled]
 } -result {1 0.000000e+00}
 
-test zin-1.3 {F3: with M4 narrowed further, Lf > 1.1, zin_1mhz_ohm is negative and the stage latches: settled = 0} -body {
+test zin-1.3 {with M4 narrowed further, Lf > 1.1, zin_1mhz_ohm is negative and the stage latches: settled = 0} -body {
     set v [run_zin narrowed_more [narrowed narrowed_more 1.1]]
     show $v {zin_1mhz_ohm zr10k settled peak resid}
     list [expr {[dict get $v zin_1mhz_ohm] < 0}] [dict get $v settled]
 } -result {1 0.000000e+00}
 
-# Stand-ins: a resistor at in gives Zin in closed form; a behavioural sink on hg gives an HG
-# current that decays with a chosen time constant after the pulse, so the residue 2 us
-# later is a known share of the peak: exp(-2 us / tau).
+# A resistor at in gives Zin in closed form. A behavioural sink on hg gives an HG current
+# that decays with a chosen time constant after the pulse, so the residue 2 us later is
+# exp(-2 us / tau) of the peak.
 set hg_ok {Bhg hg 0 I = 50u}
 
 test zin-2.1 {a 40 ohm resistor at in reads +40 ohm} -body {
@@ -102,12 +100,12 @@ test zin-2.2 {a negative resistance at in (Re Zin < 0) reads negative: -40 ohm} 
     format %.2f [dict get $v zin_1mhz_ohm]
 } -result -40.00
 
-# End of the bench's pulse, as the deck writes it (us).
+# Read the pulse end as the deck writes it
 set t1 [format %.4gu [dict get [::input_stage::zin_times] t1]]
 
 proc decay {name share} {
     global t1
-    # tau such that exp(-2 us / tau) = share
+    # Solve exp(-2 us / tau) = share
     set tau [expr {2e-6 / log(1.0 / $share)}]
     set v [run_zin $name "" 3.3 [standin_deck "Rin in 0 40\nBhg hg 0 I = 50u + 1e-7 * exp(-(time - $t1) / $tau) * u(time - $t1)"]]
     show $v {peak resid settled}

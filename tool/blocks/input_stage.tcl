@@ -1,19 +1,7 @@
-# input_stage: the regulated common-gate input stage (architecture, section 1.1).
-# Its equations, its first-cut sizing from the gm/ID tables and the benches that
-# signoff runs. The schematic and layout writers are in input_stage_schematic.tcl
-# and input_stage_layout.tcl.
-#
-#   MIBD ib ib vdd vdd  pmos diode; bias_ref sinks IB/n from ib
-#   MIB  in ib vdd vdd  IB into the input
-#   M1   n2 x in in     common gate, bulk tied to its source
-#   M2   n2 n2 vss vss  diode, mirror master
-#   M3   x n2 vss vss   mirror copy into the feedback branch (k*IB)
-#   M4   vdd vdac x vss follower; sets the gate of M1
-#   MHG/MLG/MTRIG       copies c*IB of M2, each under a cascode MC* biased from vcas
-#   MPC, MCD2, MCD1     cascode bias: vcas = VGS(mirror unit) + VGS(cascode)
+# input_stage sizing and benches
 namespace eval ::input_stage {
     variable block input_stage
-    # Keys the sizing reads from specs/input_stage.tcl; each must be present.
+    # List required spec keys
     variable spec_keys {
         kit zin_max_ohm zin_target_ohm f_zin_hz span_min_v vdac_nom_v vdac_step_v lf_max
         ib_tol vdd_min_v vdd_nom_v vdd_max_v c_hg c_lg c_trig copy_err_max_pct
@@ -22,18 +10,17 @@ namespace eval ::input_stage {
     }
     variable nmos sg13_hv_nmos
     variable pmos sg13_hv_pmos
-    # Largest finger count of one drawn instance: keeps each instance near square.
+    # Cap fingers per instance to keep each instance near square
     variable nf_max 20
-    # Length and width grid of the drawn devices, in um (the kit's grid is 5 nm).
+    # Set finger width grid in um
     variable wgrid 0.05
-    # zin bench pulse: start and width in us (1 ns edges); the residue is read from 2 us
-    # after its end for 0.5 us, the quiescent HG current over the 0.35 us before it.
+    # Set zin pulse start and width in us
     variable zin_pulse {start 0.5 width 0.010}
 }
 
-# Times of the zin bench's pulse run, in us: t0 pulse start, t1 pulse end (edges of 1 ns
-# each), t2 = t1 + 2 us where the residue is first read, t3 = t2 + 0.5 us the end of the
-# reading. Every time in the deck, and the tests' stand-ins, come from here.
+# Get zin pulse times in us
+# Every time in the zin deck and in the tests' stand-ins comes from here. The pulse end
+# t1 includes both 1 ns edges, and the residue is read from t2 to t3.
 proc ::input_stage::zin_times {} {
     variable zin_pulse
     set t0 [dict get $zin_pulse start]
@@ -57,13 +44,12 @@ proc ::input_stage::load_spec {{file ""}} {
 
 # ---------------------------------------------------------------- device helpers
 
-# Total gate width of a device in um: fingers of wf on nf fingers, m instances.
+# Get total gate width in um
 proc ::input_stage::wtot {dev} {
     return [expr {[dict get $dev wf] * [dict get $dev nf] * [dict get $dev m]}]
 }
 
-# Split a total width W (um) into {wf nf m}: fingers no wider than wf_max, at most
-# nf_max fingers an instance, m equal instances. wf is rounded to the width grid.
+# Split width into wf nf m
 proc ::input_stage::split_width {w wf_max} {
     variable nf_max
     variable wgrid
@@ -71,12 +57,12 @@ proc ::input_stage::split_width {w wf_max} {
     set m [expr {int(ceil(double($fingers) / $nf_max))}]
     set nf [expr {int(ceil(double($fingers) / $m))}]
     set wf [expr {$wgrid * round($w / ($nf * $m) / $wgrid)}]
-    set wf [expr {max($wf, 0.3)}]   ;# hv model's least finger width, 0.3 um
+    set wf [expr {max($wf, 0.3)}]   ;# least finger width of the hv model
     return [list $wf $nf $m]
 }
 
-# Quantities of one device (dict from sizes.tcl) at its terminal voltages, scaled to
-# its whole width. Voltages are magnitudes as the tables take them (pmos: vsg, vsd, vbs).
+# Look up device at its whole width
+# Voltages are magnitudes, as the tables take them, so a pmos gets vsg, vsd and vbs.
 proc ::input_stage::dev_op {corner temp dev vgs vds vsb} {
     set q [::gmid::lookup [dict get $dev model] $corner $temp [dict get $dev l] $vgs $vds $vsb]
     set w [wtot $dev]
@@ -90,15 +76,15 @@ proc ::input_stage::dev_op {corner temp dev vgs vds vsb} {
     return $out
 }
 
-# Current of a device (A) at the given magnitudes.
+# Get drain current in A
 proc ::input_stage::dev_id {corner temp dev vgs vds vsb} {
     set q [::gmid::lookup [dict get $dev model] $corner $temp [dict get $dev l] $vgs $vds $vsb]
     return [expr {[dict get $q id] * [wtot $dev]}]
 }
 
-# Bisection on a monotonic function: the x in [lo, hi] where SCRIPT (a command prefix
-# called with x) returns 0. rising: 1 when the function rises with x. Errors when the
-# root is not bracketed. 40 halvings take 1 V to 1 pV.
+# Find root of monotonic function
+# CMD is a command prefix called with x, and RISING is 1 when it rises with x. 40 halvings
+# take 1 V to 1 pV.
 proc ::input_stage::bisect {cmd lo hi rising {what root}} {
     set flo [{*}$cmd $lo]
     set fhi [{*}$cmd $hi]
@@ -115,28 +101,26 @@ proc ::input_stage::bisect {cmd lo hi rising {what root}} {
 
 # ---------------------------------------------------------------- operating point
 
-# Solve the node voltages of the stage at one corner, temperature, supply, bias sink
-# current ibs (A, what bias_ref sinks from ib) and VDAC. Returns a dict: node voltages,
-# each device's operating point and the branch currents. Errors when a node has no
-# solution inside the tables' grid (a device out of saturation's reach or off the grid).
+# Solve operating point
+# ibs is the current that bias_ref sinks from ib. A node with no solution inside the
+# tables' grid is an error.
 proc ::input_stage::solve_op {sizes corner temp vdd ibs vdac} {
     set devs [dict get $sizes devices]
     foreach name {MIBD MIB MPC M1 M2 M3 M4 MCD1 MCD2} { set $name [dict get $devs $name] }
-    # MIBD diode: VSG where it carries ibs.
+
+    # Solve bias diode
     set vsgb [bisect [list ::input_stage::_f_diode $corner $temp $MIBD $ibs] 0.1 [expr {$vdd - 0.01}] 1 "vsg(MIBD)"]
+
+    # Iterate Vin and Vx
     set vin [expr {$vdd - 1.0}]
     set vx [expr {$vdac - 1.0}]
     set vn2 0.8
     for {set it 0} {$it < 30} {incr it} {
-        # MIB output current depends on Vin through its VSD.
         set vsd_ib [expr {$vdd - $vin}]
         set iib [dev_id $corner $temp $MIB $vsgb $vsd_ib 0]
-        # M2 diode carries what M1 passes, which is IB.
         set vn2 [bisect [list ::input_stage::_f_diode $corner $temp $M2 $iib] 0.1 [expr {$vdd - 0.01}] 1 "vgs(M2)"]
-        # M3 pulls through M4: Vx where M4's current equals M3's.
         set vx_new [bisect [list ::input_stage::_f_follower $corner $temp $M3 $M4 $vn2 $vdd $vdac] \
                         0.1 [expr {min($vdac, $vdd) - 0.01}] 0 "vx"]
-        # M1 carries IB: Vin where its VSG (vin - vx) and VSD (vin - vn2) pass iib.
         set vin_new [bisect [list ::input_stage::_f_m1 $corner $temp $M1 $iib $vx_new $vn2] \
                          [expr {max($vx_new, $vn2 + 0.1)}] [expr {$vdd - 0.1}] 1 "vin"]
         set dv [expr {abs($vin_new - $vin) + abs($vx_new - $vx)}]
@@ -147,15 +131,15 @@ proc ::input_stage::solve_op {sizes corner temp vdd ibs vdac} {
     if {$dv >= 1e-7} { error "operating point did not settle at VDAC [format %.3f $vdac] V" }
     set op [dict create corner $corner temp $temp vdd $vdd ibs $ibs vdac $vdac \
                 vin $vin vx $vx vn2 $vn2 vib $vsgb iib $iib]
-    # Device operating points (pmos as magnitudes).
     dict set op dev MIBD [dev_op $corner $temp $MIBD $vsgb $vsgb 0]
     dict set op dev MIB  [dev_op $corner $temp $MIB $vsgb [expr {$vdd - $vin}] 0]
     dict set op dev M1   [dev_op $corner $temp $M1 [expr {$vin - $vx}] [expr {$vin - $vn2}] 0]
     dict set op dev M2   [dev_op $corner $temp $M2 $vn2 $vn2 0]
     dict set op dev M3   [dev_op $corner $temp $M3 $vn2 $vx 0]
     dict set op dev M4   [dev_op $corner $temp $M4 [expr {$vdac - $vx}] [expr {$vdd - $vx}] $vx]
-    # Cascode bias branch: MPC into the stacked diodes MCD2 over MCD1; MPC's VSD is
-    # vdd - vcas, so the branch current and vcas are solved together.
+
+    # Solve cascode bias
+    # MPC's VSD is vdd - vcas, so the branch current and vcas are iterated together.
     set vcas 1.6
     for {set it 0} {$it < 30} {incr it} {
         set icb [dev_id $corner $temp $MPC $vsgb [expr {$vdd - $vcas}] 0]
@@ -171,12 +155,13 @@ proc ::input_stage::solve_op {sizes corner temp vdd ibs vdac} {
     dict set op dev MPC  [dev_op $corner $temp $MPC $vsgb [expr {$vdd - $vcas}] 0]
     dict set op dev MCD1 [dev_op $corner $temp $MCD1 $vnc $vnc 0]
     dict set op dev MCD2 [dev_op $corner $temp $MCD2 $vgc $vgc $vnc]
-    # Copies: each mirror device under its cascode; the output is held at vdd/2.
+
+    # Solve copies and add currents
+    # The copy outputs are held at vdd/2, as in the benches.
     set itot [expr {$iib + [dict get $op dev M3 id] + [dict get $op dev MIBD id] + $icb}]
     foreach b {HG LG TRIG} {
         set mb [dict get $devs M$b]
         set mc [dict get $devs MC$b]
-        # Source of the cascode (the copy's drain): where both carry the same current.
         set vm [bisect [list ::input_stage::_f_copy $corner $temp $mb $mc $vn2 [dict get $op vcas] [expr {$vdd / 2.0}]] \
                     0.1 [expr {[dict get $op vcas] - 0.2}] 0 "v(${b}m)"]
         dict set op dev M$b [dev_op $corner $temp $mb $vn2 $vm 0]
@@ -196,7 +181,7 @@ proc ::input_stage::_f_diode {corner temp dev i v} {
 proc ::input_stage::_f_diode_vsb {corner temp dev i vs v} {
     return [expr {[dev_id $corner $temp $dev $v $v $vs] - $i}]
 }
-# M4's current minus M3's at a trial Vx: falls as Vx rises.
+# Compare M4 and M3 currents at trial Vx
 proc ::input_stage::_f_follower {corner temp m3 m4 vn2 vdd vdac vx} {
     set i3 [dev_id $corner $temp $m3 $vn2 $vx 0]
     set i4 [dev_id $corner $temp $m4 [expr {$vdac - $vx}] [expr {$vdd - $vx}] $vx]
@@ -205,7 +190,7 @@ proc ::input_stage::_f_follower {corner temp m3 m4 vn2 vdd vdac vx} {
 proc ::input_stage::_f_m1 {corner temp m1 i vx vn2 vin} {
     return [expr {[dev_id $corner $temp $m1 [expr {$vin - $vx}] [expr {$vin - $vn2}] 0] - $i}]
 }
-# Cascode current minus copy current at a trial copy drain voltage vm: falls with vm.
+# Compare cascode and copy currents at trial vm
 proc ::input_stage::_f_copy {corner temp mb mc vn2 vcas vout vm} {
     set ib [dev_id $corner $temp $mb $vn2 $vm 0]
     set ic [dev_id $corner $temp $mc [expr {$vcas - $vm}] [expr {$vout - $vm}] $vm]
@@ -214,11 +199,10 @@ proc ::input_stage::_f_copy {corner temp mb mc vn2 vcas vout vm} {
 
 # ---------------------------------------------------------------- small-signal figures
 
-# Loop gain and input impedance from an operating point (architecture 1.1, full form):
+# Compute loop gain and input impedance
 #   Lf  = (gm1*gm3/(gms4 + gds3) - gds1) / (gm2 + gds2),   gms4 = gm4 + gmb4 + gds4
 #   Rin = (1 - Lf) / (gm1 + gds1)
-# and at frequency f the poles of n2 and x: each conductance gains j*2*pi*f*C.
-# Returns a dict: lf, rin, zin_mag, zin_re (ohm at f), fp_n2 (Hz).
+# At frequency f each conductance of n2 and x gains j*2*pi*f*C.
 proc ::input_stage::figures {op f} {
     foreach d {M1 M2 M3 M4 MHG MLG MTRIG} {
         set $d [dict get $op dev $d]
@@ -229,13 +213,15 @@ proc ::input_stage::figures {op f} {
     set gms4 [expr {[dict get $M4 gm] + [dict get $M4 gmb] + [dict get $M4 gds]}]
     set lf [expr {($gm1 * $gm3 / ($gms4 + $gds3) - $gds1) / ($gm2 + $gds2)}]
     set rin [expr {(1.0 - $lf) / ($gm1 + $gds1)}]
-    # Node capacitances: n2 carries every mirror gate and M1's drain; x carries M1's
-    # gate (to in, which the driving current sets), M4's source and M3's drain.
+
+    # Sum capacitances of n2 and x
     set cn2 [expr {[dict get $M2 cgg] + [dict get $M3 cgg] + [dict get $MHG cgg] + [dict get $MLG cgg] \
                    + [dict get $MTRIG cgg] + [dict get $M1 cgd] + [dict get $M3 cgd]}]
     set cx [expr {[dict get $M4 cgs] + [dict get $M3 cgd] + [dict get $M1 cgd]}]
     set w [expr {2.0 * acos(-1) * $f}]
-    # Complex arithmetic written out (expr has no complex type): Lf(f) = (gm1*gm3/(gx + j w cx) - gds1)/(gn + j w cn2)
+
+    # Evaluate Lf(f) with cdiv, because expr has no complex numbers
+    #   Lf(f) = (gm1*gm3/(gx + j*w*cx) - gds1) / (gn + j*w*cn2)
     set gx [expr {$gms4 + $gds3}]
     set gn [expr {$gm2 + $gds2}]
     lassign [cdiv [expr {$gm1 * $gm3}] 0.0 $gx [expr {$w * $cx}]] ar ai
@@ -252,8 +238,7 @@ proc ::input_stage::cdiv {ar ai br bi} {
     return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
 }
 
-# Every device in saturation: VDS above VDSAT by 50 mV. Returns the list of those
-# that are not, each as NAME(vds/vdsat).
+# List devices less than 50 mV above VDSAT
 proc ::input_stage::unsaturated {op} {
     set bad {}
     dict for {name d} [dict get $op dev] {
@@ -266,7 +251,8 @@ proc ::input_stage::unsaturated {op} {
 
 # ---------------------------------------------------------------- first-cut sizing
 
-# gm/ID target -> {vgs idw} of a device; a diode (vds = diode) iterates VDS = VGS.
+# Find bias at gm/ID target
+# For vds "diode" it iterates until VDS equals VGS.
 proc ::input_stage::bias_point {model corner temp l gmid vds vsb} {
     if {$vds eq "diode"} {
         set v 0.8
@@ -280,7 +266,7 @@ proc ::input_stage::bias_point {model corner temp l gmid vds vsb} {
     return [::gmid::for_gmid $model $corner $temp $l $gmid $vds $vsb]
 }
 
-# A unit {wf nf m} repeated m times.
+# Repeat unit m times
 proc ::input_stage::with_m {unit m} {
     return [lreplace $unit 2 2 $m]
 }
@@ -290,8 +276,9 @@ proc ::input_stage::device {model d g s b wfnfm l} {
     return [dict create model $model d $d g $g s $s b $b wf $wf l $l nf $nf m $m]
 }
 
-# Least number of mirror units for M2 such that M3 (k) and each copy (c) are whole
-# units, each copy at least 2 (so that it can sit symmetric in the array).
+# Find least mirror units of M2
+# M3 and every copy must be whole units, and each copy needs at least 2 to sit
+# symmetric in the array.
 proc ::input_stage::mirror_units {k cs} {
     for {set u 2} {$u <= 128} {incr u} {
         set ok [expr {abs($k * $u - round($k * $u)) < 1e-9 && round($k * $u) >= 1}]
@@ -303,7 +290,7 @@ proc ::input_stage::mirror_units {k cs} {
     error "no mirror of up to 128 units gives k = $k and copy ratios $cs as whole units"
 }
 
-# Sizes from the specification's first-cut design point at tt, 27 C, nominal supply.
+# Size first cut at tt, 27 C
 proc ::input_stage::first_cut {sp} {
     variable nmos
     variable pmos
@@ -316,7 +303,7 @@ proc ::input_stage::first_cut {sp} {
     set wfmax [dict get $sp wf_max_um]
     set vdac [dict get $sp vdac_nom_v]
 
-    # Mirror unit: M2 is u units at IB/u each, diode-connected.
+    # Size mirror unit
     set u [mirror_units $k $cs]
     set r2 [bias_point $nmos $corner $temp [dict get $sp l_mir_um] [dict get $sp gmid_mir] diode 0]
     set vgs2 [dict get $r2 vgs]
@@ -324,7 +311,9 @@ proc ::input_stage::first_cut {sp} {
     if {[lindex $unit 2] != 1} { error "mirror unit [lindex $unit 0] um x [lindex $unit 1] is wider than one instance" }
     set lm [dict get $sp l_mir_um]
     set devs [dict create]
-    # pmos bias: MIBD is 2 units so that MPC, one unit, gives the cascode bias IB/(2n).
+
+    # Size pmos bias
+    # MIBD is 2 units so that MPC, one unit, feeds IB/(2n) to the cascode bias.
     set rp [bias_point $pmos $corner $temp [dict get $sp l_pb_um] [dict get $sp gmid_pb] diode 0]
     set punit [split_width [expr {$ib / $n / 2.0 / [dict get $rp idw]}] $wfmax]
     set lp [dict get $sp l_pb_um]
@@ -332,10 +321,12 @@ proc ::input_stage::first_cut {sp} {
     dict set devs MIBD [device $pmos ib ib vdd vdd [with_m $punit 2] $lp]
     dict set devs MIB  [device $pmos in ib vdd vdd [with_m $punit [expr {2 * $n}]] $lp]
     dict set devs MPC  [device $pmos vcas ib vdd vdd [with_m $punit 1] $lp]
-    # M1: carries IB at its gm/ID; VSD about Vin - Vn2.
+
+    # Size M1 at VSD near Vin - Vn2
     set r1 [bias_point $pmos $corner $temp [dict get $sp l_m1_um] [dict get $sp gmid_m1] 0.8 0]
     dict set devs M1 [device $pmos n2 x in in [split_width [expr {$ib / [dict get $r1 idw]}] $wfmax] [dict get $sp l_m1_um]]
-    # Mirror: M2, M3 and the copies from equal units.
+
+    # Build mirror from equal units
     dict set devs M2 [device $nmos n2 n2 vss vss [with_m $unit $u] $lm]
     dict set devs M3 [device $nmos x n2 vss vss [with_m $unit [expr {round($k * $u)}]] $lm]
     foreach b {HG LG TRIG} c $cs {
@@ -343,7 +334,8 @@ proc ::input_stage::first_cut {sp} {
         dict set devs M$b [device $nmos ${net}m n2 vss vss [with_m $unit [expr {round($c * $u)}]] $lm]
     }
     dict set devs MCD1 [device $nmos nc nc vss vss [with_m $unit 1] $lm]
-    # Cascodes: source near VGS2, output at vdd/2.
+
+    # Size copy cascodes
     set rc [bias_point $nmos $corner $temp [dict get $sp l_casc_um] [dict get $sp gmid_casc] \
                 [expr {$vdd / 2.0 - $vgs2}] $vgs2]
     foreach b {HG LG TRIG} c $cs {
@@ -351,11 +343,11 @@ proc ::input_stage::first_cut {sp} {
         dict set devs MC$b [device $nmos $net vcas ${net}m vss \
                                 [split_width [expr {$c * $ib / [dict get $rc idw]}] $wfmax] [dict get $sp l_casc_um]]
     }
-    # MCD2: the cascode's replica at the bias branch's current, same current density.
+    # Size MCD2 as cascode replica
     dict set devs MCD2 [device $nmos vcas vcas nc vss \
                             [split_width [expr {$icb / [dict get $rc idw]}] $wfmax] [dict get $sp l_casc_um]]
-    # M4 sets the loop gain: its gm/ID is found so that Re Zin at 1 MHz, predicted at tt,
-    # 27 C, nominal supply and VDAC, meets the tt target (Lf rises as (gm/ID)4 falls).
+
+    # Find M4 gm/ID for Re Zin target
     set lm4 [dict get $sp l_m4_um]
     set draft [dict create block input_stage params {} devices $devs]
     set target [dict get $sp zin_target_ohm]
@@ -369,12 +361,13 @@ proc ::input_stage::first_cut {sp} {
                     pbias {MIBD MIB MPC} input {M1} follower {M4}}]
 }
 
-# A size for the file: 4 significant digits, no float residue (9.450000000000001 -> 9.45).
+# Round size to 4 significant digits
 proc ::input_stage::num {v} {
     return [format %.4g $v]
 }
 
-# M4 at gm/ID G4 (1/V): carries k*IB with its source at Vx = VDAC - VGS4, so VSB = Vx.
+# Size M4 for k*IB at gm/ID g4
+# Its source Vx = VDAC - VGS4 is also its VSB, so Vx is iterated.
 proc ::input_stage::m4_device {corner temp l g4 vdd vdac k ib wfmax} {
     variable nmos
     set vx [expr {$vdac - 1.0}]
@@ -387,7 +380,7 @@ proc ::input_stage::m4_device {corner temp l g4 vdd vdac k ib wfmax} {
     return [device $nmos vdd vdac x vss [split_width [expr {$k * $ib / [dict get $r4 idw]}] $wfmax] $l]
 }
 
-# Re Zin(1 MHz) minus the tt target with M4 at gm/ID G4: the function the first cut bisects.
+# Get Re Zin error with M4 at g4
 proc ::input_stage::_f_gmid4 {sp draft corner temp vdd vdac k ib wfmax g4} {
     dict set draft devices M4 [m4_device $corner $temp [dict get $sp l_m4_um] $g4 $vdd $vdac $k $ib $wfmax]
     set op [solve_op $draft $corner $temp $vdd [expr {$ib / [dict get $sp n_ibd]}] $vdac]
@@ -395,7 +388,7 @@ proc ::input_stage::_f_gmid4 {sp draft corner temp vdd vdac k ib wfmax g4} {
     return [expr {[dict get $fig zin_re] - [dict get $sp zin_target_ohm]}]
 }
 
-# Write sizes.tcl (generated; the format ::spec::load_sizes reads).
+# Write sizes.tcl
 proc ::input_stage::write_sizes {sizes file} {
     set fh [open $file.tmp w]
     puts $fh "# Generated by `tool/abs size input_stage` from specs/input_stage.tcl; do not edit."
@@ -424,9 +417,8 @@ proc ::input_stage::write_sizes {sizes file} {
 
 # ---------------------------------------------------------------- evaluation
 
-# Figures of one sizing at one corner, temperature, supply and bias sink, at each
-# VDAC step from 0 to vdd: a list of dicts with vdac, ok (0 when the operating point
-# has no solution or a device leaves saturation), why, vin, lf, zin_mag, zin_re.
+# Sweep VDAC from 0 to vdd
+# A step is not ok when its operating point has no solution or a device leaves saturation.
 proc ::input_stage::sweep {sizes sp corner temp vdd ibs} {
     set step [dict get $sp vdac_step_v]
     set f [dict get $sp f_zin_hz]
@@ -455,8 +447,8 @@ proc ::input_stage::sweep {sizes sp corner temp vdd ibs} {
     return $rows
 }
 
-# Widest contiguous Vin span of a sweep where a step is ok, |Zin| <= zmax, Re Zin > 0
-# and Lf <= lfmax. Returns {span vlo vhi}; {0 {} {}} when no step qualifies.
+# Find widest good Vin span
+# A step is good when it is ok and has |Zin| <= zmax, Re Zin > 0 and Lf <= lfmax.
 proc ::input_stage::span {rows zmax lfmax} {
     set best {0 {} {}}
     set lo {}
@@ -475,7 +467,7 @@ proc ::input_stage::span {rows zmax lfmax} {
     return $best
 }
 
-# Corners whose tables are built for both devices at temperature temp.
+# List corners with both tables built
 proc ::input_stage::corners_built {temp} {
     variable nmos
     variable pmos
@@ -491,14 +483,15 @@ proc ::input_stage::fmt {v fmt} {
     return [format $fmt $v]
 }
 
-# `tool/abs size input_stage`: the first cut from the specification, its predicted
-# figures, then designs/input_stage/sizes.tcl and sizing.md.
+# Size input_stage
 proc ::input_stage::size {} {
     set sp [load_spec]
     puts "size input_stage: first cut at tt, 27 C from [file tail [specfile]]"
     set sizes [first_cut $sp]
     write_sizes $sizes [sizesfile]
     set sizes [::spec::load_sizes [sizesfile]]
+
+    # Predict nominal point
     set ib [dict get $sp ib_a]
     set n [dict get $sp n_ibd]
     set vnom [dict get $sp vdac_nom_v]
@@ -507,6 +500,8 @@ proc ::input_stage::size {} {
     set fig [figures $op $f]
     puts [format "size input_stage: tt 27 C %.1f V, VDAC %.2f V: Vin %.3f V, Lf %.4f, |Zin(1 MHz)| %.1f ohm" \
               [dict get $sp vdd_nom_v] $vnom [dict get $op vin] [dict get $fig lf] [dict get $fig zin_mag]]
+
+    # Sweep built corners
     set evals {}
     foreach temp {27 -40 85} {
         foreach c [corners_built $temp] {
@@ -518,6 +513,7 @@ proc ::input_stage::size {} {
             }
         }
     }
+
     write_sizing_md $sp $sizes $op $fig $evals [file join $::abs::root designs input_stage sizing.md]
 }
 
@@ -527,10 +523,10 @@ proc ::input_stage::write_sizing_md {sp sizes op fig evals file} {
     set fh [open $file.tmp w]
     puts $fh "<!-- Generated by `tool/abs size input_stage` from specs/input_stage.tcl; do not edit. -->"
     puts $fh "# input_stage: first-cut sizing\n"
-    puts $fh "Predicted from the gm/ID tables with the full equations of the architecture, section 1.1"
-    puts $fh "(Lf and Rin with every gds, M4's source conductance gm4 + gmb4 + gds4, node voltages"
-    puts $fh "solved at each VDAC step, the poles of n2 and x at 1 MHz). These are the tool's"
-    puts $fh "predictions, not simulations; signoff's benches judge the extracted layout.\n"
+    puts $fh "Predicted from the gm/ID tables with the full loop equations, with every gds in Lf and"
+    puts $fh "Rin, M4's source conductance gm4 + gmb4 + gds4, the node voltages solved at each VDAC"
+    puts $fh "step and the poles of n2 and x at 1 MHz. These are the tool's predictions, not"
+    puts $fh "simulations. The signoff benches judge the extracted layout.\n"
     set p [dict get $sizes params]
     puts $fh "## Design point\n"
     puts $fh [format "IB %.0f uA, MIB : MIBD = %d, k = %.3f (M3 : M2), copy ratios c = %.3f / %.3f / %.3f (HG / LG / TRIG), M2 of %d mirror units." \
@@ -559,9 +555,10 @@ proc ::input_stage::write_sizing_md {sp sizes op fig evals file} {
                   [dict get $fig lf] [dict get $fig rin] [dict get $fig zin_mag] [expr {[dict get $fig fp_n2] / 1e6}] [expr {[dict get $fig cn2] * 1e12}]]
     puts $fh [format "Supply current at this point (IB, M3, MIBD, cascode bias, copies): %.1f uA.\n" [expr {[dict get $op itot] * 1e6}]]
     puts $fh "## Over corners and the VDAC span\n"
-    puts $fh "Each line: a corner and temperature, the supply, IB nominal or at -[expr {round([dict get $sp ib_tol] * 100)}] %;"
-    puts $fh "at the nominal VDAC the predicted Lf and |Zin(1 MHz)|; the widest contiguous Vin span with"
-    puts $fh "|Zin| <= $zmax ohm, Re Zin > 0, Lf <= $lfmax and every device saturated; the Lf range over that span.\n"
+    puts $fh "Each row gives a corner and temperature, the supply and IB, nominal or"
+    puts $fh "[expr {round([dict get $sp ib_tol] * 100)}] % low, with the predicted Lf and |Zin(1 MHz)| at the nominal VDAC. The span"
+    puts $fh "is the widest contiguous Vin span with |Zin| <= $zmax ohm, Re Zin > 0, Lf <= $lfmax and every"
+    puts $fh "device saturated, and the Lf range is taken over that span.\n"
     puts $fh "| corner | temp (C) | vdd (V) | IB | Lf at VDAC nom | \\|Zin\\| at VDAC nom (ohm) | span (V) | Vin from .. to (V) | Lf over span | row 1 | row 2 |"
     puts $fh "|---|---|---|---|---|---|---|---|---|---|---|"
     set built {}
@@ -598,9 +595,9 @@ proc ::input_stage::write_sizing_md {sp sizes op fig evals file} {
         }
     }
     if {[llength $missing]} {
-        puts $fh "\nNot evaluated, no gm/ID tables built there yet: [join $missing {, }]."
-        puts $fh "The first cut is sized at tt only; rows 1 and 2 at the other corners are judged by"
-        puts $fh "signoff on the extracted layout, and the sizing over corners is a later step of the plan."
+        puts $fh "\nNot evaluated because no gm/ID tables are built there yet: [join $missing {, }]."
+        puts $fh "The first cut is sized at tt only. Signoff judges row 1 at every corner on the extracted"
+        puts $fh "layout. Row 2 has no tuning bench yet, and the sizing over corners is not built yet."
     }
     close $fh
     file rename -force $file.tmp $file
@@ -608,9 +605,9 @@ proc ::input_stage::write_sizing_md {sp sizes op fig evals file} {
 
 # ---------------------------------------------------------------- benches
 
-# `tool/abs benches input_stage`: the decks that signoff runs, in build/benches/.
-# Each deck names the kit's models and the schematic netlist so it also runs alone;
-# signoff drops both and puts in its corner's models and the extracted netlist.
+# Write bench decks
+# Each deck names the kit's models and the schematic netlist, so it also runs alone.
+# Signoff replaces both with its corner's models and the extracted netlist.
 proc ::input_stage::benches {} {
     set sp [load_spec]
     set sizes [::spec::load_sizes [sizesfile]]
@@ -624,9 +621,8 @@ proc ::input_stage::benches {} {
     puts "benches input_stage: wrote build/benches/zin.spice"
 }
 
-# Common part of every input_stage bench: the block, its supply, VDAC, the ideal bias
-# sink that stands in for bias_ref, and the copy outputs held at vdd/2 (the next
-# stage's input).
+# Write common bench lines
+# The copy outputs are held at vdd/2, the level of the next stage's input.
 proc ::input_stage::dut_lines {ibsink vdac} {
     return [format {.lib cornerMOShv.lib mos_tt
 .include ../netlist/input_stage.spice
@@ -635,7 +631,7 @@ proc ::input_stage::dut_lines {ibsink vdac} {
 Xdut in vdac ib hg lg trig vdd 0 input_stage
 Vdd vdd 0 {vdd}
 Vdac vdac 0 {vdac_nom}
-* ideal sink of IB/n on ib, in place of bias_ref (architecture 1.1, block-level benches)
+* Sink IB/n from ib in place of bias_ref
 Iib ib 0 {ib_sink}
 Vhg hg 0 {vdd/2}
 Vlg lg 0 {vdd/2}
@@ -643,32 +639,30 @@ Vtrig trig 0 {vdd/2}
 } $ibsink $vdac]
 }
 
-# Row 1 and the stability row. Prints zin_1mhz_ohm (|Zin| at 1 MHz, negative when
-# Re Zin at 10 kHz <= 0) and settled (1 when the HG current stays within 1 % of its
-# peak excursion from 2 us to 2.5 us after a 1 uA, 10 ns pulse into in with 100 pF there;
-# half a microsecond of watching shows a ring of 2 MHz or faster).
+# Write zin deck
+# zin_1mhz_ohm is |Zin| at 1 MHz, negated when Re Zin at 10 kHz is not positive. settled
+# is 1 when the HG current stays within 1 % of its peak excursion from t2 to t3, a 0.5 us
+# window that shows any ring of 2 MHz or faster.
 proc ::input_stage::zin_deck {ibsink vdac} {
     set text "* zin: input impedance at 1 MHz and settling of input_stage\n"
     append text "* Generated by `tool/abs benches input_stage` from specs/input_stage.tcl and designs/input_stage/sizes.tcl; do not edit.\n"
     append text [dut_lines $ibsink $vdac]
     variable zin_pulse
     set t [zin_times]
-    # times in us, written with their unit; the run stops 8 ns after the reading ends
+    # Add quiet window and stop time in us
     dict set t q0 0.1
     dict set t q1 [expr {[dict get $t t0] - 0.05}]
     dict set t stop [expr {[dict get $t t3] + 0.008}]
     set map [list @width@ [format %gn [expr {[dict get $zin_pulse width] * 1e3}]]]
     dict for {k v} $t { lappend map @$k@ [format %.4gu $v] }
-    append text [string map $map {* test current into in: 1 A ac for Zin, and the sensor pulse of 1 uA for @width@ at @t0@
+    append text [string map $map {* Drive in with 1 A ac and a 1 uA pulse of @width@ at @t0@
 Iin 0 in dc 0 ac 1 pulse(0 1u @t0@ 1n 1n @width@ 1)
-* a time point exactly 2 us after the pulse ends (@t1@), where the residue is read
+* Force a time point 2 us after the pulse end at @t1@, where the residue is read
 Vmark mark 0 pulse(0 1 @t2@ 1n 1n 10n 1)
 Rmark mark 0 1k
-* sensor capacitance, 1 aF for the ac run and 100 pF for the pulse
+* Set sensor capacitance, 1 aF for ac and 100 pF for the pulse
 Csipm in 0 1e-18
-* the HG excursion is about 0.1 uA on 50 uA, its 1 % about 1 nA: reltol 1e-4 (not ngspice's
-* 1e-3) keeps the settled residue at about 1 pA on the extracted stage; a latching loop
-* (M4 narrowed) took 66 s at tt extracted, where reltol 1e-5 with 20 ns steps took 200 s
+* Tighten reltol to 1e-4 because the 1 % settling limit is only about 1 nA.
 .options reltol=1e-4 abstol=1e-12 vntol=1e-6
 .control
 set num_threads=1
@@ -683,15 +677,14 @@ else
 end
 print zin_1mhz_ohm
 alter Csipm = 100p
-* steps of at most 2 ns: with longer steps the integration error of a slow tail reached
-* the 1 % the row allows (a stage at Lf 1.06 read 1.2 % at 20 ns and 0.64 % at 2 ns)
+* Limit steps to 2 ns because longer steps let the integration error of a slow tail reach 1 %.
 tran 0.2n @stop@ 0 2n
 let ihg = -i(vhg)
 meas tran i0 avg ihg from=@q0@ to=@q1@
 let dev = abs(ihg - i0)
 meas tran peak max dev from=@t0@ to=@t2@
 meas tran resid max dev from=@t2@ to=@t3@
-* no excursion at all is no settling: the pulse must move HG by at least 10 nA
+* Count an HG excursion under 10 nA as not settled
 if peak > 10n
   if resid <= 0.01 * peak
     let settled = 1

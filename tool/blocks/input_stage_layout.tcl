@@ -1,42 +1,49 @@
-# input_stage layout: Magic Tcl from designs/input_stage/sizes.tcl, then
-# build/gds/input_stage.gds (architecture, sections 1.1 and 5). The devices come from the
-# kit's generators; ::magic::array_block places them as units in bands and wires them.
+# input_stage layout
 namespace eval ::input_stage {
-    # Bands of the floorplan, bottom to top, each a list of columns side by side, a
-    # column one or more of the sizes' layout groups (their units in one block of
-    # rows): one n-well per pmos bulk net (the bias pmos on vdd, M1 on its own source
-    # `in`), nmos over the substrate. The mirror sits next to M1 so that n2 is short;
+    # Set the floorplan's bands, bottom to top
+    # A band lists columns side by side, and a column holds one or more layout groups of
+    # the sizes file, their units in one block of rows. Each pmos bulk net gets its own
+    # n-well band, one on vdd for the bias pmos and one on `in`, M1's own source.
+    # The nmos stand on the substrate. The mirror sits next to M1 to keep n2 short, and
     # the cascodes and the follower share the column beside the mirror's two rows.
     variable layout_bands {
         {pbias}
         {mirror {cascode follower}}
         {input}
     }
-    # Rows fixed by the floorplan (architecture 5: the mirror array in two rows);
-    # other groups take as many rows as keep their band within the block's width.
+
+    # Fix the mirror array at two rows
+    # Other groups take as many rows as keep their band within the block's width.
     variable layout_rows {mirror 2}
-    # Nets that carry the input current IB (up to 0.6 mA), and x with the feedback
-    # current: their tracks are 1 um wide.
+
+    # The nets that carry the input current IB (up to 0.6 mA), and x with the feedback
+    # current, get 1 um wide tracks.
     variable layout_wide {in 1.0 n2 1.0 vdd 1.0 vss 1.0 x 1.0}
-    # Each row's sources on its well net (vss under the mirror, vdd under the bias
-    # pmos, in under M1) land on a bus over the row's tie: Metal1, Metal2 and Metal3
-    # with vias all along; heights in um. Zin takes the in path's resistance in
-    # series (0.3 ohm is 1 % of 30 ohm), so its bus is the tallest and its trunk
-    # the one next to the array (the last here); the mirror's sources must see one vss.
+
+    # Set bus heights, um
+    # A row's sources on its well net (vss under the mirror, vdd under the bias pmos,
+    # in under M1) land on a bus of Metal1, Metal2 and Metal3 over the row's tie, so that
+    # the mirror's sources see one vss. The resistance of the in path adds to Zin in
+    # series, and 0.3 ohm is already 1 % of 30 ohm. The in bus is therefore the tallest
+    # and comes last, which puts its trunk next to the array.
     variable layout_bus {vdd 2.0 vss 2.0 in 4.0}
-    # Trunks of the bus nets, um: the paths from the buses to the pins.
+
+    # Set trunk widths of the bus nets, um
     variable layout_trunk {vss 3.0 vdd 2.0 in 4.0}
-    # Kelvin taps: the gates on n2 (M2, M3, the copies) and on x (M1) carry no
-    # current, so they go on their own tracks and meet the net at one column of the
-    # device named: the diode M2 and the follower M4's source. A drop along the
-    # wires that carry current (M1 drains to M2, M4 to M3) then moves no gate.
+
+    # Kelvin-tap n2 and x
+    # The gates on n2 (M2, M3 and the copies) and on x (M1) carry no current, so they get
+    # their own tracks and meet their net at one column of the device named, the diode
+    # M2 for n2 and the follower M4 at its source for x. A drop along the wires that
+    # carry current (M1 drains to M2, M4 to M3) then moves no gate.
     variable layout_sense {n2 M2 x M4}
-    # The substrate net: every nmos bulk, and the one ground.
+
+    # Name the substrate net, every nmos bulk and the one ground
     variable layout_sub vss
 }
 
-# tool/abs layout input_stage. The optional arguments let the tests write elsewhere:
-# SIZES (designs/input_stage/sizes.tcl), RUNDIR (build/layout/input_stage), GDSDIR (build/gds).
+# Draw the block and write its GDS
+# The optional arguments let a test draw other sizes into other directories.
 proc ::input_stage::layout {{sizes ""} {rundir ""} {gdsdir ""}} {
     variable layout_bands
     variable layout_wide
@@ -55,7 +62,7 @@ proc ::input_stage::layout {{sizes ""} {rundir ""} {gdsdir ""}} {
     set devices [dict get $sz devices]
     set groups [dict get $sz groups]
 
-    # Every device in exactly one group, every group in one band.
+    # Check devices against groups and groups against bands
     set seen {}
     dict for {gname members} $groups {
         foreach name $members {
@@ -75,9 +82,9 @@ proc ::input_stage::layout {{sizes ""} {rundir ""} {gdsdir ""}} {
         if {![dict exists $groups $gname]} { error "the floorplan names group '$gname', which $sizes does not have" }
     }
 
-    # Bands of units; rows chosen to keep each band within the target width. A band
-    # that can't fit it (the mirror in its fixed rows) sets the block's width, and
-    # the other bands then take as few rows as fit that width.
+    # Fit the bands' rows to the block width
+    # A band that can't fit the target width (the mirror in its fixed rows) sets the
+    # block's width, and the other bands then take as few rows as fit that width.
     set width [layout_target_width $devices]
     set grouped {}
     foreach band $layout_bands {
@@ -107,11 +114,13 @@ proc ::input_stage::layout {{sizes ""} {rundir ""} {gdsdir ""}} {
         lappend bands [dict create kind $kind groups [layout_fit_rows $grps $width]]
     }
 
+    # Draw the array
     set pins [dict get $sz pins]
     ::magic::begin $cell "tool/abs layout $cell"
     set res [::magic::array_block [dict create top $cell bands $bands sub $layout_sub \
         pins $pins wide $layout_wide bus $layout_bus trunk $layout_trunk sense $layout_sense]]
 
+    # Write the script and run Magic
     file mkdir $rundir $gdsdir
     set gds [file normalize [file join $gdsdir $cell.gds]]
     file delete -force $gds
@@ -130,7 +139,8 @@ proc ::input_stage::layout {{sizes ""} {rundir ""} {gdsdir ""}} {
     return $res
 }
 
-# One unit per drawn instance: a device of m instances gives m units of nf fingers.
+# Make one unit per drawn instance
+# A device of m instances gives m units of nf fingers.
 proc ::input_stage::layout_units {devices names} {
     set units {}
     foreach name $names {
@@ -146,14 +156,16 @@ proc ::input_stage::layout_units {devices names} {
     return $units
 }
 
-# The drawing order of a group's units, row 0 first: the one place a common-centroid
-# order or row-end dummies will go. Now: as sizes.tcl lists the devices.
+# Order a group's units, row 0 first
+# The units keep the order in which sizes.tcl lists the devices. A common-centroid order
+# or row-end dummies would be set here.
 proc ::input_stage::layout_order {group units} {
     return $units
 }
 
-# Target width of the block, um: routing channels about double the diffusion area, and
-# the block is to be near square; never narrower than its widest unit.
+# Estimate the block's target width, um
+# The routing channels about double the diffusion area, and the block should be near
+# square but no narrower than its widest unit.
 proc ::input_stage::layout_target_width {devices} {
     set area 0.0
     set widest 0.0
@@ -165,10 +177,11 @@ proc ::input_stage::layout_target_width {devices} {
     return [expr {max($widest, sqrt(2.0 * $area))}]
 }
 
-# Rows of each group in a band. Groups named in layout_rows keep theirs; the band then
-# takes the fewest rows R (at least the fixed ones) at which it fits the target width,
-# each other group getting rows up to R, the widest first. When no R fits, the band
-# takes the R with the least width times rows.
+# Choose each group's rows in a band
+# Groups named in layout_rows keep their rows. The band then takes the fewest rows R, at
+# least the fixed ones, at which it fits the target width, and each other group gets up
+# to R rows, the widest first. When no R fits, the band takes the R with the least
+# width times rows.
 proc ::input_stage::layout_fit_rows {grps width} {
     variable layout_rows
     set fixed {}
@@ -199,8 +212,9 @@ proc ::input_stage::layout_fit_rows {grps width} {
     return $best
 }
 
-# Rows of the free groups at band rows R: one each, then one more for the widest
-# free group until the band fits WIDTH or every free group has min(R, units) rows.
+# Add rows to the widest free group
+# Every free group starts at one row, and the widest gets one more until the band fits
+# the width or every free group has min(r, units) rows.
 proc ::input_stage::layout_fill_rows {grps fixed width r} {
     while 1 {
         lassign [layout_band_size $grps] w h
@@ -224,7 +238,7 @@ proc ::input_stage::layout_fill_rows {grps fixed width r} {
     return $grps
 }
 
-# Width (um) and rows of a band of groups side by side.
+# Measure a band's width (um) and rows
 proc ::input_stage::layout_band_size {grps} {
     set w 0.0
     set h 0
@@ -251,7 +265,8 @@ proc ::input_stage::layout_group_width {g} {
     return $w
 }
 
-# PATH relative to DIR (both absolute), so the generated script names no machine path.
+# The path is made relative to the run directory, so that the generated script names
+# no machine path.
 proc ::input_stage::layout_relpath {path dir} {
     set p [file split [file normalize $path]]
     set d [file split [file normalize $dir]]

@@ -1,16 +1,14 @@
-# input_stage schematic: designs/input_stage/input_stage.sch and .sym from sizes.tcl,
-# then the netlist build/netlist/input_stage.spice that LVS compares (architecture, 4).
+# input_stage schematic
 namespace eval ::input_stage {
-    # Pin directions (architecture 1.1, pin table); a pin not named here is inout.
+    # Set pin directions, inout by default
     variable schem_pin_dirs {
         in in  vdac in  ib inout  hg out  lg out  trig out  vdd inout  vss inout
     }
-    # Sides of the inout pins on the block symbol: supplies top and bottom.
+    # Put supplies on top and bottom of symbol
     variable schem_pin_sides {vdd top vss bottom}
-    # Rows of the drawing, top to bottom, by the sizes' groups: pmos bias under vdd,
-    # then the common gate and the follower, the copies' cascodes, the mirror over vss.
-    # Each row: its groups, left to right, and its title. A group not listed here gets
-    # a row of its own at the bottom.
+    # Order drawing rows from vdd down to vss
+    # Each row lists its groups from left to right and its title. A group not listed here
+    # gets a row of its own at the bottom.
     variable schem_rows {
         {pbias            {pmos bias: the diode on ib, IB into in, the feed of the cascode bias}}
         {{input follower} {M1 common gate, bulk on its source; M4 follower, sets the gate of M1}}
@@ -23,9 +21,8 @@ namespace eval ::input_stage {
     }
 }
 
-# tool/abs schematic input_stage. The optional arguments let the tests write elsewhere:
-# SIZES (designs/input_stage/sizes.tcl), SCHDIR (designs/input_stage), NETDIR (build/netlist),
-# PICDIR (build/xschem; "" for no picture).
+# Draw schematic and netlist
+# The tests pass their own SIZES, SCHDIR, NETDIR and PICDIR, and PICDIR "" skips the picture.
 proc ::input_stage::schematic {{sizes ""} {schdir ""} {netdir ""} {picdir "default"}} {
     set root $::abs::root
     if {$sizes eq ""}  { set sizes [file join $root designs input_stage sizes.tcl] }
@@ -54,7 +51,7 @@ proc ::input_stage::schematic {{sizes ""} {schdir ""} {netdir ""} {picdir "defau
     return $net
 }
 
-# The writer's SPEC from the sizes dict.
+# Build writer spec from sizes
 proc ::input_stage::schem_spec {sz sizes} {
     variable schem_pin_dirs
     variable schem_pin_sides
@@ -85,7 +82,7 @@ proc ::input_stage::schem_spec {sz sizes} {
         dict set devices $name [dict merge $d $mos]
     }
 
-    # Rows from the groups, in the drawing's order; then any other group; then strays.
+    # Check groups
     set groups [dict get $sz groups]
     set seen {}
     dict for {g names} $groups {
@@ -99,6 +96,8 @@ proc ::input_stage::schem_spec {sz sizes} {
             dict set seen $name $g
         }
     }
+
+    # Build rows in drawing order
     set rows {}
     set done {}
     foreach r $schem_rows {
@@ -132,7 +131,7 @@ proc ::input_stage::schem_spec {sz sizes} {
         pins $pins devices $devices rows $rows]
 }
 
-# A path for a generated file's header: relative to the repository when inside it.
+# Make path relative to repository
 proc ::input_stage::schem_relpath {file} {
     set f [file normalize $file]
     set r [file normalize $::abs::root]
@@ -142,8 +141,8 @@ proc ::input_stage::schem_relpath {file} {
     return [file tail $f]
 }
 
-# The netlist must hold the sizes: ports in pin order, each device with its nets, model,
-# w = wf*nf, l, ng = nf and m. xschem dropping or renaming anything fails the command.
+# Check netlist against sizes
+# A device that xschem drops or renames fails the command.
 proc ::input_stage::schem_check {net sz sizes} {
     set block [dict get $sz block]
     set got [::xschem::read_subckt $net $block]

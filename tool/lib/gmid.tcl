@@ -1,39 +1,35 @@
-# gm/ID tables (architecture, section 3.1): one ngspice run per device, corner, temperature
-# and L writes build/gmid/DEV/CORNER_TEMP/L<L>/table.tsv; the lookup reads them once per
-# load and interpolates ln(ID/W), the ratios to ID and the per-width capacitances linearly
-# in VGS, VDS, VSB and ln L. Outside the grid is an error, never a clamp.
+# gm/ID tables and lookup
 namespace eval ::gmid {
     variable devices {sg13_hv_nmos sg13_hv_pmos}
     variable corners {tt ss ff sf fs}
-    # L grid in um; the first is lmin, the valid minimum stated in cornerMOShv.lib.
+    # Start each L grid in um at lmin, the smallest L that cornerMOShv.lib allows.
+    # Include L 0.5 um because ID changes too steeply below 0.6 um for one step in ln L.
     variable lengths {
         sg13_hv_nmos {0.45 0.5 0.6 0.8 1 1.5 2 3 5 10}
         sg13_hv_pmos {0.4 0.5 0.6 0.8 1 1.5 2 3 5 10}
     }
-    # 0.5 um is added to the architecture's L list: between lmin and 0.6 um the drain current
-    # of the nmos moves so steeply with L that a linear step in ln L errs by up to 17 %.
-    # |VGS| start, stop, step in V; |VDS| and |VSB| points in V (design review F6: the
-    # follower M4 reaches VSB 2.2 V and VDS 3.1 V at 3.3 V, more at 3.6 V).
+    # Set |VGS| as start, stop and step, |VDS| and |VSB| as points, in V. Extend VDS to
+    # 3.6 V and VSB to 3.0 V because the follower M4 reaches VSB 2.2 V and VDS 3.1 V at
+    # VDD 3.3 V, and more at 3.6 V.
     variable vgs_grid {0 3.6 0.025}
     variable vds_grid {0.1 0.2 0.5 1.0 1.65 2.4 3.0 3.6}
-    # |VSB| in 0.1 V steps, not the architecture's 0.5 V: VT bends with VSB, and a 0.5 V step
-    # put ln(ID/W) 16 % (nmos) and 31 % (pmos) off mid-step in weak inversion at tt, 27 C,
-    # L 1.2 um; 0.1 V brings that to about 0.7 % and 1.2 % (the error goes as the step squared).
+    # Step |VSB| by 0.1 V because VT bends with VSB. Interpolated linearly, a 0.5 V step put
+    # ln(ID/W) 16 % (nmos) and 31 % (pmos) off mid-step in weak inversion.
     variable vsb_grid {0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8 1.9 2.0 2.1 2.2 2.3 2.4 2.5 2.6 2.7 2.8 2.9 3.0}
-    # One device of W = 10 um, one finger; the lookup divides by W.
+    # Simulate one finger of W 10 um
     variable w_um 10
     variable columns {vgs vds vsb id gm gmb gds cgg cgs cgd vth vdsat}
-    # Bumped when the deck or the columns change, so an old table is refused, not misread.
+    # Bump the format when the deck or the columns change, so that old tables are refused.
     variable format 1
-    # ln() guard: an ID/W below this (deep off, or <= 0 from rounding) is taken as this, in
-    # ln(ID/W) and in the ratios to ID. The models give ~1e-24 A/um at VGS 0, VSB 3 V.
+    # Raise an ID/W below this to it before the log and the ratios to ID, because ID can
+    # round to 0 or below. The models give about 1e-24 A/um at VGS 0, VSB 3 V.
     variable idw_floor 1e-30
-    # Quantities kept per point, in this order, for the interpolation.
+    # Quantities per point
     variable nq 9
-    # Where the tables are; tests point it elsewhere.
+    # Table folder, empty for build/gmid
     variable dir {}
     # Caches: D(file) flat data, G(file) grid, P(file) gm/ID peak index per VGS column,
-    # F(dev,corner,temp,L index) file, LN(dev) ln L grid.
+    # F(dev,corner,temp,L index) file, LN(dev) ln L grid
     variable D
     variable G
     variable P
@@ -41,14 +37,14 @@ namespace eval ::gmid {
     variable LN
 }
 
-# The tables' folder: ::gmid::dir, else build/gmid of the work tree.
+# Return ::gmid::dir or build/gmid
 proc ::gmid::base {} {
     variable dir
     if {$dir ne ""} { return $dir }
     return [file join $::abs::root build gmid]
 }
 
-# A number as it appears in folder names and headers: 1.0 -> 1, -40.0 -> -40.
+# Format numbers for names and headers (1.0 -> 1)
 proc ::gmid::fmt {v} {
     return [format %g $v]
 }
@@ -58,7 +54,7 @@ proc ::gmid::table_file {dev corner temp l {base {}}} {
     return [file join $base $dev [::gmid::fmt_ct $corner $temp] L[::gmid::fmt $l] table.tsv]
 }
 
-# 1 when every L table of DEV at CORNER and TEMP is built (no file is read).
+# Check that every L table exists
 proc ::gmid::available {dev corner temp} {
     variable lengths
     if {![dict exists $lengths $dev]} { return 0 }
@@ -72,7 +68,7 @@ proc ::gmid::fmt_ct {corner temp} {
     return ${corner}_[::gmid::fmt $temp]
 }
 
-# The VGS points of a {start stop step} grid.
+# Expand a start stop step grid
 proc ::gmid::vgs_points {g} {
     lassign $g v0 v1 dv
     set n [expr {int(round(($v1 - $v0) / $dv)) + 1}]
@@ -106,11 +102,11 @@ proc ::gmid::check_args {dev corner temp l} {
 }
 
 # ---------------------------------------------------------------------------------------
-# Building one table
+# Build one table
 
-# The ngspice deck of one table run. VGS is the dc sweep; VDS and VSB are set with `alter`
-# between sweeps, since the VDS points are not evenly spaced as dc's outer sweep needs.
-# The source sits at 0 V; the pmos is driven with negative VGS, VDS and positive VB.
+# Write one table's deck. Set VDS and VSB with `alter` between the dc sweeps of VGS,
+# because dc's outer sweep needs evenly spaced points and the VDS points are not. The pmos
+# is driven with negative VGS and VDS and positive VB, the source at 0 V.
 proc ::gmid::deck {dev corner temp l vgs_g vds_l vsb_l cmd} {
     variable w_um
     set sg [expr {$dev eq "sg13_hv_pmos" ? -1 : 1}]
@@ -151,10 +147,8 @@ proc ::gmid::deck {dev corner temp l vgs_g vds_l vsb_l cmd} {
     return $t
 }
 
-# Run one table: ngspice in DIR/DEV/CORNER_TEMP/L<L>/, then table.tsv there, written under
-# a temporary name and renamed, so a failed run leaves no table. Options: -dir, -vgs
-# {start stop step}, -vds LIST, -vsb LIST, -cmd (the command named in the header).
-# Returns the table's path.
+# Build DIR/DEV/CORNER_TEMP/L<L>/table.tsv and return its path. The options are -dir,
+# -vgs {start stop step}, -vds LIST, -vsb LIST and -cmd, the command named in the header.
 proc ::gmid::build_table {dev corner temp l args} {
     variable vgs_grid
     variable vds_grid
@@ -179,7 +173,7 @@ proc ::gmid::build_table {dev corner temp l args} {
     set deck [::gmid::deck $dev $corner $temp $l [dict get $o -vgs] $vds_l $vsb_l [dict get $o -cmd]]
     ::ngspice::run_deck $rundir $deck
 
-    # One wrdata block per (VSB, VDS), in the deck's order, each the whole VGS sweep.
+    # Read one sweep per VSB and VDS
     set raw [file join $rundir sweep.dat]
     set blocks [::ngspice::read_wrdata $raw]
     set nblk [expr {[llength $vsb_l] * [llength $vds_l]}]
@@ -199,15 +193,15 @@ proc ::gmid::build_table {dev corner temp l args} {
             }
             foreach row $rows vgs $vgs_l {
                 lassign $row - vg vd vb ids gm gmb gds cgg cgs cgd cgsol cgdol cgbov vth vdss
-                # The grid voltages as ngspice applied them; a mismatch means a misread sweep.
+                # Check applied grid voltages
                 foreach {got want what} [list [expr {$sg * $vg}] $vgs VGS [expr {$sg * $vd}] $vds VDS [expr {-$sg * $vb}] $vsb VSB] {
                     if {abs($got - $want) > 1e-6} {
                         error "ngspice output $raw: sweep $b has $what $got V where $want V is due"
                     }
                 }
-                # PSP reports the pmos in magnitudes already (ids, vgs, vth > 0). The gate
-                # capacitances it reports are intrinsic; the table holds the totals a circuit
-                # sees, with the gate-source, gate-drain and gate-bulk overlaps added.
+                # PSP reports the pmos in magnitudes already. Add the overlaps cgsol,
+                # cgdol and cgbov to its intrinsic gate capacitances, because a circuit
+                # sees the totals.
                 lappend lines [format $rowfmt $vgs $vds $vsb $ids $gm $gmb $gds \
                     [expr {$cgg + $cgsol + $cgdol + $cgbov}] [expr {$cgs + $cgsol}] \
                     [expr {$cgd + $cgdol}] $vth $vdss]
@@ -237,18 +231,19 @@ proc ::gmid::build_table {dev corner temp l args} {
     puts $fh [join $h \n]
     puts $fh [join $lines \n]
     close $fh
-    # The table is checked as the lookup will read it before it takes its name.
+    # Check the table with the lookup's reader before it takes its name, so that a failed
+    # run leaves no table.
     if {[catch {::gmid::read_table $tmp} msg]} {
         file delete -force $tmp
         error $msg
     }
     file rename -force $tmp $out
-    # sweep.dat holds nothing the table does not; the deck and log stay for a rerun.
+    # Remove sweep.dat, keep deck and log
     file delete -force $raw
     return $out
 }
 
-# PATH relative to the work tree when it lies inside it.
+# Shorten paths inside the work tree
 proc ::gmid::rel {path} {
     set root [file normalize $::abs::root]
     set path [file normalize $path]
@@ -270,8 +265,7 @@ proc ::gmid::table_cmd {argv} {
 }
 
 # tool/abs tables [--devices LIST] [--corners LIST] [--temps LIST] [--lengths LIST]
-# Runs the tables that are missing, at most $ABS_JOBS (default 2) ngspice at a time, each
-# as its own `tool/abs table` process.
+# Build missing tables, $ABS_JOBS (default 2) at a time
 proc ::gmid::tables_cmd {argv} {
     variable devices
     variable lengths
@@ -318,8 +312,7 @@ proc ::gmid::tables_cmd {argv} {
     }
 }
 
-# Run `tool/abs table` for each argument list in TODO, JOBS at a time; returns the failed
-# ones as "ARGS: first line of the message".
+# Run table processes, return failures
 proc ::gmid::run_jobs {todo jobs} {
     variable run
     array unset run
@@ -369,12 +362,15 @@ proc ::gmid::job_output {fh a} {
 }
 
 # ---------------------------------------------------------------------------------------
-# Reading a table
+# Read a table
 
-# Read and check FILE. Returns a dict: device corner temp l w vgs (start stop step) vds vsb
-# (lists) n (points) floored (points whose ID/W is below the ln() guard) data (flat list,
-# nq values per point: ln(ID/W), gm/ID, gmb/ID, gds/ID, cgg/W, cgs/W, cgd/W, vth, vdsat).
-# Any fault names the file (and the line).
+# Read and check FILE. The dict returned holds these keys:
+#   device corner temp l w  from the header
+#   vgs                     start stop step
+#   vds vsb                 grid points
+#   n                       number of points
+#   floored                 points raised to idw_floor
+#   data                    ln(ID/W) gm/ID gmb/ID gds/ID cgg/W cgs/W cgd/W vth vdsat per point
 proc ::gmid::read_table {file} {
     variable columns
     variable format
@@ -456,9 +452,8 @@ proc ::gmid::read_table {file} {
     set i 0
     set ln $colline
     set body [lrange $lines $colline end]
-    # Fast path: one look for a character no decimal number has (this also refuses nan,
-    # inf and hex), then expr converts each word and fails on a malformed one; only then
-    # is the line taken apart word by word to say which.
+    # Check words one by one only when the body holds a character that no decimal number
+    # has (as in nan, inf or hex) or when expr fails, because that check is slow.
     set badchar [regexp {[^-+.0-9eE\t\n]} [join $body \n]]
     foreach line $body {
         incr ln
@@ -506,7 +501,7 @@ proc ::gmid::read_table {file} {
                 vgs $vgs_g vds $vds_l vsb $vsb_l n $npts floored $floored data $data]
 }
 
-# Fail, naming FILE and line LN, on the first word of F that is not a decimal number.
+# Name the first non-number word
 proc ::gmid::check_words {file ln f} {
     foreach v $f {
         if {![::ngspice::is_number $v]} {
@@ -516,10 +511,9 @@ proc ::gmid::check_words {file ln f} {
 }
 
 # ---------------------------------------------------------------------------------------
-# Lookup
+# Look up
 
-# Load (once) the table of DEV CORNER TEMP at the L grid point IL; returns its file name,
-# the key of the caches D, G and P.
+# Load the table at L index IL once, return its file as cache key
 proc ::gmid::load {dev corner temp il} {
     variable D
     variable G
@@ -560,7 +554,7 @@ proc ::gmid::load {dev corner temp il} {
     set nvgs [llength [::gmid::vgs_points [dict get $t vgs]]]
     set nvds [llength [dict get $t vds]]
     set g [list $v0 $dv $nvgs [dict get $t vds] [dict get $t vsb] $nvds]
-    # All L of one device, corner and temperature share one grid, or ln L cannot be
+    # Require one grid for every L of a corner and temperature, because ln L is
     # interpolated point by point.
     foreach other [array names G] {
         if {[file dirname [file dirname $other]] eq $ct && $G($other) ne $g} {
@@ -568,9 +562,8 @@ proc ::gmid::load {dev corner temp il} {
         }
     }
     set data [dict get $t data]
-    # Tabulated once per load for the inverse lookups: per VGS column (one VDS and VSB) the
-    # index of the gm/ID peak, so that for_gmid searches the strong-inversion side only;
-    # and ID must rise with VGS, so that vgs_for_idw has one answer.
+    # Index the gm/ID peak of each VGS column, where for_gmid starts its search. Require ID
+    # to rise with VGS, so that vgs_for_idw has one answer.
     set lnfloor [expr {log($idw_floor)}]
     set peaks {}
     set ncol [expr {$nvds * [llength [dict get $t vsb]]}]
@@ -586,7 +579,7 @@ proc ::gmid::load {dev corner temp il} {
                 error "gm/ID table $file: ID does not rise with VGS at VGS [expr {$v0 + $k * $dv}] V, VDS [lindex [dict get $t vds] [expr {$c % $nvds}]] V, VSB [lindex [dict get $t vsb] [expr {$c / $nvds}]] V"
             }
             set prev $lnid
-            # A point under the ln() guard has no meaningful gm/ID.
+            # Skip floored points
             if {$gmid > $best && $lnid > $lnfloor} {
                 set best $gmid
                 set kp $k
@@ -601,14 +594,13 @@ proc ::gmid::load {dev corner temp il} {
     return $file
 }
 
-# A header number in the same form as ::gmid::fmt, text left as it is.
+# Format header numbers, keep text
 proc ::gmid::fmt_any {v} {
     if {[::ngspice::is_number $v]} { return [::gmid::fmt $v] }
     return $v
 }
 
-# Where X lies on the rising list AX: index of the cell's lower point and the fraction.
-# Outside is an error naming the axis (NAME, in UNIT). ::gmid::terms does the same inline.
+# Return cell index and fraction of X on axis AX
 proc ::gmid::locate {ax x name unit} {
     set n [expr {[llength $ax] - 2}]
     if {$x < [lindex $ax 0] - 1e-9 || $x > [lindex $ax end] + 1e-9} {
@@ -623,9 +615,10 @@ proc ::gmid::locate {ax x name unit} {
     return [list $i $f]
 }
 
-# The interpolation terms at (L, VDS, VSB), VGS aside. Returns {vg0 dvg nvg TERMS}, the
-# VGS grid and a list of {file weight base}, base being the flat index of that table's
-# VDS-VSB column at VGS index 0. The interpolation is linear in each of ln L, VDS, VSB.
+# Weigh the VGS columns around (L, VDS, VSB) and return {vg0 dvg nvg TERMS}. TERMS holds
+# file, w, base, wv and ws per column, base being its flat index at VGS index 0. w is the
+# weight linear in ln L, VDS and VSB. wv and ws are linear in ln L and VDS and weigh the
+# value and the VSB slope of ln(ID/W) in a cubic Hermite in VSB.
 proc ::gmid::terms {dev corner temp l vds vsb} {
     variable lengths
     variable LN
@@ -647,7 +640,7 @@ proc ::gmid::terms {dev corner temp l vds vsb} {
         set ls [dict get $lengths $dev]
         error "L $l um is outside the table grid [lindex $ls 0] .. [lindex $ls end] um of $dev"
     }
-    # Cells are found inline, not by ::gmid::locate: a proc call costs as much as the search.
+    # Find cells inline, because a call of ::gmid::locate costs as much as the search.
     set il 0
     set nl [expr {[llength $ax] - 2}]
     while {$il < $nl && $x >= [lindex $ax $il+1]} { incr il }
@@ -667,7 +660,7 @@ proc ::gmid::terms {dev corner temp l vds vsb} {
             lappend files [::gmid::load $dev $corner $temp $i1] $fl
         }
     }
-    # Every L of a set has one grid (::gmid::load checks), so VDS and VSB are placed once.
+    # Place VDS and VSB on the shared grid
     lassign $G($fa) vg0 dvg nvg vdsl vsbl nvds
     if {$vds < [lindex $vdsl 0] - 1e-9 || $vds > [lindex $vdsl end] + 1e-9} {
         ::gmid::locate $vdsl $vds VDS V
@@ -687,9 +680,8 @@ proc ::gmid::terms {dev corner temp l vds vsb} {
     if {$fs < 0.0} { set fs 0.0 } elseif {$fs > 1.0} { set fs 1.0 }
     set stride [expr {$nvg * $nq}]
     set c00 [expr {($is * $nvds + $id) * $stride}]
-    # ln(ID/W) is cubic (Hermite) in VSB, with the slope d ln(ID)/d VSB = -gmb/ID that the
-    # model gives at each grid point: VT bends with VSB, and a straight line between VSB
-    # points erred by up to 16 % (nmos) and 31 % (pmos) mid-step in weak inversion.
+    # Make ln(ID/W) a cubic Hermite in VSB with the model's slope -gmb/ID at each grid
+    # point, because VT bends with VSB.
     set h [expr {[lindex $vsbl $is+1] - [lindex $vsbl $is]}]
     set f2 [expr {$fs * $fs}]
     set f3 [expr {$f2 * $fs}]
@@ -697,7 +689,7 @@ proc ::gmid::terms {dev corner temp l vds vsb} {
     set hs0 [expr {$h * ($f3 - 2.0 * $f2 + $fs)}]
     set hv1 [expr {1.0 - $hv0}]
     set hs1 [expr {$h * ($f3 - $f2)}]
-    # Each column: flat base, linear weight, and the Hermite value and slope weights in VSB.
+    # List base, w, wv and ws per column
     set cols [list $c00 [expr {(1.0 - $fd) * (1.0 - $fs)}] [expr {(1.0 - $fd) * $hv0}] [expr {(1.0 - $fd) * $hs0}] \
                   [expr {$c00 + $stride}] [expr {$fd * (1.0 - $fs)}] [expr {$fd * $hv0}] [expr {$fd * $hs0}] \
                   [expr {$c00 + $nvds * $stride}] [expr {(1.0 - $fd) * $fs}] [expr {(1.0 - $fd) * $hv1}] [expr {(1.0 - $fd) * $hs1}] \
@@ -713,9 +705,9 @@ proc ::gmid::terms {dev corner temp l vds vsb} {
     return [list $vg0 $dvg $nvg $terms]
 }
 
-# The nine interpolated quantities (see ::gmid::read_table) at VGS for the TERMS of
-# ::gmid::terms: ln(ID/W) cubic (Hermite) in VGS with the slope gm/ID and in VSB with the
-# slope -gmb/ID, both given by the model at each grid point; the others linear.
+# Interpolate the nine quantities of ::gmid::read_table at VGS for the TERMS of
+# ::gmid::terms. ln(ID/W) is a cubic Hermite in VGS and in VSB, with the model's slopes
+# gm/ID and -gmb/ID at each grid point. The others are linear.
 proc ::gmid::blend {terms vg0 dvg nvg vgs} {
     variable D
     set t [expr {($vgs - $vg0) / $dvg}]
@@ -725,7 +717,7 @@ proc ::gmid::blend {terms vg0 dvg nvg vgs} {
     set ig [expr {int(floor($t))}]
     if {$ig > $nvg - 2} { set ig [expr {$nvg - 2}] } elseif {$ig < 0} { set ig 0 }
     set fg [expr {$t - $ig}]
-    # Hermite weights in VGS: values at both ends, slopes (per VGS step) at both ends.
+    # Compute Hermite weights in VGS
     set g2 [expr {$fg * $fg}]
     set g3 [expr {$g2 * $fg}]
     set ha [expr {2.0 * $g3 - 3.0 * $g2 + 1.0}]
@@ -734,13 +726,13 @@ proc ::gmid::blend {terms vg0 dvg nvg vgs} {
     set sb [expr {$dvg * ($g3 - $g2)}]
     set r0 0.0; set r1 0.0; set r2 0.0; set r3 0.0; set r4 0.0
     set r5 0.0; set r6 0.0; set r7 0.0; set r8 0.0
-    # Spelled out for speed: the sizing calls this some 1e5 times.
+    # Spell out the nine sums, because the sizing calls this some 1e5 times.
     foreach {file w base wv ws} $terms {
         set b [expr {$base + $ig * 9}]
         lassign [lrange $D($file) $b [expr {$b + 17}]] a0 a1 a2 a3 a4 a5 a6 a7 a8 c0 c1 c2 c3 c4 c5 c6 c7 c8
         set wb [expr {$w * $fg}]
         set wa [expr {$w - $wb}]
-        # ln(ID/W) of this column at VGS, and its slope in VSB (-gmb/ID, linear in VGS).
+        # Blend ln(ID/W) and its VSB slope
         set lnid [expr {$ha * $a0 + $hb * $c0 + $sa * $a1 + $sb * $c1}]
         set dvsb [expr {-((1.0 - $fg) * $a2 + $fg * $c2)}]
         set r0 [expr {$r0 + $wv * $lnid + $ws * $dvsb}]
@@ -756,8 +748,8 @@ proc ::gmid::blend {terms vg0 dvg nvg vgs} {
     return [list $r0 $r1 $r2 $r3 $r4 $r5 $r6 $r7 $r8]
 }
 
-# Per-um quantities of DEV at (L um, |VGS|, |VDS|, |VSB| V) from the tables of CORNER and
-# TEMP C: id (A/um), gm gmb gds (S/um), cgg cgs cgd (F/um), vth vdsat (V), gmid (1/V).
+# Look up DEV at L (um) and |VGS|, |VDS|, |VSB| (V). The dict holds id (A/um), gm gmb gds
+# (S/um), cgg cgs cgd (F/um), vth vdsat (V) and gmid (1/V).
 proc ::gmid::lookup {dev corner temp l vgs vds vsb} {
     lassign [::gmid::terms $dev $corner $temp $l $vds $vsb] vg0 dvg nvg terms
     lassign [::gmid::blend $terms $vg0 $dvg $nvg $vgs] lnid gmid gmbid gdsid cgg cgs cgd vth vdsat
@@ -766,8 +758,7 @@ proc ::gmid::lookup {dev corner temp l vgs vds vsb} {
                 gds [expr {$gdsid * $id}] cgg $cgg cgs $cgs cgd $cgd vth $vth vdsat $vdsat gmid $gmid]
 }
 
-# Quantity Q (0 ln ID/W, 1 gm/ID) of the blended VGS column at VGS index K, as
-# ::gmid::blend gives it on a VGS grid point.
+# Return quantity Q (0 ln(ID/W), 1 gm/ID) of TERMS at VGS index K, as ::gmid::blend does
 proc ::gmid::col {terms k q} {
     variable D
     set s 0.0
@@ -784,9 +775,8 @@ proc ::gmid::col {terms k q} {
     return $s
 }
 
-# |VGS| at which DEV carries IDW (A/um) at L, VDS, VSB: the inverse of ::gmid::lookup. The
-# grid column holding it is found by halving, then VGS inside it by halving the cubic,
-# which rises through the cell (ID rises with VGS).
+# Invert ::gmid::lookup for |VGS| at IDW (A/um). Bisect the VGS grid points for the cell,
+# then bisect the blended cubic inside it.
 proc ::gmid::vgs_for_idw {dev corner temp l idw vds vsb} {
     if {![string is double -strict $idw] || !($idw > 0.0)} {
         error "ID/W '$idw' A/um is not a positive number"
@@ -806,7 +796,7 @@ proc ::gmid::vgs_for_idw {dev corner temp l idw vds vsb} {
     }
     set a [expr {$vg0 + $dvg * $lo}]
     set b [expr {$vg0 + $dvg * $hi}]
-    # 30 halvings of a 25 mV cell: 25 fV.
+    # Halve the 25 mV cell 30 times, to about 23 pV
     for {set i 0} {$i < 30} {incr i} {
         set m [expr {0.5 * ($a + $b)}]
         if {[lindex [::gmid::blend $terms $vg0 $dvg $nvg $m] 0] <= $y} { set a $m } else { set b $m }
@@ -814,15 +804,15 @@ proc ::gmid::vgs_for_idw {dev corner temp l idw vds vsb} {
     return [expr {0.5 * ($a + $b)}]
 }
 
-# The strong-inversion point of DEV with that gm/ID (1/V) at L, VDS, VSB: dict vgs (V) and
-# idw (A/um). A gm/ID above the peak or below its value at the top of the VGS grid fails.
+# Find the point past the gm/ID peak where DEV has GMID (1/V), return vgs (V) and idw
+# (A/um). A gm/ID above the peak or below its value at the top of the VGS grid is an error.
 proc ::gmid::for_gmid {dev corner temp l gmid vds vsb} {
     variable P
     if {![string is double -strict $gmid]} {
         error "gm/ID '$gmid' is not a number"
     }
     lassign [::gmid::terms $dev $corner $temp $l $vds $vsb] vg0 dvg nvg terms
-    # The blended column's peak lies between the lowest and highest peak of its columns.
+    # Search the blended peak between its columns' peaks
     set k0 $nvg
     set k1 0
     set stride [expr {$nvg * 9}]
@@ -846,7 +836,7 @@ proc ::gmid::for_gmid {dev corner temp l gmid vds vsb} {
     if {$gmid < $gend} {
         error "gm/ID $gmid /V is below [format %.2f $gend] /V, its value at the top of the VGS grid, for $dev at L $l um, VDS $vds V, VSB $vsb V"
     }
-    # gm/ID falls with VGS past the peak.
+    # Bisect past the peak
     while {$hi - $lo > 1} {
         set mid [expr {($lo + $hi) / 2}]
         if {[::gmid::col $terms $mid 1] >= $gmid} { set lo $mid } else { set hi $mid }
@@ -859,7 +849,7 @@ proc ::gmid::for_gmid {dev corner temp l gmid vds vsb} {
     return [dict create vgs $vgs idw [expr {exp($lnid)}]]
 }
 
-# Forget every loaded table (tests that rebuild tables or point ::gmid::dir elsewhere).
+# Drop every loaded table
 proc ::gmid::forget {} {
     variable D
     variable G

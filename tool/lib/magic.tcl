@@ -1,30 +1,24 @@
-# Magic layout writer (architecture, section 5): device cells from the kit's Magic
-# generators (sg13g2::sg13_hv_nmos_draw and friends), placed as arrays of units, wired
-# on Metal1..Metal3, with substrate and n-well ties, wells and labelled ports. The procs
-# here write a Magic Tcl script; ::magic::run runs it with the kit's magicrc.
-#
-# Wiring scheme of an array (::magic::array_block): devices stand in rows, drain and
-# gate go up, source goes down. Each drain or source contact column carries Via1 and a
-# vertical Metal2 stub to a horizontal Metal3 track of its net in the channel above or
-# below the row; the gates of neighbouring units with one gate net share a Metal1 strap
-# over their poly contacts, with a Via1 pad to a Metal2 stub. Tracks of a net in
-# different channels meet on a vertical Metal2 trunk left of the array, where pins are
-# labelled. Metal2 runs only vertically and Metal3 only horizontally, so no two nets meet.
-# Two exceptions keep wiring resistance out of the circuit's figures:
-# - Buses: sources on a row's well net (vss under nmos, the n-well's net under pmos) drop
-#   on Metal1 and Metal2 into a bus over the row's tie, Metal1+Metal2+Metal3 with vias
-#   all along; the bus nets' trunks stand next to the array, and a bus pin is labelled
-#   where its buses meet the trunk. The only horizontal Metal2 is the bus, under every
-#   other track of its channel.
-# - Kelvin taps (sense nets): gates on a net carry no current, so they get their own
-#   tracks and trunk, joined to the net by one Via2 on one drain or source stub of the
-#   device named; the drop along the wires that carry the net's current moves no gate.
+# Magic layout writer
 namespace eval ::magic {
     variable kit ihp-sg13g2
-    # The kit's grid, um.
     variable grid 0.005
-    # Own drawing dimensions, um, each kept above the kit's rule named (the kit's design
-    # rules; the Magic tech file's drc section has the same numbers).
+
+    # Set drawing dimensions, um
+    # Each dimension clears the kit rule named here, which the drc section of the Magic
+    # tech file checks with the same numbers. Stubs and wires are wider than the 0.2 of
+    # M2.a and narrower than the 0.39 above which M2.e asks for wide spacing. Any two
+    # wires keep that spacing of 0.24 (M2.e, M3.e), and so do trunks side by side. Vias
+    # keep the 0.005 side and 0.05 end enclosures of V1.c1 and M2.c1, and Metal1 keeps
+    # the end enclosure of Cont (M1.c1). At unit_gap the ThickGateOx of neighbouring
+    # units merges (under 2 x 0.27, TGO.a) while their Metal2 columns stay 0.5 apart.
+    # The group_gap, tie_to_dev and up_min keep ThickGateOx pieces that do not merge
+    # 0.86 apart (TGO.e) and the pSD of a tie 0.4 from a gate (pSD.j1). The band_gap
+    # separates n-wells of different nets (NW.b) and the nBuLay generated under them.
+    # The well_margin of an n-well over thick-oxide p+ and n+ ties is above the 0.62 of
+    # NW.c1 and NW.e1. A tie of tie_h holds two contact rows and a 1 um wide Metal1 for
+    # the supply nets. The upper tracks clear the gate straps and their Via1 pads by
+    # up_clear and pad_h, and the lower tracks clear the devices by lo_clear. The pins'
+    # trunks stand pin_len out of the block's top, where they are labelled.
     variable dim [dict create \
         stub_w      0.30 \
         wire_w      0.30 \
@@ -45,29 +39,15 @@ namespace eval ::magic {
         well_margin 1.00 \
         pin_len     1.00 \
     ]
-    # stub_w, wire_w: Metal2/Metal3 width 0.2 (M2.a), under the 0.39 of the wide rule.
-    # wire_s: wide-metal spacing 0.24 (M2.e, M3.e) between any two wires.
-    # via_w, via_end: Via1/Via2 with their 0.005 side and 0.05 end enclosures (V1.c1, M2.c1).
-    # m1_end: Metal1 end enclosure of Cont (M1.c1).
-    # unit_gap: ThickGateOx of neighbouring units merges (under 2 x 0.27, TGO.a), Metal2 of
-    #   neighbouring columns stays 0.5 apart.
-    # group_gap, tie_to_dev, up_min: ThickGateOx pieces that do not merge keep 0.86 (TGO.e);
-    #   pSD of a tie keeps 0.4 from a gate (pSD.j1).
-    # band_gap: n-wells of different nets (NW.b) and the nBuLay generated under them.
-    # trunk_gap: Metal2 trunks side by side, over the wide-metal spacing 0.24 (M2.e).
-    # well_margin: n-well over thick-oxide p+ and n+ ties (NW.c1, NW.e1: 0.62).
-    # tie_h: a tie with two contact rows and a 1 um wide Metal1 for the supply nets.
-    # up_clear, pad_h: tracks above the gate straps and their Via1 pads; lo_clear: below.
-    # pin_len: the pins' trunks stand out of the block's top by this much, labelled there.
-    # Script lines being written, device cells made so far, and the kit's ruleset.
+
+    # Keep the writer's state
     variable lines {}
     variable cells {}
     variable ruleset {}
     variable bbox {}
 }
 
-# ---------------------------------------------------------------------------------
-# The kit
+# Find the kit's Magic files
 
 proc ::magic::kit_dir {} {
     variable kit
@@ -88,8 +68,8 @@ proc ::magic::rcfile {} {
     return $rc
 }
 
-# The device generators' ruleset (`dict set ruleset NAME VALUE` in the kit's
-# ihp-sg13g2.tcl), read where it lies so that the geometry below follows the kit.
+# The generators' ruleset (`dict set ruleset NAME VALUE`) is read from the kit's own
+# ihp-sg13g2.tcl, so that the geometry below follows the kit.
 proc ::magic::ruleset {} {
     variable ruleset
     variable kit
@@ -110,8 +90,7 @@ proc ::magic::ruleset {} {
     return $ruleset
 }
 
-# ---------------------------------------------------------------------------------
-# Numbers
+# Snap and format numbers
 
 proc ::magic::snap {v} {
     variable grid
@@ -127,11 +106,10 @@ proc ::magic::d {key} {
     return [dict get $dim $key]
 }
 
-# ---------------------------------------------------------------------------------
-# Device geometry, as the kit's generator draws it with the options of ::magic::mos_cell:
-# one diffusion of nf fingers with shared contact columns, drain column first, poly
-# contacts on top only. Positions are relative to the diffusion's lower-left corner.
-
+# This geometry must match what the kit's generator draws with the options of
+# ::magic::mos_cell. One diffusion holds nf fingers with shared contact columns, the
+# drain column first, and poly contacts on top only. Positions are relative to the
+# diffusion's lower-left corner.
 proc ::magic::mos_geom {model wf l nf} {
     set r [::magic::ruleset]
     set cs [dict get $r contact_size]
@@ -142,7 +120,9 @@ proc ::magic::mos_geom {model wf l nf} {
     if {$model ni {sg13_hv_nmos sg13_hv_pmos}} {
         error "device model '$model' is not drawn by this writer (sg13_hv_nmos, sg13_hv_pmos)"
     }
-    # Narrower fingers get a dogbone and shorter gates a widened poly contact: not drawn.
+
+    # Narrower fingers are refused because the generator gives them a dogbone, and
+    # shorter gates because it widens their poly contact. Neither is drawn here.
     if {$wf + 1e-9 < $cs + 2 * $ds} {
         error "$model finger width $wf um is below [expr {$cs + 2 * $ds}] um (contact plus surround)"
     }
@@ -151,6 +131,8 @@ proc ::magic::mos_geom {model wf l nf} {
     }
     if {$nf < 1 || $nf != int($nf)} { error "$model finger count '$nf' is not a whole number" }
     set nf [expr {int($nf)}]
+
+    # Place contact columns and gates
     set edge [expr {$ds + $cs / 2.0}]
     set pitch [expr {$l + 2 * $g2c}]
     set stripes {}
@@ -170,8 +152,7 @@ proc ::magic::mos_geom {model wf l nf} {
         type [expr {$model eq "sg13_hv_pmos" ? "p" : "n"}]]
 }
 
-# ---------------------------------------------------------------------------------
-# Script writing
+# Write script lines
 
 proc ::magic::emit {args} {
     variable lines
@@ -187,7 +168,8 @@ proc ::magic::rect {layer x0 y0 x1 y1} {
     ::magic::grow_bbox $x0 $y0 $x1 $y1
 }
 
-# The bounding box of all that was painted (device cells lie inside the paint around them).
+# The bounding box counts paint only, because every device cell lies inside the paint
+# around it.
 proc ::magic::grow_bbox {x0 y0 x1 y1} {
     variable bbox
     if {$bbox eq ""} {
@@ -198,7 +180,7 @@ proc ::magic::grow_bbox {x0 y0 x1 y1} {
     }
 }
 
-# Horizontal and vertical wires of width w about their centre line.
+# Draw wires about their centre line
 proc ::magic::hwire {layer x0 x1 y w} {
     ::magic::rect $layer [expr {min($x0, $x1)}] [expr {$y - $w / 2.0}] [expr {max($x0, $x1)}] [expr {$y + $w / 2.0}]
 }
@@ -206,8 +188,8 @@ proc ::magic::vwire {layer x y0 y1 w} {
     ::magic::rect $layer [expr {$x - $w / 2.0}] [expr {min($y0, $y1)}] [expr {$x + $w / 2.0}] [expr {max($y0, $y1)}]
 }
 
-# Via1 or Via2 over the overlap of two wires: the via area keeps the end enclosure
-# (0.05 um) inside the overlap; Magic cuts it into the kit's via squares.
+# The via area is the overlap of two wires less the end enclosure, and Magic cuts it
+# into the kit's via squares.
 proc ::magic::via {type x0 y0 x1 y1} {
     set e [::magic::d via_end]
     set vx0 [expr {$x0 + $e}]
@@ -221,8 +203,9 @@ proc ::magic::via {type x0 y0 x1 y1} {
     ::magic::rect $type $vx0 $vy0 $vx1 $vy1
 }
 
-# A contacted tie strip: kind psub (p+ substrate tie) or nwell (n+ well tie), thick oxide.
-# The Metal1 over it runs on to x_m1 (a trunk) when given.
+# Draw a thick-oxide tie strip
+# Kind psub is a p+ substrate tie and nwell an n+ well tie. When x_m1 is given, the
+# Metal1 over the tie runs on to that trunk.
 proc ::magic::tie {kind x0 y0 x1 y1 {x_m1 {}}} {
     set r [::magic::ruleset]
     set ds [dict get $r diff_surround]
@@ -239,7 +222,8 @@ proc ::magic::tie {kind x0 y0 x1 y1 {x_m1 {}}} {
     ::magic::rect metal1 $mx0 [expr {$y0 + $ds}] [expr {$x1 - $ds + $e}] [expr {$y1 - $ds}]
 }
 
-# A label on metal; with an index it is a port (the index orders the ports).
+# Label metal, or make a port
+# The port index orders the cell's ports.
 proc ::magic::label {text layer x0 y0 x1 y1 {port_index {}}} {
     ::magic::emit box values [::magic::f $x0] [::magic::f $y0] [::magic::f $x1] [::magic::f $y1]
     ::magic::emit label $text c $layer
@@ -251,10 +235,10 @@ proc ::magic::label {text layer x0 y0 x1 y1 {port_index {}}} {
     }
 }
 
-# Magic-side procs that every script starts with: make a device cell from the kit's
-# generator (as magic::gencell_makecell does, without its catch, so a generator error
-# stops the run), check its diffusion against the geometry this writer expects, and
-# place instances by the lower-left corner of their diffusion.
+# Every script starts with these Magic-side procs. A device cell is made as
+# magic::gencell_makecell makes it but without its catch, so that a generator error
+# stops the run. Its diffusion is checked against ::magic::mos_geom, and instances are
+# placed by the lower-left corner of their diffusion.
 proc ::magic::prelude {} {
     return {
 namespace eval ::abs_mag { variable ll }
@@ -305,9 +289,9 @@ proc ::magic::begin {top made_by} {
     ::magic::emit box values 0 0 0 0
 }
 
-# A device cell from the kit's generator: one instance of nf fingers of wf x l, poly
-# contacts on top only, no generator vias or guard ring (the generator's `guard 1` draws
-# Metal2 that breaks M2.b; the wiring here puts its own vias). Returns the cell's name.
+# Make a device cell once per size
+# The generator draws no vias and no guard ring, because its `guard 1` draws Metal2
+# that breaks M2.b and the wiring here places its own vias.
 proc ::magic::mos_cell {prefix model wf l nf} {
     variable cells
     set g [::magic::mos_geom $model $wf $l $nf]
@@ -333,7 +317,7 @@ proc ::magic::place {cell inst x y} {
     ::magic::emit ::abs_mag::place $cell $inst [::magic::f $x] [::magic::f $y]
 }
 
-# Close the script: save every cell here, write the GDS, count Magic's own DRC errors.
+# Save every cell, write GDS, count DRC errors
 proc ::magic::end {top gds} {
     ::magic::emit load $top
     ::magic::emit select top cell
@@ -355,9 +339,7 @@ proc ::magic::script {} {
     return [join $lines \n]\n
 }
 
-# Run Magic on SCRIPT (a file name in DIR) in DIR with the kit's magicrc. Fails on a
-# non-zero exit, on any line Magic writes to stderr, or when the script did not finish.
-# Returns Magic's stdout.
+# Run Magic with the kit's magicrc
 proc ::magic::run {dir script} {
     set rc [::magic::rcfile]
     if {[auto_execok magic] eq ""} { error "magic is not installed (not on PATH)" }
@@ -375,6 +357,8 @@ proc ::magic::run {dir script} {
     return [::magic::check_run $dir $code $msg $out $err]
 }
 
+# A run fails on a non-zero exit, on any line Magic writes to stderr, and when the
+# script did not reach its end.
 proc ::magic::check_run {dir code msg out err} {
     set log [expr {[file exists $out] ? [::magic::slurp $out] : ""}]
     set errtext [expr {[file exists $err] ? [::magic::slurp $err] : ""}]
@@ -395,154 +379,192 @@ proc ::magic::slurp {f} {
     return $t
 }
 
-# ---------------------------------------------------------------------------------
-# Arrays of units in bands (see the head of this file for the wiring scheme)
-#
-# SPEC is a dict:
-#   top     the cell's name; prefix for its device cells
-#   bands   bottom to top; each {kind n|p groups {GROUP ...}}, groups side by side;
-#           each GROUP {name NAME rows R units {UNIT ...}}, units in their drawing order
-#           (row 0 at the bottom takes the first ones); each UNIT a dict with inst
-#           model wf l nf d g s b (one drawn instance; a dummy is a unit too) and
-#           optionally dev, the device it belongs to (default: inst)
-#   sub     the substrate net: every nmos bulk, tied in each nmos row
-#   pins    the cell's ports, in order
-#   wide    dict net -> wire width in um for nets that carry large currents
-#   bus     (optional) dict net -> bus height in um: a band's well net that is also a
-#           source net of a row becomes that row's bus (default height tie_h)
-#   trunk   (optional) dict net -> trunk width in um (default: its wire width)
-#   sense   (optional) dict net -> device: the gates on the net get their own tracks and
-#           trunk (no current flows there), joined to the net at one source or drain
-#           column of the device (a Kelvin tap; see the head of this file)
-# Returns a dict: width height (um), units {inst {x y dw dh row band}}, trunks.
+# Draw arrays of units in bands
 
 proc ::magic::opt {spec key default} {
     if {[dict exists $spec $key]} { return [dict get $spec $key] }
     return $default
 }
 
-# The sense track of net NET: the gate taps of NET when NET is in the spec's sense list.
+# Name a net's sense track
 proc ::magic::sense_name {net} { return "$net:g" }
 proc ::magic::sense_base {net} {
     if {[regexp {^(.*):g$} $net - base]} { return $base }
     return $net
 }
 
+# SPEC is a dict with these keys:
+#   top     the cell's name, also the prefix of its device cells
+#   bands   the bands bottom to top, each {kind n|p groups {GROUP ...}} with its groups
+#           side by side
+#           GROUP is {name NAME rows R units {UNIT ...}}, the units in drawing order
+#           with the first ones in row 0 at the bottom
+#           UNIT is a dict of inst model wf l nf d g s b for one drawn instance (a dummy
+#           is a unit too) and optionally dev, the device it belongs to (inst if absent)
+#   sub     the substrate net, every nmos bulk, tied in each nmos row
+#   pins    the cell's ports in order
+#   wide    dict net -> wire width in um, for nets that carry large currents
+#   bus     optional dict net -> bus height in um (tie_h if absent)
+#   trunk   optional dict net -> trunk width in um (the wire width if absent)
+#   sense   optional dict net -> device that holds the net's Kelvin tap
+# The result is a dict of width and height (um), units {inst {x y dw dh band row group}}
+# and trunks {net {x0 x1}}.
+#
+# Drain and gate nets run in the channel above a row, source nets in the one below, on
+# Metal3 tracks that Metal2 stubs and Via2 join to the contact columns. Tracks of one
+# net in different channels meet on a Metal2 trunk left of the array. Metal2 runs only
+# vertically and Metal3 only horizontally, so no two nets meet.
+#
+# Two exceptions keep wiring resistance out of the circuit's figures. When a row's
+# sources sit on the band's well net, they drop straight on Metal1 and Metal2 into a bus
+# of Metal1, Metal2 and Metal3 over the row's tie. That bus is the only horizontal
+# Metal2 and lies under the other tracks of its channel. The gates on a sense net carry
+# no current, so they get their own tracks and trunk, joined to the net by one Via2 on a
+# stub of the device named. The drop along the wires that carry the net's current then
+# moves no gate.
 proc ::magic::array_block {spec} {
     set top [dict get $spec top]
     set sub [dict get $spec sub]
     set pins [dict get $spec pins]
     set wide [dict get $spec wide]
-    set busw [::magic::opt $spec bus {}]
-    set trunkw [::magic::opt $spec trunk {}]
+    set bus_height [::magic::opt $spec bus {}]
+    set trunk_width [::magic::opt $spec trunk {}]
     set sense [::magic::opt $spec sense {}]
     dict for {net dev} $sense {
         if {$net in $pins} { error "sense net $net is a pin: its label must stay on its own trunk" }
     }
 
-    # Rows of each band: band row r holds row r of each group (left to right).
+    set bands [::magic::band_rows [dict get $spec bands] $top $sub]
+    lassign [::magic::channel_nets $bands $sense] bands appear
+
+    # Place trunks left of the array
+    set trunks [::magic::trunk_order $pins $bands $appear $bus_height]
+    lassign [::magic::trunk_columns $trunks $trunk_width $wide] trunk_x x
+    set array_x0 [::magic::snap [expr {$x - [::magic::d trunk_gap] + [::magic::d group_gap]}]]
+    set wiring [dict create sense $sense wide $wide bus_height $bus_height \
+        trunk_x $trunk_x nearest_trunk [lindex $trunks end] array_x0 $array_x0]
+
+    # Draw bands and their rows bottom-up
+    set unitpos {}
+    set tracks {}      ;# {net x0 x1 y0 y1} of every track
+    set trunk_y {}     ;# net -> {ymin ymax}
+    set bus_y {}       ;# net -> {{y0 y1} ...} of its buses where they meet the trunk
+    set y 0.0
+    set bi 0
+    foreach band $bands {
+        set kind [dict get $band kind]
+        set band_y0 $y
+        if {$kind eq "p"} { set y [expr {$y + [::magic::d well_margin]}] }
+        lassign [::magic::group_offsets $band $array_x0] group_x band_x1
+        dict set band index $bi
+        dict set band group_x $group_x
+        dict set band band_x1 $band_x1
+        for {set r 0} {$r < [dict get $band nrows]} {incr r} {
+            set row [::magic::row_levels $band $r $y $wiring]
+            ::magic::row_tie $row $wiring trunk_y bus_y
+            lassign [::magic::row_units $row $wiring unitpos] stubs anchor_columns
+            ::magic::kelvin_taps $row $anchor_columns stubs
+            ::magic::row_tracks $row $wiring $stubs tracks trunk_y
+            set y [dict get $row ytop]
+        }
+        if {$kind eq "p"} {
+            set m [::magic::d well_margin]
+            ::magic::rect nwell [expr {$array_x0 - $m}] $band_y0 [expr {$band_x1 + $m}] $y
+        }
+        set y [expr {$y + [::magic::d band_gap]}]
+        incr bi
+    }
+    set ytop [::magic::snap [expr {$y - [::magic::d band_gap] + [::magic::d pin_len]}]]
+
+    set labelled [::magic::draw_trunks $trunks $trunk_x $trunk_y $bus_y $pins $ytop]
+    ::magic::track_labels $tracks $trunk_x $labelled
+
+    variable bbox
+    lassign $bbox x0 y0 x1 y1
+    return [dict create width [expr {$x1 - $x0}] height [expr {$y1 - $y0}] units $unitpos trunks $trunk_x]
+}
+
+# Split groups into rows and find each band's well net
+# Band row r holds row r of each group, left to right. Every unit's device cell is made
+# here, so the script makes the cells in this order.
+proc ::magic::band_rows {spec_bands top sub} {
     set bands {}
-    foreach band [dict get $spec bands] {
+    foreach band $spec_bands {
         set kind [dict get $band kind]
         if {$kind ni {n p}} { error "band kind '$kind' is not n or p" }
         set nrows 0
         set groups {}
         foreach grp [dict get $band groups] {
-            set units [dict get $grp units]
-            set rows [dict get $grp rows]
-            if {[llength $units] == 0} { error "group [dict get $grp name] has no units" }
-            if {$rows < 1} { error "group [dict get $grp name] has $rows rows" }
-            set per [expr {int(ceil([llength $units] / double($rows)))}]
-            set rowlist {}
-            for {set i 0} {$i < [llength $units]} {incr i $per} {
-                set row {}
-                foreach u [lrange $units $i [expr {$i + $per - 1}]] {
-                    set g [::magic::mos_geom [dict get $u model] [dict get $u wf] [dict get $u l] [dict get $u nf]]
-                    if {[dict get $g type] ne $kind} {
-                        error "unit [dict get $u inst] ([dict get $u model]) stands in a band of kind $kind"
-                    }
-                    dict set u geom $g
-                    dict set u cell [::magic::mos_cell $top [dict get $u model] [dict get $u wf] [dict get $u l] [dict get $u nf]]
-                    if {![dict exists $u dev]} { dict set u dev [dict get $u inst] }
-                    lappend row $u
-                }
-                lappend rowlist $row
-            }
+            set rowlist [::magic::group_rows $grp $kind $top]
             dict set grp rowlist $rowlist
             set nrows [expr {max($nrows, [llength $rowlist])}]
             lappend groups $grp
         }
-        # The well net: the substrate for nmos, else the one bulk of all the band's pmos.
-        set bulks {}
-        foreach grp $groups {
-            foreach row [dict get $grp rowlist] {
-                foreach u $row {
-                    if {[dict get $u b] ni $bulks} { lappend bulks [dict get $u b] }
-                }
-            }
-        }
-        if {$kind eq "n"} {
-            if {$bulks ne [list $sub]} {
-                error "nmos bulks in a band must all be the substrate net $sub: found $bulks"
-            }
-            set wellnet $sub
-        } else {
-            if {[llength $bulks] != 1} {
-                error "pmos in one n-well band must share one bulk net: found $bulks"
-            }
-            set wellnet [lindex $bulks 0]
-        }
+        set wellnet [::magic::well_net $kind $groups $sub]
         lappend bands [dict create kind $kind groups $groups nrows $nrows wellnet $wellnet]
     }
+    return $bands
+}
 
-    # Nets of each band row's channels: drains and gates above, sources below. The
-    # well net among the sources is the row's bus (first, over the tie); a sense net's
-    # gate taps go on its sense track; the channel of a sense net's anchor device gets
-    # the sense track too, next to the devices, so that the anchor's stubs cross it.
+proc ::magic::group_rows {grp kind top} {
+    set units [dict get $grp units]
+    set rows [dict get $grp rows]
+    if {[llength $units] == 0} { error "group [dict get $grp name] has no units" }
+    if {$rows < 1} { error "group [dict get $grp name] has $rows rows" }
+    set per_row [expr {int(ceil([llength $units] / double($rows)))}]
+    set rowlist {}
+    for {set i 0} {$i < [llength $units]} {incr i $per_row} {
+        set row {}
+        foreach u [lrange $units $i [expr {$i + $per_row - 1}]] {
+            set g [::magic::mos_geom [dict get $u model] [dict get $u wf] [dict get $u l] [dict get $u nf]]
+            if {[dict get $g type] ne $kind} {
+                error "unit [dict get $u inst] ([dict get $u model]) stands in a band of kind $kind"
+            }
+            dict set u geom $g
+            dict set u cell [::magic::mos_cell $top [dict get $u model] [dict get $u wf] [dict get $u l] [dict get $u nf]]
+            if {![dict exists $u dev]} { dict set u dev [dict get $u inst] }
+            lappend row $u
+        }
+        lappend rowlist $row
+    }
+    return $rowlist
+}
+
+# The well net is the substrate under nmos and the one bulk of all the band's pmos.
+proc ::magic::well_net {kind groups sub} {
+    set bulks {}
+    foreach grp $groups {
+        foreach row [dict get $grp rowlist] {
+            foreach u $row {
+                if {[dict get $u b] ni $bulks} { lappend bulks [dict get $u b] }
+            }
+        }
+    }
+    if {$kind eq "n"} {
+        if {$bulks ne [list $sub]} {
+            error "nmos bulks in a band must all be the substrate net $sub: found $bulks"
+        }
+        return $sub
+    }
+    if {[llength $bulks] != 1} {
+        error "pmos in one n-well band must share one bulk net: found $bulks"
+    }
+    return [lindex $bulks 0]
+}
+
+# Collect the channel nets of every band row
+# Returns the bands with their channels, and each net's rows as {bi.r ...}.
+proc ::magic::channel_nets {bands sense} {
     set appear {}
     set anchored {}
     set bi 0
     foreach band $bands {
         set chans {}
-        set wn [dict get $band wellnet]
+        set wellnet [dict get $band wellnet]
         for {set r 0} {$r < [dict get $band nrows]} {incr r} {
-            set up {}
-            set lo {}
-            set anchors {}
-            foreach grp [dict get $band groups] {
-                foreach u [lindex [dict get $grp rowlist] $r] {
-                    set gn [dict get $u g]
-                    if {[dict exists $sense $gn]} { set gn [::magic::sense_name $gn] }
-                    foreach net [list [dict get $u d] $gn] {
-                        if {$net ni $up} { lappend up $net }
-                    }
-                    if {[dict get $u s] ni $lo} { lappend lo [dict get $u s] }
-                    dict for {net dev} $sense {
-                        if {[dict get $u dev] ne $dev || [dict exists $anchored $net]} { continue }
-                        if {[dict get $u d] eq $net} {
-                            dict set anchors $net up
-                        } elseif {[dict get $u s] eq $net} {
-                            dict set anchors $net lo
-                        } else {
-                            error "sense net $net: device $dev has no source or drain on it"
-                        }
-                    }
-                }
-            }
-            dict for {net side} $anchors {
-                dict set anchored $net [list $bi $r $side]
-                set sn [::magic::sense_name $net]
-                if {$side eq "up"} {
-                    set up [linsert [lsearch -all -inline -not -exact $up $sn] 0 $sn]
-                } else {
-                    set lo [lsearch -all -inline -not -exact $lo $sn]
-                    lappend lo $sn
-                }
-            }
-            set bus [expr {$wn in $lo}]
-            if {$bus} { set lo [linsert [lsearch -all -inline -not -exact $lo $wn] 0 $wn] }
-            lappend chans [dict create up $up lo $lo bus $bus anchors $anchors]
-            foreach net [concat $up $lo [list $wn]] {
+            set chan [::magic::row_nets $band $bi $r $sense anchored]
+            lappend chans $chan
+            foreach net [concat [dict get $chan up] [dict get $chan lo] [list $wellnet]] {
                 dict lappend appear $net $bi.$r
             }
         }
@@ -553,9 +575,64 @@ proc ::magic::array_block {spec} {
     dict for {net dev} $sense {
         if {![dict exists $anchored $net]} { error "sense net $net: no unit of device $dev is drawn" }
     }
+    return [list $bands $appear]
+}
 
-    # Trunks: every pin, every tie net, every net in more than one channel; the sense
-    # trunks last, nearest the array, so that the tracks of their nets pass over them.
+# Sort a row's nets into its channels
+# A sense net's gates go on its sense track. The channel of the anchor device gets the
+# sense track too, next to the devices, so that the anchor's stubs cross it. The well
+# net goes first among the sources because its track is the bus over the tie.
+proc ::magic::row_nets {band bi r sense anchored_var} {
+    upvar 1 $anchored_var anchored
+    set wellnet [dict get $band wellnet]
+    set up {}
+    set lo {}
+    set anchors {}
+    foreach grp [dict get $band groups] {
+        foreach u [lindex [dict get $grp rowlist] $r] {
+            set gate_net [dict get $u g]
+            if {[dict exists $sense $gate_net]} { set gate_net [::magic::sense_name $gate_net] }
+            foreach net [list [dict get $u d] $gate_net] {
+                if {$net ni $up} { lappend up $net }
+            }
+            if {[dict get $u s] ni $lo} { lappend lo [dict get $u s] }
+            dict for {net dev} $sense {
+                if {[dict get $u dev] ne $dev || [dict exists $anchored $net]} { continue }
+                if {[dict get $u d] eq $net} {
+                    dict set anchors $net up
+                } elseif {[dict get $u s] eq $net} {
+                    dict set anchors $net lo
+                } else {
+                    error "sense net $net: device $dev has no source or drain on it"
+                }
+            }
+        }
+    }
+
+    # Put sense tracks next to the devices
+    dict for {net side} $anchors {
+        dict set anchored $net [list $bi $r $side]
+        set sense_net [::magic::sense_name $net]
+        if {$side eq "up"} {
+            set up [linsert [lsearch -all -inline -not -exact $up $sense_net] 0 $sense_net]
+        } else {
+            set lo [lsearch -all -inline -not -exact $lo $sense_net]
+            lappend lo $sense_net
+        }
+    }
+
+    # Put the bus over the tie
+    set bus [expr {$wellnet in $lo}]
+    if {$bus} { set lo [linsert [lsearch -all -inline -not -exact $lo $wellnet] 0 $wellnet] }
+    return [dict create up $up lo $lo bus $bus anchors $anchors]
+}
+
+# Order the trunks
+# Trunks stand left to right in this order: every pin, every well net, then every
+# other net in more than one channel with the sense nets after the rest. The bus nets'
+# trunks then move to the end, nearest the array, the last named in the bus list
+# nearest. That net's bus then runs on Metal2 into its trunk over no other trunk.
+proc ::magic::trunk_order {pins bands appear bus_height} {
     set trunks {}
     foreach net $pins {
         if {![dict exists $appear $net]} { error "pin $net connects to no device" }
@@ -564,241 +641,293 @@ proc ::magic::array_block {spec} {
     foreach band $bands {
         if {[dict get $band wellnet] ni $trunks} { lappend trunks [dict get $band wellnet] }
     }
+
+    # Add nets of several channels
     dict for {net where} $appear {
         if {$net ni $trunks && [llength $where] > 1 && [::magic::sense_base $net] eq $net} { lappend trunks $net }
     }
     dict for {net where} $appear {
         if {$net ni $trunks && [llength $where] > 1} { lappend trunks $net }
     }
-    # the bus nets' trunks nearest the array, the last named in the bus list nearest:
-    # its bus then runs on Metal2 too into its trunk, over no other trunk
-    dict for {net h} $busw {
+
+    # Move bus trunks next to the array
+    dict for {net h} $bus_height {
         if {$net in $trunks} {
             set trunks [lsearch -all -inline -not -exact $trunks $net]
             lappend trunks $net
         }
     }
-    set ds [dict get [::magic::ruleset] diff_surround]
-    set r [::magic::ruleset]
-    set mw [expr {[dict get $r contact_size] + 2 * [dict get $r metal_surround]}]
-    set tx {}
+    return $trunks
+}
+
+# Place the trunks from x = 0
+# Returns each trunk's {x0 x1} and the x after the last trunk's gap.
+proc ::magic::trunk_columns {trunks trunk_width wide} {
+    set trunk_x {}
     set x 0.0
     foreach net $trunks {
-        set w [expr {[dict exists $trunkw $net] ? [dict get $trunkw $net] : [::magic::wire_w $wide $net]}]
-        dict set tx $net [list $x [expr {$x + $w}]]
+        set w [expr {[dict exists $trunk_width $net] ? [dict get $trunk_width $net] : [::magic::wire_w $wide $net]}]
+        dict set trunk_x $net [list $x [expr {$x + $w}]]
         set x [expr {$x + $w + [::magic::d trunk_gap]}]
     }
-    set bx0 [::magic::snap [expr {$x - [::magic::d trunk_gap] + [::magic::d group_gap]}]]
+    return [list $trunk_x $x]
+}
 
-    # Place: x of each unit's diffusion within its row; rows and channels bottom-up.
-    set unitpos {}
-    set tracks {}      ;# {net x0 x1 y0 y1} of every track
-    set trunk_y {}     ;# net -> {ymin ymax}
-    set bus_y {}       ;# net -> {{y0 y1} ...} of its buses where they meet the trunk
-    set y 0.0
-    set bx1 $bx0
-    set bi 0
-    foreach band $bands {
-        set kind [dict get $band kind]
-        set yb0 $y
-        if {$kind eq "p"} { set y [expr {$y + [::magic::d well_margin]}] }
-        # group x offsets
-        set gx $bx0
-        set gxs {}
-        foreach grp [dict get $band groups] {
-            lappend gxs $gx
-            set gw 0
-            foreach row [dict get $grp rowlist] {
-                set w 0
-                foreach u $row { set w [expr {$w + [dict get $u geom dw]}] }
-                set w [expr {$w + ([llength $row] - 1) * [::magic::d unit_gap]}]
-                set gw [expr {max($gw, $w)}]
-            }
-            set gx [::magic::snap [expr {$gx + $gw + [::magic::d group_gap]}]]
+# Place the groups side by side
+# Returns the x of each group's units and the band's right edge.
+proc ::magic::group_offsets {band array_x0} {
+    set x $array_x0
+    set group_x {}
+    foreach grp [dict get $band groups] {
+        lappend group_x $x
+        set width 0
+        foreach row [dict get $grp rowlist] {
+            set w 0
+            foreach u $row { set w [expr {$w + [dict get $u geom dw]}] }
+            set w [expr {$w + ([llength $row] - 1) * [::magic::d unit_gap]}]
+            set width [expr {max($width, $w)}]
         }
-        set bandx1 [expr {$gx - [::magic::d group_gap]}]
-        set bx1 [expr {max($bx1, $bandx1)}]
-        set wn [dict get $band wellnet]
-        for {set r 0} {$r < [dict get $band nrows]} {incr r} {
-            set ch [lindex [dict get $band chans] $r]
-            set bus [dict get $ch bus]
-            # lower channel: the tie at the bottom (the bus, when the well net is a
-            # source net here), source tracks over it
-            set tie_y0 $y
-            set th [expr {$bus && [dict exists $busw $wn] ? [dict get $busw $wn] : [::magic::d tie_h]}]
-            set ty $y
-            set lo_tracks {}
-            foreach net [dict get $ch lo] {
-                set w [expr {$bus && $net eq $wn ? $th : [::magic::wire_w $wide $net]}]
-                dict set lo_tracks $net [list $ty [expr {$ty + $w}]]
-                set ty [expr {$ty + $w + [::magic::d wire_s]}]
-            }
-            set dbot [::magic::snap [expr {max($y + $th + [::magic::d tie_to_dev], $ty - [::magic::d wire_s] + [::magic::d lo_clear])}]]
-            set rowh 0
-            foreach grp [dict get $band groups] {
-                foreach u [lindex [dict get $grp rowlist] $r] {
-                    set rowh [expr {max($rowh, [dict get $u geom dh])}]
-                }
-            }
-            set dtop [::magic::snap [expr {$dbot + $rowh}]]
-            set ty [expr {$dtop + [::magic::d up_clear]}]
-            set up_tracks {}
-            foreach net [dict get $ch up] {
-                set w [::magic::wire_w $wide $net]
-                dict set up_tracks $net [list $ty [expr {$ty + $w}]]
-                set ty [expr {$ty + $w + [::magic::d wire_s]}]
-            }
-            set ytop [::magic::snap [expr {max($dtop + [::magic::d up_min], $ty)}]]
-
-            # tie under the lower channel, Metal1 on to the well net's trunk
-            set tk [dict get $tx $wn]
-            set tie_y1 [expr {$tie_y0 + $th}]
-            ::magic::tie [expr {$kind eq "n" ? "psub" : "nwell"}] $bx0 $tie_y0 $bandx1 $tie_y1 [lindex $tk 0]
-            ::magic::via via1 [lindex $tk 0] [expr {$tie_y0 + $ds}] [lindex $tk 1] [expr {$tie_y1 - $ds}]
-            ::magic::trunk_reach trunk_y $wn $tie_y0 $tie_y1
-            if {$bus} {
-                # the bus: Metal2 over the tie's Metal1, Metal3 over both, vias all along
-                set m2x0 [expr {$wn eq [lindex $trunks end] ? [lindex $tk 0] : $bx0}]
-                ::magic::rect metal2 $m2x0 $tie_y0 $bandx1 $tie_y1
-                ::magic::via via1 [expr {$bx0 + $ds}] [expr {$tie_y0 + $ds}] [expr {$bandx1 - $ds}] [expr {$tie_y1 - $ds}]
-                ::magic::via via2 $bx0 $tie_y0 $bandx1 $tie_y1
-                dict lappend bus_y $wn [list $tie_y0 $tie_y1]
-            }
-
-            # units, their contact columns and stubs
-            set stubs {}
-            set anc {}
-            set anchors [dict get $ch anchors]
-            set gi 0
-            foreach grp [dict get $band groups] {
-                set ux [lindex $gxs $gi]
-                set prev {}
-                set seg {}
-                set segs {}
-                foreach u [lindex [dict get $grp rowlist] $r] {
-                    set g [dict get $u geom]
-                    set uy [::magic::snap [expr {$dtop - [dict get $g dh]}]]
-                    ::magic::place [dict get $u cell] [dict get $u inst] $ux $uy
-                    dict set unitpos [dict get $u inst] [dict create x $ux y $uy \
-                        dw [dict get $g dw] dh [dict get $g dh] band $bi row $r group [dict get $grp name]]
-                    foreach st [dict get $g stripes] {
-                        lassign $st sx role
-                        set cx [expr {$ux + $sx}]
-                        set net [dict get $u $role]
-                        set side [expr {$role eq "d" ? "up" : "lo"}]
-                        set c0 [expr {$uy + $ds}]
-                        set c1 [expr {$uy + [dict get $g dh] - $ds}]
-                        set sw [::magic::d stub_w]
-                        ::magic::via via1 [expr {$cx - $sw / 2.0}] $c0 [expr {$cx + $sw / 2.0}] $c1
-                        if {$role eq "s" && $bus && $net eq $wn} {
-                            # a source on the bus: Metal2 stub and the column's Metal1
-                            # straight down into it, no via on the way
-                            ::magic::vwire metal2 $cx $tie_y0 $c1 $sw
-                            ::magic::rect metal1 [expr {$cx - $mw / 2.0}] [expr {$tie_y1 - $ds}] [expr {$cx + $mw / 2.0}] $c0
-                        } else {
-                            if {$role eq "d"} {
-                                lassign [dict get $up_tracks $net] t0 t1
-                                ::magic::vwire metal2 $cx $c0 $t1 $sw
-                            } else {
-                                lassign [dict get $lo_tracks $net] t0 t1
-                                ::magic::vwire metal2 $cx $t0 $c1 $sw
-                            }
-                            ::magic::via via2 [expr {$cx - $sw / 2.0}] $t0 [expr {$cx + $sw / 2.0}] $t1
-                        }
-                        dict lappend stubs $side.$net $cx
-                        if {[dict exists $anchors $net] && [dict get $anchors $net] eq $side
-                                && [dict get $u dev] eq [dict get $sense $net]} {
-                            dict lappend anc $net $cx
-                        }
-                    }
-                    # gate segments: neighbours with one gate net share a strap
-                    if {$prev ne "" && [dict get $prev g] eq [dict get $u g]} {
-                        lappend seg [list $u $ux]
-                    } else {
-                        if {$seg ne ""} { lappend segs $seg }
-                        set seg [list [list $u $ux]]
-                    }
-                    set prev $u
-                    set ux [::magic::snap [expr {$ux + [dict get $g dw] + [::magic::d unit_gap]}]]
-                }
-                if {$seg ne ""} { lappend segs $seg }
-                foreach seg $segs {
-                    lassign [lindex $seg 0] u0 ux0
-                    lassign [lindex $seg end] u1 ux1
-                    set g0 [dict get $u0 geom]
-                    set g1 [dict get $u1 geom]
-                    set gy [expr {$dtop + [dict get $g0 gc_y]}]
-                    set gh [dict get $g0 gc_h]
-                    set sx0 [expr {$ux0 + [lindex [dict get $g0 gates] 0] - [dict get $g0 gc_hw]}]
-                    set sx1 [expr {$ux1 + [lindex [dict get $g1 gates] end] + [dict get $g1 gc_hw]}]
-                    # Via1 pad over the first unit's first source column, on the strap
-                    set px [expr {$ux0 + [lindex [dict get $g0 stripes] 1 0]}]
-                    set sw [::magic::d stub_w]
-                    set sx1 [expr {max($sx1, $px + $sw / 2.0)}]
-                    ::magic::rect metal1 $sx0 [expr {$gy - $gh / 2.0}] $sx1 [expr {$gy + $gh / 2.0}]
-                    set ptop [expr {$gy + $gh / 2.0 + [::magic::d pad_h]}]
-                    ::magic::rect metal1 [expr {$px - $sw / 2.0}] [expr {$gy - $gh / 2.0}] [expr {$px + $sw / 2.0}] $ptop
-                    ::magic::via via1 [expr {$px - $sw / 2.0}] [expr {$ptop - $sw}] [expr {$px + $sw / 2.0}] $ptop
-                    set net [dict get $u0 g]
-                    if {[dict exists $sense $net]} { set net [::magic::sense_name $net] }
-                    lassign [dict get $up_tracks $net] t0 t1
-                    ::magic::vwire metal2 $px [expr {$ptop - $sw}] $t1 $sw
-                    ::magic::via via2 [expr {$px - $sw / 2.0}] $t0 [expr {$px + $sw / 2.0}] $t1
-                    dict lappend stubs up.$net $px
-                }
-                incr gi
-            }
-
-            # Kelvin taps: the sense track meets its net on the anchor's middle column,
-            # whose stub crosses the sense track on its way to the net's own track
-            dict for {net side} $anchors {
-                set xs [lsort -real [dict get $anc $net]]
-                set cx [lindex $xs [expr {[llength $xs] / 2}]]
-                set sn [::magic::sense_name $net]
-                set tr [expr {$side eq "up" ? $up_tracks : $lo_tracks}]
-                lassign [dict get $tr $sn] t0 t1
-                set sw [::magic::d stub_w]
-                ::magic::via via2 [expr {$cx - $sw / 2.0}] $t0 [expr {$cx + $sw / 2.0}] $t1
-                dict lappend stubs $side.$sn $cx
-            }
-
-            # tracks, from the trunk (if any) to the last stub; a bus to the band's end
-            foreach {side trk} [list up $up_tracks lo $lo_tracks] {
-                dict for {net ty01} $trk {
-                    lassign $ty01 t0 t1
-                    set xs [dict get $stubs $side.$net]
-                    set sw [::magic::d stub_w]
-                    set x0 [expr {[tcl::mathfunc::min {*}$xs] - $sw / 2.0}]
-                    set x1 [expr {[tcl::mathfunc::max {*}$xs] + $sw / 2.0}]
-                    if {$side eq "lo" && $bus && $net eq $wn} { set x1 $bandx1 }
-                    if {[dict exists $tx $net]} {
-                        lassign [dict get $tx $net] k0 k1
-                        set x0 $k0
-                        ::magic::via via2 $k0 $t0 $k1 $t1
-                        ::magic::trunk_reach trunk_y $net $t0 $t1
-                    }
-                    ::magic::rect metal3 $x0 $t0 $x1 $t1
-                    lappend tracks [list $net $x0 $x1 $t0 $t1]
-                }
-            }
-            set y $ytop
-        }
-        if {$kind eq "p"} {
-            set m [::magic::d well_margin]
-            ::magic::rect nwell [expr {$bx0 - $m}] $yb0 [expr {$bandx1 + $m}] $y
-        }
-        set y [expr {$y + [::magic::d band_gap]}]
-        incr bi
+        set x [::magic::snap [expr {$x + $width + [::magic::d group_gap]}]]
     }
-    set ytop [::magic::snap [expr {$y - [::magic::d band_gap] + [::magic::d pin_len]}]]
+    return [list $group_x [expr {$x - [::magic::d group_gap]}]]
+}
 
-    # Trunks. A pin's trunk runs up to the block's top edge; its label sits there, or,
-    # for a net with buses, on the trunk midway between its outermost buses, where
-    # the current enters. A sense net is labelled on its sense trunk (the voltage its
-    # gates see); other nets at the top end of their trunks.
+# Stack a row's tie, lower tracks, devices and upper tracks from y
+# Returns the band's dict with the row's channel, levels and tracks {net {y0 y1}}.
+proc ::magic::row_levels {band r y wiring} {
+    set wellnet [dict get $band wellnet]
+    set chan [lindex [dict get $band chans] $r]
+    set bus [dict get $chan bus]
+    set bus_height [dict get $wiring bus_height]
+    set wide [dict get $wiring wide]
+
+    # Stack the tie and lower tracks
+    set tie_y0 $y
+    set tie_height [expr {$bus && [dict exists $bus_height $wellnet] ? [dict get $bus_height $wellnet] : [::magic::d tie_h]}]
+    set track_y $y
+    set lo_tracks {}
+    foreach net [dict get $chan lo] {
+        set w [expr {$bus && $net eq $wellnet ? $tie_height : [::magic::wire_w $wide $net]}]
+        dict set lo_tracks $net [list $track_y [expr {$track_y + $w}]]
+        set track_y [expr {$track_y + $w + [::magic::d wire_s]}]
+    }
+
+    # Stack the devices
+    set device_y0 [::magic::snap [expr {max($y + $tie_height + [::magic::d tie_to_dev], $track_y - [::magic::d wire_s] + [::magic::d lo_clear])}]]
+    set row_height 0
+    foreach grp [dict get $band groups] {
+        foreach u [lindex [dict get $grp rowlist] $r] {
+            set row_height [expr {max($row_height, [dict get $u geom dh])}]
+        }
+    }
+    set dtop [::magic::snap [expr {$device_y0 + $row_height}]]
+
+    # Stack the upper tracks
+    set track_y [expr {$dtop + [::magic::d up_clear]}]
+    set up_tracks {}
+    foreach net [dict get $chan up] {
+        set w [::magic::wire_w $wide $net]
+        dict set up_tracks $net [list $track_y [expr {$track_y + $w}]]
+        set track_y [expr {$track_y + $w + [::magic::d wire_s]}]
+    }
+    set ytop [::magic::snap [expr {max($dtop + [::magic::d up_min], $track_y)}]]
+
+    return [dict merge $band $chan [dict create r $r tie_y0 $tie_y0 tie_height $tie_height \
+        tie_y1 [expr {$tie_y0 + $tie_height}] lo_tracks $lo_tracks dtop $dtop \
+        up_tracks $up_tracks ytop $ytop]]
+}
+
+# Draw the tie under the lower channel and the bus over it
+# The tie's Metal1 runs on to the well net's trunk.
+proc ::magic::row_tie {row wiring trunk_y_var bus_y_var} {
+    upvar 1 $trunk_y_var trunk_y $bus_y_var bus_y
+    set ds [dict get [::magic::ruleset] diff_surround]
+    set wellnet [dict get $row wellnet]
+    set trunk [dict get $wiring trunk_x $wellnet]
+    set x0 [dict get $wiring array_x0]
+    set x1 [dict get $row band_x1]
+    set tie_y0 [dict get $row tie_y0]
+    set tie_y1 [dict get $row tie_y1]
+    ::magic::tie [expr {[dict get $row kind] eq "n" ? "psub" : "nwell"}] $x0 $tie_y0 $x1 $tie_y1 [lindex $trunk 0]
+    ::magic::via via1 [lindex $trunk 0] [expr {$tie_y0 + $ds}] [lindex $trunk 1] [expr {$tie_y1 - $ds}]
+    ::magic::trunk_reach trunk_y $wellnet $tie_y0 $tie_y1
+    if {[dict get $row bus]} {
+        set m2x0 [expr {$wellnet eq [dict get $wiring nearest_trunk] ? [lindex $trunk 0] : $x0}]
+        ::magic::rect metal2 $m2x0 $tie_y0 $x1 $tie_y1
+        ::magic::via via1 [expr {$x0 + $ds}] [expr {$tie_y0 + $ds}] [expr {$x1 - $ds}] [expr {$tie_y1 - $ds}]
+        ::magic::via via2 $x0 $tie_y0 $x1 $tie_y1
+        dict lappend bus_y $wellnet [list $tie_y0 $tie_y1]
+    }
+}
+
+# Place a row's units with their stubs and gate straps
+# Returns the stub x of each channel net as {side.net {x ...}} and the anchors' column x
+# of each sense net.
+proc ::magic::row_units {row wiring unitpos_var} {
+    upvar 1 $unitpos_var unitpos
+    set r [dict get $row r]
+    set dtop [dict get $row dtop]
+    set stubs {}
+    set anchor_columns {}
+    set gi 0
+    foreach grp [dict get $row groups] {
+        set unit_x [lindex [dict get $row group_x] $gi]
+        set prev {}
+        set segment {}
+        set segments {}
+        foreach u [lindex [dict get $grp rowlist] $r] {
+            set g [dict get $u geom]
+            set unit_y [::magic::snap [expr {$dtop - [dict get $g dh]}]]
+            ::magic::place [dict get $u cell] [dict get $u inst] $unit_x $unit_y
+            dict set unitpos [dict get $u inst] [dict create x $unit_x y $unit_y \
+                dw [dict get $g dw] dh [dict get $g dh] band [dict get $row index] row $r group [dict get $grp name]]
+            ::magic::contact_columns $row $wiring $u $unit_x $unit_y stubs anchor_columns
+
+            # Share a gate strap between neighbours of one gate net
+            if {$prev ne "" && [dict get $prev g] eq [dict get $u g]} {
+                lappend segment [list $u $unit_x]
+            } else {
+                if {$segment ne ""} { lappend segments $segment }
+                set segment [list [list $u $unit_x]]
+            }
+            set prev $u
+            set unit_x [::magic::snap [expr {$unit_x + [dict get $g dw] + [::magic::d unit_gap]}]]
+        }
+        if {$segment ne ""} { lappend segments $segment }
+        foreach segment $segments {
+            ::magic::gate_strap $row $wiring $segment stubs
+        }
+        incr gi
+    }
+    return [list $stubs $anchor_columns]
+}
+
+# Draw a unit's contact columns and their stubs
+proc ::magic::contact_columns {row wiring u unit_x unit_y stubs_var anchors_var} {
+    upvar 1 $stubs_var stubs $anchors_var anchor_columns
+    set r [::magic::ruleset]
+    set ds [dict get $r diff_surround]
+    set m1_width [expr {[dict get $r contact_size] + 2 * [dict get $r metal_surround]}]
+    set sense [dict get $wiring sense]
+    set wellnet [dict get $row wellnet]
+    set bus [dict get $row bus]
+    set anchors [dict get $row anchors]
+    set g [dict get $u geom]
+    foreach stripe [dict get $g stripes] {
+        lassign $stripe sx role
+        set cx [expr {$unit_x + $sx}]
+        set net [dict get $u $role]
+        set side [expr {$role eq "d" ? "up" : "lo"}]
+        set c0 [expr {$unit_y + $ds}]
+        set c1 [expr {$unit_y + [dict get $g dh] - $ds}]
+        set sw [::magic::d stub_w]
+        ::magic::via via1 [expr {$cx - $sw / 2.0}] $c0 [expr {$cx + $sw / 2.0}] $c1
+        if {$role eq "s" && $bus && $net eq $wellnet} {
+            # Drop the stub and the column's Metal1 into the bus, with no via on the way
+            ::magic::vwire metal2 $cx [dict get $row tie_y0] $c1 $sw
+            ::magic::rect metal1 [expr {$cx - $m1_width / 2.0}] [expr {[dict get $row tie_y1] - $ds}] [expr {$cx + $m1_width / 2.0}] $c0
+        } else {
+            if {$role eq "d"} {
+                lassign [dict get $row up_tracks $net] t0 t1
+                ::magic::vwire metal2 $cx $c0 $t1 $sw
+            } else {
+                lassign [dict get $row lo_tracks $net] t0 t1
+                ::magic::vwire metal2 $cx $t0 $c1 $sw
+            }
+            ::magic::via via2 [expr {$cx - $sw / 2.0}] $t0 [expr {$cx + $sw / 2.0}] $t1
+        }
+        dict lappend stubs $side.$net $cx
+        if {[dict exists $anchors $net] && [dict get $anchors $net] eq $side
+                && [dict get $u dev] eq [dict get $sense $net]} {
+            dict lappend anchor_columns $net $cx
+        }
+    }
+}
+
+# Draw a gate strap over its units' poly contacts
+# Its Via1 pad stands over the first unit's first source column.
+proc ::magic::gate_strap {row wiring segment stubs_var} {
+    upvar 1 $stubs_var stubs
+    set dtop [dict get $row dtop]
+    lassign [lindex $segment 0] u0 ux0
+    lassign [lindex $segment end] u1 ux1
+    set g0 [dict get $u0 geom]
+    set g1 [dict get $u1 geom]
+    set gy [expr {$dtop + [dict get $g0 gc_y]}]
+    set gh [dict get $g0 gc_h]
+    set sx0 [expr {$ux0 + [lindex [dict get $g0 gates] 0] - [dict get $g0 gc_hw]}]
+    set sx1 [expr {$ux1 + [lindex [dict get $g1 gates] end] + [dict get $g1 gc_hw]}]
+    set px [expr {$ux0 + [lindex [dict get $g0 stripes] 1 0]}]
+    set sw [::magic::d stub_w]
+    set sx1 [expr {max($sx1, $px + $sw / 2.0)}]
+    ::magic::rect metal1 $sx0 [expr {$gy - $gh / 2.0}] $sx1 [expr {$gy + $gh / 2.0}]
+
+    # Draw the pad and its stub
+    set pad_top [expr {$gy + $gh / 2.0 + [::magic::d pad_h]}]
+    ::magic::rect metal1 [expr {$px - $sw / 2.0}] [expr {$gy - $gh / 2.0}] [expr {$px + $sw / 2.0}] $pad_top
+    ::magic::via via1 [expr {$px - $sw / 2.0}] [expr {$pad_top - $sw}] [expr {$px + $sw / 2.0}] $pad_top
+    set net [dict get $u0 g]
+    if {[dict exists [dict get $wiring sense] $net]} { set net [::magic::sense_name $net] }
+    lassign [dict get $row up_tracks $net] t0 t1
+    ::magic::vwire metal2 $px [expr {$pad_top - $sw}] $t1 $sw
+    ::magic::via via2 [expr {$px - $sw / 2.0}] $t0 [expr {$px + $sw / 2.0}] $t1
+    dict lappend stubs up.$net $px
+}
+
+# Join each sense track to its net
+# The tap is a Via2 on the anchor's middle column, whose stub crosses the sense track on
+# its way to the net's own track.
+proc ::magic::kelvin_taps {row anchor_columns stubs_var} {
+    upvar 1 $stubs_var stubs
+    dict for {net side} [dict get $row anchors] {
+        set xs [lsort -real [dict get $anchor_columns $net]]
+        set cx [lindex $xs [expr {[llength $xs] / 2}]]
+        set sense_net [::magic::sense_name $net]
+        set channel_tracks [expr {$side eq "up" ? [dict get $row up_tracks] : [dict get $row lo_tracks]}]
+        lassign [dict get $channel_tracks $sense_net] t0 t1
+        set sw [::magic::d stub_w]
+        ::magic::via via2 [expr {$cx - $sw / 2.0}] $t0 [expr {$cx + $sw / 2.0}] $t1
+        dict lappend stubs $side.$sense_net $cx
+    }
+}
+
+# Draw a row's tracks
+# A track runs from its net's trunk, if any, to its last stub, and a bus on to the
+# band's end.
+proc ::magic::row_tracks {row wiring stubs tracks_var trunk_y_var} {
+    upvar 1 $tracks_var tracks $trunk_y_var trunk_y
+    set trunk_x [dict get $wiring trunk_x]
+    set wellnet [dict get $row wellnet]
+    set bus [dict get $row bus]
+    foreach {side channel_tracks} [list up [dict get $row up_tracks] lo [dict get $row lo_tracks]] {
+        dict for {net ty01} $channel_tracks {
+            lassign $ty01 t0 t1
+            set xs [dict get $stubs $side.$net]
+            set sw [::magic::d stub_w]
+            set x0 [expr {[tcl::mathfunc::min {*}$xs] - $sw / 2.0}]
+            set x1 [expr {[tcl::mathfunc::max {*}$xs] + $sw / 2.0}]
+            if {$side eq "lo" && $bus && $net eq $wellnet} { set x1 [dict get $row band_x1] }
+            if {[dict exists $trunk_x $net]} {
+                lassign [dict get $trunk_x $net] k0 k1
+                set x0 $k0
+                ::magic::via via2 $k0 $t0 $k1 $t1
+                ::magic::trunk_reach trunk_y $net $t0 $t1
+            }
+            ::magic::rect metal3 $x0 $t0 $x1 $t1
+            lappend tracks [list $net $x0 $x1 $t0 $t1]
+        }
+    }
+}
+
+# Draw trunks and label them
+# A pin's trunk runs up to the block's top edge and is labelled there. A net with buses
+# is labelled on its trunk midway between its outermost buses instead, where the current
+# enters. A sense net is labelled on its sense trunk, the voltage its gates see, and
+# other nets at the top end of their trunks. Returns the nets labelled.
+proc ::magic::draw_trunks {trunks trunk_x trunk_y bus_y pins ytop} {
     set labelled {}
     foreach net $trunks {
-        lassign [dict get $tx $net] k0 k1
+        lassign [dict get $trunk_x $net] k0 k1
         lassign [dict get $trunk_y $net] y0 y1
         set base [::magic::sense_base $net]
         set ispin [expr {$net in $pins}]
@@ -813,23 +942,25 @@ proc ::magic::array_block {spec} {
             }
             ::magic::label $net metal2 $k0 [expr {$ly1 - [::magic::d pin_len]}] $k1 $ly1 [expr {[lsearch -exact $pins $net] + 1}]
             dict set labelled $net 1
-        } elseif {$base ne $net || ![dict exists $tx [::magic::sense_name $net]]} {
+        } elseif {$base ne $net || ![dict exists $trunk_x [::magic::sense_name $net]]} {
             ::magic::label $base metal2 $k0 [expr {$y1 - [::magic::d pin_len]}] $k1 $y1
             dict set labelled $base 1
         }
     }
-    # nets with no trunk (or whose sense trunk is missing): labelled on one track
+    return $labelled
+}
+
+# Label nets without a trunk on one track
+# A net whose sense trunk is missing is labelled so too.
+proc ::magic::track_labels {tracks trunk_x labelled} {
     foreach t $tracks {
         lassign $t net x0 x1 t0 t1
         set base [::magic::sense_base $net]
-        if {![dict exists $labelled $base] && ![dict exists $tx $net]} {
+        if {![dict exists $labelled $base] && ![dict exists $trunk_x $net]} {
             dict set labelled $base 1
             ::magic::label $base metal3 $x0 $t0 [expr {min($x1, $x0 + [::magic::d pin_len])}] $t1
         }
     }
-    variable bbox
-    lassign $bbox x0 y0 x1 y1
-    return [dict create width [expr {$x1 - $x0}] height [expr {$y1 - $y0}] units $unitpos trunks $tx]
 }
 
 proc ::magic::wire_w {wide net} {
@@ -837,6 +968,7 @@ proc ::magic::wire_w {wide net} {
     return [::magic::d wire_w]
 }
 
+# Extend a trunk's y range over y0..y1
 proc ::magic::trunk_reach {var net y0 y1} {
     upvar 1 $var ty
     if {[dict exists $ty $net]} {

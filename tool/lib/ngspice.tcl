@@ -1,14 +1,12 @@
-# Running ngspice from the tool (architecture, section 3): write a deck into its own run
-# folder beside a copy of the kit's .spiceinit, run one `ngspice -b` there, read what it
-# wrote. Used by the gm/ID tables and by one-off runs (an op and ac of a stage).
+# ngspice runs
 namespace eval ::ngspice {
-    # The kit whose models and OSDI libraries the runs load; ngspice's .spiceinit reads PDK.
+    # The kit's .spiceinit finds its models and OSDI libraries through PDK.
     variable kit ihp-sg13g2
-    # Log lines that mean the run failed even when ngspice exits with 0.
+    # Match failures in the log, because ngspice can exit with 0 after them.
     variable error_re {(?i)(\merror\M|\mfatal\M|aborted|iteration limit|could not find|not found|no such vector|unknown subckt|singular matrix|timestep too small|cannot open)}
 }
 
-# The kit's .spiceinit: it loads the PSP OSDI model and puts the models folder on sourcepath.
+# Find kit's .spiceinit
 proc ::ngspice::spiceinit {} {
     variable kit
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
@@ -21,7 +19,7 @@ proc ::ngspice::spiceinit {} {
     return $f
 }
 
-# Write TEXT as DIR/NAME and copy the kit's .spiceinit beside it; returns the deck's path.
+# Write deck beside kit's .spiceinit
 proc ::ngspice::write_deck {dir text {name deck.spice}} {
     file mkdir $dir
     file copy -force [::ngspice::spiceinit] [file join $dir .spiceinit]
@@ -32,9 +30,7 @@ proc ::ngspice::write_deck {dir text {name deck.spice}} {
     return $deck
 }
 
-# Run `ngspice -b NAME` in DIR with PDK set for the kit; stdout and stderr go to DIR/LOG.
-# Returns the log text. Fails, naming the folder and the log's error lines, when ngspice
-# exits non-zero or prints an error.
+# Run deck and return its log
 proc ::ngspice::exec_deck {dir {name deck.spice} {log ngspice.log}} {
     variable kit
     if {[auto_execok ngspice] eq ""} {
@@ -43,8 +39,8 @@ proc ::ngspice::exec_deck {dir {name deck.spice} {log ngspice.log}} {
     set dir [file normalize $dir]
     set logpath [file join $dir $log]
     file delete -force $logpath
-    # env -C runs ngspice in the run folder without changing this process's directory,
-    # so several runs can go on side by side; .spiceinit is read from that folder.
+    # Use env -C to run ngspice in the run folder, where it reads .spiceinit, without
+    # changing this process's directory. Several runs can then go on side by side.
     set failed [catch {
         exec env -C $dir PDK=$kit PDK_ROOT=$::env(PDK_ROOT) ngspice -b $name >& $logpath
     } msg]
@@ -65,7 +61,7 @@ proc ::ngspice::exec_deck {dir {name deck.spice} {log ngspice.log}} {
     return $text
 }
 
-# The lines of a log that report a failure (at most 20).
+# List log error lines, at most 20
 proc ::ngspice::error_lines {text} {
     variable error_re
     set out {}
@@ -78,20 +74,21 @@ proc ::ngspice::error_lines {text} {
     return $out
 }
 
-# A finite number written in decimal (Tcl's `string is double` also takes nan, inf, 0x10).
+# Match finite decimal number
+# `string is double` is not used here because it also takes nan, inf and 0x10.
 proc ::ngspice::is_number {w} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $w]
 }
 
-# Write a deck into DIR and run it; returns the log text.
+# Write and run deck
 proc ::ngspice::run_deck {dir text {name deck.spice}} {
     ::ngspice::write_deck $dir $text $name
     return [::ngspice::exec_deck $dir $name]
 }
 
-# `name = value` lines of a log as a dict (a later line of the same name wins). A value is
-# the first word after `=`: a number, or a complex "re,im" given as a list of two numbers;
-# lines whose value is neither are skipped.
+# Parse `name = value` lines of log
+# A later line of the same name wins. A complex value "re,im" becomes a list of two
+# numbers, and a line whose value is not a number is skipped.
 proc ::ngspice::parse_values {text} {
     set d [dict create]
     foreach line [split $text \n] {
@@ -107,10 +104,8 @@ proc ::ngspice::parse_values {text} {
     return $d
 }
 
-# Read a `wrdata` file (whitespace columns; with wr_vecnames a line of names heads each
-# block, and appendwrite adds blocks). Returns a list of blocks, each a dict
-# {names LIST rows LIST-OF-ROWS}. A row of the wrong width or with a word that is not a
-# number fails, naming the file and the line.
+# Read wrdata file into blocks
+# With wr_vecnames a line of names heads each block, and appendwrite adds blocks.
 proc ::ngspice::read_wrdata {file} {
     if {![file readable $file]} {
         error "ngspice output $file is missing"
@@ -124,7 +119,7 @@ proc ::ngspice::read_wrdata {file} {
     set n 0
     foreach line [split $text \n] {
         incr n
-        # A line of numbers or names parses as a Tcl list (fast); else split on blanks.
+        # Take the line as a Tcl list for speed, and split it on blanks when it does not parse.
         if {[catch {llength $line}]} {
             set words [regexp -all -inline {\S+} $line]
         } else {
@@ -132,7 +127,7 @@ proc ::ngspice::read_wrdata {file} {
         }
         if {[llength $words] == 0} continue
         if {![regexp {^[-+.0-9]} [lindex $words 0]]} {
-            # A line of names starts the next block.
+            # Start next block at line of names
             if {[llength $names] > 0 || [llength $rows] > 0} {
                 lappend blocks [dict create names $names rows $rows]
             }
@@ -143,8 +138,8 @@ proc ::ngspice::read_wrdata {file} {
         if {[llength $names] > 0 && [llength $words] != [llength $names]} {
             error "ngspice output $file line $n: [llength $words] columns, [llength $names] expected"
         }
-        # A character class first (it refuses nan, inf and hex, which `string is double`
-        # takes), then a word-by-word check; the slow exact test only to name the word.
+        # Check a character class first, because `string is double` takes nan, inf and hex.
+        # The slow exact test only runs to name the bad word.
         if {[regexp {[^-+.0-9eE \t]} $line]} {
             set ok 0
         } else {
@@ -172,8 +167,8 @@ proc ::ngspice::read_wrdata {file} {
     return $blocks
 }
 
-# The head of a deck that runs alone at a MOS corner of cornerMOShv, a temperature (C) and
-# a supply (V), as signoff's own header does for its runs: models, .temp, .param vdd.
+# Write deck header for corner, temp and vdd
+# It matches the header that signoff writes for its own runs.
 proc ::ngspice::header {corner temp vdd} {
     if {$corner ni {tt ss ff sf fs}} {
         error "ngspice: '$corner' is not a corner of cornerMOShv (tt ss ff sf fs)"
@@ -181,9 +176,9 @@ proc ::ngspice::header {corner temp vdd} {
     return ".lib cornerMOShv.lib mos_$corner\n.temp $temp\n.param vdd=$vdd\n"
 }
 
-# A bench deck made to run alone in its own folder: its title, then the header of CORNER,
-# TEMP and VDD in place of its own .lib line, and each relative .include made whole from
-# the folder FROM (where the deck lies). Returns the text.
+# Make bench deck run alone
+# The header of CORNER, TEMP and VDD replaces the deck's .lib line, and each relative
+# .include is made absolute from FROM, the deck's folder.
 proc ::ngspice::standalone {text from corner temp vdd} {
     set out {}
     set first 1

@@ -1,12 +1,10 @@
-# Reading the tool's own inputs: a block's specs file and its generated sizes.tcl.
-# Each file is read in a safe interpreter, so it can set values and nothing else.
+# Spec and sizes readers
 namespace eval ::spec {}
 
-# The kits this tool sizes for; each must also be installed under PDK_ROOT.
+# List served kits
 set ::spec::kits {ihp-sg13g2}
 
-# Read FILE and return its spec() array as a dict. Every key in REQUIRED must be there;
-# each key but the text keys must be a number. Errors name the file and the key.
+# Load spec() values and check keys
 proc ::spec::load {file required {textkeys {kit}}} {
     set d [::spec::read_safe $file "specs file" {
         if {![array exists spec]} { return -code error "sets no spec() values" }
@@ -27,9 +25,8 @@ proc ::spec::load {file required {textkeys {kit}}} {
     return $d
 }
 
-# Evaluate FILE in a safe interpreter (it can set values and nothing else), then SCRIPT
-# there; returns SCRIPT's result. WHAT names the file in errors: missing, not Tcl, or
-# SCRIPT's own error.
+# Evaluate FILE, then SCRIPT, in a safe interpreter
+# The safe interpreter lets the file set values and nothing else.
 proc ::spec::read_safe {file what script} {
     if {![file readable $file]} {
         error "$what $file is missing or unreadable"
@@ -51,7 +48,7 @@ proc ::spec::read_safe {file what script} {
     return $result
 }
 
-# Refuse a kit the tool does not size for, or one that is not installed.
+# Check kit is served and installed
 proc ::spec::check_kit {kit {where "input"}} {
     if {$kit ni $::spec::kits} {
         error "$where: kit '$kit' is not served (this tool sizes for: $::spec::kits)"
@@ -61,7 +58,7 @@ proc ::spec::check_kit {kit {where "input"}} {
     }
 }
 
-# Read a generated sizes.tcl: returns a dict with keys block, pins, params, devices, groups.
+# Load and check sizes.tcl
 proc ::spec::load_sizes {file} {
     if {![file readable $file]} {
         error "sizes file $file is missing; run `tool/abs size` first"
