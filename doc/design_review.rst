@@ -18,7 +18,8 @@ and row zin, which then had a lone maximum, passed it.
 State: **fixed** for the input stage. The locked specification now gives rows zin and
 zin_channel ``min = 0``, so a negative figure fails row 1 itself. The planted fault
 ``m4_narrowed`` draws M4 with half its fingers in the block generator, so schematic and
-layout change together, and it must fail row zin in every ``signoff run``.
+layout change together, and it must fail row zin in every ``signoff run``. In the
+``.ci/run`` of commit 3571d36 row zin caught it with figures of -27.1 to -15.6 ohm.
 
 tests/zin.test narrows M4 of the sized stage until the tool predicts Lf 1.06 (zin-1.2) and
 1.11 (zin-1.3). On the schematic at tt the zin bench prints -10.8 ohm and -20.5 ohm. At Lf

@@ -60,13 +60,16 @@ line first.
 
 The input stage is a first cut. The tool sizes it at tt, 27 C and draws it without the
 common-centroid order, dummies and guard rings that come later. In the `.ci/run` of commit
-f863d16 (signoff 1.6c, extracted with parasitics "rc"), drc, lvs and pex of input_stage passed,
+3571d36 (signoff 1.6c, extracted with parasitics "rc"), drc, lvs and pex of input_stage passed,
 and:
 
 | row | figure | limit | extracted, over the nine corners |
 |---|---|---|---|
 | zin (row 1) | \|Zin\| at 1 MHz, signed by Re Zin at 10 kHz, nominal VDAC 2.0 V, IB 400 uA | 0 to 50 ohm | 19.8 ohm (sf_cold) to 38.8 ohm (fs_hot), 30.1 ohm at tt |
 | stability (row 1) | settled after a 1 uA, 10 ns pulse with 100 pF | 1 | 1 at every corner |
+
+The planted fault m4_narrowed (M4 at half its fingers) turned the zin figure negative, -27.1 to
+-15.6 ohm, and row zin caught it.
 
 input_stage measures 17,662 um2 in that run. The tool's predictions at tt are in
 designs/input_stage/sizing.md, and tests/sizing.test compares them with ngspice.
