@@ -180,10 +180,7 @@ proc ::magic::grow_bbox {x0 y0 x1 y1} {
     }
 }
 
-# Draw wires about their centre line
-proc ::magic::hwire {layer x0 x1 y w} {
-    ::magic::rect $layer [expr {min($x0, $x1)}] [expr {$y - $w / 2.0}] [expr {max($x0, $x1)}] [expr {$y + $w / 2.0}]
-}
+# Draw a vertical wire about its centre line
 proc ::magic::vwire {layer x y0 y1 w} {
     ::magic::rect $layer [expr {$x - $w / 2.0}] [expr {min($y0, $y1)}] [expr {$x + $w / 2.0}] [expr {max($y0, $y1)}]
 }
