@@ -13,7 +13,7 @@ passes. A figure names the run that made it.
 | F5 | dividing by the drawn ratio hides a widened leg | the [[fault]] widened_mirror_leg fails spec:copy_error_spread with drc and lvs passing | open: no copy bench yet |
 | F6 | the grid ended at VSB 2.0 V and VDS 3.0 V, and linear ID errs 5 to 7 % mid-step | tests/gmid.test gmid-2.1 to gmid-2.4 (off-grid lookups in weak and strong inversion, nmos and pmos, within 2 % of a direct ngspice op) and the past-grid cases | closed at tt, 27 C. The 2 % held only after the VSB grid went to 0.1 V steps, L 0.5 um was added and ln(ID/W) became a cubic Hermite in VGS and VSB with the model's own gm/ID and gmb/ID slopes. The plan's 0.5 V VSB step erred by 16 % (nmos) and 31 % (pmos) in weak inversion. The other corners come with the tables over corners |
 | F7 | a pmos ib_out facing MIBD leaves IB at zero | iref bench with a replica MIBD load, and a reversed-output case at -100 % | open: bias_ref is not built |
-| F8 | op and ac at every 10 mV step break the CI budget | the time of one whole `signoff run` in CI's log | open: no tuning bench yet. The `.ci/run` of commit f863d16 on two cores (taskset) printed 609 s for signoff and 717 s for the whole run. The zin bench's pulse run is most of it, about 50 s a corner on the extracted stage. The `.ci/run` of commit 3571d36, also on two cores, printed 276 s and 331 s |
+| F8 | op and ac at every 10 mV step break the CI budget | the time of one whole `signoff run` in CI's log | open: no tuning bench yet. The `.ci/run` of commit f863d16 on two cores (taskset) printed 609 s for signoff and 717 s for the whole run. The zin bench's pulse run is most of it, about 50 s a corner on the extracted stage. The `.ci/run` of commit 3571d36, also on two cores (taskset), printed 276 s for signoff and 331 s for the whole run |
 | F9 | a full 4-D search in Tcl takes hours | the size step's time, printed by the build, under 5 min on 2 cores | open: no search yet. The first cut with its four sweeps printed `abs size input_stage: 20.6 s` in the build of that two-core run |
 | F10 | Rin at DC misses the n2 pole by 8 to 34 % at 1 MHz | predicted Zin(1 MHz) within 15 % of the extracted tt simulation | open: the tool is within 0.75 % of ngspice ac on the schematic (sizing-1.5) and its n2 pole within 8.5 % (sizing-1.8). The extracted tt figure of the `.ci/run` of commit f863d16 (30.1 ohm against 29.9 ohm predicted) is read from signoff's values.csv, and no test compares it yet. The first layout gave 16.1 ohm, with 71 ohm of wire between M4's source and M1's gates and 4.4 ohm in series with `in`, so the generator now taps gates on their own wires and collects sources on row buses |
 | F11 | a low-voltage variant under sipm_afe collides | CI runs both configurations | open: next release |
@@ -21,4 +21,4 @@ passes. A figure names the run that made it.
 | F13 | a loop with Lf > 1 gives a negative Zin figure, which a row with a lone max of 50 ohm passes, in the channel too | the fault m4_narrowed fails spec:zin, and a channel case with Lf > 1 whose zin figure is negative | open for the channel, because afe_core is not built. The locked rows zin and zin_channel now have min 0. For the input stage the fault m4_narrowed was caught by row zin in the `.ci/run` of commit 3571d36, with figures of -27.07 to -15.60 ohm at the nine corners |
 | F14 | a 10 us supply ramp starts a reference whose start-up has no DC path, and a 10 ms board ramp leaves it off | row iref_startup at every corner, at 3.0 and 3.6 V, and a case with the start-up path removed whose startup figure is -100 % | open: bias_ref is not built. Row iref_startup is on signoff/pending |
 | F15 | near vdd MIB leaves saturation, IB and the HG gain collapse, and \|Zin\| still counts the step | the tuning bench's stand-in cases, where a gain 1.1 % off or a current 10.5 % off ends the span | open: no tuning bench yet. Row tuning_range is on signoff/pending |
-| F16 | the tuning sweep needs about 70 points at 0.9 s on the extracted netlist, so 76 sweeps exceed an hour | CI's log with the time of each group and of the whole run, under 30 min on 2 cores for `signoff run` | open: no tuning bench yet. CI prints the time of each signoff group and of the whole run. The `.ci/run` of commit 3571d36 on two cores (taskset) printed 276 s for signoff and 331 s for the whole run |
+| F16 | the tuning sweep needs about 70 points at 0.9 s on the extracted netlist, so 76 sweeps exceed an hour | CI's log with the time of each group and of the whole run, under 30 min on 2 cores for `signoff run` | open: no tuning bench yet. CI prints the time of each signoff group and of the whole run, and F8 gives the times of the two-core runs |
