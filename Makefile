@@ -31,9 +31,12 @@ schematic: build/netlist/input_stage.spice
 build/netlist/input_stage.spice: build/stamp/size_input_stage $(BLOCK_SRC)
 	$(ABS) schematic input_stage
 
-benches: build/benches/zin.spice
-build/benches/zin.spice: build/stamp/size_input_stage specs/input_stage.tcl $(BLOCK_SRC)
+# The tuning deck holds the block's .subckt, which xschem reads from the schematic.
+benches: build/stamp/benches_input_stage
+build/stamp/benches_input_stage: build/netlist/input_stage.spice specs/input_stage.tcl $(BLOCK_SRC)
+	@mkdir -p $(@D)
 	$(ABS) benches input_stage
+	@touch $@
 
 layout: build/gds/input_stage.gds
 build/gds/input_stage.gds: build/stamp/size_input_stage $(BLOCK_SRC)

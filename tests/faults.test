@@ -1,6 +1,4 @@
-# The planted faults of tests/faults/: each says in its first lines that it is a deliberate
-# test bug, and each applies cleanly to this tree (signoff plants it in a copy; a patch that
-# no longer applies would fail there, late and at a cost of a whole rebuild).
+# Planted fault tests
 package require Tcl 8.6
 package require tcltest 2
 namespace import ::tcltest::*

@@ -1,7 +1,4 @@
-# The input stage's equations against ngspice (design review F1): the tool's Lf and Rin at
-# one bias point, tt, 27 C, 3.3 V, nominal VDAC and IB, against an ngspice op and ac of the
-# same sizes (the schematic netlist that xschem writes), within 3 %. Needs the tables at
-# tt, 27 C and build/netlist/input_stage.spice (`make build`).
+# Sizing equations against ngspice
 package require Tcl 8.6
 package require tcltest 2
 namespace import ::tcltest::*
@@ -61,6 +58,16 @@ proc simq {q d} {
 
 proc pct {a b} { expr {100.0 * ($a / $b - 1.0)} }
 
+# Get M4's source conductance from ngspice
+# gmb4 counts only when M4's bulk is not its source.
+proc sim_gms4 {} {
+    global sizes
+    set m4 [dict get $sizes devices M4]
+    set gmb [expr {[dict get $m4 b] eq [dict get $m4 s] ? 0.0 : [simq gmb M4]}]
+    puts [format "  M4 bulk on %s: gmb4 %s" [dict get $m4 b] [expr {$gmb == 0.0 ? "drops out" : "counts"}]]
+    return [expr {[simq gm M4] + $gmb + [simq gds M4]}]
+}
+
 test sizing-1.1 {ngspice's device currents within 3 % of the tool's operating point} -body {
     set bad {}
     foreach d {M1 M2 M3 M4} {
@@ -83,7 +90,7 @@ test sizing-1.2 {node voltages: the tool's Vin, Vx, Vn2 within 10 mV of ngspice}
 } -result {}
 
 test sizing-1.3 {F1: the tool's Lf within 3 % of Lf from ngspice's device parameters} -body {
-    set gms4 [expr {[simq gm M4] + [simq gmb M4] + [simq gds M4]}]
+    set gms4 [sim_gms4]
     set lf_sim [expr {([simq gm M1] * [simq gm M3] / ($gms4 + [simq gds M3]) - [simq gds M1]) / ([simq gm M2] + [simq gds M2])}]
     set e [pct [dict get $tool_fig lf] $lf_sim]
     puts [format "  Lf: tool %.4f, ngspice op %.4f, %+.2f %%" [dict get $tool_fig lf] $lf_sim $e]
@@ -103,7 +110,7 @@ test sizing-1.5 {the tool's |Zin(1 MHz)| within 3 % of ngspice ac on the schemat
 } -result 1
 
 test sizing-1.6 {the same Rin from the full formula with ngspice's own device parameters (a check of the formula, not the tables)} -body {
-    set gms4 [expr {[simq gm M4] + [simq gmb M4] + [simq gds M4]}]
+    set gms4 [sim_gms4]
     set lf_sim [expr {([simq gm M1] * [simq gm M3] / ($gms4 + [simq gds M3]) - [simq gds M1]) / ([simq gm M2] + [simq gds M2])}]
     set rin_f [expr {(1.0 - $lf_sim) / ([simq gm M1] + [simq gds M1])}]
     set e [pct $rin_f [dict get $sim rin_sim]]

@@ -1,5 +1,4 @@
-# Reading the tool's inputs: a specs file that is missing, garbled or names another kit
-# must fail with a message that names the file and the key.
+# Spec file reader tests
 package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]

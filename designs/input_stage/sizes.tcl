@@ -5,9 +5,9 @@ set block input_stage
 set pins {in vdac ib hg lg trig vdd vss}
 set params {IB 400e-6 n 10 k 0.25 c_hg 0.125 c_lg 0.125 c_trig 0.125 vdac_nom 2.0 units 16}
 set devices {
-    MIBD    {model sg13_hv_pmos d ib     g ib    s vdd    b vdd  wf 8.7   l 1    nf 3   m 2}
-    MIB     {model sg13_hv_pmos d in     g ib    s vdd    b vdd  wf 8.7   l 1    nf 3   m 20}
-    MPC     {model sg13_hv_pmos d vcas   g ib    s vdd    b vdd  wf 8.7   l 1    nf 3   m 1}
+    MIBD    {model sg13_hv_pmos d ib     g ib    s vdd    b vdd  wf 8.2   l 1    nf 3   m 2}
+    MIB     {model sg13_hv_pmos d in     g ib    s vdd    b vdd  wf 8.2   l 1    nf 3   m 20}
+    MPC     {model sg13_hv_pmos d vcas   g ib    s vdd    b vdd  wf 8.2   l 1    nf 3   m 1}
     M1      {model sg13_hv_pmos d n2     g x     s in     b in   wf 9.65  l 0.5  nf 20  m 6}
     M2      {model sg13_hv_nmos d n2     g n2    s vss    b vss  wf 9.35  l 2    nf 4   m 16}
     M3      {model sg13_hv_nmos d x      g n2    s vss    b vss  wf 9.35  l 2    nf 4   m 4}
@@ -19,7 +19,7 @@ set devices {
     MCLG    {model sg13_hv_nmos d lg     g vcas  s lgm    b vss  wf 9.35  l 0.5  nf 7   m 1}
     MCTRIG  {model sg13_hv_nmos d trig   g vcas  s trigm  b vss  wf 9.35  l 0.5  nf 7   m 1}
     MCD2    {model sg13_hv_nmos d vcas   g vcas  s nc     b vss  wf 8.75  l 0.5  nf 3   m 1}
-    M4      {model sg13_hv_nmos d vdd    g vdac  s x      b vss  wf 9.35  l 1    nf 15  m 1}
+    M4      {model sg13_hv_nmos d vdd    g vdac  s x      b x    wf 9.75  l 1    nf 14  m 2}
 }
 # Layout groups: the mirror array of equal units, the copies' cascodes, the pmos
 # bias units, the common gate and the follower.

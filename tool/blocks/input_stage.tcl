@@ -4,9 +4,10 @@ namespace eval ::input_stage {
     # List required spec keys
     variable spec_keys {
         kit zin_max_ohm zin_target_ohm f_zin_hz span_min_v vdac_nom_v vdac_step_v lf_max
+        f_gain_hz tuning_gain_tol tuning_current_tol tuning_dc_step_v tuning_grid_v tuning_edge_v
         ib_tol vdd_min_v vdd_nom_v vdd_max_v c_hg c_lg c_trig copy_err_max_pct
         idd_budget_ma ib_max_a ib_a n_ibd k_fb gmid_m1 l_m1_um gmid_m4_min gmid_m4_max l_m4_um
-        gmid_mir l_mir_um gmid_casc l_casc_um gmid_pb l_pb_um wf_max_um
+        gmid_mir l_mir_um gmid_casc l_casc_um vsdsat_pb_v l_pb_um wf_max_um
     }
     variable nmos sg13_hv_nmos
     variable pmos sg13_hv_pmos
@@ -130,13 +131,14 @@ proc ::input_stage::solve_op {sizes corner temp vdd ibs vdac} {
     }
     if {$dv >= 1e-7} { error "operating point did not settle at VDAC [format %.3f $vdac] V" }
     set op [dict create corner $corner temp $temp vdd $vdd ibs $ibs vdac $vdac \
-                vin $vin vx $vx vn2 $vn2 vib $vsgb iib $iib]
+                vin $vin vx $vx vn2 $vn2 vib $vsgb iib $iib \
+                bulk4 [expr {[dict get $M4 b] eq [dict get $M4 s] ? "source" : "substrate"}]]
     dict set op dev MIBD [dev_op $corner $temp $MIBD $vsgb $vsgb 0]
     dict set op dev MIB  [dev_op $corner $temp $MIB $vsgb [expr {$vdd - $vin}] 0]
     dict set op dev M1   [dev_op $corner $temp $M1 [expr {$vin - $vx}] [expr {$vin - $vn2}] 0]
     dict set op dev M2   [dev_op $corner $temp $M2 $vn2 $vn2 0]
     dict set op dev M3   [dev_op $corner $temp $M3 $vn2 $vx 0]
-    dict set op dev M4   [dev_op $corner $temp $M4 [expr {$vdac - $vx}] [expr {$vdd - $vx}] $vx]
+    dict set op dev M4   [dev_op $corner $temp $M4 [expr {$vdac - $vx}] [expr {$vdd - $vx}] [follower_vsb $M4 $vx]]
 
     # Solve cascode bias
     # MPC's VSD is vdd - vcas, so the branch current and vcas are iterated together.
@@ -181,10 +183,19 @@ proc ::input_stage::_f_diode {corner temp dev i v} {
 proc ::input_stage::_f_diode_vsb {corner temp dev i vs v} {
     return [expr {[dev_id $corner $temp $dev $v $v $vs] - $i}]
 }
+# Get follower VSB from its bulk net
+# M4's bulk is either its source x, in its own isolated p-well, or the substrate vss.
+proc ::input_stage::follower_vsb {m4 vx} {
+    set b [dict get $m4 b]
+    if {$b eq [dict get $m4 s]} { return 0.0 }
+    if {$b eq "vss"} { return $vx }
+    error "M4 bulk '$b' is neither its source [dict get $m4 s] nor vss"
+}
+
 # Compare M4 and M3 currents at trial Vx
 proc ::input_stage::_f_follower {corner temp m3 m4 vn2 vdd vdac vx} {
     set i3 [dev_id $corner $temp $m3 $vn2 $vx 0]
-    set i4 [dev_id $corner $temp $m4 [expr {$vdac - $vx}] [expr {$vdd - $vx}] $vx]
+    set i4 [dev_id $corner $temp $m4 [expr {$vdac - $vx}] [expr {$vdd - $vx}] [follower_vsb $m4 $vx]]
     return [expr {$i4 - $i3}]
 }
 proc ::input_stage::_f_m1 {corner temp m1 i vx vn2 vin} {
@@ -202,6 +213,7 @@ proc ::input_stage::_f_copy {corner temp mb mc vn2 vcas vout vm} {
 # Compute loop gain and input impedance
 #   Lf  = (gm1*gm3/(gms4 + gds3) - gds1) / (gm2 + gds2),   gms4 = gm4 + gmb4 + gds4
 #   Rin = (1 - Lf) / (gm1 + gds1)
+# gmb4 drops out when M4's bulk is its source.
 # At frequency f each conductance of n2 and x gains j*2*pi*f*C.
 proc ::input_stage::figures {op f} {
     foreach d {M1 M2 M3 M4 MHG MLG MTRIG} {
@@ -210,7 +222,8 @@ proc ::input_stage::figures {op f} {
     set gm1 [dict get $M1 gm];  set gds1 [dict get $M1 gds]
     set gm2 [dict get $M2 gm];  set gds2 [dict get $M2 gds]
     set gm3 [dict get $M3 gm];  set gds3 [dict get $M3 gds]
-    set gms4 [expr {[dict get $M4 gm] + [dict get $M4 gmb] + [dict get $M4 gds]}]
+    set gmb4 [expr {[dict get $op bulk4] eq "source" ? 0.0 : [dict get $M4 gmb]}]
+    set gms4 [expr {[dict get $M4 gm] + $gmb4 + [dict get $M4 gds]}]
     set lf [expr {($gm1 * $gm3 / ($gms4 + $gds3) - $gds1) / ($gm2 + $gds2)}]
     set rin [expr {(1.0 - $lf) / ($gm1 + $gds1)}]
 
@@ -313,8 +326,11 @@ proc ::input_stage::first_cut {sp} {
     set devs [dict create]
 
     # Size pmos bias
-    # MIBD is 2 units so that MPC, one unit, feeds IB/(2n) to the cascode bias.
-    set rp [bias_point $pmos $corner $temp [dict get $sp l_pb_um] [dict get $sp gmid_pb] diode 0]
+    # MIBD is 2 units so that MPC, one unit, feeds IB/(2n) to the cascode bias. MIB's VSDsat
+    # sets the top of the tuning span, so the units' gm/ID is found from its target.
+    set gpb [bisect [list ::input_stage::_f_vsdsat $pmos $corner $temp [dict get $sp l_pb_um] [dict get $sp vsdsat_pb_v]] \
+                 4 20 0 "pmos bias gm/ID for VSDsat [dict get $sp vsdsat_pb_v] V"]
+    set rp [bias_point $pmos $corner $temp [dict get $sp l_pb_um] $gpb diode 0]
     set punit [split_width [expr {$ib / $n / 2.0 / [dict get $rp idw]}] $wfmax]
     set lp [dict get $sp l_pb_um]
     set icb [expr {$ib / $n / 2.0}]
@@ -361,23 +377,31 @@ proc ::input_stage::first_cut {sp} {
                     pbias {MIBD MIB MPC} input {M1} follower {M4}}]
 }
 
+# Get VDSAT error of a diode at gm/ID g
+proc ::input_stage::_f_vsdsat {model corner temp l target g} {
+    set r [bias_point $model $corner $temp $l $g diode 0]
+    set q [::gmid::lookup $model $corner $temp $l [dict get $r vgs] [dict get $r vgs] 0]
+    return [expr {[dict get $q vdsat] - $target}]
+}
+
 # Round size to 4 significant digits
 proc ::input_stage::num {v} {
     return [format %.4g $v]
 }
 
 # Size M4 for k*IB at gm/ID g4
-# Its source Vx = VDAC - VGS4 is also its VSB, so Vx is iterated.
+# M4 stands in its own isolated p-well with its bulk on its source x, so VSB is 0. Its
+# VDS = vdd - Vx depends on VGS4, so Vx is iterated.
 proc ::input_stage::m4_device {corner temp l g4 vdd vdac k ib wfmax} {
     variable nmos
     set vx [expr {$vdac - 1.0}]
     for {set i 0} {$i < 30} {incr i} {
-        set r4 [bias_point $nmos $corner $temp $l $g4 [expr {$vdd - $vx}] $vx]
+        set r4 [bias_point $nmos $corner $temp $l $g4 [expr {$vdd - $vx}] 0]
         set vxn [expr {$vdac - [dict get $r4 vgs]}]
         if {abs($vxn - $vx) < 1e-6} break
         set vx $vxn
     }
-    return [device $nmos vdd vdac x vss [split_width [expr {$k * $ib / [dict get $r4 idw]}] $wfmax] $l]
+    return [device $nmos vdd vdac x x [split_width [expr {$k * $ib / [dict get $r4 idw]}] $wfmax] $l]
 }
 
 # Get Re Zin error with M4 at g4
@@ -524,17 +548,18 @@ proc ::input_stage::write_sizing_md {sp sizes op fig evals file} {
     puts $fh "<!-- Generated by `tool/abs size input_stage` from specs/input_stage.tcl; do not edit. -->"
     puts $fh "# input_stage: first-cut sizing\n"
     puts $fh "Predicted from the gm/ID tables with the full loop equations, with every gds in Lf and"
-    puts $fh "Rin, M4's source conductance gm4 + gmb4 + gds4, the node voltages solved at each VDAC"
-    puts $fh "step and the poles of n2 and x at 1 MHz. These are the tool's predictions, not"
-    puts $fh "simulations. The signoff benches judge the extracted layout.\n"
+    puts $fh "Rin, M4's source conductance gm4 + gds4 (M4 stands in its own isolated p-well with its"
+    puts $fh "bulk on x, so gmb4 drops out), the node voltages solved at each VDAC step and the poles"
+    puts $fh "of n2 and x at 1 MHz. These are the tool's predictions, not simulations. The signoff"
+    puts $fh "benches judge the extracted layout.\n"
     set p [dict get $sizes params]
     puts $fh "## Design point\n"
     puts $fh [format "IB %.0f uA, MIB : MIBD = %d, k = %.3f (M3 : M2), copy ratios c = %.3f / %.3f / %.3f (HG / LG / TRIG), M2 of %d mirror units." \
                   [expr {[dict get $p IB] * 1e6}] [dict get $p n] [dict get $p k] [dict get $p c_hg] [dict get $p c_lg] [dict get $p c_trig] [dict get $p units]]
-    puts $fh [format "Targets: (gm/ID)1 %s /V at L %s um, M4 at L %s um with the gm/ID that gives Re Zin(1 MHz) of %s ohm at tt, mirror %s /V at L %s um, cascodes %s /V at L %s um, pmos bias %s /V at L %s um.\n" \
+    puts $fh [format "Targets: (gm/ID)1 %s /V at L %s um, M4 at L %s um with the gm/ID that gives Re Zin(1 MHz) of %s ohm at tt, mirror %s /V at L %s um, cascodes %s /V at L %s um, pmos bias VSDsat %s V at L %s um.\n" \
                   [dict get $sp gmid_m1] [dict get $sp l_m1_um] [dict get $sp l_m4_um] [dict get $sp zin_target_ohm] \
                   [dict get $sp gmid_mir] [dict get $sp l_mir_um] [dict get $sp gmid_casc] [dict get $sp l_casc_um] \
-                  [dict get $sp gmid_pb] [dict get $sp l_pb_um]]
+                  [dict get $sp vsdsat_pb_v] [dict get $sp l_pb_um]]
     puts $fh [format "## Devices at tt, 27 C, %.1f V, VDAC %.2f V\n" [dict get $op vdd] [dict get $op vdac]]
     puts $fh "| device | model | W (um) | L (um) | fingers x instances | ID (uA) | gm/ID (1/V) | \\|VDS\\| (V) | VDSAT (V) |"
     puts $fh "|---|---|---|---|---|---|---|---|---|"
@@ -596,8 +621,10 @@ proc ::input_stage::write_sizing_md {sp sizes op fig evals file} {
     }
     if {[llength $missing]} {
         puts $fh "\nNot evaluated because no gm/ID tables are built there yet: [join $missing {, }]."
-        puts $fh "The first cut is sized at tt only. Signoff judges row 1 at every corner on the extracted"
-        puts $fh "layout. Row 2 has no tuning bench yet, and the sizing over corners is not built yet."
+        puts $fh "The first cut is sized at tt only. Signoff judges rows 1 and 2 at every corner on the"
+        puts $fh "extracted layout, and the sizing over corners is not built yet. The span here counts"
+        puts $fh "|Zin|, Re Zin, Lf and saturation. The tuning bench also ends it where the HG gain or"
+        puts $fh "current leaves its tolerance."
     }
     close $fh
     file rename -force $file.tmp $file
@@ -619,6 +646,8 @@ proc ::input_stage::benches {} {
     close $fh
     file rename -force [file join $dir zin.spice.tmp] [file join $dir zin.spice]
     puts "benches input_stage: wrote build/benches/zin.spice"
+    lassign [tuning_bench $sp $sizes] sch deck
+    puts "benches input_stage: wrote [schem_relpath $sch] and [schem_relpath $deck]"
 }
 
 # Write common bench lines

@@ -4,11 +4,15 @@ namespace eval ::input_stage {
     # A band lists columns side by side, and a column holds one or more layout groups of
     # the sizes file, their units in one block of rows. Each pmos bulk net gets its own
     # n-well band, one on vdd for the bias pmos and one on `in`, M1's own source.
-    # The nmos stand on the substrate. The mirror sits next to M1 to keep n2 short, and
-    # the cascodes and the follower share the column beside the mirror's two rows.
+    # The nmos stand on the substrate, and the cascodes take the column beside the
+    # mirror's two rows. The mirror sits next to M1 to keep n2 short. An nmos whose bulk
+    # is not the substrate stands in an isolated p-well on that bulk, so the follower M4,
+    # with its bulk on its source x, gets its own band. That band lies between the mirror
+    # and M1, which keeps x short from M3's drain and M1's gate to M4's source.
     variable layout_bands {
         {pbias}
-        {mirror {cascode follower}}
+        {mirror cascode}
+        {follower}
         {input}
     }
 
@@ -38,8 +42,11 @@ namespace eval ::input_stage {
     # carry current (M1 drains to M2, M4 to M3) then moves no gate.
     variable layout_sense {n2 M2 x M4}
 
-    # Name the substrate net, every nmos bulk and the one ground
+    # Name the substrate net and the one ground
     variable layout_sub vss
+
+    # Tie the n-well ring of an isolated p-well to vdd
+    variable layout_ring vdd
 }
 
 # Draw the block and write its GDS
@@ -51,6 +58,7 @@ proc ::input_stage::layout {{sizes ""} {rundir ""} {gdsdir ""}} {
     variable layout_trunk
     variable layout_sense
     variable layout_sub
+    variable layout_ring
     set root $::abs::root
     if {$sizes eq ""}  { set sizes [file join $root designs input_stage sizes.tcl] }
     if {$rundir eq ""} { set rundir [file join $root build layout input_stage] }
@@ -96,8 +104,10 @@ proc ::input_stage::layout {{sizes ""} {rundir ""} {gdsdir ""}} {
                 lappend units {*}[layout_order $gname [layout_units $devices [dict get $groups $gname]]]
             }
             foreach u $units {
-                set k [expr {[dict get $u model] eq "sg13_hv_pmos" ? "p" : "n"}]
-                if {$kind ne "" && $k ne $kind} { error "band {$band} mixes nmos and pmos" }
+                set k [layout_kind $u $layout_sub]
+                if {$kind ne "" && $k ne $kind} {
+                    error "band {$band} mixes [layout_kind_name $kind] and [layout_kind_name $k]"
+                }
                 set kind $k
             }
             lappend grps [dict create name [join $column +] units $units rows 1]
@@ -117,7 +127,7 @@ proc ::input_stage::layout {{sizes ""} {rundir ""} {gdsdir ""}} {
     # Draw the array
     set pins [dict get $sz pins]
     ::magic::begin $cell "tool/abs layout $cell"
-    set res [::magic::array_block [dict create top $cell bands $bands sub $layout_sub \
+    set res [::magic::array_block [dict create top $cell bands $bands sub $layout_sub ring $layout_ring \
         pins $pins wide $layout_wide bus $layout_bus trunk $layout_trunk sense $layout_sense]]
 
     # Write the script and run Magic
@@ -136,7 +146,55 @@ proc ::input_stage::layout {{sizes ""} {rundir ""} {gdsdir ""}} {
     }
     puts [format "input_stage layout: %d units, %.1f x %.1f um, magic drc count %s; wrote %s" \
         [dict size [dict get $res units]] [dict get $res width] [dict get $res height] $drc $gds]
+    layout_well_file [dict get $res wells] [file join $rundir isolated_well.tcl]
     return $res
+}
+
+# Sort a unit into a band kind
+# An nmos whose bulk is not the substrate stands in an isolated p-well, and only on its
+# own source, the one case that the sizing models.
+proc ::input_stage::layout_kind {u sub} {
+    if {[dict get $u model] eq "sg13_hv_pmos"} { return p }
+    if {[dict get $u b] eq $sub} { return n }
+    if {[dict get $u b] ne [dict get $u s]} {
+        error "device [dict get $u dev]: bulk [dict get $u b] is neither its source [dict get $u s] nor the substrate $sub, and the layout draws an isolated p-well only on a device's own source"
+    }
+    return i
+}
+
+proc ::input_stage::layout_kind_name {kind} {
+    return [dict get {n "nmos on the substrate" p "pmos" i "nmos in an isolated p-well"} $kind]
+}
+
+# Write the isolated p-well's geometry
+# The junction between the p-well and the nBuLay under it is not in Magic's extraction
+# and is estimated from these numbers. A layout without an isolated p-well deletes the
+# file.
+proc ::input_stage::layout_well_file {wells path} {
+    file delete -force $path
+    if {[llength $wells] == 0} { return }
+    if {[llength $wells] > 1} {
+        error "the floorplan draws [llength $wells] isolated p-wells, and [file tail $path] holds one"
+    }
+    set well [lindex $wells 0]
+    lassign [dict get $well nbulay] bx0 by0 bx1 by1
+    lassign [dict get $well pwell] px0 py0 px1 py1
+    set pw [expr {$px1 - $px0}]
+    set ph [expr {$py1 - $py0}]
+    set fh [open $path w]
+    puts $fh "# Generated by `tool/abs layout input_stage`; do not edit."
+    puts $fh "# The nBuLay box and the p-well inside the NWell ring, lengths in um and area in um2"
+    puts $fh [format "set nbulay_width %.3f" [expr {$bx1 - $bx0}]]
+    puts $fh [format "set nbulay_height %.3f" [expr {$by1 - $by0}]]
+    puts $fh [format "set pwell_width %.3f" $pw]
+    puts $fh [format "set pwell_height %.3f" $ph]
+    puts $fh [format "set pwell_area %.4f" [expr {$pw * $ph}]]
+    puts $fh [format "set pwell_perimeter %.3f" [expr {2 * ($pw + $ph)}]]
+    puts $fh "set well_net [dict get $well net]"
+    puts $fh "set ring_net [dict get $well ring]"
+    close $fh
+    puts [format "input_stage layout: isolated p-well on %s, %.2f x %.2f um inside its %s ring; wrote %s" \
+        [dict get $well net] $pw $ph [dict get $well ring] $path]
 }
 
 # Make one unit per drawn instance

@@ -19,6 +19,20 @@ namespace eval ::magic {
     # the supply nets. The upper tracks clear the gate straps and their Via1 pads by
     # up_clear and pad_h, and the lower tracks clear the devices by lo_clear. The pins'
     # trunks stand pin_len out of the block's top, where they are labelled.
+    #
+    # An isolated p-well follows the kit's sg13g2::hvdeep_nwell_draw. Its nBuLay box
+    # carries an NWell ring from ring_out outside to ring_in inside the box, above the
+    # 0.62 of nmosi.d, and an n+ tap ring of tap_w centred ring_tap outside the box. The
+    # tap then lies 0.62 inside both NWell edges (NW.e1). The ring's inner edge keeps
+    # iso_margin from every active and gate pad (NW.d1, NW.f1), so the box encloses that
+    # active by more than the 1.24 of nmosi.b. The tap and the ring are 0.01 wider than
+    # the kit's, because the ThickGateOx of a 0.31 tap is 0.85 wide where no other thick
+    # oxide lies near, below the 0.86 of TGO.f. A Metal1 strap of strap_w joins the ring
+    # to its trunk. The band_gap beyond the ring keeps the 1.8 of NW.b1 to an n-well of
+    # another net and more than the 0.62 of NW.f1 to a substrate tie. The box then stays
+    # more than the 2.2 of NBL.d from that n-well, the 3.2 of NBL.c from the nBuLay under
+    # it or under another ring, and the 1.0 and 0.5 of NBL.e and NBL.f from n+ and p+
+    # active outside.
     variable dim [dict create \
         stub_w      0.30 \
         wire_w      0.30 \
@@ -38,6 +52,12 @@ namespace eval ::magic {
         pad_h       0.60 \
         well_margin 1.00 \
         pin_len     1.00 \
+        iso_margin  0.62 \
+        ring_in     0.75 \
+        ring_out    0.81 \
+        ring_tap    0.03 \
+        tap_w       0.32 \
+        strap_w     0.60 \
     ]
 
     # Keep the writer's state
@@ -392,8 +412,9 @@ proc ::magic::sense_base {net} {
 
 # SPEC is a dict with these keys:
 #   top     the cell's name, also the prefix of its device cells
-#   bands   the bands bottom to top, each {kind n|p groups {GROUP ...}} with its groups
-#           side by side
+#   bands   the bands bottom to top, each {kind n|p|i groups {GROUP ...}} with its groups
+#           side by side. Kind n is nmos on the substrate, p is pmos in an n-well and i
+#           is nmos in an isolated p-well, both wells on the band's one bulk net.
 #           GROUP is {name NAME rows R units {UNIT ...}}, the units in drawing order
 #           with the first ones in row 0 at the bottom
 #           UNIT is a dict of inst model wf l nf d g s b for one drawn instance (a dummy
@@ -404,8 +425,10 @@ proc ::magic::sense_base {net} {
 #   bus     optional dict net -> bus height in um (tie_h if absent)
 #   trunk   optional dict net -> trunk width in um (the wire width if absent)
 #   sense   optional dict net -> device that holds the net's Kelvin tap
-# The result is a dict of width and height (um), units {inst {x y dw dh band row group}}
-# and trunks {net {x0 x1}}.
+#   ring    the net of the n-well ring around every isolated p-well, needed with kind i
+# The result is a dict of width and height (um), units {inst {x y dw dh band row group}},
+# trunks {net {x0 x1}} and wells, a list with one dict per isolated p-well of its band,
+# net, ring net, nBuLay box and p-well inside the ring, both as {x0 y0 x1 y1}.
 #
 # Drain and gate nets run in the channel above a row, source nets in the one below, on
 # Metal3 tracks that Metal2 stubs and Via2 join to the contact columns. Tracks of one
@@ -419,6 +442,10 @@ proc ::magic::sense_base {net} {
 # no current, so they get their own tracks and trunk, joined to the net by one Via2 on a
 # stub of the device named. The drop along the wires that carry the net's current then
 # moves no gate.
+#
+# The tie of an isolated p-well lies inside its ring, so its Metal1 stays there and the
+# well net reaches its trunk only through the row's bus. Every row of such a band must
+# therefore have a source on the well net.
 proc ::magic::array_block {spec} {
     set top [dict get $spec top]
     set sub [dict get $spec sub]
@@ -427,15 +454,21 @@ proc ::magic::array_block {spec} {
     set bus_height [::magic::opt $spec bus {}]
     set trunk_width [::magic::opt $spec trunk {}]
     set sense [::magic::opt $spec sense {}]
+    set ring [::magic::opt $spec ring {}]
     dict for {net dev} $sense {
         if {$net in $pins} { error "sense net $net is a pin: its label must stay on its own trunk" }
     }
 
     set bands [::magic::band_rows [dict get $spec bands] $top $sub]
+    foreach band $bands {
+        if {[dict get $band kind] eq "i" && $ring eq ""} {
+            error "a band of kind i needs the ring net of its isolated p-well (spec key ring)"
+        }
+    }
     lassign [::magic::channel_nets $bands $sense] bands appear
 
     # Place trunks left of the array
-    set trunks [::magic::trunk_order $pins $bands $appear $bus_height]
+    set trunks [::magic::trunk_order $pins $bands $appear $bus_height $ring]
     lassign [::magic::trunk_columns $trunks $trunk_width $wide] trunk_x x
     set array_x0 [::magic::snap [expr {$x - [::magic::d trunk_gap] + [::magic::d group_gap]}]]
     set wiring [dict create sense $sense wide $wide bus_height $bus_height \
@@ -446,18 +479,21 @@ proc ::magic::array_block {spec} {
     set tracks {}      ;# {net x0 x1 y0 y1} of every track
     set trunk_y {}     ;# net -> {ymin ymax}
     set bus_y {}       ;# net -> {{y0 y1} ...} of its buses where they meet the trunk
+    set wells {}
     set y 0.0
     set bi 0
     foreach band $bands {
         set kind [dict get $band kind]
         set band_y0 $y
         if {$kind eq "p"} { set y [expr {$y + [::magic::d well_margin]}] }
+        if {$kind eq "i"} { set y [expr {$y + [::magic::iso_reach]}] }
         lassign [::magic::group_offsets $band $array_x0] group_x band_x1
         dict set band index $bi
         dict set band group_x $group_x
         dict set band band_x1 $band_x1
         for {set r 0} {$r < [dict get $band nrows]} {incr r} {
             set row [::magic::row_levels $band $r $y $wiring]
+            if {$r == 0} { set active_y0 [dict get $row tie_y0] }
             ::magic::row_tie $row $wiring trunk_y bus_y
             lassign [::magic::row_units $row $wiring unitpos] stubs anchor_columns
             ::magic::kelvin_taps $row $anchor_columns stubs
@@ -467,6 +503,14 @@ proc ::magic::array_block {spec} {
         if {$kind eq "p"} {
             set m [::magic::d well_margin]
             ::magic::rect nwell [expr {$array_x0 - $m}] $band_y0 [expr {$band_x1 + $m}] $y
+        }
+        if {$kind eq "i"} {
+            set m [::magic::d iso_margin]
+            set pwell [list [expr {$array_x0 - $m}] [expr {$active_y0 - $m}] \
+                [expr {$band_x1 + $m}] [expr {[::magic::pad_top $row] + $m}]]
+            set well [::magic::iso_well $pwell $ring [dict get $trunk_x $ring] trunk_y]
+            lappend wells [dict merge [dict create band $bi net [dict get $band wellnet] ring $ring] $well]
+            set y [expr {max($y, [lindex [dict get $well nwell] 3])}]
         }
         set y [expr {$y + [::magic::d band_gap]}]
         incr bi
@@ -478,7 +522,77 @@ proc ::magic::array_block {spec} {
 
     variable bbox
     lassign $bbox x0 y0 x1 y1
-    return [dict create width [expr {$x1 - $x0}] height [expr {$y1 - $y0}] units $unitpos trunks $trunk_x]
+    return [dict create width [expr {$x1 - $x0}] height [expr {$y1 - $y0}] units $unitpos \
+        trunks $trunk_x wells $wells]
+}
+
+# Measure from an isolated p-well's outer NWell edge to its inner active, um
+proc ::magic::iso_reach {} {
+    return [expr {[::magic::d ring_out] + [::magic::d ring_in] + [::magic::d iso_margin]}]
+}
+
+# Find the top of a row's gate pads
+proc ::magic::pad_top {row} {
+    set top [dict get $row dtop]
+    foreach grp [dict get $row groups] {
+        foreach u [lindex [dict get $grp rowlist] [dict get $row r]] {
+            set g [dict get $u geom]
+            set top [expr {max($top, [dict get $row dtop] + [dict get $g gc_y] + [dict get $g gc_h] / 2.0 + [::magic::d pad_h])}]
+        }
+    }
+    return $top
+}
+
+# Draw an isolated p-well around the box PWELL {x0 y0 x1 y1}
+# The nBuLay, the NWell ring and its n+ tap ring are drawn as the kit draws them, and a
+# Metal1 strap joins the tap ring to the ring net's trunk at the left. Every tap side
+# keeps its contacts tap_w away from the corners, so that the cuts of two sides keep
+# their spacing. Returns the nBuLay box, the NWell's outer box and the p-well box.
+proc ::magic::iso_well {pwell ring trunk trunk_y_var} {
+    upvar 1 $trunk_y_var trunk_y
+    set ds [dict get [::magic::ruleset] diff_surround]
+    lassign $pwell px0 py0 px1 py1
+    set ring_in [::magic::d ring_in]
+    set ring_width [expr {$ring_in + [::magic::d ring_out]}]
+    lassign [::magic::grow_box $pwell $ring_in] bx0 by0 bx1 by1
+    lassign [::magic::grow_box $pwell $ring_width] ox0 oy0 ox1 oy1
+    lassign [::magic::grow_box $pwell [expr {$ring_in + [::magic::d ring_tap]}]] tx0 ty0 tx1 ty1
+
+    # Paint nBuLay and the NWell ring
+    ::magic::rect dnwell $bx0 $by0 $bx1 $by1
+    ::magic::rect nwell $ox0 $oy0 [expr {$ox0 + $ring_width}] $oy1
+    ::magic::rect nwell [expr {$ox1 - $ring_width}] $oy0 $ox1 $oy1
+    ::magic::rect nwell $ox0 $oy0 $ox1 [expr {$oy0 + $ring_width}]
+    ::magic::rect nwell $ox0 [expr {$oy1 - $ring_width}] $ox1 $oy1
+
+    # Draw the tap ring
+    set h [expr {[::magic::d tap_w] / 2.0}]
+    set c [expr {$h - $ds}]
+    set corner [::magic::d tap_w]
+    foreach ty [list $ty0 $ty1] {
+        ::magic::rect hvnsd [expr {$tx0 - $h}] [expr {$ty - $h}] [expr {$tx1 + $h}] [expr {$ty + $h}]
+        ::magic::rect hvnsc [expr {$tx0 + $corner}] [expr {$ty - $c}] [expr {$tx1 - $corner}] [expr {$ty + $c}]
+        ::magic::rect metal1 [expr {$tx0 - $c}] [expr {$ty - $c}] [expr {$tx1 + $c}] [expr {$ty + $c}]
+    }
+    foreach tx [list $tx0 $tx1] {
+        ::magic::rect hvnsd [expr {$tx - $h}] [expr {$ty0 - $h}] [expr {$tx + $h}] [expr {$ty1 + $h}]
+        ::magic::rect hvnsc [expr {$tx - $c}] [expr {$ty0 + $corner}] [expr {$tx + $c}] [expr {$ty1 - $corner}]
+        ::magic::rect metal1 [expr {$tx - $c}] [expr {$ty0 - $c}] [expr {$tx + $c}] [expr {$ty1 + $c}]
+    }
+
+    # Strap the tap ring to its trunk
+    lassign $trunk k0 k1
+    set sy [::magic::snap [expr {($ty0 + $ty1) / 2.0}]]
+    set w [::magic::d strap_w]
+    ::magic::rect metal1 $k0 [expr {$sy - $w / 2.0}] $tx0 [expr {$sy + $w / 2.0}]
+    ::magic::via via1 $k0 [expr {$sy - $w / 2.0}] $k1 [expr {$sy + $w / 2.0}]
+    ::magic::trunk_reach trunk_y $ring [expr {$sy - $w / 2.0}] [expr {$sy + $w / 2.0}]
+    return [dict create nbulay [list $bx0 $by0 $bx1 $by1] nwell [list $ox0 $oy0 $ox1 $oy1] pwell $pwell]
+}
+
+proc ::magic::grow_box {box d} {
+    lassign $box x0 y0 x1 y1
+    return [list [expr {$x0 - $d}] [expr {$y0 - $d}] [expr {$x1 + $d}] [expr {$y1 + $d}]]
 }
 
 # Split groups into rows and find each band's well net
@@ -488,7 +602,7 @@ proc ::magic::band_rows {spec_bands top sub} {
     set bands {}
     foreach band $spec_bands {
         set kind [dict get $band kind]
-        if {$kind ni {n p}} { error "band kind '$kind' is not n or p" }
+        if {$kind ni {n p i}} { error "band kind '$kind' is not n, p or i" }
         set nrows 0
         set groups {}
         foreach grp [dict get $band groups] {
@@ -514,7 +628,7 @@ proc ::magic::group_rows {grp kind top} {
         set row {}
         foreach u [lrange $units $i [expr {$i + $per_row - 1}]] {
             set g [::magic::mos_geom [dict get $u model] [dict get $u wf] [dict get $u l] [dict get $u nf]]
-            if {[dict get $g type] ne $kind} {
+            if {[dict get $g type] ne [expr {$kind eq "i" ? "n" : $kind}]} {
                 error "unit [dict get $u inst] ([dict get $u model]) stands in a band of kind $kind"
             }
             dict set u geom $g
@@ -527,7 +641,8 @@ proc ::magic::group_rows {grp kind top} {
     return $rowlist
 }
 
-# The well net is the substrate under nmos and the one bulk of all the band's pmos.
+# The well net is the substrate under nmos, the one bulk of all the band's pmos, or the
+# one bulk of all the nmos in an isolated p-well.
 proc ::magic::well_net {kind groups sub} {
     set bulks {}
     foreach grp $groups {
@@ -544,7 +659,8 @@ proc ::magic::well_net {kind groups sub} {
         return $sub
     }
     if {[llength $bulks] != 1} {
-        error "pmos in one n-well band must share one bulk net: found $bulks"
+        set where [expr {$kind eq "p" ? "pmos in one n-well band" : "nmos in one isolated p-well band"}]
+        error "$where must share one bulk net: found $bulks"
     }
     return [lindex $bulks 0]
 }
@@ -560,6 +676,9 @@ proc ::magic::channel_nets {bands sense} {
         set wellnet [dict get $band wellnet]
         for {set r 0} {$r < [dict get $band nrows]} {incr r} {
             set chan [::magic::row_nets $band $bi $r $sense anchored]
+            if {[dict get $band kind] eq "i" && ![dict get $chan bus]} {
+                error "row $r of the isolated p-well band on $wellnet has no source on $wellnet, so the well's tie inside its ring has no way to the trunk"
+            }
             lappend chans $chan
             foreach net [concat [dict get $chan up] [dict get $chan lo] [list $wellnet]] {
                 dict lappend appear $net $bi.$r
@@ -625,11 +744,11 @@ proc ::magic::row_nets {band bi r sense anchored_var} {
 }
 
 # Order the trunks
-# Trunks stand left to right in this order: every pin, every well net, then every
-# other net in more than one channel with the sense nets after the rest. The bus nets'
-# trunks then move to the end, nearest the array, the last named in the bus list
-# nearest. That net's bus then runs on Metal2 into its trunk over no other trunk.
-proc ::magic::trunk_order {pins bands appear bus_height} {
+# Trunks stand left to right in this order: every pin, every well net and ring net,
+# then every other net in more than one channel with the sense nets after the rest. The
+# bus nets' trunks then move to the end, nearest the array, the last named in the bus
+# list nearest. That net's bus then runs on Metal2 into its trunk over no other trunk.
+proc ::magic::trunk_order {pins bands appear bus_height ring} {
     set trunks {}
     foreach net $pins {
         if {![dict exists $appear $net]} { error "pin $net connects to no device" }
@@ -637,6 +756,7 @@ proc ::magic::trunk_order {pins bands appear bus_height} {
     }
     foreach band $bands {
         if {[dict get $band wellnet] ni $trunks} { lappend trunks [dict get $band wellnet] }
+        if {[dict get $band kind] eq "i" && $ring ni $trunks} { lappend trunks $ring }
     }
 
     # Add nets of several channels
@@ -735,7 +855,7 @@ proc ::magic::row_levels {band r y wiring} {
 }
 
 # Draw the tie under the lower channel and the bus over it
-# The tie's Metal1 runs on to the well net's trunk.
+# The tie's Metal1 runs on to the well net's trunk, except in an isolated p-well.
 proc ::magic::row_tie {row wiring trunk_y_var bus_y_var} {
     upvar 1 $trunk_y_var trunk_y $bus_y_var bus_y
     set ds [dict get [::magic::ruleset] diff_surround]
@@ -745,9 +865,15 @@ proc ::magic::row_tie {row wiring trunk_y_var bus_y_var} {
     set x1 [dict get $row band_x1]
     set tie_y0 [dict get $row tie_y0]
     set tie_y1 [dict get $row tie_y1]
-    ::magic::tie [expr {[dict get $row kind] eq "n" ? "psub" : "nwell"}] $x0 $tie_y0 $x1 $tie_y1 [lindex $trunk 0]
-    ::magic::via via1 [lindex $trunk 0] [expr {$tie_y0 + $ds}] [lindex $trunk 1] [expr {$tie_y1 - $ds}]
-    ::magic::trunk_reach trunk_y $wellnet $tie_y0 $tie_y1
+    switch -- [dict get $row kind] {
+        n { ::magic::tie psub $x0 $tie_y0 $x1 $tie_y1 [lindex $trunk 0] }
+        p { ::magic::tie nwell $x0 $tie_y0 $x1 $tie_y1 [lindex $trunk 0] }
+        i { ::magic::tie psub $x0 $tie_y0 $x1 $tie_y1 }
+    }
+    if {[dict get $row kind] ne "i"} {
+        ::magic::via via1 [lindex $trunk 0] [expr {$tie_y0 + $ds}] [lindex $trunk 1] [expr {$tie_y1 - $ds}]
+        ::magic::trunk_reach trunk_y $wellnet $tie_y0 $tie_y1
+    }
     if {[dict get $row bus]} {
         set m2x0 [expr {$wellnet eq [dict get $wiring nearest_trunk] ? [lindex $trunk 0] : $x0}]
         ::magic::rect metal2 $m2x0 $tie_y0 $x1 $tie_y1

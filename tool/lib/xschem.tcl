@@ -10,6 +10,16 @@ namespace eval ::xschem {
     variable stub 20
     # The bulk stub must clear the symbol's w/l/ng/m texts, which start 31 units right.
     variable bulk_stub 90
+    # Map symbol types of a bench to the element letter their names must start with
+    variable bench_letters {
+        vsource V isource I capacitor C resistor R subcircuit X
+    }
+    # Set text widths per character in xschem units, about 34 times the text size
+    variable char_label 11.2
+    variable char_small 6.8
+    variable char_code 10.2
+    # Set line pitch of code text at size 0.3
+    variable code_line 18
 }
 
 # Find kit's xschem folder
@@ -83,6 +93,9 @@ proc ::xschem::snap {v} {
 # xschem keeps a comment there when it saves the file.
 proc ::xschem::header {comment} {
     variable version
+    if {[string match {*[\{\}\\]*} $comment]} {
+        error "xschem: a comment may not hold braces or backslashes: '$comment'"
+    }
     set out "v \{$version\n"
     foreach line [split $comment \n] {
         append out "* $line\n"
@@ -336,6 +349,434 @@ proc ::xschem::write_sym {file spec} {
     writefile $file $out
 }
 
+# Find xschem's devices library
+proc ::xschem::devdir {} {
+    set exe [auto_execok xschem]
+    if {$exe eq ""} {
+        error "xschem: the xschem program is not installed (not on PATH)"
+    }
+    set prefix [file dirname [file dirname [file normalize [lindex $exe 0]]]]
+    set dir [file join $prefix share xschem xschem_library devices]
+    if {![file isdirectory $dir]} {
+        error "xschem: no devices library beside the xschem program ($dir)"
+    }
+    return $dir
+}
+
+# Read symbol type and template keys
+proc ::xschem::sym_props {symfile} {
+    foreach rec [records $symfile] {
+        if {[lindex $rec 0] eq "K"} {
+            set props [parse_props [lindex $rec 1]]
+            set keys {}
+            if {[dict exists $props template]} {
+                set keys [dict keys [parse_props [dict get $props template]]]
+            }
+            set type [expr {[dict exists $props type] ? [dict get $props type] : ""}]
+            return [dict create type $type keys $keys]
+        }
+    }
+    error "xschem: symbol $symfile has no K block"
+}
+
+# Find drawing box of symbol
+proc ::xschem::sym_box {symfile} {
+    set xs {0}
+    set ys {0}
+    foreach rec [records $symfile] {
+        set fields [lrange $rec 1 end]
+        switch -- [lindex $rec 0] {
+            L - B {
+                lassign $fields - x1 y1 x2 y2
+                lappend xs $x1 $x2
+                lappend ys $y1 $y2
+            }
+            A {
+                lassign $fields - cx cy r
+                lappend xs [expr {$cx - $r}] [expr {$cx + $r}]
+                lappend ys [expr {$cy - $r}] [expr {$cy + $r}]
+            }
+            P {
+                foreach {x y} [lrange $fields 2 end-1] {
+                    lappend xs $x
+                    lappend ys $y
+                }
+            }
+        }
+    }
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+        [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+}
+
+# Escape field for the file
+# xschem reads a backslash, an opening brace or a closing brace after a backslash as itself.
+proc ::xschem::fesc {text} {
+    return [string map [list \\ \\\\ \{ \\\{ \} \\\}] $text]
+}
+
+# Quote property value
+proc ::xschem::qval {text} {
+    return "\"[string map [list \\ \\\\ \" \\\"] $text]\""
+}
+
+# Find what xschem would change in TEXT
+# xschem drops a carriage return, a NUL and the blanks that end a line, and hands a value
+# that starts with tcleval( to Tcl. It also replaces @KEY or %KEY by the property KEY of the
+# instance or its symbol template when a blank, ;, @, % or backslash or the end follows.
+# No escape stops that, so such text is refused.
+proc ::xschem::unholdable {text keys} {
+    if {[regexp {[\r\0]} $text]} {
+        return "it holds a carriage return or a NUL, which xschem drops"
+    }
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        if {[regexp {[ \t]$} $line]} {
+            return "line $n ends in blanks, which xschem drops"
+        }
+    }
+    if {[string match tcleval(* $text]} {
+        return "it starts with tcleval(, which xschem runs through Tcl"
+    }
+    foreach key $keys {
+        if {[regexp "\[@%\]${key}(\[ \\t\\n;@%\\\\\]|\$)" $text hit]} {
+            return "it holds '[string trimright $hit " \t\n;@%\\"]', which xschem replaces by the property $key"
+        }
+    }
+    return ""
+}
+
+# Make path relative to folder
+# The result starts with ./ or ../, which xschem reads from its working folder.
+proc ::xschem::relpath {file dir} {
+    set f [file split [file normalize $file]]
+    set d [file split [file normalize $dir]]
+    set i 0
+    while {$i < [llength $d] && $i < [llength $f] - 1 && [lindex $d $i] eq [lindex $f $i]} {
+        incr i
+    }
+    set up [lrepeat [expr {[llength $d] - $i}] ..]
+    if {[llength $up] == 0} { set up . }
+    return [join [concat $up [lrange $f $i end]] /]
+}
+
+# Find side of pin
+# A pin is on the side where it lies farthest out, relative to the spread of all pins, so
+# a source with its pins in one column has them on top and bottom.
+proc ::xschem::pin_side {pins px py} {
+    set hw 0
+    set hh 0
+    foreach p $pins {
+        set hw [expr {max($hw, abs([lindex $p 1]))}]
+        set hh [expr {max($hh, abs([lindex $p 2]))}]
+    }
+    set rx [expr {$hw > 0 ? abs($px) / double($hw) : 0}]
+    set ry [expr {$hh > 0 ? abs($py) / double($hh) : 0}]
+    if {$rx >= $ry && $rx > 0} {
+        return [expr {$px < 0 ? "left" : "right"}]
+    }
+    return [expr {$py < 0 ? "top" : "bottom"}]
+}
+
+# Read bench instance
+# The result holds the symbol as the .sch names it, the pins {name x y side net} and the
+# property lines.
+proc ::xschem::bench_instance {name inst schdir devdir} {
+    variable bench_letters
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+        error "xschem: bench instance name '$name' is not a plain name"
+    }
+    foreach key [dict keys $inst] {
+        if {$key ni {symbol pins props}} {
+            error "xschem: instance $name has the key '$key'; symbol, pins and props are read"
+        }
+    }
+    foreach key {symbol pins} {
+        if {![dict exists $inst $key]} {
+            error "xschem: instance $name has no '$key'"
+        }
+    }
+    set sym [dict get $inst symbol]
+    set props [expr {[dict exists $inst props] ? [dict get $inst props] : {}}]
+
+    # Find symbol file
+    if {[file tail $sym] eq $sym && [file exists [file join $devdir $sym]]} {
+        set path [file join $devdir $sym]
+        set ref $sym
+        set block 0
+    } elseif {[file extension $sym] eq ".sym" && [file readable $sym]} {
+        set path $sym
+        set sch "[file rootname $sym].sch"
+        if {![file readable $sch]} {
+            error "xschem: instance $name: block symbol $sym has no schematic [file tail $sch] beside it"
+        }
+        set ref [relpath $sym $schdir]
+        set block 1
+    } else {
+        error "xschem: instance $name: symbol $sym is missing (neither a block symbol file nor in xschem's devices library)"
+    }
+    if {[catch {list [sym_pins $path] [sym_props $path] [sym_box $path]} got]} {
+        error "xschem: instance $name: [regsub {^xschem: } $got {}]"
+    }
+    lassign $got pins sp box
+    set type [dict get $sp type]
+    if {![dict exists $bench_letters $type]} {
+        error "xschem: instance $name: symbol $sym has type '$type'; a bench takes [join [dict keys $bench_letters] {, }]"
+    }
+    set letter [dict get $bench_letters $type]
+    if {![string equal -nocase [string index $name 0] $letter]} {
+        error "xschem: instance $name: a $type needs a name that starts with $letter"
+    }
+
+    # Match pins to nets
+    set nets [dict get $inst pins]
+    if {[llength $nets] % 2} {
+        error "xschem: instance $name: pins must be pairs of pin and net, not '$nets'"
+    }
+    set names [lmap p $pins {lindex $p 0}]
+    dict for {pname net} $nets {
+        if {$pname ni $names} {
+            error "xschem: instance $name: symbol $sym has no pin '$pname' (its pins: [join $names {, }])"
+        }
+        if {![regexp {^[A-Za-z0-9_]+$} $net]} {
+            error "xschem: instance $name: net '$net' of pin $pname is not a plain name"
+        }
+    }
+    set out {}
+    foreach p $pins {
+        lassign $p pname px py
+        if {![dict exists $nets $pname]} {
+            error "xschem: instance $name has no net for its pin $pname"
+        }
+        lappend out [list $pname [snap $px] [snap $py] [pin_side $pins $px $py] [dict get $nets $pname]]
+    }
+
+    # Check properties
+    if {[llength $props] % 2} {
+        error "xschem: instance $name: props must be pairs of key and value, not '$props'"
+    }
+    if {!$block && "value" in [dict get $sp keys] && ![dict exists $props value]} {
+        error "xschem: instance $name has no value, so the symbol's default would be netlisted"
+    }
+    set keys [lsort -unique [concat name [dict keys $props] [dict get $sp keys]]]
+    set lines [list "name=$name"]
+    dict for {key value} $props {
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $key] || $key eq "name"} {
+            error "xschem: instance $name: '$key' is not a property key a bench can set"
+        }
+        set why [unholdable $value $keys]
+        if {$why ne ""} {
+            error "xschem: instance $name: property $key cannot be written, because $why"
+        }
+        lappend lines "$key=[qval $value]"
+    }
+    return [dict create name $name ref $ref block $block pins $out lines $lines box $box]
+}
+
+# Draw pin stub and its label
+# Net 0 gets a ground symbol unless its stub points up. USEDVAR holds the instance names
+# in lower case, and the label takes the next free name l1, l2 and so on after NLABVAR.
+proc ::xschem::bench_stub {px py side net len usedvar nlabvar} {
+    upvar 1 $usedvar used $nlabvar nlab
+    switch -- $side {
+        left   { set x2 [expr {$px - $len}]; set y2 $py; set flip 0 }
+        right  { set x2 [expr {$px + $len}]; set y2 $py; set flip 1 }
+        top    { set x2 $px; set y2 [expr {$py - $len}]; set flip 1 }
+        bottom { set x2 $px; set y2 [expr {$py + $len}]; set flip 1 }
+    }
+    set out "N $px $py $x2 $y2 [br lab=$net]\n"
+    while {[dict exists $used l[incr nlab]]} {}
+    dict set used l$nlab 1
+    if {$net eq "0" && $side ne "top"} {
+        append out "C {gnd.sym} $x2 $y2 0 0 [br "name=l$nlab lab=0"]\n"
+    } else {
+        append out "C {lab_pin.sym} $x2 $y2 0 $flip [br "name=l$nlab sig_type=std_logic lab=$net"]\n"
+    }
+    return $out
+}
+
+# Write bench schematic FILE from SPEC
+# SPEC holds comment, title, instances {name {symbol pins props}} and code {name text}, both
+# in drawing order. A block symbol is named relative to FILE's folder.
+proc ::xschem::write_bench {file spec} {
+    variable stub
+    variable char_label
+    variable char_small
+    variable char_code
+    variable code_line
+    foreach key {comment title instances code} {
+        if {![dict exists $spec $key]} {
+            error "xschem: bench spec has no '$key'"
+        }
+    }
+    set schdir [file dirname [file normalize $file]]
+    set devdir [devdir]
+    set title [dict get $spec title]
+
+    # Read instances and code blocks
+    set codekeys [lsort -unique [concat name value [dict get [sym_props [file join $devdir code_shown.sym]] keys]]]
+    set used {}
+    set blocks {}
+    set parts {}
+    dict for {name inst} [dict get $spec instances] {
+        if {[dict exists $used [string tolower $name]]} {
+            error "xschem: instance $name is named twice"
+        }
+        dict set used [string tolower $name] 1
+        set d [bench_instance $name $inst $schdir $devdir]
+        if {[dict get $d block]} { lappend blocks $d } else { lappend parts $d }
+    }
+    dict for {name text} [dict get $spec code] {
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+            error "xschem: code block name '$name' is not a plain name"
+        }
+        if {[dict exists $used [string tolower $name]]} {
+            error "xschem: code block $name has the name of an instance"
+        }
+        dict set used [string tolower $name] 1
+        set why [unholdable $text $codekeys]
+        if {$why ne ""} {
+            error "xschem: code block $name cannot be written, because $why"
+        }
+    }
+
+    set out [header [dict get $spec comment]]
+    append out "G {}\nK {}\nV {}\nS {}\nE {}\n"
+    set nlab 0
+    set xmin 0; set xmax 0; set ymin 0; set ymax 0
+
+    # Draw blocks in a column at x 0
+    set leftnets {}
+    set rightnets {}
+    set y 0
+    set first 1
+    foreach b $blocks {
+        set ys [lmap p [dict get $b pins] {lindex $p 2}]
+        if {!$first} {
+            set y [expr {$ymax + $stub + 120 - [tcl::mathfunc::min {*}$ys]}]
+        }
+        set first 0
+        append out "C [br [fesc [dict get $b ref]]] 0 $y 0 0 \{[fesc [join [dict get $b lines] \n]]\n\}\n"
+        lassign [dict get $b box] bx1 by1 bx2 by2
+        set xmin [expr {min($xmin, $bx1)}]
+        set xmax [expr {max($xmax, $bx2)}]
+        set ymin [expr {min($ymin, $y + $by1 - 30)}]
+        set ymax [expr {max($ymax, $y + $by2)}]
+        foreach p [dict get $b pins] {
+            lassign $p pname px py side net
+            set py [expr {$y + $py}]
+            append out [bench_stub $px $py $side $net $stub used nlab]
+            set width [expr {$char_label * [string length $net]}]
+            switch -- $side {
+                left  { lappend leftnets $net; set xmin [expr {min($xmin, $px - $stub - $width)}] }
+                right { lappend rightnets $net; set xmax [expr {max($xmax, $px + $stub + $width)}] }
+                default { set xmax [expr {max($xmax, $px + $width)}] }
+            }
+            set ymin [expr {min($ymin, $py - $stub - 20)}]
+            set ymax [expr {max($ymax, $py + $stub + 20)}]
+        }
+    }
+
+    # Place each other instance on the side that holds more of its nets
+    set left {}
+    set right {}
+    foreach d $parts {
+        set nl 0; set nr 0
+        foreach p [dict get $d pins] {
+            set net [lindex $p 4]
+            if {$net in $leftnets} { incr nl }
+            if {$net in $rightnets} { incr nr }
+        }
+        set toleft [expr {$nl > $nr || ($nl == $nr && [llength $left] <= [llength $right])}]
+        # Keep the two sides within one part of each other
+        if {$toleft && [llength $left] > [llength $right] + 1} { set toleft 0 }
+        if {!$toleft && [llength $right] > [llength $left] + 1} { set toleft 1 }
+        if {$toleft} { lappend left $d } else { lappend right $d }
+    }
+
+    # Draw sources and passives around the blocks
+    set lcursor [expr {$xmin - 60}]
+    set rcursor [expr {$xmax + 60}]
+    foreach side {left right} {
+        foreach d [set $side] {
+            set pins [dict get $d pins]
+            # Turn a two-pin part upside down when its first pin alone is on ground
+            set rot 0
+            if {[llength $pins] == 2 && [lindex $pins 0 4] eq "0" && [lindex $pins 1 4] ne "0"
+                    && [lindex $pins 0 3] eq "top" && [lindex $pins 1 3] eq "bottom"} {
+                set rot 2
+            }
+            # Find extents left and right of the origin, with the texts on the far side when turned
+            set chars [string length [dict get $d name]]
+            foreach line [dict get $d lines] {
+                set chars [expr {max($chars, [string length $line])}]
+            }
+            set text [expr {20 + $char_small * $chars}]
+            set label 0
+            foreach p $pins {
+                set label [expr {max($label, $char_label * [string length [lindex $p 4]] + 10)}]
+            }
+            lassign [dict get $d box] bx1 - bx2
+            if {$rot == 0} {
+                set extl [expr {-$bx1}]
+                set extr [expr {max($text, $label, $bx2)}]
+            } else {
+                set extl [expr {max($text, $bx2)}]
+                set extr [expr {max($label, -$bx1)}]
+            }
+            if {$side eq "left"} {
+                set x [expr {int(floor(($lcursor - $extr) / 10.0)) * 10}]
+                set lcursor [expr {$x - $extl - 40}]
+                set xmin [expr {min($xmin, $x - $extl)}]
+            } else {
+                set x [expr {int(ceil(($rcursor + $extl) / 10.0)) * 10}]
+                set rcursor [expr {$x + $extr + 40}]
+                set xmax [expr {max($xmax, $x + $extr)}]
+            }
+            append out "C [br [fesc [dict get $d ref]]] $x 0 $rot 0 \{[fesc [join [dict get $d lines] \n]]\n\}\n"
+            foreach p $pins {
+                lassign $p pname px py pside net
+                if {$rot == 2} {
+                    set px [expr {-$px}]; set py [expr {-$py}]
+                    set pside [dict get {top bottom bottom top left right right left} $pside]
+                }
+                append out [bench_stub [expr {$x + $px}] $py $pside $net [expr {2 * $stub}] used nlab]
+                set ymin [expr {min($ymin, $py - 2 * $stub - 20)}]
+                set ymax [expr {max($ymax, $py + 2 * $stub + 20)}]
+            }
+        }
+    }
+
+    # Draw code blocks in a row below
+    set x [expr {int(floor($xmin / 10.0)) * 10}]
+    set cy [expr {int(ceil(($ymax + 120) / 10.0)) * 10}]
+    set bottom $cy
+    dict for {name text} [dict get $spec code] {
+        set chars [string length $name]
+        set lines [split $text \n]
+        foreach line $lines {
+            set chars [expr {max($chars, [string length [string map {\t "        "} $line]])}]
+        }
+        append out "C {code_shown.sym} $x $cy 0 0 \{[fesc "name=$name\nvalue=[qval $text]"]\n\}\n"
+        set x [expr {$x + int(ceil((15 + $char_code * $chars + 60) / 10.0)) * 10}]
+        set bottom [expr {max($bottom, $cy + 20 + $code_line * [llength $lines])}]
+    }
+    set xmax [expr {max($xmax, $x)}]
+
+    # Draw title and frame
+    set ty [expr {int(floor(($ymin - 80) / 10.0)) * 10}]
+    set fx1 [expr {int(floor(($xmin - 40) / 10.0)) * 10}]
+    append out "T [br $title] [expr {$fx1 + 40}] $ty 0 0 0.5 0.5 {}\n"
+    set fx2 [expr {max($xmax, $fx1 + 40 + 17 * [string length $title]) + 40}]
+    set fx2 [expr {int(ceil($fx2 / 10.0)) * 10}]
+    set fy1 [expr {$ty - 40}]
+    set fy2 [expr {int(ceil(($bottom + 40) / 10.0)) * 10}]
+    foreach {a b c d} [list $fx1 $fy1 $fx2 $fy1  $fx1 $fy2 $fx2 $fy2  $fx1 $fy1 $fx1 $fy2  $fx2 $fy1 $fx2 $fy2] {
+        append out "L 2 $a $b $c $d {}\n"
+    }
+    writefile $file $out
+}
+
 # Brace field, because xschem reads no bare word
 proc ::xschem::br {text} {
     if {[string match {*[\{\}]*} $text]} {
@@ -416,11 +857,148 @@ proc ::xschem::netlist {sch dir file {header ""}} {
     return $net
 }
 
+# Undo escapes of a field
+proc ::xschem::unescape {text} {
+    regsub -all {\\([\\{}])} $text {\1} text
+    return $text
+}
+
+# Read records of schematic or symbol
+# Each record is its letter and its fields, a braced field with its escapes undone.
+proc ::xschem::records {file} {
+    if {![file readable $file]} {
+        error "xschem: $file is missing"
+    }
+    set fh [open $file r]
+    set text [read $fh]
+    close $fh
+    set out {}
+    set i 0
+    while {[regexp -indices -start $i {\A\s*(\S)} $text -> m]} {
+        set i [expr {[lindex $m 1] + 1}]
+        set rec [list [string index $text [lindex $m 0]]]
+        while {[regexp -indices -start $i {\A[ \t]*(\S)} $text -> f]} {
+            set i [lindex $f 0]
+            if {[string index $text $i] eq "\{"} {
+                if {![regexp -indices -start [expr {$i + 1}] {\A(?:[^\\{}]|\\.)*\}} $text g]} {
+                    error "xschem: $file: a field at character $i is not closed"
+                }
+                lappend rec [unescape [string range $text [expr {$i + 1}] [expr {[lindex $g 1] - 1}]]]
+                set i [expr {[lindex $g 1] + 1}]
+            } else {
+                regexp -indices -start $i {\A\S+} $text g
+                lappend rec [string range $text {*}$g]
+                set i [expr {[lindex $g 1] + 1}]
+            }
+        }
+        lappend out $rec
+    }
+    return $out
+}
+
+# Parse key=value properties
+# A quoted value may hold blanks, and a backslash takes the next character as it is.
+proc ::xschem::parse_props {text} {
+    set props {}
+    set i 0
+    while {[regexp -indices -start $i {\A[\s;]*([^\s=;]+)=} $text m key]} {
+        set k [string range $text {*}$key]
+        set i [expr {[lindex $m 1] + 1}]
+        if {[regexp -indices -start $i {\A"((?:[^"\\]|\\.)*)"} $text m v]} {
+            regsub -all {\\(.)} [string range $text {*}$v] {\1} value
+        } elseif {[regexp -indices -start $i {\A(?:[^\s;\\]|\\.)*} $text m]} {
+            regsub -all {\\(.)} [string range $text {*}$m] {\1} value
+        }
+        dict set props $k $value
+        set i [expr {[lindex $m 1] + 1}]
+    }
+    if {[string trim [string range $text $i end] " \t\n;"] ne ""} {
+        error "xschem: properties not read from '[string range $text $i end]'"
+    }
+    return $props
+}
+
+# Quote text for a regular expression
+proc ::xschem::requote {text} {
+    regsub -all {[][\\.*+?(){}|^$]} $text {\\&} text
+    return $text
+}
+
+# Netlist bench SCH as a top-level deck
+# xschem runs in SCH's folder, because the bench names a block symbol by a path that starts
+# with ./ or ../ and xschem reads such a path from its working folder. HEADER becomes the
+# deck's title line. Each code block must reach the deck as written.
+proc ::xschem::netlist_bench {sch dir file header} {
+    if {![file readable $sch]} {
+        error "xschem: schematic $sch is missing"
+    }
+    if {[string trim $header] eq "" || [string match "*\n*" $header]} {
+        error "xschem: the deck's title line must be one line of text, not '$header'"
+    }
+    set schdir [file dirname [file normalize $sch]]
+    set records [records $sch]
+    file mkdir $dir
+    set net [file join $dir $file]
+    file delete $net
+    set output [run -n -s -q -x \
+        --tcl "set undo_type memory; set top_is_subckt 0; set lvs_netlist 0; [list cd $schdir]" \
+        -o [file normalize $dir] -N $file [file normalize $sch]]
+    # Fail on warnings and on a schematic xschem could not open, which it reports without error
+    foreach line [split $output \n] {
+        if {[regexp -nocase {warning|unable to} $line]} {
+            error "xschem warned while netlisting $sch: $line\n(full output:\n$output)"
+        }
+    }
+    if {![file exists $net] || [file size $net] == 0} {
+        error "xschem: netlisting $sch wrote no deck at $net"
+    }
+    set fh [open $net r]
+    set text [read $fh]
+    close $fh
+
+    # Check deck
+    if {![regexp {\n\.end\s*$} $text]} {
+        error "xschem: deck $net does not end in .end"
+    }
+    set cell [file rootname [file tail $sch]]
+    if {[regexp -line -nocase "^\\.subckt\\s+[requote $cell](\\s|\$)" $text]} {
+        error "xschem: deck $net is a .subckt $cell, not a top-level deck"
+    }
+    foreach rec $records {
+        if {[lindex $rec 0] ne "C"} continue
+        set sym [lindex $rec 1]
+        set props [parse_props [lindex $rec 6]]
+        set name [expr {[dict exists $props name] ? [dict get $props name] : "?"}]
+        if {[regexp {^\.\.?/} $sym]} {
+            set block [file rootname [file tail $sym]]
+            if {![regexp -indices -line -nocase "^\\.subckt\\s+[requote $block](\\s.*)?\$" $text head]} {
+                error "xschem: deck $net has no .subckt $block for instance $name"
+            }
+            set start [expr {[lindex $head 1] + 1}]
+            set end [string first "\n.ends" $text $start]
+            set body [string range $text $start [expr {$end < 0 ? "end" : $end}]]
+            if {![regexp -line {^[^*\s]} $body]} {
+                error "xschem: deck $net has an empty .subckt $block for instance $name"
+            }
+        }
+        if {[file tail $sym] in {code_shown.sym code.sym}} {
+            set value [expr {[dict exists $props value] ? [dict get $props value] : ""}]
+            if {[string first "\n$value\n" $text] < 0} {
+                error "xschem: code block $name of $sch did not reach $net as written"
+            }
+        }
+    }
+    writefile $net "$header\n$text"
+    return $net
+}
+
 # Draw SCH as SVG, because PNG needs an X server
+# xschem runs in SCH's folder to find a bench's block symbol.
 proc ::xschem::svg {sch svg} {
     file mkdir [file dirname $svg]
     file delete $svg
-    run -x -q --tcl {set dark_colorscheme 0} --svg --plotfile [file normalize $svg] [file normalize $sch]
+    set schdir [file dirname [file normalize $sch]]
+    run -x -q --tcl "set dark_colorscheme 0; [list cd $schdir]" --svg --plotfile [file normalize $svg] [file normalize $sch]
     if {![file exists $svg] || [file size $svg] == 0} {
         error "xschem: no picture written at $svg"
     }

@@ -2,38 +2,39 @@
 # input_stage: first-cut sizing
 
 Predicted from the gm/ID tables with the full loop equations, with every gds in Lf and
-Rin, M4's source conductance gm4 + gmb4 + gds4, the node voltages solved at each VDAC
-step and the poles of n2 and x at 1 MHz. These are the tool's predictions, not
-simulations. The signoff benches judge the extracted layout.
+Rin, M4's source conductance gm4 + gds4 (M4 stands in its own isolated p-well with its
+bulk on x, so gmb4 drops out), the node voltages solved at each VDAC step and the poles
+of n2 and x at 1 MHz. These are the tool's predictions, not simulations. The signoff
+benches judge the extracted layout.
 
 ## Design point
 
 IB 400 uA, MIB : MIBD = 10, k = 0.250 (M3 : M2), copy ratios c = 0.125 / 0.125 / 0.125 (HG / LG / TRIG), M2 of 16 mirror units.
-Targets: (gm/ID)1 14 /V at L 0.5 um, M4 at L 1.0 um with the gm/ID that gives Re Zin(1 MHz) of 30 ohm at tt, mirror 10 /V at L 2.0 um, cascodes 18 /V at L 0.5 um, pmos bias 8 /V at L 1.0 um.
+Targets: (gm/ID)1 14 /V at L 0.5 um, M4 at L 1.0 um with the gm/ID that gives Re Zin(1 MHz) of 30 ohm at tt, mirror 10 /V at L 2.0 um, cascodes 18 /V at L 0.5 um, pmos bias VSDsat 0.19 V at L 1.0 um.
 
 ## Devices at tt, 27 C, 3.3 V, VDAC 2.00 V
 
 | device | model | W (um) | L (um) | fingers x instances | ID (uA) | gm/ID (1/V) | \|VDS\| (V) | VDSAT (V) |
 |---|---|---|---|---|---|---|---|---|
-| MIBD | sg13_hv_pmos | 52.20 | 1 | 3 x 2 | 40.0 | 8.0 | 0.854 | 0.187 |
-| MIB | sg13_hv_pmos | 522.00 | 1 | 3 x 20 | 403.2 | 8.0 | 1.574 | 0.187 |
-| MPC | sg13_hv_pmos | 26.10 | 1 | 3 x 1 | 20.2 | 8.0 | 1.737 | 0.187 |
-| M1 | sg13_hv_pmos | 1158.00 | 0.5 | 20 x 6 | 403.2 | 14.0 | 0.976 | 0.131 |
-| M2 | sg13_hv_nmos | 598.40 | 2 | 4 x 16 | 403.2 | 10.0 | 0.750 | 0.179 |
-| M3 | sg13_hv_nmos | 149.60 | 2 | 4 x 4 | 102.5 | 9.9 | 1.045 | 0.179 |
-| MHG | sg13_hv_nmos | 74.80 | 2 | 4 x 2 | 50.3 | 10.0 | 0.730 | 0.179 |
-| MLG | sg13_hv_nmos | 74.80 | 2 | 4 x 2 | 50.3 | 10.0 | 0.730 | 0.179 |
-| MTRIG | sg13_hv_nmos | 74.80 | 2 | 4 x 2 | 50.3 | 10.0 | 0.730 | 0.179 |
+| MIBD | sg13_hv_pmos | 49.20 | 1 | 3 x 2 | 40.0 | 7.8 | 0.861 | 0.190 |
+| MIB | sg13_hv_pmos | 492.00 | 1 | 3 x 20 | 402.0 | 7.8 | 1.283 | 0.190 |
+| MPC | sg13_hv_pmos | 24.60 | 1 | 3 x 1 | 20.2 | 7.8 | 1.737 | 0.190 |
+| M1 | sg13_hv_pmos | 1158.00 | 0.5 | 20 x 6 | 402.0 | 14.0 | 1.267 | 0.131 |
+| M2 | sg13_hv_nmos | 598.40 | 2 | 4 x 16 | 402.0 | 10.0 | 0.750 | 0.179 |
+| M3 | sg13_hv_nmos | 149.60 | 2 | 4 x 4 | 103.5 | 9.9 | 1.337 | 0.179 |
+| MHG | sg13_hv_nmos | 74.80 | 2 | 4 x 2 | 50.2 | 10.0 | 0.731 | 0.179 |
+| MLG | sg13_hv_nmos | 74.80 | 2 | 4 x 2 | 50.2 | 10.0 | 0.731 | 0.179 |
+| MTRIG | sg13_hv_nmos | 74.80 | 2 | 4 x 2 | 50.2 | 10.0 | 0.731 | 0.179 |
 | MCD1 | sg13_hv_nmos | 37.40 | 2 | 4 x 1 | 20.2 | 10.8 | 0.729 | 0.168 |
-| MCHG | sg13_hv_nmos | 65.45 | 0.5 | 7 x 1 | 50.3 | 17.9 | 0.920 | 0.132 |
-| MCLG | sg13_hv_nmos | 65.45 | 0.5 | 7 x 1 | 50.3 | 17.9 | 0.920 | 0.132 |
-| MCTRIG | sg13_hv_nmos | 65.45 | 0.5 | 7 x 1 | 50.3 | 17.9 | 0.920 | 0.132 |
+| MCHG | sg13_hv_nmos | 65.45 | 0.5 | 7 x 1 | 50.2 | 18.0 | 0.919 | 0.132 |
+| MCLG | sg13_hv_nmos | 65.45 | 0.5 | 7 x 1 | 50.2 | 18.0 | 0.919 | 0.132 |
+| MCTRIG | sg13_hv_nmos | 65.45 | 0.5 | 7 x 1 | 50.2 | 18.0 | 0.919 | 0.132 |
 | MCD2 | sg13_hv_nmos | 26.25 | 0.5 | 3 x 1 | 20.2 | 17.9 | 0.834 | 0.132 |
-| M4 | sg13_hv_nmos | 140.25 | 1 | 15 x 1 | 102.5 | 13.6 | 2.255 | 0.150 |
+| M4 | sg13_hv_nmos | 273.00 | 1 | 14 x 2 | 103.5 | 16.4 | 1.963 | 0.130 |
 
-Nodes: Vin 1.726 V, Vx 1.045 V, Vn2 0.750 V, vcas 1.563 V, ib 0.854 V below vdd.
-Lf 0.8310, Rin 29.8 ohm, |Zin(1 MHz)| 29.9 ohm, pole of n2 at 103 MHz (C_n2 6.26 pF).
-Supply current at this point (IB, M3, MIBD, cascode bias, copies): 717.0 uA.
+Nodes: Vin 2.017 V, Vx 1.337 V, Vn2 0.750 V, vcas 1.563 V, ib 0.861 V below vdd.
+Lf 0.8300, Rin 30.1 ohm, |Zin(1 MHz)| 30.1 ohm, pole of n2 at 103 MHz (C_n2 6.25 pF).
+Supply current at this point (IB, M3, MIBD, cascode bias, copies): 716.3 uA.
 
 ## Over corners and the VDAC span
 
@@ -44,11 +45,13 @@ device saturated, and the Lf range is taken over that span.
 
 | corner | temp (C) | vdd (V) | IB | Lf at VDAC nom | \|Zin\| at VDAC nom (ohm) | span (V) | Vin from .. to (V) | Lf over span | row 1 | row 2 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 27 | 3.0 | nominal | 0.832 | 29.9 | 1.51 | 0.96 .. 2.47 | 0.730 .. 0.852 | met | met |
-| tt | 27 | 3.0 | low | 0.826 | 34.6 | 1.43 | 1.04 .. 2.47 | 0.755 .. 0.846 | met | missed |
-| tt | 27 | 3.3 | nominal | 0.831 | 29.9 | 1.59 | 0.96 .. 2.56 | 0.727 .. 0.852 | met | met |
-| tt | 27 | 3.3 | low | 0.824 | 34.9 | 1.52 | 1.04 .. 2.56 | 0.752 .. 0.845 | met | met |
+| tt | 27 | 3.0 | nominal | 0.832 | 29.8 | 1.77 | 0.98 .. 2.75 | 0.752 .. 0.842 | met | met |
+| tt | 27 | 3.0 | low | 0.834 | 33.0 | 1.77 | 0.98 .. 2.75 | 0.763 .. 0.844 | met | met |
+| tt | 27 | 3.3 | nominal | 0.830 | 30.1 | 2.07 | 0.98 .. 3.05 | 0.748 .. 0.843 | met | met |
+| tt | 27 | 3.3 | low | 0.832 | 33.3 | 2.07 | 0.98 .. 3.05 | 0.758 .. 0.845 | met | met |
 
 Not evaluated because no gm/ID tables are built there yet: tt -40 C, ss -40 C, ff -40 C, sf -40 C, fs -40 C, ss 27 C, ff 27 C, sf 27 C, fs 27 C, tt 85 C, ss 85 C, ff 85 C, sf 85 C, fs 85 C.
-The first cut is sized at tt only. Signoff judges row 1 at every corner on the extracted
-layout. Row 2 has no tuning bench yet, and the sizing over corners is not built yet.
+The first cut is sized at tt only. Signoff judges rows 1 and 2 at every corner on the
+extracted layout, and the sizing over corners is not built yet. The span here counts
+|Zin|, Re Zin, Lf and saturation. The tuning bench also ends it where the HG gain or
+current leaves its tolerance.
