@@ -98,42 +98,15 @@ let t_res = @res@
 
 * Set loop state
 * Comparisons use gt, lt, ge, le, eq and ne, because < and > redirect in control lines.
+foreach name t_gnom t_inom t_k t_mode t_good t_gprev t_vprev t_vinprev t_lo t_hi t_glo t_vinlo t_vinhi t_gk t_vk t_vink t_vinstart t_close t_end t_vinend t_best t_runs t_done t_i t_f t_ihg t_vin t_zr t_zm t_gain
+  let $name = 0
+end
 let t_v = t_vnom
 let t_nominal = 1
-let t_gnom = 0
-let t_inom = 0
-let t_k = 0
 let t_nk = floor(t_vdd / t_grid + 1e-6)
-let t_mode = 0
-let t_good = 0
-let t_gprev = 0
-let t_vprev = 0
-let t_vinprev = 0
-let t_lo = 0
-let t_hi = 0
-let t_glo = 0
-let t_vinlo = 0
-let t_vinhi = 0
-let t_gk = 0
-let t_vk = 0
-let t_vink = 0
 let t_start = -1
-let t_vinstart = 0
-let t_close = 0
-let t_end = 0
-let t_vinend = 0
-let t_best = 0
 let t_bstart = -1
 let t_bend = -1
-let t_runs = 0
-let t_done = 0
-let t_i = 0
-let t_f = 0
-let t_ihg = 0
-let t_vin = 0
-let t_zr = 0
-let t_zm = 0
-let t_gain = 0
 
 while t_done eq 0
   * Run ac at t_v

@@ -36,7 +36,7 @@ what the project uses, builds with `make -j$(nproc) build`, runs `make test`, th
     tool/abs tables                 # gm/ID tables (build/gmid/), one ngspice run per device and L
     tool/abs size input_stage       # designs/input_stage/sizes.tcl and sizing.md from specs/input_stage.tcl
     tool/abs schematic input_stage  # designs/input_stage/input_stage.sch, .sym; build/netlist/input_stage.spice
-    tool/abs benches input_stage    # build/benches/*.spice, the decks that signoff runs
+    tool/abs benches input_stage    # designs/input_stage/tuning.sch; build/benches/*.spice, the decks that signoff runs
     tool/abs layout input_stage     # build/gds/input_stage.gds
 
 `specs/input_stage.tcl` holds the block's targets and the design starting point. `designs/` holds
@@ -50,28 +50,32 @@ line first.
 |---|---|
 | specs/ | each block's targets as the tool reads them |
 | tool/abs, tool/lib/, tool/blocks/ | the tool: ngspice runs, gm/ID tables and lookup, xschem and Magic writers, each block's equations |
-| designs/BLOCK/ | generated sizes, sizing report, schematic and symbol |
+| designs/BLOCK/ | generated sizes, sizing report, schematic, symbol and bench schematics |
 | signoff/ | the sign-off configuration, the locked specification and `pending`, the list of what is not met or not built yet |
 | tests/ | tcltest files, with own inputs in tests/cases/, planted faults in tests/faults/ and the failing tests that are kept as listed misses in tests/misses |
 | doc/review.md | each finding of the design review with the test or run that shows it |
 | doc/design_review.rst | the cases of the second review of the plan and what became of each |
+| doc/datasheet_notes.md | notes for the datasheet, such as the junction that the extracted netlist omits |
 
 ## Status
 
 The input stage is a first cut. The tool sizes it at tt, 27 C and draws it without the
-common-centroid order, dummies and guard rings that come later. In the `.ci/run` of commit
-3571d36 (signoff 1.6c, extracted with parasitics "rc"), drc, lvs and pex of input_stage passed,
-and:
+common-centroid order, dummies and guard rings that come later. The follower M4 stands in its
+own isolated p-well with its bulk on x (doc/datasheet_notes.md). In the `.ci/run` of commit
+2540739 (signoff 1.6c, extracted with parasitics "rc", two cores), drc, lvs and pex of
+input_stage passed, and:
 
 | row | figure | limit | extracted, over the nine corners |
 |---|---|---|---|
-| zin (row 1) | \|Zin\| at 1 MHz, signed by Re Zin at 10 kHz, nominal VDAC 2.0 V, IB 400 uA | 0 to 50 ohm | 19.8 ohm (sf_cold) to 38.8 ohm (fs_hot), 30.1 ohm at tt |
+| zin (row 1) | \|Zin\| at 1 MHz, signed by Re Zin at 10 kHz, nominal VDAC 2.0 V, IB 400 uA | 0 to 50 ohm | 23.3 ohm (sf_cold) to 34.9 ohm (fs_hot), 30.2 ohm at tt |
 | stability (row 1) | settled after a 1 uA, 10 ns pulse with 100 pF | 1 | 1 at every corner |
+| tuning_range (row 2) | Vin,DC span of counted VDAC steps | at least 1.5 V | 1.83 V (ss_hot) to 1.97 V (ff_cold) at 3.0 V, 2.20 V at tt (3.3 V) |
+| tuning_monotonic (row 2) | Vin rises at every 10 mV step of the span | 1 | 1 at every corner |
 
-The planted fault m4_narrowed (M4 at half its fingers) turned the zin figure negative, -27.1 to
--15.6 ohm, and row zin caught it.
+The planted fault m4_narrowed (M4 at half its fingers) turned the zin figure negative, -14.1 to
+-7.4 ohm, and row zin caught it. `signoff run` took 440 s and the whole run 502 s.
 
-input_stage measures 17,662 um2 in that run. The tool's predictions at tt are in
+input_stage measures 19,730 um2 in that run. The tool's predictions at tt are in
 designs/input_stage/sizing.md, and tests/sizing.test compares them with ngspice.
 `signoff/pending` lists every row, cell, check and fault of the specification that is not built
 or not met yet. CI prints it, and no release is cut while it holds a row.
