@@ -132,7 +132,7 @@ proc ::input_stage::solve_op {sizes corner temp vdd ibs vdac} {
     if {$dv >= 1e-7} { error "operating point did not settle at VDAC [format %.3f $vdac] V" }
     set op [dict create corner $corner temp $temp vdd $vdd ibs $ibs vdac $vdac \
                 vin $vin vx $vx vn2 $vn2 vib $vsgb iib $iib \
-                bulk4 [expr {[dict get $M4 b] eq [dict get $M4 s] ? "source" : "substrate"}]]
+                bulk4 [follower_bulk $M4]]
     dict set op dev MIBD [dev_op $corner $temp $MIBD $vsgb $vsgb 0]
     dict set op dev MIB  [dev_op $corner $temp $MIB $vsgb [expr {$vdd - $vin}] 0]
     dict set op dev M1   [dev_op $corner $temp $M1 [expr {$vin - $vx}] [expr {$vin - $vn2}] 0]
@@ -183,13 +183,18 @@ proc ::input_stage::_f_diode {corner temp dev i v} {
 proc ::input_stage::_f_diode_vsb {corner temp dev i vs v} {
     return [expr {[dev_id $corner $temp $dev $v $v $vs] - $i}]
 }
-# Get follower VSB from its bulk net
+# Name the follower's bulk
 # M4's bulk is either its source x, in its own isolated p-well, or the substrate vss.
-proc ::input_stage::follower_vsb {m4 vx} {
+proc ::input_stage::follower_bulk {m4} {
     set b [dict get $m4 b]
-    if {$b eq [dict get $m4 s]} { return 0.0 }
-    if {$b eq "vss"} { return $vx }
+    if {$b eq [dict get $m4 s]} { return source }
+    if {$b eq "vss"} { return substrate }
     error "M4 bulk '$b' is neither its source [dict get $m4 s] nor vss"
+}
+
+# Get follower VSB from its bulk
+proc ::input_stage::follower_vsb {m4 vx} {
+    return [expr {[follower_bulk $m4] eq "source" ? 0.0 : $vx}]
 }
 
 # Compare M4 and M3 currents at trial Vx

@@ -8,21 +8,14 @@ proc ::input_stage::well_file {} {
 proc ::input_stage::load_well {{file ""}} {
     if {$file eq ""} { set file [well_file] }
     if {![file readable $file]} { error "well file $file is missing; run tool/abs layout input_stage" }
-    set keys {pwell_width pwell_height pwell_area pwell_perimeter well_net ring_net}
-    set interp [interp create -safe]
-    try {
-        set fh [open $file r]
-        set text [read $fh]
-        close $fh
-        if {[catch {$interp eval $text} msg]} { error "well file $file: $msg" }
-        set well [dict create]
-        foreach k $keys {
-            if {![$interp eval [list info exists $k]]} { error "well file $file: '$k' is missing" }
-            dict set well $k [$interp eval [list set $k]]
+    set well [::spec::read_safe $file "well file" {
+        set well {}
+        foreach key {pwell_width pwell_height pwell_area pwell_perimeter well_net ring_net} {
+            if {![info exists $key]} { return -code error "'$key' is missing" }
+            dict set well $key [set $key]
         }
-    } finally {
-        interp delete $interp
-    }
+        set well
+    }]
     foreach k {pwell_width pwell_height pwell_area pwell_perimeter} {
         if {![string is double -strict [dict get $well $k]] || [dict get $well $k] <= 0} {
             error "well file $file: $k is '[dict get $well $k]', not a positive number"
