@@ -31,7 +31,7 @@ schematic: build/netlist/input_stage.spice
 build/netlist/input_stage.spice: build/stamp/size_input_stage $(BLOCK_SRC)
 	$(ABS) schematic input_stage
 
-# The tuning deck holds the block's .subckt, which xschem reads from the schematic.
+# The tuning and copy decks hold the block's .subckt, which xschem reads from the schematic.
 benches: build/stamp/benches_input_stage
 build/stamp/benches_input_stage: build/netlist/input_stage.spice specs/input_stage.tcl $(BLOCK_SRC)
 	@mkdir -p $(@D)

@@ -28,6 +28,7 @@ set spec(c_hg)               0.125        ;# c_spec of HG, copy current per unit
 set spec(c_lg)               0.125        ;# c_spec of LG
 set spec(c_trig)             0.125        ;# c_spec of TRIG
 set spec(copy_err_max_pct)   2.0          ;# row 6 limit of each branch in a sample
+set spec(copy_step_a)        10e-6        ;# row 3 input step of the copy bench
 set spec(idd_budget_ma)      0.85         ;# channel's design budget under row 5's 1.0 mA
 set spec(ib_max_a)           500e-6       ;# largest IB the budget allows
 
@@ -42,8 +43,10 @@ set spec(gmid_m4_max)        24           ;# 1/V
 set spec(l_m4_um)            1.0
 set spec(gmid_mir)           10           ;# 1/V, mirror unit (M2, M3, copies)
 set spec(l_mir_um)           2.0
-set spec(gmid_casc)          18           ;# 1/V, copy cascodes
+set spec(vds_mir_v)          0.40         ;# mirror drains under their wide-swing cascodes, M2's and MC2's margins alike at tt
+set spec(gmid_casc)          18           ;# 1/V, cascodes of M2 and of the copies
 set spec(l_casc_um)          0.5
+set spec(l_vcas_um)          2.0          ;# vcas diode MCD, long enough for a finger of some um
 set spec(vsdsat_pb_v)        0.19         ;# pmos bias units MIBD, MIB, MPC; MIB's sets the top of the span
 set spec(l_pb_um)            1.0
 set spec(wf_max_um)          10           ;# widest finger the hv model covers

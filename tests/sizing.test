@@ -27,7 +27,7 @@ proc sim_point {} {
     append t ".include $netlist\n"
     append t [regsub -all -line {^\.(lib|include) .*$} [::input_stage::dut_lines $ibs $vdac] {}]
     append t "Iin 0 in dc 0 ac 1\n.control\nset num_threads=1\nop\n"
-    foreach {d model} {M1 sg13_hv_pmos M2 sg13_hv_nmos M3 sg13_hv_nmos M4 sg13_hv_nmos} {
+    foreach {d model} {M1 sg13_hv_pmos M2 sg13_hv_nmos MC2 sg13_hv_nmos M3 sg13_hv_nmos M4 sg13_hv_nmos} {
         set i "@n.xdut.x[string tolower $d].n$model"
         foreach q {gm gmb gds ids} {
             append t "let ${q}_[string tolower $d] = $i\[$q\]\n"
@@ -36,11 +36,13 @@ proc sim_point {} {
     }
     append t "let i_vdd = -i(vdd)\nlet i_copies = -i(vhg) - i(vlg) - i(vtrig)\nprint i_vdd i_copies\n"
     append t "let v_in = v(in)\nlet v_x = v(xdut.x)\nlet v_n2 = v(xdut.n2)\nprint v_in v_x v_n2\n"
+    append t "let v_n2m = v(xdut.n2m)\nlet v_vcas = v(xdut.vcas)\nprint v_n2m v_vcas\n"
     append t "ac lin 1 10k 10k\nlet rin_sim = real(v(in))\nprint rin_sim\n"
     append t "ac lin 1 1meg 1meg\nlet zin1m_sim = mag(v(in))\nprint zin1m_sim\n"
     # the pole of n2: -3 dB of v(n2) per unit input current, against its value at 10 kHz
     append t "ac dec 50 10k 10g\nlet zn2 = mag(v(xdut.n2))\nlet zn2_3db = zn2\[0\] / sqrt(2)\n"
     append t "meas ac fp_n2_sim when zn2=zn2_3db fall=1\n"
+
     append t ".endc\n.end\n"
     return [::ngspice::parse_values [::ngspice::run_deck [file join $work f1] $t]]
 }
@@ -68,6 +70,14 @@ proc sim_gms4 {} {
     return [expr {[simq gm M4] + $gmb + [simq gds M4]}]
 }
 
+# Get n2's conductance into M2 under MC2 from ngspice
+#   i = gm2 v + gds2 v2m,  i = -(gmc + gmbc) v2m + gdsc (v - v2m)
+proc sim_gn2 {} {
+    set gm2 [simq gm M2]
+    set gds2 [simq gds M2]
+    return [expr {$gm2 + $gds2 * ([simq gds MC2] - $gm2) / ([simq gm MC2] + [simq gmb MC2] + [simq gds MC2] + $gds2)}]
+}
+
 test sizing-1.1 {ngspice's device currents within 3 % of the tool's operating point} -body {
     set bad {}
     foreach d {M1 M2 M3 M4} {
@@ -91,7 +101,7 @@ test sizing-1.2 {node voltages: the tool's Vin, Vx, Vn2 within 10 mV of ngspice}
 
 test sizing-1.3 {F1: the tool's Lf within 3 % of Lf from ngspice's device parameters} -body {
     set gms4 [sim_gms4]
-    set lf_sim [expr {([simq gm M1] * [simq gm M3] / ($gms4 + [simq gds M3]) - [simq gds M1]) / ([simq gm M2] + [simq gds M2])}]
+    set lf_sim [expr {([simq gm M1] * [simq gm M3] / ($gms4 + [simq gds M3]) - [simq gds M1]) / [sim_gn2]}]
     set e [pct [dict get $tool_fig lf] $lf_sim]
     puts [format "  Lf: tool %.4f, ngspice op %.4f, %+.2f %%" [dict get $tool_fig lf] $lf_sim $e]
     expr {abs($e) <= 3}
@@ -111,7 +121,7 @@ test sizing-1.5 {the tool's |Zin(1 MHz)| within 3 % of ngspice ac on the schemat
 
 test sizing-1.6 {the same Rin from the full formula with ngspice's own device parameters (a check of the formula, not the tables)} -body {
     set gms4 [sim_gms4]
-    set lf_sim [expr {([simq gm M1] * [simq gm M3] / ($gms4 + [simq gds M3]) - [simq gds M1]) / ([simq gm M2] + [simq gds M2])}]
+    set lf_sim [expr {([simq gm M1] * [simq gm M3] / ($gms4 + [simq gds M3]) - [simq gds M1]) / [sim_gn2]}]
     set rin_f [expr {(1.0 - $lf_sim) / ([simq gm M1] + [simq gds M1])}]
     set e [pct $rin_f [dict get $sim rin_sim]]
     puts [format "  Rin from the formula with ngspice's gm, gds: %.2f ohm, ngspice ac %.2f ohm, %+.2f %%" $rin_f [dict get $sim rin_sim] $e]
@@ -129,6 +139,36 @@ test sizing-1.7 {the supply current in sizing.md (vdd plus what the copies sink)
 test sizing-1.8 {the pole of n2 in sizing.md within 25 % of the -3 dB point of v(n2) in ngspice (catches a factor of 2 in C_n2)} -body {
     set e [pct [dict get $tool_fig fp_n2] [dict get $sim fp_n2_sim]]
     puts [format "  pole of n2: tool %.1f MHz, ngspice %.1f MHz, %+.1f %%" [expr {[dict get $tool_fig fp_n2] / 1e6}] [expr {[dict get $sim fp_n2_sim] / 1e6}] $e]
+    expr {abs($e) <= 25}
+} -result 1
+
+# Simulate the pole of n2m alone
+# M2 and MC2 as the schematic netlist draws them, with n2 and vcas held at their
+# operating voltages by ideal sources: an AC current into n2m then sees n2m's own
+# conductance and capacitance, junctions included, and |v(n2m)| falls 3 dB at its pole.
+proc sim_n2m_pole {} {
+    global netlist sim work vdd
+    set fh [open $netlist]
+    set text [read $fh]
+    close $fh
+    set t "* pole of n2m: M2 and MC2 of the schematic netlist (tests/sizing.test)\n"
+    append t [::ngspice::header tt 27 $vdd]
+    foreach d {M2 MC2} {
+        if {![regexp -line -nocase "^X$d .*\$" $text line]} { error "no device X$d in $netlist" }
+        append t "$line\n"
+    }
+    append t [format "Vn2 n2 0 %.6f\nVcas vcas 0 %.6f\nVss vss 0 0\nIac 0 n2m dc 0 ac 1\n" [dict get $sim v_n2] [dict get $sim v_vcas]]
+    append t ".control\nset num_threads=1\nop\nlet v_n2m_alone = v(n2m)\nprint v_n2m_alone\n"
+    append t "ac dec 50 1meg 100g\nlet z = mag(v(n2m))\nlet z_3db = z\[0\] / sqrt(2)\n"
+    append t "meas ac fp_n2m_sim when z=z_3db fall=1\n.endc\n.end\n"
+    return [::ngspice::parse_values [::ngspice::run_deck [file join $work n2m] $t]]
+}
+
+test sizing-1.9 {the pole of n2m in sizing.md within 25 % of the -3 dB point of n2m alone in ngspice (catches a factor of 2 in C_n2m)} -body {
+    set alone [sim_n2m_pole]
+    puts [format "  n2m alone at %.4f V, in the stage at %.4f V" [dict get $alone v_n2m_alone] [dict get $sim v_n2m]]
+    set e [pct [dict get $tool_fig fp_n2m] [dict get $alone fp_n2m_sim]]
+    puts [format "  pole of n2m: tool %.0f MHz, ngspice %.0f MHz, %+.1f %%" [expr {[dict get $tool_fig fp_n2m] / 1e6}] [expr {[dict get $alone fp_n2m_sim] / 1e6}] $e]
     expr {abs($e) <= 25}
 } -result 1
 

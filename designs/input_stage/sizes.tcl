@@ -8,24 +8,24 @@ set devices {
     MIBD    {model sg13_hv_pmos d ib     g ib    s vdd    b vdd  wf 8.2   l 1    nf 3   m 2}
     MIB     {model sg13_hv_pmos d in     g ib    s vdd    b vdd  wf 8.2   l 1    nf 3   m 20}
     MPC     {model sg13_hv_pmos d vcas   g ib    s vdd    b vdd  wf 8.2   l 1    nf 3   m 1}
-    M1      {model sg13_hv_pmos d n2     g x     s in     b in   wf 9.65  l 0.5  nf 20  m 6}
-    M2      {model sg13_hv_nmos d n2     g n2    s vss    b vss  wf 9.35  l 2    nf 4   m 16}
-    M3      {model sg13_hv_nmos d x      g n2    s vss    b vss  wf 9.35  l 2    nf 4   m 4}
-    MHG     {model sg13_hv_nmos d hgm    g n2    s vss    b vss  wf 9.35  l 2    nf 4   m 2}
-    MLG     {model sg13_hv_nmos d lgm    g n2    s vss    b vss  wf 9.35  l 2    nf 4   m 2}
-    MTRIG   {model sg13_hv_nmos d trigm  g n2    s vss    b vss  wf 9.35  l 2    nf 4   m 2}
-    MCD1    {model sg13_hv_nmos d nc     g nc    s vss    b vss  wf 9.35  l 2    nf 4   m 1}
-    MCHG    {model sg13_hv_nmos d hg     g vcas  s hgm    b vss  wf 9.35  l 0.5  nf 7   m 1}
-    MCLG    {model sg13_hv_nmos d lg     g vcas  s lgm    b vss  wf 9.35  l 0.5  nf 7   m 1}
-    MCTRIG  {model sg13_hv_nmos d trig   g vcas  s trigm  b vss  wf 9.35  l 0.5  nf 7   m 1}
-    MCD2    {model sg13_hv_nmos d vcas   g vcas  s nc     b vss  wf 8.75  l 0.5  nf 3   m 1}
-    M4      {model sg13_hv_nmos d vdd    g vdac  s x      b x    wf 9.75  l 1    nf 14  m 2}
+    M1      {model sg13_hv_pmos d n2     g x     s in     b in   wf 9.6   l 0.5  nf 20  m 6}
+    M2      {model sg13_hv_nmos d n2m    g n2    s vss    b vss  wf 9.45  l 2    nf 4   m 16}
+    M3      {model sg13_hv_nmos d x      g n2    s vss    b vss  wf 9.45  l 2    nf 4   m 4}
+    MHG     {model sg13_hv_nmos d hgm    g n2    s vss    b vss  wf 9.45  l 2    nf 4   m 2}
+    MLG     {model sg13_hv_nmos d lgm    g n2    s vss    b vss  wf 9.45  l 2    nf 4   m 2}
+    MTRIG   {model sg13_hv_nmos d trigm  g n2    s vss    b vss  wf 9.45  l 2    nf 4   m 2}
+    MC2     {model sg13_hv_nmos d n2     g vcas  s n2m    b vss  wf 9.6   l 0.5  nf 7   m 8}
+    MCHG    {model sg13_hv_nmos d hg     g vcas  s hgm    b vss  wf 9.6   l 0.5  nf 7   m 1}
+    MCLG    {model sg13_hv_nmos d lg     g vcas  s lgm    b vss  wf 9.6   l 0.5  nf 7   m 1}
+    MCTRIG  {model sg13_hv_nmos d trig   g vcas  s trigm  b vss  wf 9.6   l 0.5  nf 7   m 1}
+    MCD     {model sg13_hv_nmos d vcas   g vcas  s vss    b vss  wf 2.55  l 2    nf 1   m 1}
+    M4      {model sg13_hv_nmos d vdd    g vdac  s x      b x    wf 9.5   l 1    nf 15  m 2}
 }
 # Layout groups: the mirror array of equal units, the copies' cascodes, the pmos
 # bias units, the common gate and the follower.
 set groups {
-    mirror {M2 M3 MHG MLG MTRIG MCD1}
-    cascode {MCHG MCLG MCTRIG MCD2}
+    mirror {M2 M3 MHG MLG MTRIG}
+    cascode {MC2 MCHG MCLG MCTRIG MCD}
     pbias {MIBD MIB MPC}
     input {M1}
     follower {M4}

@@ -7,7 +7,8 @@ namespace eval ::input_stage {
         f_gain_hz tuning_gain_tol tuning_current_tol tuning_dc_step_v tuning_grid_v tuning_edge_v
         ib_tol vdd_min_v vdd_nom_v vdd_max_v c_hg c_lg c_trig copy_err_max_pct
         idd_budget_ma ib_max_a ib_a n_ibd k_fb gmid_m1 l_m1_um gmid_m4_min gmid_m4_max l_m4_um
-        gmid_mir l_mir_um gmid_casc l_casc_um vsdsat_pb_v l_pb_um wf_max_um
+        gmid_mir l_mir_um vds_mir_v gmid_casc l_casc_um l_vcas_um vsdsat_pb_v l_pb_um wf_max_um
+        copy_step_a
     }
     variable nmos sg13_hv_nmos
     variable pmos sg13_hv_pmos
@@ -104,22 +105,35 @@ proc ::input_stage::bisect {cmd lo hi rising {what root}} {
 
 # Solve operating point
 # ibs is the current that bias_ref sinks from ib. A node with no solution inside the
-# tables' grid is an error.
+# tables' grid is an error. The cascode bias comes first, because vcas sets the drain
+# n2m of M2 under its cascode MC2, and that moves the gate voltage vn2 of the mirror.
 proc ::input_stage::solve_op {sizes corner temp vdd ibs vdac} {
     set devs [dict get $sizes devices]
-    foreach name {MIBD MIB MPC M1 M2 M3 M4 MCD1 MCD2} { set $name [dict get $devs $name] }
+    foreach name {MIBD MIB MPC M1 M2 MC2 M3 M4 MCD} { set $name [dict get $devs $name] }
 
     # Solve bias diode
     set vsgb [bisect [list ::input_stage::_f_diode $corner $temp $MIBD $ibs] 0.1 [expr {$vdd - 0.01}] 1 "vsg(MIBD)"]
+
+    # Solve cascode bias
+    # MPC's VSD is vdd - vcas, so the branch current and vcas are iterated together.
+    set vcas 1.2
+    for {set it 0} {$it < 30} {incr it} {
+        set icb [dev_id $corner $temp $MPC $vsgb [expr {$vdd - $vcas}] 0]
+        set vnew [bisect [list ::input_stage::_f_diode $corner $temp $MCD $icb] 0.1 [expr {$vdd - 0.01}] 1 "vgs(MCD)"]
+        set dv [expr {abs($vnew - $vcas)}]
+        set vcas $vnew
+        if {$dv < 1e-7} break
+    }
 
     # Iterate Vin and Vx
     set vin [expr {$vdd - 1.0}]
     set vx [expr {$vdac - 1.0}]
     set vn2 0.8
+    set vn2m 0.4
     for {set it 0} {$it < 30} {incr it} {
         set vsd_ib [expr {$vdd - $vin}]
         set iib [dev_id $corner $temp $MIB $vsgb $vsd_ib 0]
-        set vn2 [bisect [list ::input_stage::_f_diode $corner $temp $M2 $iib] 0.1 [expr {$vdd - 0.01}] 1 "vgs(M2)"]
+        lassign [master $corner $temp $M2 $MC2 $iib $vcas $vn2 $vn2m] vn2 vn2m
         set vx_new [bisect [list ::input_stage::_f_follower $corner $temp $M3 $M4 $vn2 $vdd $vdac] \
                         0.1 [expr {min($vdac, $vdd) - 0.01}] 0 "vx"]
         set vin_new [bisect [list ::input_stage::_f_m1 $corner $temp $M1 $iib $vx_new $vn2] \
@@ -131,32 +145,17 @@ proc ::input_stage::solve_op {sizes corner temp vdd ibs vdac} {
     }
     if {$dv >= 1e-7} { error "operating point did not settle at VDAC [format %.3f $vdac] V" }
     set op [dict create corner $corner temp $temp vdd $vdd ibs $ibs vdac $vdac \
-                vin $vin vx $vx vn2 $vn2 vib $vsgb iib $iib \
+                vin $vin vx $vx vn2 $vn2 vn2m $vn2m vcas $vcas icb $icb vib $vsgb iib $iib \
                 bulk4 [follower_bulk $M4]]
     dict set op dev MIBD [dev_op $corner $temp $MIBD $vsgb $vsgb 0]
     dict set op dev MIB  [dev_op $corner $temp $MIB $vsgb [expr {$vdd - $vin}] 0]
+    dict set op dev MPC  [dev_op $corner $temp $MPC $vsgb [expr {$vdd - $vcas}] 0]
+    dict set op dev MCD  [dev_op $corner $temp $MCD $vcas $vcas 0]
     dict set op dev M1   [dev_op $corner $temp $M1 [expr {$vin - $vx}] [expr {$vin - $vn2}] 0]
-    dict set op dev M2   [dev_op $corner $temp $M2 $vn2 $vn2 0]
+    dict set op dev M2   [dev_op $corner $temp $M2 $vn2 $vn2m 0]
+    dict set op dev MC2  [dev_op $corner $temp $MC2 [expr {$vcas - $vn2m}] [expr {$vn2 - $vn2m}] $vn2m]
     dict set op dev M3   [dev_op $corner $temp $M3 $vn2 $vx 0]
     dict set op dev M4   [dev_op $corner $temp $M4 [expr {$vdac - $vx}] [expr {$vdd - $vx}] [follower_vsb $M4 $vx]]
-
-    # Solve cascode bias
-    # MPC's VSD is vdd - vcas, so the branch current and vcas are iterated together.
-    set vcas 1.6
-    for {set it 0} {$it < 30} {incr it} {
-        set icb [dev_id $corner $temp $MPC $vsgb [expr {$vdd - $vcas}] 0]
-        set vnc [bisect [list ::input_stage::_f_diode $corner $temp $MCD1 $icb] 0.1 [expr {$vdd - 0.01}] 1 "vgs(MCD1)"]
-        set vgc [bisect [list ::input_stage::_f_diode_vsb $corner $temp $MCD2 $icb $vnc] 0.1 [expr {$vdd - $vnc - 0.1}] 1 "vgs(MCD2)"]
-        set dv [expr {abs($vnc + $vgc - $vcas)}]
-        set vcas [expr {$vnc + $vgc}]
-        if {$dv < 1e-7} break
-    }
-    dict set op vnc $vnc
-    dict set op vcas $vcas
-    dict set op icb $icb
-    dict set op dev MPC  [dev_op $corner $temp $MPC $vsgb [expr {$vdd - $vcas}] 0]
-    dict set op dev MCD1 [dev_op $corner $temp $MCD1 $vnc $vnc 0]
-    dict set op dev MCD2 [dev_op $corner $temp $MCD2 $vgc $vgc $vnc]
 
     # Solve copies and add currents
     # The copy outputs are held at vdd/2, as in the benches.
@@ -164,8 +163,8 @@ proc ::input_stage::solve_op {sizes corner temp vdd ibs vdac} {
     foreach b {HG LG TRIG} {
         set mb [dict get $devs M$b]
         set mc [dict get $devs MC$b]
-        set vm [bisect [list ::input_stage::_f_copy $corner $temp $mb $mc $vn2 [dict get $op vcas] [expr {$vdd / 2.0}]] \
-                    0.1 [expr {[dict get $op vcas] - 0.2}] 0 "v(${b}m)"]
+        set vm [bisect [list ::input_stage::_f_copy $corner $temp $mb $mc $vn2 $vcas [expr {$vdd / 2.0}]] \
+                    0.1 [expr {$vcas - 0.1}] 0 "v(${b}m)"]
         dict set op dev M$b [dev_op $corner $temp $mb $vn2 $vm 0]
         dict set op dev MC$b [dev_op $corner $temp $mc [expr {$vcas - $vm}] [expr {$vdd / 2.0 - $vm}] $vm]
         dict set op v[string tolower $b]m $vm
@@ -177,11 +176,33 @@ proc ::input_stage::solve_op {sizes corner temp vdd ibs vdac} {
     return $op
 }
 
+# Solve the mirror master
+# M2 carries I with its gate on vn2 and its drain on vn2m, which its cascode MC2 (gate
+# on vcas) holds. Each bisection takes the other node from the last pass; VN2 and VN2M
+# are the first guesses. Both drains stay 0.1 V above their sources, the tables' least
+# VDS, so a cascode pressed into triode is an error. Returns {vn2 vn2m}.
+proc ::input_stage::master {corner temp m2 mc2 i vcas vn2 vn2m} {
+    for {set it 0} {$it < 30} {incr it} {
+        set vm [bisect [list ::input_stage::_f_cascode $corner $temp $mc2 $i $vcas $vn2] \
+                    0.1 [expr {min($vcas, $vn2) - 0.1}] 0 "v(n2m)"]
+        set vg [bisect [list ::input_stage::_f_master $corner $temp $m2 $i $vm] \
+                    0.1 [expr {$vcas + 1.0}] 1 "vgs(M2)"]
+        set dv [expr {abs($vm - $vn2m) + abs($vg - $vn2)}]
+        set vn2 $vg
+        set vn2m $vm
+        if {$dv < 1e-8} { return [list $vn2 $vn2m] }
+    }
+    error "the mirror master M2 under MC2 did not settle at [format %.1f [expr {$i * 1e6}]] uA"
+}
+proc ::input_stage::_f_cascode {corner temp mc i vcas vd vs} {
+    return [expr {[dev_id $corner $temp $mc [expr {$vcas - $vs}] [expr {$vd - $vs}] $vs] - $i}]
+}
+proc ::input_stage::_f_master {corner temp m2 i vd vg} {
+    return [expr {[dev_id $corner $temp $m2 $vg $vd 0] - $i}]
+}
+
 proc ::input_stage::_f_diode {corner temp dev i v} {
     return [expr {[dev_id $corner $temp $dev $v $v 0] - $i}]
-}
-proc ::input_stage::_f_diode_vsb {corner temp dev i vs v} {
-    return [expr {[dev_id $corner $temp $dev $v $v $vs] - $i}]
 }
 # Name the follower's bulk
 # M4's bulk is either its source x, in its own isolated p-well, or the substrate vss.
@@ -216,39 +237,75 @@ proc ::input_stage::_f_copy {corner temp mb mc vn2 vcas vout vm} {
 # ---------------------------------------------------------------- small-signal figures
 
 # Compute loop gain and input impedance
-#   Lf  = (gm1*gm3/(gms4 + gds3) - gds1) / (gm2 + gds2),   gms4 = gm4 + gmb4 + gds4
+#   Lf  = (gm1*gm3/(gms4 + gds3) - gds1) / g_n2,   gms4 = gm4 + gmb4 + gds4
 #   Rin = (1 - Lf) / (gm1 + gds1)
-# gmb4 drops out when M4's bulk is its source.
+# gmb4 drops out when M4's bulk is its source. g_n2 is the conductance of n2 into the
+# master M2 under its cascode MC2 (master_conductance).
 # At frequency f each conductance of n2 and x gains j*2*pi*f*C.
 proc ::input_stage::figures {op f} {
-    foreach d {M1 M2 M3 M4 MHG MLG MTRIG} {
+    foreach d {M1 M2 MC2 M3 M4 MHG MLG MTRIG} {
         set $d [dict get $op dev $d]
     }
     set gm1 [dict get $M1 gm];  set gds1 [dict get $M1 gds]
-    set gm2 [dict get $M2 gm];  set gds2 [dict get $M2 gds]
     set gm3 [dict get $M3 gm];  set gds3 [dict get $M3 gds]
     set gmb4 [expr {[dict get $op bulk4] eq "source" ? 0.0 : [dict get $M4 gmb]}]
     set gms4 [expr {[dict get $M4 gm] + $gmb4 + [dict get $M4 gds]}]
-    set lf [expr {($gm1 * $gm3 / ($gms4 + $gds3) - $gds1) / ($gm2 + $gds2)}]
+    set gn [master_conductance [dict get $M2 gm] [dict get $M2 gds] \
+                [dict get $MC2 gm] [dict get $MC2 gmb] [dict get $MC2 gds]]
+    set lf [expr {($gm1 * $gm3 / ($gms4 + $gds3) - $gds1) / $gn}]
     set rin [expr {(1.0 - $lf) / ($gm1 + $gds1)}]
 
-    # Sum capacitances of n2 and x
+    # Sum capacitances of n2, x and n2m
+    # The tables hold gate capacitances only, so the drain junctions are left out.
     set cn2 [expr {[dict get $M2 cgg] + [dict get $M3 cgg] + [dict get $MHG cgg] + [dict get $MLG cgg] \
-                   + [dict get $MTRIG cgg] + [dict get $M1 cgd] + [dict get $M3 cgd]}]
+                   + [dict get $MTRIG cgg] + [dict get $M1 cgd] + [dict get $M3 cgd] + [dict get $MC2 cgd]}]
     set cx [expr {[dict get $M4 cgs] + [dict get $M3 cgd] + [dict get $M1 cgd]}]
+    set cn2m [expr {[dict get $MC2 cgs] + [dict get $M2 cgd]}]
+    set gn2m [expr {[dict get $MC2 gm] + [dict get $MC2 gmb] + [dict get $MC2 gds] + [dict get $M2 gds]}]
     set w [expr {2.0 * acos(-1) * $f}]
 
     # Evaluate Lf(f) with cdiv, because expr has no complex numbers
     #   Lf(f) = (gm1*gm3/(gx + j*w*cx) - gds1) / (gn + j*w*cn2)
     set gx [expr {$gms4 + $gds3}]
-    set gn [expr {$gm2 + $gds2}]
     lassign [cdiv [expr {$gm1 * $gm3}] 0.0 $gx [expr {$w * $cx}]] ar ai
     set ar [expr {$ar - $gds1}]
     lassign [cdiv $ar $ai $gn [expr {$w * $cn2}]] lr li
     set zr [expr {(1.0 - $lr) / ($gm1 + $gds1)}]
     set zi [expr {-$li / ($gm1 + $gds1)}]
-    return [dict create lf $lf rin $rin zin_re $zr zin_mag [expr {hypot($zr, $zi)}] \
-                fp_n2 [expr {$gn / (2.0 * acos(-1) * $cn2)}] cn2 $cn2 cx $cx]
+    return [dict create lf $lf rin $rin zin_re $zr zin_mag [expr {hypot($zr, $zi)}] gn2 $gn \
+                fp_n2 [expr {$gn / (2.0 * acos(-1) * $cn2)}] cn2 $cn2 cx $cx \
+                fp_n2m [expr {$gn2m / (2.0 * acos(-1) * $cn2m)}] cn2m $cn2m]
+}
+
+# Get conductance of n2 into the cascoded master
+# A current i into n2 flows down MC2 (gate on vcas, an AC ground) into M2 (gate on n2):
+#   i = gm2 v_n2 + gds2 v_n2m,   i = -(gmc + gmbc) v_n2m + gdsc (v_n2 - v_n2m)
+# so that i / v_n2 = gm2 + gds2 (gdsc - gm2) / (gmc + gmbc + gdsc + gds2).
+proc ::input_stage::master_conductance {gm2 gds2 gmc gmbc gdsc} {
+    return [expr {$gm2 + $gds2 * ($gdsc - $gm2) / ($gmc + $gmbc + $gdsc + $gds2)}]
+}
+
+# Get a cascoded copy's current per volt on n2
+# The copy's drain node is held by its cascode, whose drain is an AC ground:
+#   i = gm v_n2 (1 - gds / (gmc + gmbc + gdsc + gds))
+proc ::input_stage::copy_conductance {gm gds gmc gmbc gdsc} {
+    return [expr {$gm * (1.0 - $gds / ($gmc + $gmbc + $gdsc + $gds))}]
+}
+
+# Predict each copy's incremental error, in %
+# A step into `in` reaches M1's drain less the share that MIB's gds takes at Rin, and
+# n2 turns it into each copy's current: err = (g_copy / g_n2) (1 - gds_MIB Rin) / c - 1.
+# CS holds c_spec of HG, LG and TRIG from the specs file, never the drawn ratio.
+proc ::input_stage::copy_errors {op fig cs} {
+    set keep [expr {1.0 - [dict get $op dev MIB gds] * [dict get $fig rin]}]
+    set out {}
+    foreach b {HG LG TRIG} {
+        set mb [dict get $op dev M$b]
+        set mc [dict get $op dev MC$b]
+        set g [copy_conductance [dict get $mb gm] [dict get $mb gds] [dict get $mc gm] [dict get $mc gmb] [dict get $mc gds]]
+        dict set out $b [expr {100.0 * ($g / [dict get $fig gn2] * $keep / [dict get $cs $b] - 1.0)}]
+    }
+    return $out
 }
 
 proc ::input_stage::cdiv {ar ai br bi} {
@@ -322,9 +379,10 @@ proc ::input_stage::first_cut {sp} {
     set vdac [dict get $sp vdac_nom_v]
 
     # Size mirror unit
+    # Every mirror drain but M3's sits at vds_mir_v under its cascode.
     set u [mirror_units $k $cs]
-    set r2 [bias_point $nmos $corner $temp [dict get $sp l_mir_um] [dict get $sp gmid_mir] diode 0]
-    set vgs2 [dict get $r2 vgs]
+    set vm [dict get $sp vds_mir_v]
+    set r2 [bias_point $nmos $corner $temp [dict get $sp l_mir_um] [dict get $sp gmid_mir] $vm 0]
     set unit [split_width [expr {$ib / $u / [dict get $r2 idw]}] $wfmax]
     if {[lindex $unit 2] != 1} { error "mirror unit [lindex $unit 0] um x [lindex $unit 1] is wider than one instance" }
     set lm [dict get $sp l_mir_um]
@@ -348,25 +406,37 @@ proc ::input_stage::first_cut {sp} {
     dict set devs M1 [device $pmos n2 x in in [split_width [expr {$ib / [dict get $r1 idw]}] $wfmax] [dict get $sp l_m1_um]]
 
     # Build mirror from equal units
-    dict set devs M2 [device $nmos n2 n2 vss vss [with_m $unit $u] $lm]
+    dict set devs M2 [device $nmos n2m n2 vss vss [with_m $unit $u] $lm]
     dict set devs M3 [device $nmos x n2 vss vss [with_m $unit [expr {round($k * $u)}]] $lm]
     foreach b {HG LG TRIG} c $cs {
         set net [string tolower $b]
         dict set devs M$b [device $nmos ${net}m n2 vss vss [with_m $unit [expr {round($c * $u)}]] $lm]
     }
-    dict set devs MCD1 [device $nmos nc nc vss vss [with_m $unit 1] $lm]
 
-    # Size copy cascodes
-    set rc [bias_point $nmos $corner $temp [dict get $sp l_casc_um] [dict get $sp gmid_casc] \
-                [expr {$vdd / 2.0 - $vgs2}] $vgs2]
+    # Size cascodes from one unit
+    # MC2 on the master and each copy's cascode are whole cascode units, each unit with
+    # the current of the least copy, so that n2m and every copy's drain sit at one
+    # voltage, vds_mir_v. The unit is sized at the copies' VDS, their outputs at vdd/2.
+    set lc [dict get $sp l_casc_um]
+    set rc [bias_point $nmos $corner $temp $lc [dict get $sp gmid_casc] [expr {$vdd / 2.0 - $vm}] $vm]
+    set cmin [tcl::mathfunc::min {*}$cs]
+    set cunit [split_width [expr {$cmin * $ib / [dict get $rc idw]}] $wfmax]
+    if {[lindex $cunit 2] != 1} { error "cascode unit [lindex $cunit 0] um x [lindex $cunit 1] is wider than one instance" }
+    dict set devs MC2 [device $nmos n2 vcas n2m vss [with_m $cunit [cascode_units 1.0 $cmin]] $lc]
     foreach b {HG LG TRIG} c $cs {
         set net [string tolower $b]
-        dict set devs MC$b [device $nmos $net vcas ${net}m vss \
-                                [split_width [expr {$c * $ib / [dict get $rc idw]}] $wfmax] [dict get $sp l_casc_um]]
+        dict set devs MC$b [device $nmos $net vcas ${net}m vss [with_m $cunit [cascode_units $c $cmin]] $lc]
     }
-    # Size MCD2 as cascode replica
-    dict set devs MCD2 [device $nmos vcas vcas nc vss \
-                            [split_width [expr {$icb / [dict get $rc idw]}] $wfmax] [dict get $sp l_casc_um]]
+
+    # Size the vcas diode
+    # MCD takes MPC's current with vcas = vds_mir_v + VGS of a cascode unit, so that the
+    # cascodes hold every mirror drain at vds_mir_v (a wide-swing cascode).
+    set lv [dict get $sp l_vcas_um]
+    set vcas [expr {$vm + [dict get $rc vgs]}]
+    set gv [bisect [list ::input_stage::_f_vgs_diode $nmos $corner $temp $lv $vcas] 1 20 0 \
+                "vcas diode gm/ID for vcas [format %.3f $vcas] V"]
+    set rv [bias_point $nmos $corner $temp $lv $gv diode 0]
+    dict set devs MCD [device $nmos vcas vcas vss vss [split_width [expr {$icb / [dict get $rv idw]}] $wfmax] $lv]
 
     # Find M4 gm/ID for Re Zin target
     set lm4 [dict get $sp l_m4_um]
@@ -378,8 +448,22 @@ proc ::input_stage::first_cut {sp} {
     set params [dict create IB $ib n $n k $k c_hg [lindex $cs 0] c_lg [lindex $cs 1] c_trig [lindex $cs 2] \
                     vdac_nom $vdac units $u]
     return [dict create block input_stage pins {in vdac ib hg lg trig vdd vss} params $params devices $devs \
-                groups {mirror {M2 M3 MHG MLG MTRIG MCD1} cascode {MCHG MCLG MCTRIG MCD2}
+                groups {mirror {M2 M3 MHG MLG MTRIG} cascode {MC2 MCHG MCLG MCTRIG MCD}
                     pbias {MIBD MIB MPC} input {M1} follower {M4}}]
+}
+
+# Count cascode units of a branch with copy ratio c
+proc ::input_stage::cascode_units {c cmin} {
+    set n [expr {$c / $cmin}]
+    if {abs($n - round($n)) > 1e-9} {
+        error "a branch of ratio $c is no whole number of cascode units of ratio $cmin"
+    }
+    return [expr {int(round($n))}]
+}
+
+# Get VGS error of a diode at gm/ID g
+proc ::input_stage::_f_vgs_diode {model corner temp l target g} {
+    return [expr {[dict get [bias_point $model $corner $temp $l $g diode 0] vgs] - $target}]
 }
 
 # Get VDSAT error of a diode at gm/ID g
@@ -387,6 +471,65 @@ proc ::input_stage::_f_vsdsat {model corner temp l target g} {
     set r [bias_point $model $corner $temp $l $g diode 0]
     set q [::gmid::lookup $model $corner $temp $l [dict get $r vgs] [dict get $r vgs] 0]
     return [expr {[dict get $q vdsat] - $target}]
+}
+
+# Compare the two masters of row 3
+# The copies are cascoded, so a master whose drain follows n2 (a plain diode) leaves its
+# own -gds2/gm2 in every copy. Option "cascode" is the drawn one: M2 under the wide-swing
+# cascode MC2, vcas from MCD. Option "long" is a plain diode master whose L gives
+# gds2/gm2 <= 0.2 %, at the mirror's gm/ID, with every mirror unit at that L. Areas are
+# sums of W*L over the mirror's units and, for the cascode, MC2 and MCD. Poles count gate
+# capacitances only (no junctions in the tables), and the long option's n2 pole counts
+# the mirror units' cgg and M1's cgd.
+proc ::input_stage::master_options {sp sizes op fig} {
+    variable nmos
+    set devs [dict get $sizes devices]
+    set cs [dict create HG [dict get $sp c_hg] LG [dict get $sp c_lg] TRIG [dict get $sp c_trig]]
+    set mirror {M2 M3 MHG MLG MTRIG}
+    set area 0.0
+    set units 0
+    foreach d [concat $mirror MC2 MCD] {
+        set dev [dict get $devs $d]
+        set area [expr {$area + [wtot $dev] * [dict get $dev l]}]
+        if {$d in $mirror} { incr units [dict get $dev m] }
+    }
+    set a [dict create errors [copy_errors $op $fig $cs] area $area \
+               fp_n2 [dict get $fig fp_n2] fp_n2m [dict get $fig fp_n2m] l [dict get $devs M2 l]]
+
+    # Find least L with gds2/gm2 <= 0.2 %
+    set corner [dict get $op corner]
+    set temp [dict get $op temp]
+    set g [dict get $sp gmid_mir]
+    set lmax [lindex [dict get $::gmid::lengths $nmos] end]
+    set l0 [dict get $sp l_mir_um]
+    set target 0.002
+    set cmd [list ::input_stage::_f_gds_gm $nmos $corner $temp $g $target]
+    if {[{*}$cmd $lmax] > 0} {
+        set lb $lmax
+        set reached 0
+    } else {
+        set lb [bisect $cmd $l0 $lmax 0 "L of gds/gm $target"]
+        set reached 1
+    }
+    set r [bias_point $nmos $corner $temp $lb $g diode 0]
+    set q [::gmid::lookup $nmos $corner $temp $lb [dict get $r vgs] [dict get $r vgs] 0]
+    set iu [expr {[dict get $sizes params IB] / [dict get $sizes params units]}]
+    set wu [expr {$iu / [dict get $q id]}]
+    set i2 [expr {[dict get $sizes params IB]}]
+    set gm2 [expr {[dict get $q gmid] * $i2}]
+    set gds2 [expr {[dict get $q gds] / [dict get $q id] * $i2}]
+    set cn2 [expr {$units * $wu * [dict get $q cgg] + [dict get $op dev M1 cgd]}]
+    set b [dict create l $lb reached $reached area [expr {$units * $wu * $lb}] \
+               error [expr {-100.0 * $gds2 / ($gm2 + $gds2)}] \
+               fp_n2 [expr {($gm2 + $gds2) / (2.0 * acos(-1) * $cn2)}]]
+    return [dict create cascode $a long $b]
+}
+
+# Get gds/gm error of a diode at gm/ID g and length l
+proc ::input_stage::_f_gds_gm {model corner temp g target l} {
+    set r [bias_point $model $corner $temp $l $g diode 0]
+    set q [::gmid::lookup $model $corner $temp $l [dict get $r vgs] [dict get $r vgs] 0]
+    return [expr {[dict get $q gds] / [dict get $q gm] - $target}]
 }
 
 # Round size to 4 significant digits
@@ -543,10 +686,11 @@ proc ::input_stage::size {} {
         }
     }
 
-    write_sizing_md $sp $sizes $op $fig $evals [file join $::abs::root designs input_stage sizing.md]
+    set opts [master_options $sp $sizes $op $fig]
+    write_sizing_md $sp $sizes $op $fig $evals $opts [file join $::abs::root designs input_stage sizing.md]
 }
 
-proc ::input_stage::write_sizing_md {sp sizes op fig evals file} {
+proc ::input_stage::write_sizing_md {sp sizes op fig evals opts file} {
     set zmax [dict get $sp zin_max_ohm]
     set lfmax [dict get $sp lf_max]
     set fh [open $file.tmp w]
@@ -554,17 +698,17 @@ proc ::input_stage::write_sizing_md {sp sizes op fig evals file} {
     puts $fh "# input_stage: first-cut sizing\n"
     puts $fh "Predicted from the gm/ID tables with the full loop equations, with every gds in Lf and"
     puts $fh "Rin, M4's source conductance gm4 + gds4 (M4 stands in its own isolated p-well with its"
-    puts $fh "bulk on x, so gmb4 drops out), the node voltages solved at each VDAC step and the poles"
-    puts $fh "of n2 and x at 1 MHz. These are the tool's predictions, not simulations. The signoff"
-    puts $fh "benches judge the extracted layout.\n"
+    puts $fh "bulk on x, so gmb4 drops out), n2's conductance into M2 under its cascode MC2, the node"
+    puts $fh "voltages solved at each VDAC step and the poles of n2 and x at 1 MHz. These are the"
+    puts $fh "tool's predictions, not simulations. The signoff benches judge the extracted layout.\n"
     set p [dict get $sizes params]
     puts $fh "## Design point\n"
     puts $fh [format "IB %.0f uA, MIB : MIBD = %d, k = %.3f (M3 : M2), copy ratios c = %.3f / %.3f / %.3f (HG / LG / TRIG), M2 of %d mirror units." \
                   [expr {[dict get $p IB] * 1e6}] [dict get $p n] [dict get $p k] [dict get $p c_hg] [dict get $p c_lg] [dict get $p c_trig] [dict get $p units]]
-    puts $fh [format "Targets: (gm/ID)1 %s /V at L %s um, M4 at L %s um with the gm/ID that gives Re Zin(1 MHz) of %s ohm at tt, mirror %s /V at L %s um, cascodes %s /V at L %s um, pmos bias VSDsat %s V at L %s um.\n" \
+    puts $fh [format "Targets: (gm/ID)1 %s /V at L %s um, M4 at L %s um with the gm/ID that gives Re Zin(1 MHz) of %s ohm at tt, mirror %s /V at L %s um with its drains at %s V, cascodes %s /V at L %s um, the vcas diode at L %s um, pmos bias VSDsat %s V at L %s um.\n" \
                   [dict get $sp gmid_m1] [dict get $sp l_m1_um] [dict get $sp l_m4_um] [dict get $sp zin_target_ohm] \
-                  [dict get $sp gmid_mir] [dict get $sp l_mir_um] [dict get $sp gmid_casc] [dict get $sp l_casc_um] \
-                  [dict get $sp vsdsat_pb_v] [dict get $sp l_pb_um]]
+                  [dict get $sp gmid_mir] [dict get $sp l_mir_um] [dict get $sp vds_mir_v] [dict get $sp gmid_casc] [dict get $sp l_casc_um] \
+                  [dict get $sp l_vcas_um] [dict get $sp vsdsat_pb_v] [dict get $sp l_pb_um]]
     puts $fh [format "## Devices at tt, 27 C, %.1f V, VDAC %.2f V\n" [dict get $op vdd] [dict get $op vdac]]
     puts $fh "| device | model | W (um) | L (um) | fingers x instances | ID (uA) | gm/ID (1/V) | \\|VDS\\| (V) | VDSAT (V) |"
     puts $fh "|---|---|---|---|---|---|---|---|---|"
@@ -579,11 +723,13 @@ proc ::input_stage::write_sizing_md {sp sizes op fig evals file} {
         puts $fh $row
     }
     puts $fh ""
-    puts $fh [format "Nodes: Vin %.3f V, Vx %.3f V, Vn2 %.3f V, vcas %.3f V, ib %.3f V below vdd." \
-                  [dict get $op vin] [dict get $op vx] [dict get $op vn2] [dict get $op vcas] [dict get $op vib]]
-    puts $fh [format "Lf %.4f, Rin %.1f ohm, |Zin(1 MHz)| %.1f ohm, pole of n2 at %.0f MHz (C_n2 %.2f pF)." \
-                  [dict get $fig lf] [dict get $fig rin] [dict get $fig zin_mag] [expr {[dict get $fig fp_n2] / 1e6}] [expr {[dict get $fig cn2] * 1e12}]]
+    puts $fh [format "Nodes: Vin %.3f V, Vx %.3f V, Vn2 %.3f V, Vn2m %.3f V, vcas %.3f V, ib %.3f V below vdd." \
+                  [dict get $op vin] [dict get $op vx] [dict get $op vn2] [dict get $op vn2m] [dict get $op vcas] [dict get $op vib]]
+    puts $fh [format "Lf %.4f, Rin %.1f ohm, |Zin(1 MHz)| %.1f ohm, pole of n2 at %.0f MHz (C_n2 %.2f pF), pole of n2m at %.0f MHz (C_n2m %.2f pF)." \
+                  [dict get $fig lf] [dict get $fig rin] [dict get $fig zin_mag] [expr {[dict get $fig fp_n2] / 1e6}] [expr {[dict get $fig cn2] * 1e12}] \
+                  [expr {[dict get $fig fp_n2m] / 1e6}] [expr {[dict get $fig cn2m] * 1e12}]]
     puts $fh [format "Supply current at this point (IB, M3, MIBD, cascode bias, copies): %.1f uA.\n" [expr {[dict get $op itot] * 1e6}]]
+    write_master_md $fh $sp $opts
     puts $fh "## Over corners and the VDAC span\n"
     puts $fh "Each row gives a corner and temperature, the supply and IB, nominal or"
     puts $fh "[expr {round([dict get $sp ib_tol] * 100)}] % low, with the predicted Lf and |Zin(1 MHz)| at the nominal VDAC. The span"
@@ -635,6 +781,32 @@ proc ::input_stage::write_sizing_md {sp sizes op fig evals file} {
     file rename -force $file.tmp $file
 }
 
+# Write the comparison of the two masters
+proc ::input_stage::write_master_md {fh sp opts} {
+    set a [dict get $opts cascode]
+    set b [dict get $opts long]
+    set errs {}
+    dict for {br e} [dict get $a errors] { lappend errs [format "%s %+.3f" $br $e] }
+    puts $fh "## Mirror master of row 3\n"
+    puts $fh "The copies are cascoded, so a master whose drain follows n2, a plain diode, leaves its"
+    puts $fh "own -gds2/gm2 in every copy's incremental current (row 3's copy bench). Two masters"
+    puts $fh "avoid it: M2 under a wide-swing cascode, whose drain then sits at the copies' drain"
+    puts $fh "voltage, or a plain diode long enough that gds2/gm2 <= 0.2 %. Both at tt, 27 C, from"
+    puts $fh "the tables. Area is the sum of W*L over the mirror's units, plus MC2 and MCD for the"
+    puts $fh "cascode. Poles count gate capacitances only.\n"
+    puts $fh "| master | L of the mirror (um) | predicted error (%) | gate area (um2) | poles |"
+    puts $fh "|---|---|---|---|---|"
+    puts $fh [format "| M2 under MC2, vcas from MCD (drawn) | %s | %s | %.0f | n2 %.0f MHz, n2m %.0f MHz |" \
+                  [dict get $a l] [join $errs {, }] [dict get $a area] \
+                  [expr {[dict get $a fp_n2] / 1e6}] [expr {[dict get $a fp_n2m] / 1e6}]]
+    set lnote [expr {[dict get $b reached] ? "" : " (the tables' longest; 0.2 % not reached)"}]
+    puts $fh [format "| plain diode M2, every unit at the longer L | %.1f%s | %+.3f (the master's own term) | %.0f | n2 %.0f MHz |\n" \
+                  [dict get $b l] $lnote [dict get $b error] [dict get $b area] [expr {[dict get $b fp_n2] / 1e6}]]
+    set ratio [expr {[dict get $b area] / [dict get $a area]}]
+    puts $fh [format "The long diode needs %.1f times the gate area of the cascoded master, so M2 is drawn" $ratio]
+    puts $fh "under MC2. The copy bench measures the drawn one after extraction.\n"
+}
+
 # ---------------------------------------------------------------- benches
 
 # Write bench decks
@@ -651,8 +823,10 @@ proc ::input_stage::benches {} {
     close $fh
     file rename -force [file join $dir zin.spice.tmp] [file join $dir zin.spice]
     puts "benches input_stage: wrote build/benches/zin.spice"
-    lassign [tuning_bench $sp $sizes] sch deck
-    puts "benches input_stage: wrote [schem_relpath $sch] and [schem_relpath $deck]"
+    foreach bench {tuning_bench copy_bench} {
+        lassign [$bench $sp $sizes] sch deck
+        puts "benches input_stage: wrote [schem_relpath $sch] and [schem_relpath $deck]"
+    }
 }
 
 # Write common bench lines

@@ -21,8 +21,11 @@ namespace eval ::input_stage {
     variable layout_rows {mirror 2}
 
     # The nets that carry the input current IB (up to 0.6 mA), and x with the feedback
-    # current, get 1 um wide tracks.
-    variable layout_wide {in 1.0 n2 1.0 vdd 1.0 vss 1.0 x 1.0}
+    # current, get 1 um wide tracks. n2m carries IB from M2's drains to MC2's sources, and
+    # its drop lowers M2's VDS against the copies' and adds to each copy's error. In the
+    # extracted copy bench at tt without mismatch, a track of the least width put +0.52 %
+    # on each copy, 1 um +0.15 % and 2 um +0.07 %, against +0.14 % on the schematic.
+    variable layout_wide {in 1.0 n2 1.0 n2m 2.0 vdd 1.0 vss 1.0 x 1.0}
 
     # Set bus heights, um
     # A row's sources on its well net (vss under the mirror, vdd under the bias pmos,
@@ -37,10 +40,10 @@ namespace eval ::input_stage {
 
     # Kelvin-tap n2 and x
     # The gates on n2 (M2, M3 and the copies) and on x (M1) carry no current, so they get
-    # their own tracks and meet their net at one column of the device named, the diode
-    # M2 for n2 and the follower M4 at its source for x. A drop along the wires that
-    # carry current (M1 drains to M2, M4 to M3) then moves no gate.
-    variable layout_sense {n2 M2 x M4}
+    # their own tracks and meet their net at one column of the device named, M2's cascode
+    # MC2 at its drain for n2 and the follower M4 at its source for x. A drop along the
+    # wires that carry current (M1 drains to MC2, M4 to M3) then moves no gate.
+    variable layout_sense {n2 MC2 x M4}
 
     # Name the substrate net and the one ground
     variable layout_sub vss

@@ -12,8 +12,8 @@ namespace eval ::input_stage {
     variable schem_rows {
         {pbias            {pmos bias: the diode on ib, IB into in, the feed of the cascode bias}}
         {{input follower} {M1 common gate, bulk on its source; M4 follower, sets the gate of M1}}
-        {cascode          {cascodes of the HG, LG and TRIG copies; the vcas diode}}
-        {mirror           {mirror on n2: M2 diode, M3 feedback copy, the HG, LG and TRIG copies}}
+        {cascode          {cascodes: MC2 on the master M2 and those of the HG, LG and TRIG copies; MCD, the vcas diode}}
+        {mirror           {mirror on n2: M2 under MC2, M3 feedback copy, the HG, LG and TRIG copies}}
     }
     variable schem_symbols {
         sg13_hv_nmos sg13g2_pr/sg13_hv_nmos.sym

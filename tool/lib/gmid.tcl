@@ -10,17 +10,20 @@ namespace eval ::gmid {
     }
     # Set |VGS| as start, stop and step, |VDS| and |VSB| as points, in V. Extend VDS to
     # 3.6 V and VSB to 3.0 V because the follower M4 reaches VSB 2.2 V and VDS 3.1 V at
-    # VDD 3.3 V, and more at 3.6 V.
+    # VDD 3.3 V, and more at 3.6 V. Step VDS by 0.1 V up to 0.5 V because the mirror's
+    # drains sit at 0.4 V under their cascodes, where gds falls steeply with VDS: between
+    # points at 0.2 and 0.5 V the lookup put gds of M2 at twice ngspice's.
     variable vgs_grid {0 3.6 0.025}
-    variable vds_grid {0.1 0.2 0.5 1.0 1.65 2.4 3.0 3.6}
+    variable vds_grid {0.1 0.2 0.3 0.4 0.5 0.75 1.0 1.65 2.4 3.0 3.6}
     # Step |VSB| by 0.1 V because VT bends with VSB. Interpolated linearly, a 0.5 V step put
     # ln(ID/W) 16 % (nmos) and 31 % (pmos) off mid-step in weak inversion.
     variable vsb_grid {0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8 1.9 2.0 2.1 2.2 2.3 2.4 2.5 2.6 2.7 2.8 2.9 3.0}
     # Simulate one finger of W 10 um
     variable w_um 10
     variable columns {vgs vds vsb id gm gmb gds cgg cgs cgd vth vdsat}
-    # Bump the format when the deck or the columns change, so that old tables are refused.
-    variable format 1
+    # Bump the format when the deck, the grid or the columns change, so that old tables
+    # are refused.
+    variable format 2
     # Raise an ID/W below this to it before the log and the ratios to ID, because ID can
     # round to 0 or below. The models give about 1e-24 A/um at VGS 0, VSB 3 V.
     variable idw_floor 1e-30

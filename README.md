@@ -36,7 +36,7 @@ what the project uses, builds with `make -j$(nproc) build`, runs `make test`, th
     tool/abs tables                 # gm/ID tables (build/gmid/), one ngspice run per device and L
     tool/abs size input_stage       # designs/input_stage/sizes.tcl and sizing.md from specs/input_stage.tcl
     tool/abs schematic input_stage  # designs/input_stage/input_stage.sch, .sym; build/netlist/input_stage.spice
-    tool/abs benches input_stage    # designs/input_stage/tuning.sch; build/benches/*.spice, the decks that signoff runs
+    tool/abs benches input_stage    # designs/input_stage/tuning.sch, copy.sch; build/benches/*.spice, the decks that signoff runs
     tool/abs layout input_stage     # build/gds/input_stage.gds
 
 `specs/input_stage.tcl` holds the block's targets and the design starting point. `designs/` holds

@@ -3,38 +3,55 @@
 
 Predicted from the gm/ID tables with the full loop equations, with every gds in Lf and
 Rin, M4's source conductance gm4 + gds4 (M4 stands in its own isolated p-well with its
-bulk on x, so gmb4 drops out), the node voltages solved at each VDAC step and the poles
-of n2 and x at 1 MHz. These are the tool's predictions, not simulations. The signoff
-benches judge the extracted layout.
+bulk on x, so gmb4 drops out), n2's conductance into M2 under its cascode MC2, the node
+voltages solved at each VDAC step and the poles of n2 and x at 1 MHz. These are the
+tool's predictions, not simulations. The signoff benches judge the extracted layout.
 
 ## Design point
 
 IB 400 uA, MIB : MIBD = 10, k = 0.250 (M3 : M2), copy ratios c = 0.125 / 0.125 / 0.125 (HG / LG / TRIG), M2 of 16 mirror units.
-Targets: (gm/ID)1 14 /V at L 0.5 um, M4 at L 1.0 um with the gm/ID that gives Re Zin(1 MHz) of 30 ohm at tt, mirror 10 /V at L 2.0 um, cascodes 18 /V at L 0.5 um, pmos bias VSDsat 0.19 V at L 1.0 um.
+Targets: (gm/ID)1 14 /V at L 0.5 um, M4 at L 1.0 um with the gm/ID that gives Re Zin(1 MHz) of 30 ohm at tt, mirror 10 /V at L 2.0 um with its drains at 0.40 V, cascodes 18 /V at L 0.5 um, the vcas diode at L 2.0 um, pmos bias VSDsat 0.19 V at L 1.0 um.
 
 ## Devices at tt, 27 C, 3.3 V, VDAC 2.00 V
 
 | device | model | W (um) | L (um) | fingers x instances | ID (uA) | gm/ID (1/V) | \|VDS\| (V) | VDSAT (V) |
 |---|---|---|---|---|---|---|---|---|
 | MIBD | sg13_hv_pmos | 49.20 | 1 | 3 x 2 | 40.0 | 7.8 | 0.861 | 0.190 |
-| MIB | sg13_hv_pmos | 492.00 | 1 | 3 x 20 | 402.0 | 7.8 | 1.283 | 0.190 |
-| MPC | sg13_hv_pmos | 24.60 | 1 | 3 x 1 | 20.2 | 7.8 | 1.737 | 0.190 |
-| M1 | sg13_hv_pmos | 1158.00 | 0.5 | 20 x 6 | 402.0 | 14.0 | 1.267 | 0.131 |
-| M2 | sg13_hv_nmos | 598.40 | 2 | 4 x 16 | 402.0 | 10.0 | 0.750 | 0.179 |
-| M3 | sg13_hv_nmos | 149.60 | 2 | 4 x 4 | 103.5 | 9.9 | 1.337 | 0.179 |
-| MHG | sg13_hv_nmos | 74.80 | 2 | 4 x 2 | 50.2 | 10.0 | 0.731 | 0.179 |
-| MLG | sg13_hv_nmos | 74.80 | 2 | 4 x 2 | 50.2 | 10.0 | 0.731 | 0.179 |
-| MTRIG | sg13_hv_nmos | 74.80 | 2 | 4 x 2 | 50.2 | 10.0 | 0.731 | 0.179 |
-| MCD1 | sg13_hv_nmos | 37.40 | 2 | 4 x 1 | 20.2 | 10.8 | 0.729 | 0.168 |
-| MCHG | sg13_hv_nmos | 65.45 | 0.5 | 7 x 1 | 50.2 | 18.0 | 0.919 | 0.132 |
-| MCLG | sg13_hv_nmos | 65.45 | 0.5 | 7 x 1 | 50.2 | 18.0 | 0.919 | 0.132 |
-| MCTRIG | sg13_hv_nmos | 65.45 | 0.5 | 7 x 1 | 50.2 | 18.0 | 0.919 | 0.132 |
-| MCD2 | sg13_hv_nmos | 26.25 | 0.5 | 3 x 1 | 20.2 | 17.9 | 0.834 | 0.132 |
-| M4 | sg13_hv_nmos | 273.00 | 1 | 14 x 2 | 103.5 | 16.4 | 1.963 | 0.130 |
+| MIB | sg13_hv_pmos | 492.00 | 1 | 3 x 20 | 401.8 | 7.8 | 1.282 | 0.190 |
+| MPC | sg13_hv_pmos | 24.60 | 1 | 3 x 1 | 20.2 | 7.8 | 2.135 | 0.190 |
+| M1 | sg13_hv_pmos | 1152.00 | 0.5 | 20 x 6 | 401.8 | 14.0 | 1.267 | 0.131 |
+| M2 | sg13_hv_nmos | 604.80 | 2 | 4 x 16 | 401.8 | 10.0 | 0.388 | 0.179 |
+| M3 | sg13_hv_nmos | 151.20 | 2 | 4 x 4 | 106.1 | 9.9 | 1.339 | 0.180 |
+| MHG | sg13_hv_nmos | 75.60 | 2 | 4 x 2 | 50.3 | 10.0 | 0.403 | 0.179 |
+| MLG | sg13_hv_nmos | 75.60 | 2 | 4 x 2 | 50.3 | 10.0 | 0.403 | 0.179 |
+| MTRIG | sg13_hv_nmos | 75.60 | 2 | 4 x 2 | 50.3 | 10.0 | 0.403 | 0.179 |
+| MC2 | sg13_hv_nmos | 537.60 | 0.5 | 7 x 8 | 401.8 | 17.6 | 0.363 | 0.132 |
+| MCHG | sg13_hv_nmos | 67.20 | 0.5 | 7 x 1 | 50.3 | 18.0 | 1.247 | 0.131 |
+| MCLG | sg13_hv_nmos | 67.20 | 0.5 | 7 x 1 | 50.3 | 18.0 | 1.247 | 0.131 |
+| MCTRIG | sg13_hv_nmos | 67.20 | 0.5 | 7 x 1 | 50.3 | 18.0 | 1.247 | 0.131 |
+| MCD | sg13_hv_nmos | 2.55 | 2 | 1 x 1 | 20.2 | 3.7 | 1.165 | 0.425 |
+| M4 | sg13_hv_nmos | 285.00 | 1 | 15 x 2 | 106.1 | 16.5 | 1.961 | 0.130 |
 
-Nodes: Vin 2.017 V, Vx 1.337 V, Vn2 0.750 V, vcas 1.563 V, ib 0.861 V below vdd.
-Lf 0.8300, Rin 30.1 ohm, |Zin(1 MHz)| 30.1 ohm, pole of n2 at 103 MHz (C_n2 6.25 pF).
-Supply current at this point (IB, M3, MIBD, cascode bias, copies): 716.3 uA.
+Nodes: Vin 2.018 V, Vx 1.339 V, Vn2 0.751 V, Vn2m 0.388 V, vcas 1.165 V, ib 0.861 V below vdd.
+Lf 0.8303, Rin 30.1 ohm, |Zin(1 MHz)| 30.2 ohm, pole of n2 at 97 MHz (C_n2 6.55 pF), pole of n2m at 1628 MHz (C_n2m 0.86 pF).
+Supply current at this point (IB, M3, MIBD, cascode bias, copies): 719.2 uA.
+
+## Mirror master of row 3
+
+The copies are cascoded, so a master whose drain follows n2, a plain diode, leaves its
+own -gds2/gm2 in every copy's incremental current (row 3's copy bench). Two masters
+avoid it: M2 under a wide-swing cascode, whose drain then sits at the copies' drain
+voltage, or a plain diode long enough that gds2/gm2 <= 0.2 %. Both at tt, 27 C, from
+the tables. Area is the sum of W*L over the mirror's units, plus MC2 and MCD for the
+cascode. Poles count gate capacitances only.
+
+| master | L of the mirror (um) | predicted error (%) | gate area (um2) | poles |
+|---|---|---|---|---|
+| M2 under MC2, vcas from MCD (drawn) | 2 | HG +0.181, LG +0.181, TRIG +0.181 | 2240 | n2 97 MHz, n2m 1628 MHz |
+| plain diode M2, every unit at the longer L | 7.4 | -0.200 (the master's own term) | 28524 | n2 7 MHz |
+
+The long diode needs 12.7 times the gate area of the cascoded master, so M2 is drawn
+under MC2. The copy bench measures the drawn one after extraction.
 
 ## Over corners and the VDAC span
 
@@ -45,10 +62,10 @@ device saturated, and the Lf range is taken over that span.
 
 | corner | temp (C) | vdd (V) | IB | Lf at VDAC nom | \|Zin\| at VDAC nom (ohm) | span (V) | Vin from .. to (V) | Lf over span | row 1 | row 2 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 27 | 3.0 | nominal | 0.832 | 29.8 | 1.77 | 0.98 .. 2.75 | 0.752 .. 0.842 | met | met |
-| tt | 27 | 3.0 | low | 0.834 | 33.0 | 1.77 | 0.98 .. 2.75 | 0.763 .. 0.844 | met | met |
-| tt | 27 | 3.3 | nominal | 0.830 | 30.1 | 2.07 | 0.98 .. 3.05 | 0.748 .. 0.843 | met | met |
-| tt | 27 | 3.3 | low | 0.832 | 33.3 | 2.07 | 0.98 .. 3.05 | 0.758 .. 0.845 | met | met |
+| tt | 27 | 3.0 | nominal | 0.832 | 29.9 | 1.77 | 0.98 .. 2.76 | 0.772 .. 0.842 | met | met |
+| tt | 27 | 3.0 | low | 0.836 | 32.7 | 1.82 | 0.93 .. 2.75 | 0.750 .. 0.845 | met | met |
+| tt | 27 | 3.3 | nominal | 0.830 | 30.2 | 2.07 | 0.99 .. 3.05 | 0.769 .. 0.843 | met | met |
+| tt | 27 | 3.3 | low | 0.834 | 33.0 | 2.12 | 0.93 .. 3.05 | 0.748 .. 0.846 | met | met |
 
 Not evaluated because no gm/ID tables are built there yet: tt -40 C, ss -40 C, ff -40 C, sf -40 C, fs -40 C, ss 27 C, ff 27 C, sf 27 C, fs 27 C, tt 85 C, ss 85 C, ff 85 C, sf 85 C, fs 85 C.
 The first cut is sized at tt only. Signoff judges rows 1 and 2 at every corner on the
