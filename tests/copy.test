@@ -108,19 +108,19 @@ proc spec_with {key value} {
 }
 
 test copy-2.2 {a garbled c_spec fails naming its key} -body {
-    ::input_stage::copy_params [spec_with c_lg 0.12x5] 4e-5
+    ::input_stage::copy_params [spec_with c_lg 0.12x5]
 } -returnCodes error -result "copy bench: c_lg is '0.12x5', not a positive number"
 
 test copy-2.3 {a c_spec of 0 fails naming its key} -body {
-    ::input_stage::copy_params [spec_with c_trig 0] 4e-5
+    ::input_stage::copy_params [spec_with c_trig 0]
 } -returnCodes error -result "copy bench: c_trig is '0', not a positive number"
 
 test copy-2.4 {a missing c_spec fails naming its key} -body {
-    ::input_stage::copy_params [spec_with c_hg missing] 4e-5
+    ::input_stage::copy_params [spec_with c_hg missing]
 } -returnCodes error -result "copy bench: spec key c_hg is missing"
 
 test copy-2.5 {a missing input step fails naming its key} -body {
-    ::input_stage::copy_params [spec_with copy_step_a missing] 4e-5
+    ::input_stage::copy_params [spec_with copy_step_a missing]
 } -returnCodes error -result "copy bench: spec key copy_step_a is missing"
 
 test copy-2.6 {F5: c_spec in the deck comes from the specs, not from the drawn sizes} -body {
@@ -168,14 +168,19 @@ proc device_point {} {
             append t "let ${q}_[string tolower $d] = $i\[$q\]\nprint ${q}_[string tolower $d]\n"
         }
     }
+    foreach n {vcas n2 n2m} {
+        append t "let v_$n = v(xdut.$n)\nprint v_$n\n"
+    }
     append t "ac lin 1 10k 10k\nlet rin = real(v(in))\nprint rin\n.endc\n"
     if {![regexp -indices {(?w)^\.control.*?^\.endc\n} $deck span]} { error "no .control section in the copy deck" }
     set deck [string replace $deck {*}$span $t]
     return [run_deck hand $deck]
 }
 
+set point [device_point]
+
 test copy-3.2 {the bench's HG error within 0.1 % of a hand calculation from ngspice's gm and gds} -body {
-    set q [device_point]
+    set q $point
     foreach k [dict keys $q] { set $k [dict get $q $k] }
     # A step into in reaches M1's drain less the share that MIB's gds takes at Rin. The
     # master M2 under MC2 (gate on vcas) takes it from n2:
@@ -190,6 +195,18 @@ test copy-3.2 {the bench's HG error within 0.1 % of a hand calculation from ngsp
     puts [format "  HG error: bench %+.4f %%, hand %+.4f %% (g_n2 %.4g S, g_hg %.4g S, Rin %.2f ohm)" $bench $hand $gn2 $ghg $rin]
     expr {abs($bench - $hand) <= 0.1}
 } -result 1
+
+test copy-3.4 {the bench's nodesets give vcas, n2 and n2m within 20 mV of their voltages in ngspice's op at tt} -body {
+    if {![regexp -line {^\.nodeset (.*)$} [bench_deck] -> line]} { error "no .nodeset line in the copy deck" }
+    set bad {}
+    foreach n {vcas n2 n2m} {
+        if {![regexp "v\\(xdut\\.$n\\)=(\\S+)" $line -> v]} { lappend bad "$n missing"; continue }
+        set d [expr {1000 * ($v - [dict get $point v_$n])}]
+        puts [format "  %s: nodeset %.3f V, ngspice %.4f V, %+.1f mV" $n $v [dict get $point v_$n] $d]
+        if {abs($d) > 20} { lappend bad $n }
+    }
+    set bad
+} -result {}
 
 test copy-3.3 {the tool's predicted copy error in sizing.md within 0.1 % of the bench on the schematic} -body {
     set sizes [::spec::load_sizes [::input_stage::sizesfile]]

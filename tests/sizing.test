@@ -172,4 +172,17 @@ test sizing-1.9 {the pole of n2m in sizing.md within 25 % of the -3 dB point of 
     expr {abs($e) <= 25}
 } -result 1
 
+test sizing-2.1 {the long plain diode of sizing.md: the least L with gds2/gm2 <= 0.2 % lies between the tables' 5 and 10 um, where it is 0.2 %} -body {
+    set g [dict get $sp gmid_mir]
+    set at5 [::input_stage::_f_gds_gm sg13_hv_nmos tt 27 $g 0.002 5]
+    set at10 [::input_stage::_f_gds_gm sg13_hv_nmos tt 27 $g 0.002 10]
+    set opts [::input_stage::master_options $sp $sizes $tool_op $tool_fig]
+    set lb [dict get $opts long l]
+    set there [::input_stage::_f_gds_gm sg13_hv_nmos tt 27 $g 0.002 $lb]
+    puts [format "  gds2/gm2 - 0.2 %%: %+.4f %% at 5 um, %+.4f %% at 10 um, %+.6f %% at the chosen %.2f um" \
+              [expr {100 * $at5}] [expr {100 * $at10}] [expr {100 * $there}] $lb]
+    list [expr {$at5 > 0}] [expr {$at10 < 0}] [expr {$lb > 5 && $lb < 10}] [expr {abs($there) < 1e-6}] \
+        [dict get $opts long reached] [format %.3f [dict get $opts long error]]
+} -result {1 1 1 1 1 -0.200}
+
 cleanupTests

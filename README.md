@@ -61,21 +61,28 @@ line first.
 
 The input stage is a first cut. The tool sizes it at tt, 27 C and draws it without the
 common-centroid order, dummies and guard rings that come later. The follower M4 stands in its
-own isolated p-well with its bulk on x (doc/datasheet_notes.md). In the `.ci/run` of commit
-2540739 (signoff 1.6c, extracted with parasitics "rc", two cores), drc, lvs and pex of
-input_stage passed, and:
+own isolated p-well with its bulk on x, and the mirror master M2 stands under a wide-swing
+cascode MC2, so that its drain sits at the copies' drain voltage (doc/datasheet_notes.md). In
+the `.ci/run` of commit b290cb4 (signoff 1.6c, extracted with parasitics "rc", eight cores),
+drc, lvs and pex of input_stage passed, and:
 
-| row | figure | limit | extracted, over the nine corners |
+| row | figure | limit | extracted |
 |---|---|---|---|
-| zin (row 1) | \|Zin\| at 1 MHz, signed by Re Zin at 10 kHz, nominal VDAC 2.0 V, IB 400 uA | 0 to 50 ohm | 23.3 ohm (sf_cold) to 34.9 ohm (fs_hot), 30.2 ohm at tt |
+| zin (row 1) | \|Zin\| at 1 MHz, signed by Re Zin at 10 kHz, nominal VDAC 2.0 V, IB 400 uA | 0 to 50 ohm | 23.4 ohm (sf_cold) to 35.0 ohm (fs_hot), 30.3 ohm at tt |
 | stability (row 1) | settled after a 1 uA, 10 ns pulse with 100 pF | 1 | 1 at every corner |
-| tuning_range (row 2) | Vin,DC span of counted VDAC steps | at least 1.5 V | 1.83 V (ss_hot) to 1.97 V (ff_cold) at 3.0 V, 2.20 V at tt (3.3 V) |
+| tuning_range (row 2) | Vin,DC span of counted VDAC steps | at least 1.5 V | 1.82 V (ss_hot) to 1.96 V (ff_cold) at 3.0 V, 2.19 V at tt (3.3 V) |
 | tuning_monotonic (row 2) | Vin rises at every 10 mV step of the span | 1 | 1 at every corner |
+| copy_error_sigma (row 3) | sigma of the worst branch's copy error, 40 mismatch samples at tt | at most 2 % | 0.51 % |
+| copy_error_spread (row 3) | mean +- 3 sigma of the same | -6 to 6 % | -1.41 to 1.68 % (mean 0.13 %) |
 
-The planted fault m4_narrowed (M4 at half its fingers) turned the zin figure negative, -14.1 to
--7.4 ohm, and row zin caught it. `signoff run` took 440 s and the whole run 502 s.
+The planted fault m4_narrowed (M4 at half its fingers) turned the zin figure negative, -18.8 to
+-11.3 ohm, and row zin caught it. The planted fault widened_mirror_leg (MHG one finger wider)
+put the copy error at 23.5 to 26.2 % (mean +- 3 sigma), and row copy_error_spread caught it.
+`signoff run` took 358 s and the whole run 432 s.
 
-input_stage measures 19,730 um2 in that run. The tool's predictions at tt are in
-designs/input_stage/sizing.md, and tests/sizing.test compares them with ngspice.
+input_stage measures 23,490 um2 in that run, more than the 20,000 um2 that the stretch row
+area gives both blocks together. The tool's predictions at tt are in
+designs/input_stage/sizing.md, and tests/sizing.test and tests/copy.test compare them with
+ngspice.
 `signoff/pending` lists every row, cell, check and fault of the specification that is not built
 or not met yet. CI prints it, and no release is cut while it holds a row.
