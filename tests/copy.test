@@ -155,7 +155,8 @@ test copy-3.1 {without mismatch at tt every branch of the schematic is within 0.
 } -result {}
 
 # The bench's deck with Iin given an ac magnitude and the control section replaced by an
-# op that prints the devices' gm, gmb, gds and ids, and Re Zin at 10 kHz.
+# op that prints the devices' gm, gmb and gds and the voltages of vcas, n2 and n2m, and
+# an ac run that prints Re Zin at 10 kHz.
 proc device_point {} {
     global work
     set deck [bench_deck]

@@ -25,6 +25,10 @@ proc ::input_stage::copy_params {sp} {
         lappend lines [format ".param %s=%.6g" $key [copy_value $sp $key]] ".csparam cs_$b={$key}"
     }
     lappend lines [format ".param i_step=%.6g" [copy_value $sp copy_step_a]] ".csparam cs_step={i_step}"
+    # Tighten reltol to 1e-5 because the step is a fortieth of each copy's current. At the
+    # default 1e-3 one extracted sample's error moved by 0.004 % between starts with and
+    # without the nodesets; at 1e-5 and 1e-6 both starts gave the same printed figures.
+    lappend lines ".options reltol=1e-5 abstol=1e-14 vntol=1e-8"
     return [join $lines \n]
 }
 
