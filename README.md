@@ -63,7 +63,7 @@ The input stage is a first cut. The tool sizes it at tt, 27 C and draws it witho
 common-centroid order, dummies and guard rings that come later. The follower M4 stands in its
 own isolated p-well with its bulk on x, and the mirror master M2 stands under a wide-swing
 cascode MC2, so that its drain sits at the copies' drain voltage (doc/datasheet_notes.md). In
-the `.ci/run` of commit b290cb4 (signoff 1.6c, extracted with parasitics "rc", eight cores),
+the `.ci/run` of commit a331f3f (signoff 1.6c, extracted with parasitics "rc", eight cores),
 drc, lvs and pex of input_stage passed, and:
 
 | row | figure | limit | extracted |
@@ -73,12 +73,14 @@ drc, lvs and pex of input_stage passed, and:
 | tuning_range (row 2) | Vin,DC span of counted VDAC steps | at least 1.5 V | 1.82 V (ss_hot) to 1.96 V (ff_cold) at 3.0 V, 2.19 V at tt (3.3 V) |
 | tuning_monotonic (row 2) | Vin rises at every 10 mV step of the span | 1 | 1 at every corner |
 | copy_error_sigma (row 3) | sigma of the worst branch's copy error, 40 mismatch samples at tt | at most 2 % | 0.51 % |
-| copy_error_spread (row 3) | mean +- 3 sigma of the same | -6 to 6 % | -1.41 to 1.68 % (mean 0.13 %) |
+| copy_error_spread (row 3) | mean +- 3 sigma of the same | -6 to 6 % | -1.41 to 1.67 % (mean 0.13 %) |
 
 The planted fault m4_narrowed (M4 at half its fingers) turned the zin figure negative, -18.8 to
 -11.3 ohm, and row zin caught it. The planted fault widened_mirror_leg (MHG one finger wider)
 put the copy error at 23.5 to 26.2 % (mean +- 3 sigma), and row copy_error_spread caught it.
-`signoff run` took 358 s and the whole run 432 s.
+`signoff run` took 323 s and the whole run 378 s; on two cores (taskset) the run of commit
+bf6a1c1, which differs from it only in the copy bench's reltol and a test comment, took 837 s
+and 916 s.
 
 input_stage measures 23,490 um2 in that run, more than the 20,000 um2 that the stretch row
 area gives both blocks together. The tool's predictions at tt are in

@@ -14,7 +14,7 @@ it.
 | F5 | dividing by the drawn ratio hides a widened leg | the [[fault]] widened_mirror_leg fails spec:copy_error_spread with drc and lvs passing | closed: in the `.ci/run` of commit b290cb4 the fault (MHG one finger wider) was caught by row copy_error_spread with 23.5 to 26.2 % (mean +- 3 sigma of 40 samples). The copy bench takes c_spec from specs/input_stage.tcl as fixed .param lines, and tests/copy.test copy-2.6 holds that sizes claiming another ratio leave the deck's c_hg at 0.125 |
 | F6 | the grid ended at VSB 2.0 V and VDS 3.0 V, and linear ID errs 5 to 7 % mid-step | tests/gmid.test gmid-2.1 to gmid-2.4 (off-grid lookups in weak and strong inversion, nmos and pmos, within 2 % of a direct ngspice op) and the past-grid cases | closed at tt, 27 C. The 2 % held only after the VSB grid went to 0.1 V steps, L 0.5 um was added and ln(ID/W) became a cubic Hermite in VGS and VSB with the model's own gm/ID and gmb/ID slopes. The plan's 0.5 V VSB step erred by 16 % (nmos) and 31 % (pmos) in weak inversion. The other corners come with the tables over corners |
 | F7 | a pmos ib_out facing MIBD leaves IB at zero | iref bench with a replica MIBD load, and a reversed-output case at -100 % | open: bias_ref is not built |
-| F8 | op and ac at every 10 mV step break the CI budget | the time of one whole `signoff run` in CI's log | open until the channel, copy and yield benches run too. The `.ci/run` of commit f863d16 on two cores (taskset) printed 609 s for signoff and 717 s for the whole run, and that of commit 3571d36 276 s and 331 s. With the tuning bench at the nine corners, the `.ci/run` of commit 2540739 on two cores printed 440 s for signoff (spec group 306 s, faults 133 s) and 502 s for the whole run. With the copy bench (40 mismatch samples at tt) and the fault widened_mirror_leg, the `.ci/run` of commit b290cb4 on eight cores printed 358 s for signoff (spec group 234 s, faults 124 s) and 432 s for the whole run |
+| F8 | op and ac at every 10 mV step break the CI budget | the time of one whole `signoff run` in CI's log | open until the channel, copy and yield benches run too. The `.ci/run` of commit f863d16 on two cores (taskset) printed 609 s for signoff and 717 s for the whole run, and that of commit 3571d36 276 s and 331 s. With the tuning bench at the nine corners, the `.ci/run` of commit 2540739 on two cores printed 440 s for signoff (spec group 306 s, faults 133 s) and 502 s for the whole run. With the copy bench (40 mismatch samples at tt) and the fault widened_mirror_leg, the `.ci/run` of commit b290cb4 on two cores printed 1101 s for signoff (spec group 694 s, faults 406 s) and 1194 s for the whole run. The benches' ops then fell back on gmin stepping; with nodesets of vcas, n2 and n2m the run of commit bf6a1c1 on two cores printed 837 s (spec 516 s, faults 320 s) and 916 s, and that of commit a331f3f on eight cores 323 s (spec 202 s, faults 121 s) and 378 s. The 40 copy samples took 57 s of ngspice time in all in that run, 1.4 s each |
 | F9 | a full 4-D search in Tcl takes hours | the size step's time, printed by the build, under 5 min on 2 cores | open: no search yet. The first cut with its four sweeps printed `abs size input_stage: 20.6 s` in the build of that two-core run |
 | F10 | Rin at DC misses the n2 pole by 8 to 34 % at 1 MHz | predicted Zin(1 MHz) within 15 % of the extracted tt simulation | open: the tool is within 0.75 % of ngspice ac on the schematic (sizing-1.5) and its n2 pole within 8.5 % (sizing-1.8). With M2 under MC2 the `.ci/run` of commit b290cb4 gave +0.34 % and -15.8 %, and the new pole of n2m within 2.1 % of n2m alone in ngspice (sizing-1.9). The extracted tt figure of the `.ci/run` of commit f863d16 (30.1 ohm against 29.9 ohm predicted) is read from signoff's values.csv, and no test compares it yet. The first layout gave 16.1 ohm, with 71 ohm of wire between M4's source and M1's gates and 4.4 ohm in series with `in`, so the generator now taps gates on their own wires and collects sources on row buses |
 | F11 | a low-voltage variant under sipm_afe collides | CI runs both configurations | open: next release |
