@@ -42,7 +42,6 @@ proc sim_point {} {
     # the pole of n2: -3 dB of v(n2) per unit input current, against its value at 10 kHz
     append t "ac dec 50 10k 10g\nlet zn2 = mag(v(xdut.n2))\nlet zn2_3db = zn2\[0\] / sqrt(2)\n"
     append t "meas ac fp_n2_sim when zn2=zn2_3db fall=1\n"
-
     append t ".endc\n.end\n"
     return [::ngspice::parse_values [::ngspice::run_deck [file join $work f1] $t]]
 }
