@@ -1,45 +1,195 @@
-Second review of the plan
-=========================
+Design review
+=============
 
-The cases below were found by reading the plan and the specification, without simulation.
-Each entry says whether the case held, which run shows it and what the project does about
-it.
+The table holds every finding of the design review of the plan (F1 to F19, of which F13
+and F14 are the two cases of its second reading) and of the project's own runs (P1, P2).
+A row gives the failing case, its severity, the fix or the reason for none, the test or
+run that covers it, and its state. A state stays open until that test or run exists and
+passes, and a figure names the run that made it.
 
-Case 1: an unstable loop and the lone maximum of the Zin rows
--------------------------------------------------------------
+Severity is high where the case lets a block that fails the specification sign off, or
+leaves the channel dead. It is medium where the case costs a wrong prediction, a failed
+build or CI time, and low where the measured effect lies far inside the limits.
 
-With Lf above 1, the zin and channel benches print a negative figure, and a row with only
-``max = 50`` passes it, so a channel could ship latching at its nominal setting.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 24 24 16
 
-The case held for the input stage. With M4 at half its fingers, the zin figure was -15.6 to
--27.1 ohm at the nine corners on the extracted layout in the first CI run of the first cut,
-and row zin, which then had a lone maximum, passed it.
-
-State: **fixed** for the input stage. The locked specification now gives rows zin and
-zin_channel ``min = 0``, so a negative figure fails row 1 itself. The planted fault
-``m4_narrowed`` draws M4 with half its fingers in the block generator, so schematic and
-layout change together, and it must fail row zin in every ``signoff run``. In the
-``.ci/run`` of commit 3571d36 row zin caught it with figures of -27.1 to -15.6 ohm.
-
-tests/zin.test narrows M4 of the sized stage until the tool predicts Lf 1.06 (zin-1.2) and
-1.11 (zin-1.3). On the schematic at tt the zin bench prints -10.8 ohm and -20.5 ohm. At Lf
-1.06 the stage still settles after the 1 uA pulse with 100 pF (settled = 1), so the
-stability row alone does not catch it, and zin-1.2 stays in the tests as a listed miss.
-
-The channel part of the case is **not built yet**, because afe_core is not drawn. Its pending
-row says that the channel bench must print Zin signed by Re Zin at 10 kHz, at the nominal
-VDAC.
-
-Case 2: a fast supply ramp can start a reference that a slow ramp leaves off
-----------------------------------------------------------------------------
-
-A ramp of 3.3 V in 10 us injects 0.33 uA through 1 pF from vdd into a bias node. That is
-enough to start a core whose start-up circuit has no working DC path. On a board supply that
-rises in 10 ms the same coupling gives 0.33 nA, and the reference can stay at zero.
-
-The case held for the plan, because its only power-up bench ramped in 10 us.
-
-State: **not built yet**, because bias_ref is a later issue. The locked specification now has
-row iref_startup, which runs a startup bench that ramps vdd from 0 V in 10 ms, holds it for
-2 ms and reads every delivered current against its nominal, at every corner at 3.0 and 3.6 V.
-The row is on signoff/pending, and its reason states that the start-up path must work at DC.
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - state
+   * - F1
+     - The ideal Rin of the thesis, equation 5.1, is 14 % off a simulation, and Lf moves
+       with VDAC.
+     - medium
+     - Full form of Lf and Rin with gds1, gds2, gds3 and gms4, evaluated with the node
+       voltages solved at each VDAC step. n2's conductance is taken through MC2.
+     - tests/sizing.test sizing-1.3 (Lf) and sizing-1.4 (Rin against Re Zin at 10 kHz),
+       within 3 % at tt, 27 C, 3.3 V on the schematic.
+     - closed. The ``.ci/run`` of commit b290cb4 gave Lf -0.15 % and Rin +0.68 %.
+   * - F2
+     - The first cut reached Lf 0.82 to 1.01 over corners, and no 50 ohm at ss_hot and
+       fs_hot.
+     - high
+     - IB is a search variable, and acceptance covers every corner, temperature and VDAC
+       step with IB at -15 %.
+     - sizing.md with Lf and Zin per corner at both span ends; rows zin and tuning_range
+       at all 9 corners.
+     - open. Rows zin and tuning_range are met at all 9 corners on the extracted layout
+       (``.ci/run`` of commit e3822bb: zin 23.4 to 35.0 ohm, span 1.82 to 2.19 V).
+       sizing.md covers tt only until the tables over corners exist.
+   * - F3
+     - With Lf > 1 the stage passed rows 1 and 2 on \|Zin\| alone.
+     - high
+     - The zin bench prints a negative figure when Re Zin at 10 kHz <= 0, and row 2
+       counts a step only with Re Zin > 0.
+     - tests/zin.test zin-1.2, zin-1.3, zin-2.1 to zin-2.6; tests/tuning.test tuning-3.6;
+       the fault m4_narrowed.
+     - closed for the input stage (see F13). At Lf 1.06 the stage still settles after
+       the pulse, so zin-1.2 is a listed miss.
+   * - F4
+     - An uncascoded copy is +3.5 % off at vdd/2, and row 6 yields about 0.
+     - high
+     - Cascoded copies, and the master M2 under the wide-swing cascode MC2, so that its
+       drain sits at the copies' drain voltage.
+     - tests/copy.test copy-3.1 (every branch within 0.2 % on the schematic at tt
+       without mismatch) and copy-3.2 (within 0.1 % of a hand calculation); sizing.md
+       with the unit's sigma.
+     - open. copy-3.1 gives +0.143 % per branch. The extracted check without mismatch
+       (+0.070, +0.062, +0.055 % on commit b290cb4) ran outside CI, and sizing.md has
+       no unit sigma yet.
+   * - F5
+     - Dividing by the drawn ratio hides a widened leg.
+     - high
+     - The copy bench divides by c_spec, a fixed .param from specs/input_stage.tcl.
+     - The fault widened_mirror_leg fails row copy_error_spread with drc and lvs
+       passing; tests/copy.test copy-2.6.
+     - closed. Caught at 23.5 to 26.2 % in the ``.ci/run`` of commit b290cb4.
+   * - F6
+     - The tables ended at VSB 2.0 V and VDS 3.0 V, and linear ID errs 5 to 7 % mid-step.
+     - medium
+     - Grid to 3.6 V and 3.0 V, ln(ID/W) as a cubic Hermite in VGS and VSB, L 0.5 um
+       added, VSB in 0.1 V steps.
+     - tests/gmid.test gmid-2.1 to gmid-2.4 (within 2 % of a direct ngspice op) and the
+       past-grid cases.
+     - open: closed at tt, 27 C; the other corners come with the tables over corners.
+   * - F7
+     - A pmos ib_out facing MIBD leaves IB at zero.
+     - high
+     - Every bias output is a cascoded nmos sink.
+     - iref bench with a replica MIBD load, and a reversed-output case at -100 %.
+     - open: bias_ref is not built.
+   * - F8
+     - An op and ac at every 10 mV step break the CI budget.
+     - medium
+     - One dc sweep, an ac grid with bisected edges, and ac only where the HG current
+       is in tolerance (F16, F17).
+     - The time of one whole ``signoff run`` in CI's log, under 30 min on 2 cores.
+     - open until the channel and yield benches run. The run times are in F17.
+   * - F9
+     - A full 4-D sizing search in Tcl takes hours.
+     - medium
+     - Two-stage search: a screen at tt, the full check on the best 20, ngspice on the
+       best 5.
+     - The size step's time, printed by the build, under 5 min on 2 cores.
+     - open: no search yet (the first cut takes about 21 s).
+   * - F10
+     - Rin at DC misses the n2 pole by 8 to 34 % at 1 MHz.
+     - medium
+     - The prediction includes the poles of n2 and n2m.
+     - Predicted Zin(1 MHz) within 15 % of the extracted tt simulation.
+     - open: sizing-1.5 holds the tool within 0.75 % of ngspice on the schematic, and no
+       test reads the extracted figure yet.
+   * - F11
+     - A low-voltage variant under sipm_afe would run its lv devices at 3.0 to 3.6 V
+       unseen, and its build paths collide.
+     - low
+     - Its own configuration, locked limits and build folder.
+     - CI runs both configurations.
+     - open: next release.
+   * - F12
+     - The supply current left out the copies' 190 uA or so.
+     - high
+     - idd_ma counts the copy and bias output currents.
+     - Channel bench idd_ma; sizing.md's hand sum within 5 %.
+     - open: sizing-1.7 holds the sum within 2 % of ngspice (+0.04 %); no channel bench
+       yet.
+   * - F13
+     - A loop with Lf > 1 prints a negative zin figure, which a lone maximum of 50 ohm
+       passes, in the channel too.
+     - high
+     - Rows zin and zin_channel have min 0 in the locked specification.
+     - The fault m4_narrowed fails row zin; a channel case with Lf > 1.
+     - open for the channel. Row zin caught m4_narrowed at -27.1 to -15.6 ohm in the
+       ``.ci/run`` of commit 3571d36.
+   * - F14
+     - A 10 us supply ramp starts a reference whose start-up has no DC path, and a 10 ms
+       board ramp leaves it off.
+     - high
+     - Locked row iref_startup on a 10 ms ramp; the start-up path works at DC.
+     - Row iref_startup at every corner, 3.0 and 3.6 V; a case with the start-up path
+       removed at -100 %.
+     - open: bias_ref is not built.
+   * - F15
+     - Near vdd MIB leaves saturation, IB and the HG gain collapse, and \|Zin\| still
+       counts the step.
+     - high
+     - A step counts only with the HG gain within 1 % and the HG current within 10 % of
+       their nominal values.
+     - tests/tuning.test tuning-3.1 to tuning-3.5.
+     - closed.
+   * - F16
+     - The tuning sweep needs about 70 points at 0.9 s on the extracted netlist, so 76
+       sweeps exceed an hour.
+     - medium
+     - 100 mV grid with bisected edges in one ngspice process.
+     - CI's log with the time of each group and of the whole run.
+     - open until the channel and yield benches exist (F17).
+   * - F17
+     - Every op of the extracted tuning bench at the four cold corners fell back on gmin
+       stepping, because the nodesets came from tt, 27 C; the bench took 305 to 361 s
+       there and 15,209 to 15,964 Newton iterations (3,914 at tt).
+     - medium
+     - The supply and VDAC reach the block through 1 mOhm, so that nodesets hold them.
+       Every net of the block gets a nodeset from the tool's op. The tuning bench seeds
+       its nodesets from the corner's own op at the nominal VDAC (alterparam, reset),
+       runs ac only where the HG current is in tolerance, and solves with KLU. gmin and
+       source stepping and the transient op are off, so an op that Newton does not
+       solve ends the run.
+     - Each bench prints ``rusage totiter``; tests/tuning.test tuning-6.1 to tuning-6.4.
+       Clean-clone ``.ci/run`` on 8 and on 2 cores.
+     - open for the channel and yield benches, which do not exist yet.
+   * - F18
+     - The core's OTA loop rings at 5 MHz, the output filters hide it, and every row
+       passes.
+     - high
+     - A loop bench and an iref ripple figure as project rows that gate.
+     - Rows ref_phase_margin and ref_ripple at every corner; a case with the
+       compensation capacitor removed.
+     - open: bias_ref is not built.
+   * - F19
+     - The iref nominal taken from the datasheet lets every rppd drawn 13.6 % long pass
+       iref_nominal.
+     - high
+     - The nominals are fixed .param lines from specs/bias_ref.tcl.
+     - A case with every rppd 1.136 times longer that fails iref_nominal.
+     - open: bias_ref is not built.
+   * - P1
+     - Magic's extraction omits the junction between M4's isolated p-well and its
+       nBuLay, about 0.4 pF from x to vdd.
+     - low
+     - The tool estimates it from the kit's isolbox model; signoff's netlist still lacks
+       it.
+     - tests/junction.test junction-1.1, junction-2.1, junction-2.2.
+     - open. It moved zin by +0.03 ohm at tt and +0.05 ohm at fs_hot, with settled 1.
+   * - P2
+     - The wire n2m from M2's drains to MC2's sources carries IB, and its drop adds to
+       every copy's error.
+     - medium
+     - n2m is drawn 2 um wide.
+     - The copy bench on the extracted layout at tt without mismatch at three widths.
+     - closed for this layout: +0.52 % at the least width, +0.07 % at 2 um (runs outside
+       CI on the sizes of commit b290cb4).

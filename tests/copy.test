@@ -42,7 +42,8 @@ proc standin {errs} {
     }
     set deck [regsub -all -line {^[Xx]dut .*$} $deck [join $lines \n]]
     if {![string match "*Vsense in nz*" $deck]} { error "no Xdut line in the copy deck" }
-    return $deck
+    # Drop the nodesets, which name the block's nets
+    return [regsub -all -line {^\.nodeset .*$} $deck ""]
 }
 
 proc show {v} {
@@ -169,8 +170,11 @@ proc device_point {} {
             append t "let ${q}_[string tolower $d] = $i\[$q\]\nprint ${q}_[string tolower $d]\n"
         }
     }
-    foreach n {vcas n2 n2m} {
+    foreach n {vcas n2 n2m x hgm lgm trigm} {
         append t "let v_$n = v(xdut.$n)\nprint v_$n\n"
+    }
+    foreach n {in ib} {
+        append t "let v_$n = v($n)\nprint v_$n\n"
     }
     append t "ac lin 1 10k 10k\nlet rin = real(v(in))\nprint rin\n.endc\n"
     if {![regexp -indices {(?w)^\.control.*?^\.endc\n} $deck span]} { error "no .control section in the copy deck" }
@@ -197,13 +201,13 @@ test copy-3.2 {the bench's HG error within 0.1 % of a hand calculation from ngsp
     expr {abs($bench - $hand) <= 0.1}
 } -result 1
 
-test copy-3.4 {the bench's nodesets give vcas, n2 and n2m within 20 mV of their voltages in ngspice's op at tt} -body {
-    if {![regexp -line {^\.nodeset (.*)$} [bench_deck] -> line]} { error "no .nodeset line in the copy deck" }
+test copy-3.4 {the bench's nodesets of the block's nets lie within 20 mV of ngspice's op at tt} -body {
+    set deck [bench_deck]
     set bad {}
-    foreach n {vcas n2 n2m} {
-        if {![regexp "v\\(xdut\\.$n\\)=(\\S+)" $line -> v]} { lappend bad "$n missing"; continue }
+    foreach n {in ib x n2 n2m vcas hgm lgm trigm} {
+        if {![regexp -line "^\\.param ns_$n=(\\S+)\$" $deck -> v]} { lappend bad "$n missing"; continue }
         set d [expr {1000 * ($v - [dict get $point v_$n])}]
-        puts [format "  %s: nodeset %.3f V, ngspice %.4f V, %+.1f mV" $n $v [dict get $point v_$n] $d]
+        puts [format "  %s: nodeset %.4f V, ngspice %.4f V, %+.1f mV" $n $v [dict get $point v_$n] $d]
         if {abs($d) > 20} { lappend bad $n }
     }
     set bad

@@ -64,7 +64,7 @@ test junction-1.4 {a well file without its ring net fails} -body {
 
 # Run the zin deck on the schematic netlist, optionally with the isolbox at x
 proc run_zin {name corner temp vdd with} {
-    global work ibs vdac well root
+    global work sp sizes well root
     set net [file join $root build netlist input_stage.spice]
     set fh [open $net r]
     set text [read $fh]
@@ -80,7 +80,7 @@ proc run_zin {name corner temp vdd with} {
     set fh [open $copy w]
     puts -nonewline $fh $text
     close $fh
-    set deck [::input_stage::zin_deck $ibs $vdac]
+    set deck [::input_stage::zin_deck $sp $sizes]
     set deck [regsub -line {^\.include \.\./netlist/input_stage\.spice$} $deck ".include $copy"]
     set deck [::ngspice::standalone $deck $dir $corner $temp $vdd]
     # Add the diode models after the header, because standalone drops every .lib line

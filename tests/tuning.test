@@ -44,7 +44,9 @@ proc standin {vin zin iq gain} {
         "Rib ib vdd 10k"] \n]
     set deck [regsub -all -line {^[Xx]dut .*$} $deck $lines]
     if {![string match "*Bsrc nsrc*" $deck]} { error "no Xdut line in the tuning deck" }
-    return $deck
+    # Drop the seed and the nodesets, which name the block's nets
+    if {![regsub {\* Seed the nodesets.*?\nreset\n} $deck "" deck]} { error "no seed in the tuning deck" }
+    return [regsub -all -line {^\.nodeset .*$} $deck ""]
 }
 
 proc show {v} {
@@ -154,7 +156,8 @@ test tuning-4.1 {a failed run voids the bench: a stand-in with no DC path at in 
 # and find the widest counted Vin span in Tcl.
 proc plain_range {name corner temp vdd} {
     global sp root work
-    set deck [bench_deck]
+    # Let this reference sweep step gmin where Newton alone does not converge
+    set deck [string map [list [::input_stage::solver_options] ""] [bench_deck]]
     # Replace by index, because regsub would take each & of $&name as the match
     if {![regexp -indices {(?w)^\.control.*?^\.endc\n} $deck span]} { error "no .control section in the tuning deck" }
     set deck [string replace $deck {*}$span [string map [list @f0@ [dict get $sp f_gain_hz] @f1@ [dict get $sp f_zin_hz]] {.control
@@ -162,7 +165,7 @@ set num_threads=1
 op
 set opplot = $curplot
 setplot const
-let vddv = {$opplot}.v(vdd)
+let vddv = {$opplot}.v(vdd_src)
 destroy $opplot
 let k = 0
 let vd = 0
@@ -231,5 +234,77 @@ test tuning-5.1 {on the schematic at ss_hot, the bench's range is within 20 mV o
               [expr {1e3 * ([dict get $v range_v] - $plain)}]]
     expr {abs([dict get $v range_v] - $plain) <= 0.020}
 } -result 1
+
+# Run a deck alone at CORNER, TEMP and VDD and return its log
+proc run_log {name text corner temp vdd} {
+    global work
+    set text [::ngspice::standalone $text $work $corner $temp $vdd]
+    return [::ngspice::run_deck [file join $work $name] $text]
+}
+
+# Sum ngspice's iteration totals in LOG
+# The tuning bench prints one before its reset, which clears the count, and one at the end.
+proc iterations {log} {
+    set lines [regexp -all -inline -line {^Total iterations = (\d+)$} $log]
+    if {[llength $lines] == 0} { error "no 'Total iterations' line in the log" }
+    set sum 0
+    foreach {-> n} $lines { incr sum $n }
+    return $sum
+}
+
+# List the log's notes of gmin stepping, source stepping and the transient op
+proc fallbacks {log} {
+    regexp -all -inline -line -nocase {^.*(gmin stepping|source stepping|transient op).*$} $log
+}
+
+# A third of the 3,914 iterations of the tuning bench at tt on the extracted layout of
+# commit e3822bb, before the nodesets were seeded
+set bound_total 1305
+
+test tuning-6.1 {at fs, -40 C, 3.0 V on the schematic every op of the tuning bench converges by Newton, within a third of the old total} -body {
+    set log [run_log fs_cold [bench_deck] fs -40 3.0]
+    set v [::ngspice::parse_values $log]
+    show $v
+    set n [iterations $log]
+    puts "  $n iterations, [llength [fallbacks $log]] fallback notes"
+    list [dict exists $v range_v] [llength [fallbacks $log]] [expr {$n <= $bound_total}]
+} -result {1 0 1}
+
+# Keep the bench up to the seed's reset and run one VDAC point after it
+proc point_deck {vdac} {
+    global sp
+    set deck [bench_deck]
+    if {![regexp -indices {\nreset\n} $deck span]} { error "no reset in the tuning deck" }
+    if {![regexp -indices {(?w)^\.endc\n} $deck end]} { error "no .endc in the tuning deck" }
+    set point "\nreset\nalter vdac dc = $vdac\nac lin 3 [dict get $sp f_gain_hz] [dict get $sp f_zin_hz]\nrusage totiter\n"
+    return [string replace $deck [lindex $span 0] [expr {[lindex $end 0] - 1}] $point]
+}
+
+# The op and ac of one point after the seed, at each end of the VDAC sweep
+set bound_point 20
+
+foreach {id vdac} {6.2 0 6.3 2.9} {
+    test tuning-$id "one tuning point at fs, -40 C, 3.0 V, VDAC $vdac V, takes at most $bound_point iterations after the seed" -body {
+        set log [run_log point_$vdac [point_deck $vdac] fs -40 3.0]
+        set lines [regexp -all -inline -line {^Total iterations = (\d+)$} $log]
+        if {[llength $lines] != 4} { error "expected two iteration totals, got: $lines" }
+        set n [lindex $lines 3]
+        puts "  seed op [lindex $lines 1], point $n iterations, [llength [fallbacks $log]] fallback notes"
+        list [expr {$n <= $bound_point}] [llength [fallbacks $log]]
+    } -result {1 0}
+}
+
+test tuning-6.4 {an op that Newton alone does not solve stops the run before any figure is printed} -body {
+    # A sink of 2 mA tanh((v - 1) / 10 uV) against 0.5 mA has its root at 1.000003 V, which
+    # gmin stepping finds and Newton from 0 V does not.
+    set deck [standin $vin_lin 30 $iq $gain]
+    set deck [regsub -line {^Rib .*$} $deck "&\nIhard 0 nh 0.5m\nBhard nh 0 I = 2m * tanh((v(nh) - 1) * 1e5) + 1e-9 * v(nh)"]
+    set failed [catch {run_log hard $deck tt 27 3.0} msg]
+    set fh [open [file join $work hard ngspice.log]]
+    set log [read $fh]
+    close $fh
+    puts "  [lindex [split $msg \n] 0]"
+    list $failed [regexp -line {^range_v} $log] [regexp {operating point could not be simulated} $log]
+} -result {1 0 1}
 
 cleanupTests

@@ -15,9 +15,11 @@ set ibs [expr {[dict get $p IB] / [dict get $p n]}]
 set vdac [dict get $sp vdac_nom_v]
 
 # Run the zin deck alone at tt, 27 C, VDD V with the netlist NET and return its values.
-proc run_zin {name net {vdd 3.3} {deck ""}} {
-    global work ibs vdac
-    if {$deck eq ""} { set deck [::input_stage::zin_deck $ibs $vdac] }
+# The deck takes its nodesets from SIZES, the sized stage's unless given.
+proc run_zin {name net {vdd 3.3} {deck ""} {s ""}} {
+    global work sp sizes
+    if {$s eq ""} { set s $sizes }
+    if {$deck eq ""} { set deck [::input_stage::zin_deck $sp $s] }
     set deck [regsub -line {^\.include \.\./netlist/input_stage\.spice$} $deck ".include $net"]
     set text [::ngspice::standalone $deck $work tt 27 $vdd]
     return [::ngspice::parse_values [::ngspice::run_deck [file join $work $name] $text]]
@@ -27,12 +29,14 @@ proc run_zin {name net {vdd 3.3} {deck ""}} {
 # With acOnly the pulse run is cut out, because a negative resistance at in has no stable
 # transient.
 proc standin_deck {lines {acOnly 0}} {
-    global ibs vdac
-    set deck [::input_stage::zin_deck $ibs $vdac]
+    global sp sizes
+    set deck [::input_stage::zin_deck $sp $sizes]
     set deck [regsub -line {^\.include .*$} $deck ""]
     if {$acOnly} {
         set deck [regsub {alter Csipm.*print settled\n} $deck ""]
     }
+    # Drop the nodesets, which name the block's nets
+    set deck [regsub -all -line {^\.nodeset .*$} $deck ""]
     return [regsub -line {^Xdut .*$} $deck $lines]
 }
 
@@ -48,8 +52,21 @@ test zin-1.1 {the sized stage at tt, 3.3 V: 0 < zin_1mhz_ohm <= 50 and settled =
     list [expr {[dict get $v zin_1mhz_ohm] > 0 && [dict get $v zin_1mhz_ohm] <= 50}] [dict get $v settled]
 } -result {1 1.000000e+00}
 
+test zin-1.4 {the zin bench gives the same figures with KLU as with Sparse at tt on the schematic} -body {
+    set net [file join $root build netlist input_stage.spice]
+    set deck [::input_stage::zin_deck $sp $sizes]
+    set sparse [string map [list [::input_stage::solver_options] [string map {"klu " ""} [::input_stage::solver_options]]] $deck]
+    if {$sparse eq $deck} { error "no klu option in the zin deck" }
+    set a [run_zin klu $net 3.3 $deck]
+    set b [run_zin sparse $net 3.3 $sparse]
+    puts [format "  zin %.4f ohm with KLU, %.4f ohm with Sparse; settled %s, %s" \
+              [dict get $a zin_1mhz_ohm] [dict get $b zin_1mhz_ohm] [dict get $a settled] [dict get $b settled]]
+    list [expr {abs([dict get $a zin_1mhz_ohm] - [dict get $b zin_1mhz_ohm]) <= 0.01}] \
+        [expr {abs([dict get $a resid] - [dict get $b resid]) <= 0.01 * [dict get $b peak]}] [dict get $a settled]
+} -result {1 1 1.000000e+00}
+
 # Narrow M4 a finger at a time until the tool predicts Lf above LFMIN at tt, and write
-# the schematic of that copy.
+# the schematic of that copy. Returns its netlist and its sizes.
 proc narrowed {name lfmin} {
     global sizes sp ibs vdac work
     set s $sizes
@@ -64,7 +81,7 @@ proc narrowed {name lfmin} {
     set dir [file join $work $name]
     file mkdir $dir
     ::input_stage::write_sizes $s [file join $dir sizes.tcl]
-    return [::input_stage::schematic [file join $dir sizes.tcl] $dir $dir ""]
+    return [list [::input_stage::schematic [file join $dir sizes.tcl] $dir $dir ""] $s]
 }
 
 # A listed miss. At Lf about 1.06 the loop settles after the pulse with 100 pF, so only
@@ -72,13 +89,15 @@ proc narrowed {name lfmin} {
 # then has a zero, not a pole, on the positive real axis, and a current-driven input
 # does not make the node run away.
 test zin-1.2 {with M4 narrowed so that Lf > 1, zin_1mhz_ohm is negative and settled = 0} -body {
-    set v [run_zin narrowed [narrowed narrowed 1.02]]
+    lassign [narrowed narrowed 1.02] net s
+    set v [run_zin narrowed $net 3.3 "" $s]
     show $v {zin_1mhz_ohm zr10k settled peak resid}
     list [expr {[dict get $v zin_1mhz_ohm] < 0}] [dict get $v settled]
 } -result {1 0.000000e+00}
 
 test zin-1.3 {with M4 narrowed further, Lf > 1.1, zin_1mhz_ohm is negative and the stage latches: settled = 0} -body {
-    set v [run_zin narrowed_more [narrowed narrowed_more 1.1]]
+    lassign [narrowed narrowed_more 1.1] net s
+    set v [run_zin narrowed_more $net 3.3 "" $s]
     show $v {zin_1mhz_ohm zr10k settled peak resid}
     list [expr {[dict get $v zin_1mhz_ohm] < 0}] [dict get $v settled]
 } -result {1 0.000000e+00}

@@ -51,7 +51,7 @@ proc ::input_stage::copy_value {sp key} {
 # so the let line after it stops ngspice with an error and no figure is printed.
 proc ::input_stage::copy_control {sp} {
     variable copy_branches
-    set t ".control\nset num_threads=1\n\n* Step the input current\n"
+    set t "[control_head]\n* Step the input current\n"
     append t "dc Iin 0 \$&cs_step \$&cs_step\n\n"
     append t "* Measure each copy's current at both ends of the step\n"
     foreach {b key} $copy_branches {
@@ -69,6 +69,6 @@ proc ::input_stage::copy_control {sp} {
     foreach n [lrange $names 1 end] {
         append t "if abs($n) gt abs(err_worst_pct)\n  let err_worst_pct = $n\nend\n"
     }
-    append t "print [join $names { }] err_worst_pct\n.endc\n"
+    append t "print [join $names { }] err_worst_pct\n[control_tail]"
     return $t
 }

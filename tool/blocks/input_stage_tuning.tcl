@@ -3,7 +3,7 @@
 # Write tuning bench schematic and deck
 proc ::input_stage::tuning_bench {sp sizes {schdir ""} {benchdir ""}} {
     return [bench_files tuning "Vin,DC span of input_stage over VDAC" "dc 0 ac 1" \
-                [bench_params $sp $sizes] [tuning_control $sp] $schdir $benchdir]
+                [bench_params $sp $sizes] [tuning_control $sp [bench_seeds $sp $sizes]] $schdir $benchdir]
 }
 
 # Write a bench schematic and its deck
@@ -27,42 +27,66 @@ proc ::input_stage::bench_files {name what iin params control schdir benchdir} {
     return [list $sch $deck]
 }
 
-# Write the bench's models, common parameters and nodesets
+# Write the bench's models, common parameters, nodesets and solver options
 # bias_ref's sink on ib is IB/n of the drawn sizes, and VDAC sits at its nominal.
 proc ::input_stage::bench_params {sp sizes} {
     set p [dict get $sizes params]
-    return [format ".lib cornerMOShv.lib mos_tt\n.param ib_sink=%.6g\n.param vdac_nom=%.4g\n%s" \
-                [expr {[dict get $p IB] / [dict get $p n]}] [dict get $sp vdac_nom_v] [bench_nodeset $sp $sizes]]
+    return [format ".lib cornerMOShv.lib mos_tt\n.param ib_sink=%.6g\n.param vdac_nom=%.4g\n%s\n%s" \
+                [expr {[dict get $p IB] / [dict get $p n]}] [dict get $sp vdac_nom_v] [bench_nodeset $sp $sizes] \
+                [solver_options]]
 }
 
 # List bench elements around the block
 # bias_ref's sink on ib is an ideal current source here, and each copy output is held
-# at vdd/2, the level of the next stage's input. IIN drives in.
+# at vdd/2, the level of the next stage's input. The supply and VDAC reach the block
+# through 1 mOhm, so that their nodesets can hold them. IIN drives in.
 proc ::input_stage::bench_instances {symbol iin} {
     set pins {in in vdac vdac ib ib hg hg lg lg trig trig vdd vdd vss 0}
     set out [dict create Xdut [dict create symbol $symbol pins $pins]]
     foreach {name sym p m value} {
-        Vdd   vsource.sym vdd  0  {{vdd}}
-        Vdac  vsource.sym vdac 0  {{vdac_nom}}
-        Iib   isource.sym ib   0  {{ib_sink}}
-        Vhg   vsource.sym hg   0  {{vdd/2}}
-        Vlg   vsource.sym lg   0  {{vdd/2}}
-        Vtrig vsource.sym trig 0  {{vdd/2}}
+        Vdd   vsource.sym vdd_src  0        {{vdd}}
+        Rvdd  res.sym     vdd_src  vdd      1m
+        Vdac  vsource.sym vdac_src 0        {{vdac_nom}}
+        Rvdac res.sym     vdac_src vdac     1m
+        Iib   isource.sym ib       0        {{ib_sink}}
+        Vhg   vsource.sym hg       0        {{vdd/2}}
+        Vlg   vsource.sym lg       0        {{vdd/2}}
+        Vtrig vsource.sym trig     0        {{vdd/2}}
     } {
-        dict set out $name [dict create symbol $sym pins [list p $p m $m] props [list value $value]]
+        set pinnames [expr {$sym eq "res.sym" ? {P M} : {p m}}]
+        dict set out $name [dict create symbol $sym pins [list [lindex $pinnames 0] $p [lindex $pinnames 1] $m] \
+                                props [list value $value]]
     }
     dict set out Iin [dict create symbol isource.sym pins {p 0 m in} props [list value $iin]]
     return $out
 }
 
+# Write the seed of the tuning bench's nodesets
+# An op at the nominal VDAC, started from the tool's nodesets, gives this corner's own
+# voltages of the seeded nets, and alterparam and reset move every nodeset onto them. At
+# fs, -40 C the tool's nodesets (tt, 27 C) left the op at VDAC 2.9 V to gmin stepping.
+# reset clears ngspice's iteration count, so the seed op prints its own.
+proc ::input_stage::seed_control {seeds} {
+    set t "* Seed the nodesets from this corner's op at the nominal VDAC\nop\nset seedplot = \$curplot\nsetplot const\n"
+    foreach {name node v} $seeds {
+        append t "let seed_$name = {\$seedplot}.v($node)\n"
+    }
+    foreach {name node v} $seeds {
+        append t "alterparam ns_$name = \$&seed_$name\n"
+    }
+    append t "destroy \$seedplot\nrusage totiter\nreset\n"
+    return $t
+}
+
 # Write tuning control section
 # One dc sweep of VDAC gives Vin and the HG current. An ac run at the nominal VDAC gives
 # the reference gain, then ac runs on a grid of VDAC find the counted steps, and each
-# change between grid points is bisected to the edge resolution. A step counts where
+# change between grid points is bisected to the edge resolution. A step whose HG current
+# is already out of tolerance gets no ac run. A step counts where
 # |Zin(f_zin)| <= zmax, Re Zin(f_lo) > 0, and the HG gain at f_lo and the HG current are
 # within their tolerances of the nominal values. range_v is the widest Vin span of
 # counted steps, and monotonic is 1 when Vin rises at every dc step inside it.
-proc ::input_stage::tuning_control {sp} {
+proc ::input_stage::tuning_control {sp seeds} {
     set map {}
     foreach {key value} [list \
             zmax [dict get $sp zin_max_ohm] \
@@ -78,15 +102,15 @@ proc ::input_stage::tuning_control {sp} {
         }
         lappend map @$key@ $value
     }
-    return [string map $map {.control
-set num_threads=1
-
+    lappend map @head@ [control_head] @seed@ [seed_control $seeds] @tail@ [control_tail]
+    return [string map $map {@head@
+@seed@
 * Read supply and nominal VDAC
 op
 set opplot = $curplot
 setplot const
-let t_vdd = {$opplot}.v(vdd)
-let t_vnom = {$opplot}.v(vdac)
+let t_vdd = {$opplot}.v(vdd_src)
+let t_vnom = {$opplot}.v(vdac_src)
 destroy $opplot
 
 * Sweep VDAC for Vin and HG current
@@ -94,7 +118,7 @@ let t_dcstep = @dcstep@
 dc vdac 0 $&t_vdd $&t_dcstep
 set dcplot = $curplot
 setplot const
-let sw_vdac = {$dcplot}.v(vdac)
+let sw_vdac = {$dcplot}.v(vdac_src)
 let sw_vin = {$dcplot}.v(in)
 let sw_ihg = -{$dcplot}.i(vhg)
 destroy $dcplot
@@ -109,7 +133,7 @@ let t_res = @res@
 
 * Set loop state
 * Comparisons use gt, lt, ge, le, eq and ne, because < and > redirect in control lines.
-foreach name t_gnom t_inom t_k t_mode t_good t_gprev t_vprev t_vinprev t_lo t_hi t_glo t_vinlo t_vinhi t_gk t_vk t_vink t_vinstart t_close t_end t_vinend t_best t_runs t_done t_i t_f t_ihg t_vin t_zr t_zm t_gain
+foreach name t_gnom t_inom t_iok t_k t_mode t_good t_gprev t_vprev t_vinprev t_lo t_hi t_glo t_vinlo t_vinhi t_gk t_vk t_vink t_vinstart t_close t_end t_vinend t_best t_runs t_done t_i t_f t_ihg t_vin t_zr t_zm t_gain
   let $name = 0
 end
 let t_v = t_vnom
@@ -120,16 +144,6 @@ let t_bstart = -1
 let t_bend = -1
 
 while t_done eq 0
-  * Run ac at t_v
-  * Only the first and last of the three points are read.
-  alter vdac dc = $&t_v
-  ac lin 3 @flo@ @fzin@
-  let t_zr = real(v(in))[0]
-  let t_zm = mag(v(in))[2]
-  let t_gain = mag(i(vhg))[0]
-  destroy $curplot
-  let t_runs = t_runs + 1
-
   * Interpolate dc sweep at t_v
   let t_i = floor(t_v / t_dcstep + 1e-9)
   if t_i gt sw_n - 2
@@ -139,6 +153,24 @@ while t_done eq 0
   let t_ihg = sw_ihg[t_i] + t_f * (sw_ihg[t_i + 1] - sw_ihg[t_i])
   let t_vin = sw_vin[t_i] + t_f * (sw_vin[t_i + 1] - sw_vin[t_i])
 
+  * Run ac at t_v unless the HG current already rules the step out
+  * Near vdd the input bias source leaves saturation, and there Newton does not
+  * always reach the op from the seeded nodesets.
+  let t_iok = 1
+  if t_nominal eq 0
+    let t_iok = abs(t_ihg / t_inom - 1) le t_itol
+  end
+  if t_iok eq 1
+    * Only the first and last of the three points are read.
+    alter vdac dc = $&t_v
+    ac lin 3 @flo@ @fzin@
+    let t_zr = real(v(in))[0]
+    let t_zm = mag(v(in))[2]
+    let t_gain = mag(i(vhg))[0]
+    destroy $curplot
+    let t_runs = t_runs + 1
+  end
+
   if t_nominal eq 1
     * Keep nominal gain and current, then start the grid at 0 V
     let t_gnom = t_gain
@@ -146,7 +178,7 @@ while t_done eq 0
     let t_nominal = 0
     let t_v = 0
   else
-    let t_good = (t_zm le t_zmax) and (t_zr gt 0) and (abs(t_gain / t_gnom - 1) le t_gtol) and (abs(t_ihg / t_inom - 1) le t_itol)
+    let t_good = t_iok and (t_zm le t_zmax) and (t_zr gt 0) and (abs(t_gain / t_gnom - 1) le t_gtol)
     if t_mode eq 0
       if t_k gt 0 and t_good ne t_gprev
         * Start bisecting between grid points
@@ -252,6 +284,5 @@ print span_vdac_hi
 print gain_nom
 print ihg_nom
 print ac_runs
-.endc
-}]
+@tail@}]
 }

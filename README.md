@@ -44,6 +44,21 @@ the generated results, which are committed. `sizes.tcl` and `sizing.md` say so o
 line. The `.sch` and `.sym` files say so on their second line, because xschem needs its version
 line first.
 
+## Bench decks
+
+Every operating point of a bench starts from nodesets that the tool writes from its own
+operating point at tt, 27 C, the nominal supply and the nominal VDAC. The supply and VDAC reach
+the block through 1 mOhm, so that their nodesets hold the block's pins as well. The tuning bench
+first solves the corner's own operating point at the nominal VDAC and moves every nodeset onto it
+with `alterparam` and `reset`. gmin stepping, source stepping and ngspice's transient op are
+switched off, so an op that Newton does not solve from its nodesets ends the run with an error
+and prints no figure.
+
+Each deck prints ngspice's iteration total as `Total iterations = N`. The tuning bench prints it
+before its `reset`, which clears the count, and at the end, and its total is the sum. `.ci/run`
+prints the sum over every bench run of `signoff run` and the count of gmin, source-stepping and
+transient-op notes in their logs.
+
 ## Where things are
 
 | path | what |
@@ -53,8 +68,7 @@ line first.
 | designs/BLOCK/ | generated sizes, sizing report, schematic, symbol and bench schematics |
 | signoff/ | the sign-off configuration, the locked specification and `pending`, the list of what is not met or not built yet |
 | tests/ | tcltest files, with own inputs in tests/cases/, planted faults in tests/faults/ and the failing tests that are kept as listed misses in tests/misses |
-| doc/review.md | each finding of the design review with the test or run that shows it |
-| doc/design_review.rst | the cases of the second review of the plan and what became of each |
+| doc/design_review.rst | the review table: each finding with its severity, fix, the test or run that covers it, and its state |
 | doc/datasheet_notes.md | notes for the datasheet, such as the junction that the extracted netlist omits |
 
 ## Status
