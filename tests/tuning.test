@@ -307,4 +307,8 @@ test tuning-6.4 {an op that Newton alone does not solve stops the run before any
     list $failed [regexp -line {^range_v} $log] [regexp {operating point could not be simulated} $log]
 } -result {1 0 1}
 
+test tuning-6.5 {a log without an iteration total fails the count} -body {
+    iterations "range_v = 1.9\nmonotonic = 1\n"
+} -returnCodes error -result "no 'Total iterations' line in the log"
+
 cleanupTests
