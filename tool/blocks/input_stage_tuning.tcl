@@ -2,8 +2,9 @@
 
 # Write tuning bench schematic and deck
 proc ::input_stage::tuning_bench {sp sizes {schdir ""} {benchdir ""}} {
+    set seeds [bench_seeds $sp $sizes]
     return [bench_files tuning "Vin,DC span of input_stage over VDAC" "dc 0 ac 1" \
-                [bench_params $sp $sizes] [tuning_control $sp [bench_seeds $sp $sizes]] $schdir $benchdir]
+                [bench_params $sp $sizes $seeds] [tuning_control $sp $seeds] $schdir $benchdir]
 }
 
 # Write a bench schematic and its deck
@@ -28,11 +29,12 @@ proc ::input_stage::bench_files {name what iin params control schdir benchdir} {
 }
 
 # Write the bench's models, common parameters, nodesets and solver options
-# bias_ref's sink on ib is IB/n of the drawn sizes, and VDAC sits at its nominal.
-proc ::input_stage::bench_params {sp sizes} {
+# bias_ref's sink on ib is IB/n of the drawn sizes, and VDAC sits at its nominal. SEEDS
+# are the nodesets of bench_seeds.
+proc ::input_stage::bench_params {sp sizes seeds} {
     set p [dict get $sizes params]
     return [format ".lib cornerMOShv.lib mos_tt\n.param ib_sink=%.6g\n.param vdac_nom=%.4g\n%s\n%s" \
-                [expr {[dict get $p IB] / [dict get $p n]}] [dict get $sp vdac_nom_v] [bench_nodeset $sp $sizes] \
+                [expr {[dict get $p IB] / [dict get $p n]}] [dict get $sp vdac_nom_v] [bench_nodeset $sp $seeds] \
                 [solver_options]]
 }
 
