@@ -159,9 +159,21 @@ build or CI time, and low where the measured effect lies far inside the limits.
        runs ac only where the HG current is in tolerance, and solves with KLU. gmin and
        source stepping and the transient op are off, so an op that Newton does not
        solve ends the run.
-     - Each bench prints ``rusage totiter``; tests/tuning.test tuning-6.1 to tuning-6.4.
-       Clean-clone ``.ci/run`` on 8 and on 2 cores.
-     - open for the channel and yield benches, which do not exist yet.
+     - Each bench prints ``rusage totiter``. ``.ci/run`` sums the totals over every bench
+       log of ``signoff run``, the faults' runs included, and counts the gmin,
+       source-stepping and transient-op notes. tests/tuning.test tuning-6.1 to tuning-6.5:
+       one point after the seed takes at most 20 iterations, the whole schematic bench at
+       fs, -40 C at most 1,305 (a third of e3822bb's 3,914 at tt), and an op that does
+       not converge fails the run. Clean-clone ``.ci/run`` of commit b53a979 on one
+       machine: 8 cores, build 23 s, tests 48 s, ``signoff run`` 124 s (drc 8, lvs 3,
+       pex 27, spec 53, faults 70), whole run 172 s; 2 cores (``taskset -c 0,1``), 42 s,
+       78 s, 292 s (drc 11, lvs 4, pex 34, spec 143, faults 149), 370 s. Each run had
+       107 bench logs, 72,471 and 72,513 iterations and no note. The extracted tuning
+       bench took 980 to 1,064 iterations a corner, cold and hot alike. Commit e3822bb
+       on 2 cores of the same machine: ``signoff run`` 813 s (spec 492, faults 321),
+       whole run 884 s.
+     - open: the channel and yield benches do not exist yet. The zin, tuning and copy
+       benches converge by Newton at every corner and sample they run.
    * - F18
      - The core's OTA loop rings at 5 MHz, the output filters hide it, and every row
        passes.

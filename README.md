@@ -77,8 +77,8 @@ The input stage is a first cut. The tool sizes it at tt, 27 C and draws it witho
 common-centroid order, dummies and guard rings that come later. The follower M4 stands in its
 own isolated p-well with its bulk on x, and the mirror master M2 stands under a wide-swing
 cascode MC2, so that its drain sits at the copies' drain voltage (doc/datasheet_notes.md). In
-the `.ci/run` of commit a331f3f (signoff 1.6c, extracted with parasitics "rc", eight cores),
-drc, lvs and pex of input_stage passed, and:
+the clean-clone `.ci/run` of commit b53a979 (signoff 1.6c, extracted with parasitics "rc", eight
+cores), drc, lvs and pex of input_stage passed, and:
 
 | row | figure | limit | extracted |
 |---|---|---|---|
@@ -92,9 +92,11 @@ drc, lvs and pex of input_stage passed, and:
 The planted fault m4_narrowed (M4 at half its fingers) turned the zin figure negative, -18.8 to
 -11.3 ohm, and row zin caught it. The planted fault widened_mirror_leg (MHG one finger wider)
 put the copy error at 23.5 to 26.2 % (mean +- 3 sigma), and row copy_error_spread caught it.
-`signoff run` took 323 s and the whole run 378 s; on two cores (taskset) the run of commit
-bf6a1c1, which differs from it only in the copy bench's reltol and a test comment, took 837 s
-and 916 s.
+`signoff run` took 124 s and the whole run 172 s. On two cores of the same machine
+(`taskset -c 0,1`) the same commit took 292 s and 370 s, and commit e3822bb, whose benches fell
+back on gmin stepping at the cold corners, 813 s and 884 s. In both runs of b53a979 every
+operating point of the 107 bench logs converged by Newton, with no gmin, source-stepping or
+transient-op note (design review F17).
 
 input_stage measures 23,490 um2 in that run, more than the 20,000 um2 that the stretch row
 area gives both blocks together. The tool's predictions at tt are in
