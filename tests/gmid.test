@@ -79,6 +79,35 @@ test ngspice-1.3 {a wrdata file with a non-number fails with the file's name and
     ::ngspice::read_wrdata $f
 } -returnCodes error -match glob -result "*bad.dat line 3: 'nan' is not a number"
 
+# Write TEXT to the file NAME in the test folder and return its path
+proc ::gmidtest::logfile {name text} {
+    set f [file join $::gmidtest::work $name]
+    set fh [open $f w]
+    puts -nonewline $fh $text
+    close $fh
+    return $f
+}
+
+test ngspice-1.4 {count_logs sums the totals of both logs, two in the first, and counts the fallback notes of each} -body {
+    set a [::gmidtest::logfile a.log "Total iterations = 10\nStarting dynamic gmin stepping\nrange_v = 1.9\nTotal iterations = 980\n"]
+    set b [::gmidtest::logfile b.log "Warning: source stepping failed\nTotal iterations = 7\nTransient op started\n"]
+    list [::ngspice::count_logs [list $a $b]] [::ngspice::count_logs [list $b $a]]
+} -result {{runs 2 iterations 997 notes 3} {runs 2 iterations 997 notes 3}}
+
+test ngspice-1.5 {a log without an iteration total fails the count with its name} -body {
+    set a [::gmidtest::logfile a.log "Total iterations = 10\n"]
+    set c [::gmidtest::logfile cut.log "range_v = 1.9\nmonotonic = 1\n"]
+    ::ngspice::count_logs [list $a $c]
+} -returnCodes error -match glob -result "bench log *cut.log: no 'Total iterations' line in the log"
+
+test ngspice-1.6 {a missing log fails the count with its name} -body {
+    ::ngspice::count_logs [list [file join $::gmidtest::work no_such.log]]
+} -returnCodes error -match glob -result "bench log *no_such.log: couldn't open*"
+
+test ngspice-1.7 {no log at all fails the count} -body {
+    ::ngspice::count_logs {}
+} -returnCodes error -result "no bench logs to count"
+
 # ---------------------------------------------------------------------------------------
 # Check one small-grid table
 

@@ -242,21 +242,6 @@ proc run_log {name text corner temp vdd} {
     return [::ngspice::run_deck [file join $work $name] $text]
 }
 
-# Sum ngspice's iteration totals in LOG
-# The tuning bench prints one before its reset, which clears the count, and one at the end.
-proc iterations {log} {
-    set lines [regexp -all -inline -line {^Total iterations = (\d+)$} $log]
-    if {[llength $lines] == 0} { error "no 'Total iterations' line in the log" }
-    set sum 0
-    foreach {-> n} $lines { incr sum $n }
-    return $sum
-}
-
-# List the log's notes of gmin stepping, source stepping and the transient op
-proc fallbacks {log} {
-    regexp -all -inline -line -nocase {^.*(gmin stepping|source stepping|transient op).*$} $log
-}
-
 # A third of the 3,914 iterations of the tuning bench at tt on the extracted layout of
 # commit e3822bb, before the nodesets were seeded
 set bound_total 1305
@@ -265,9 +250,9 @@ test tuning-6.1 {at fs, -40 C, 3.0 V on the schematic every op of the tuning ben
     set log [run_log fs_cold [bench_deck] fs -40 3.0]
     set v [::ngspice::parse_values $log]
     show $v
-    set n [iterations $log]
-    puts "  $n iterations, [llength [fallbacks $log]] fallback notes"
-    list [dict exists $v range_v] [llength [fallbacks $log]] [expr {$n <= $bound_total}]
+    set n [::ngspice::iterations $log]
+    puts "  $n iterations, [llength [::ngspice::fallbacks $log]] fallback notes"
+    list [dict exists $v range_v] [llength [::ngspice::fallbacks $log]] [expr {$n <= $bound_total}]
 } -result {1 0 1}
 
 # Keep the bench up to the seed's reset and run one VDAC point after it
@@ -289,8 +274,8 @@ foreach {id vdac} {6.2 0 6.3 2.9} {
         set lines [regexp -all -inline -line {^Total iterations = (\d+)$} $log]
         if {[llength $lines] != 4} { error "expected two iteration totals, got: $lines" }
         set n [lindex $lines 3]
-        puts "  seed op [lindex $lines 1], point $n iterations, [llength [fallbacks $log]] fallback notes"
-        list [expr {$n <= $bound_point}] [llength [fallbacks $log]]
+        puts "  seed op [lindex $lines 1], point $n iterations, [llength [::ngspice::fallbacks $log]] fallback notes"
+        list [expr {$n <= $bound_point}] [llength [::ngspice::fallbacks $log]]
     } -result {1 0}
 }
 
@@ -308,7 +293,7 @@ test tuning-6.4 {an op that Newton alone does not solve stops the run before any
 } -result {1 0 1}
 
 test tuning-6.5 {a log without an iteration total fails the count} -body {
-    iterations "range_v = 1.9\nmonotonic = 1\n"
+    ::ngspice::iterations "range_v = 1.9\nmonotonic = 1\n"
 } -returnCodes error -result "no 'Total iterations' line in the log"
 
 cleanupTests

@@ -104,6 +104,39 @@ proc ::ngspice::parse_values {text} {
     return $d
 }
 
+# Sum ngspice's iteration totals in LOG, the text of one run's log
+# Each bench prints `rusage totiter` at its end, and the tuning bench once more before
+# its reset, which clears the count. A log without a total is an error, never a zero.
+proc ::ngspice::iterations {log} {
+    set lines [regexp -all -inline -line {^Total iterations = (\d+)$} $log]
+    if {[llength $lines] == 0} { error "no 'Total iterations' line in the log" }
+    set sum 0
+    foreach {-> n} $lines { incr sum $n }
+    return $sum
+}
+
+# List the lines of LOG that note gmin stepping, source stepping or the transient op
+proc ::ngspice::fallbacks {log} {
+    return [regexp -all -inline -line -nocase {^.*(?:gmin stepping|source stepping|transient op).*$} $log]
+}
+
+# Count the runs, iterations and fallback notes of the log FILES
+# An unreadable file or one without an iteration total fails with its name.
+proc ::ngspice::count_logs {files} {
+    if {[llength $files] == 0} { error "no bench logs to count" }
+    set iters 0
+    set notes 0
+    foreach f $files {
+        if {[catch {open $f} fh]} { error "bench log $f: $fh" }
+        set log [read $fh]
+        close $fh
+        if {[catch {::ngspice::iterations $log} n]} { error "bench log $f: $n" }
+        incr iters $n
+        incr notes [llength [::ngspice::fallbacks $log]]
+    }
+    return [dict create runs [llength $files] iterations $iters notes $notes]
+}
+
 # Read wrdata file into blocks
 # With wr_vecnames a line of names heads each block, and appendwrite adds blocks.
 proc ::ngspice::read_wrdata {file} {
