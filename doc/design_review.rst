@@ -72,10 +72,15 @@ build or CI time, and low where the measured effect lies far inside the limits.
      - The tables ended at VSB 2.0 V and VDS 3.0 V, and linear ID errs 5 to 7 % mid-step.
      - medium
      - Grid to 3.6 V and 3.0 V, ln(ID/W) as a cubic Hermite in VGS and VSB, L 0.5 um
-       added, VSB in 0.1 V steps.
-     - tests/gmid.test gmid-2.1 to gmid-2.4 (within 2 % of a direct ngspice op) and the
-       past-grid cases.
-     - open: closed at tt, 27 C; the other corners come with the tables over corners.
+       added, VSB in 0.1 V steps. Tables at every cornerMOShv corner and at -40, 27 and
+       85 C (300 runs), with one nested ``dc`` per VDS point; a lookup between or past
+       the temperatures is an error. Mismatch data from the kit's mismatch library.
+     - tests/gmid.test gmid-2.1 to gmid-2.8 (within 2 % of a direct ngspice op at tt,
+       27 C, at ss, 85 C and at ff, -40 C), gmid-2.9 (ss below tt below ff), gmid-2.10
+       (a table in another corner's folder), gmid-3.x (inverse lookups), gmid-4.x (past
+       each grid edge, temperature included), gmid-7.x (the table report);
+       tests/mismatch.test (sigma VT and sigma beta within 10 % of a 200-sample run).
+     - PENDING_F6
    * - F7
      - A pmos ib_out facing MIBD leaves IB at zero.
      - high

@@ -1,13 +1,26 @@
 # gm/ID table targets
 
 TABLE_DEVICES ?= sg13_hv_nmos sg13_hv_pmos
-TABLE_CORNERS ?= tt
-TABLE_TEMPS   ?= 27
-# Take L grids in um from tool/lib/gmid.tcl
-TABLE_LENGTHS_sg13_hv_nmos := $(shell tclsh tool/abs lengths sg13_hv_nmos)
-TABLE_LENGTHS_sg13_hv_pmos := $(shell tclsh tool/abs lengths sg13_hv_pmos)
+# Take corners, temperatures and L grids in um from tool/lib/gmid.tcl
+ifeq ($(origin TABLE_CORNERS),undefined)
+TABLE_CORNERS := $(shell tclsh tool/abs grid corners)
+endif
+ifeq ($(origin TABLE_TEMPS),undefined)
+TABLE_TEMPS := $(shell tclsh tool/abs grid temps)
+endif
+TABLE_LENGTHS_sg13_hv_nmos := $(shell tclsh tool/abs grid lengths sg13_hv_nmos)
+TABLE_LENGTHS_sg13_hv_pmos := $(shell tclsh tool/abs grid lengths sg13_hv_pmos)
+ifeq ($(strip $(TABLE_CORNERS)),)
+$(error tool/abs grid corners gave no corners)
+endif
+ifeq ($(strip $(TABLE_TEMPS)),)
+$(error tool/abs grid temps gave no temperatures)
+endif
 ifeq ($(strip $(TABLE_LENGTHS_sg13_hv_nmos)),)
-$(error tool/abs lengths gave no L grid)
+$(error tool/abs grid lengths gave no L grid)
+endif
+ifeq ($(strip $(TABLE_LENGTHS_sg13_hv_pmos)),)
+$(error tool/abs grid lengths gave no L grid)
 endif
 GMID_DIR := build/gmid
 
@@ -15,8 +28,8 @@ GMID_DIR := build/gmid
 TABLE_FILES := $(foreach d,$(TABLE_DEVICES),$(foreach c,$(TABLE_CORNERS),$(foreach t,$(TABLE_TEMPS),\
 	$(foreach l,$(TABLE_LENGTHS_$(d)),$(GMID_DIR)/$(d)/$(c)_$(t)/L$(l)/table.tsv))))
 
-# Build every listed table, e.g.
-#   make -j2 tables TABLE_CORNERS="tt ss ff sf fs" TABLE_TEMPS="-40 27 85"
+# Build every listed table, e.g. make -j2 tables, or some with
+#   make -j2 tables TABLE_CORNERS=tt TABLE_TEMPS=27
 .PHONY: tables
 tables: $(TABLE_FILES)
 

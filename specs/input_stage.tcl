@@ -28,6 +28,7 @@ set spec(c_hg)               0.125        ;# c_spec of HG, copy current per unit
 set spec(c_lg)               0.125        ;# c_spec of LG
 set spec(c_trig)             0.125        ;# c_spec of TRIG
 set spec(copy_err_max_pct)   2.0          ;# row 6 limit of each branch in a sample
+set spec(copy_sigma_k)       2.5          ;# sizing keeps |systematic| + k sigma of each branch within that limit
 set spec(copy_step_a)        10e-6        ;# row 3 input step of the copy bench
 set spec(idd_budget_ma)      0.85         ;# channel's design budget under row 5's 1.0 mA
 set spec(ib_max_a)           500e-6       ;# largest IB the budget allows

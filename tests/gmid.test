@@ -10,37 +10,37 @@ namespace eval ::gmidtest {
     variable work [file join $::root build test gmid]
     variable cases [file join $::root tests cases gmid]
     # Small grid of 5 x 2 x 2 points
-    variable small {-vgs {0 0.1 0.025} -vds {0.1 1.0} -vsb {0 0.5}}
+    variable small {-vgs {0 0.1 0.025} -vds {0.1 1.0} -vsb {0 0.5 0.5}}
 }
 file mkdir $::gmidtest::work
 
 # Run a direct ngspice op, return id and gm per um
-proc ::gmidtest::op {name dev l vgs vds vsb} {
+proc ::gmidtest::op {name dev corner temp l vgs vds vsb} {
     variable work
     set sg [expr {$dev eq "sg13_hv_pmos" ? -1 : 1}]
     set i "@n.xm1.n$dev"
-    set t "* direct op for tests/gmid.test: $dev, L $l um, |VGS| $vgs V, |VDS| $vds V, |VSB| $vsb V\n"
-    append t ".lib cornerMOShv.lib mos_tt\n.temp 27\n"
+    set t "* direct op for tests/gmid.test: $dev at $corner, $temp C, L $l um, |VGS| $vgs V, |VDS| $vds V, |VSB| $vsb V\n"
+    append t ".lib cornerMOShv.lib mos_$corner\n.temp $temp\n"
     append t "vd d 0 dc [expr {$sg * $vds}]\nvg g 0 dc [expr {$sg * $vgs}]\n"
     append t "vs s 0 dc 0\nvb b 0 dc [expr {-$sg * $vsb}]\n"
     append t "xm1 d g s b $dev w=10u l=${l}u ng=1 m=1\n"
     append t ".control\nset num_threads=1\nop\n"
-    append t "let op_id = $i\[ids\] / 10\nlet op_gm = $i\[gm\] / 10\nprint op_id op_gm\n"
+    append t "let op_id = $i\[ids\] / 10\nlet op_gm = $i\[gm\] / 10\nlet op_vth = $i\[vth\]\nprint op_id op_gm op_vth\n"
     append t ".endc\n.end\n"
     set v [::ngspice::parse_values [::ngspice::run_deck [file join $work op_$name] $t]]
-    foreach k {op_id op_gm} {
+    foreach k {op_id op_gm op_vth} {
         if {![dict exists $v $k]} { error "direct op $name printed no $k" }
     }
-    return [dict create id [dict get $v op_id] gm [dict get $v op_gm]]
+    return [dict create id [dict get $v op_id] gm [dict get $v op_gm] vth [dict get $v op_vth]]
 }
 
 # Compare lookup with direct op, return errors above LIMIT %
-proc ::gmidtest::compare {name dev l vgs vds vsb limit} {
-    set r [::gmid::lookup $dev tt 27 $l $vgs $vds $vsb]
-    set o [::gmidtest::op $name $dev $l $vgs $vds $vsb]
+proc ::gmidtest::compare {name dev corner temp l vgs vds vsb limit} {
+    set r [::gmid::lookup $dev $corner $temp $l $vgs $vds $vsb]
+    set o [::gmidtest::op $name $dev $corner $temp $l $vgs $vds $vsb]
     set bad {}
-    puts [format "  %s: %s L %g um, |VGS| %.4f V, |VDS| %g V, |VSB| %g V, gm/ID %.2f /V (table)" \
-              $name $dev $l $vgs $vds $vsb [dict get $r gmid]]
+    puts [format "  %s: %s at %s, %s C, L %g um, |VGS| %.4f V, |VDS| %g V, |VSB| %g V, gm/ID %.2f /V (table)" \
+              $name $dev $corner $temp $l $vgs $vds $vsb [dict get $r gmid]]
     foreach {q unit} {id A/um gm S/um} {
         set a [dict get $r $q]
         set b [dict get $o $q]
@@ -54,8 +54,8 @@ proc ::gmidtest::compare {name dev l vgs vds vsb limit} {
 }
 
 # Pick VGS mid-step near gm/ID TARGET
-proc ::gmidtest::midstep_vgs {dev l target vds vsb} {
-    set v [dict get [::gmid::for_gmid $dev tt 27 $l $target $vds $vsb] vgs]
+proc ::gmidtest::midstep_vgs {dev corner temp l target vds vsb} {
+    set v [dict get [::gmid::for_gmid $dev $corner $temp $l $target $vds $vsb] vgs]
     return [expr {(floor($v / 0.025) + 0.5) * 0.025}]
 }
 
@@ -145,7 +145,7 @@ test gmid-1.2 {a short ngspice output fails naming the file and leaves no table}
     # Cut the output in half, as a killed run would leave it
     proc ::ngspice::exec_deck {dir args} {
         set log [::ngspice::real_exec_deck $dir {*}$args]
-        set f [file join $dir sweep.dat]
+        set f [file join $dir table.part]
         set fh [open $f]
         set lines [split [read $fh] \n]
         close $fh
@@ -158,7 +158,7 @@ test gmid-1.2 {a short ngspice output fails naming the file and leaves no table}
     set dir [file join $::gmidtest::work short]
     set r [catch {::gmid::build_table sg13_hv_nmos tt 27 1 -dir $dir {*}$::gmidtest::small} msg]
     puts "  message: $msg"
-    list $r [string match "*sweep.dat*" $msg] \
+    list $r [string match "*table.part is short: * rows of 20" $msg] \
         [file exists [::gmid::table_file sg13_hv_nmos tt 27 1 $dir]] \
         [glob -nocomplain -directory [file dirname [::gmid::table_file sg13_hv_nmos tt 27 1 $dir]] *.tmp*]
 } -cleanup {
@@ -172,7 +172,7 @@ test gmid-1.3 {a truncated table fails with the file's name} -body {
 
 test gmid-1.4 {a table with a garbled number fails with the file's name and line} -body {
     ::gmid::read_table [file join $::gmidtest::cases garbled.tsv]
-} -returnCodes error -match glob -result "gm/ID table *tests/cases/gmid/garbled.tsv line 28: '2.3x2876e-11' is not a number"
+} -returnCodes error -match glob -result "gm/ID table *tests/cases/gmid/garbled.tsv line 27: '1.3x03263e-13' is not a number"
 
 test gmid-1.5 {a missing table fails with the file's name, in the lookup too} -setup {
     set saved $::gmid::dir
@@ -189,41 +189,96 @@ test gmid-1.5 {a missing table fails with the file's name, in the lookup too} -s
 } -returnCodes error -match glob -result "gm/ID table *build/test/gmid/missing/sg13_hv_nmos/tt_27/L1/table.tsv is missing*"
 
 # ---------------------------------------------------------------------------------------
-# Check the real tables at tt, 27 C
+# Check the real tables at tt, 27 C, ss, 27 and 85 C, and ff, 27 and -40 C
 
-puts "building the tables at tt, 27 C that are missing (tool/abs tables)"
-set ::gmidtest::tables_ok [expr {![catch {::gmid::tables_cmd {--corners tt --temps 27}} ::gmidtest::tables_msg]}]
+puts "building the tables at tt 27 C, ss 27 and 85 C, ff 27 and -40 C that are missing (tool/abs tables)"
+set ::gmidtest::tables_ok [expr {![catch {
+    ::gmid::tables_cmd {--corners tt --temps 27}
+    ::gmid::tables_cmd {--corners ss --temps {27 85}}
+    ::gmid::tables_cmd {--corners ff --temps {27 -40}}
+} ::gmidtest::tables_msg]}]
 if {!$::gmidtest::tables_ok} { puts "tables failed: $::gmidtest::tables_msg" }
 testConstraint tables $::gmidtest::tables_ok
 
-test gmid-2.0 {the tables at tt, 27 C are built} -body {
+test gmid-2.0 {the tables the tests read are built} -body {
     set ::gmidtest::tables_ok
 } -result 1
 
 # Compare off-grid lookups with ngspice
 test gmid-2.1 {nmos, weak inversion off-grid (L 1.2 um, VGS mid-step, VDS 1.3 V, VSB 0.25 V): id, gm within 2 % of ngspice} -constraints tables -body {
-    set vgs [::gmidtest::midstep_vgs sg13_hv_nmos 1.2 22.5 1.3 0.25]
+    set vgs [::gmidtest::midstep_vgs sg13_hv_nmos tt 27 1.2 22.5 1.3 0.25]
     set g [dict get [::gmid::lookup sg13_hv_nmos tt 27 1.2 $vgs 1.3 0.25] gmid]
-    list [expr {$g >= 20 && $g <= 25}] [::gmidtest::compare weak_nmos sg13_hv_nmos 1.2 $vgs 1.3 0.25 2.0]
+    list [expr {$g >= 20 && $g <= 25}] [::gmidtest::compare weak_nmos sg13_hv_nmos tt 27 1.2 $vgs 1.3 0.25 2.0]
 } -result {1 {}}
 
 test gmid-2.2 {pmos, weak inversion off-grid (L 1.2 um, VGS mid-step, VDS 1.3 V, VSB 0.25 V): id, gm within 2 % of ngspice} -constraints tables -body {
-    set vgs [::gmidtest::midstep_vgs sg13_hv_pmos 1.2 22.5 1.3 0.25]
+    set vgs [::gmidtest::midstep_vgs sg13_hv_pmos tt 27 1.2 22.5 1.3 0.25]
     set g [dict get [::gmid::lookup sg13_hv_pmos tt 27 1.2 $vgs 1.3 0.25] gmid]
-    list [expr {$g >= 20 && $g <= 25}] [::gmidtest::compare weak_pmos sg13_hv_pmos 1.2 $vgs 1.3 0.25 2.0]
+    list [expr {$g >= 20 && $g <= 25}] [::gmidtest::compare weak_pmos sg13_hv_pmos tt 27 1.2 $vgs 1.3 0.25 2.0]
 } -result {1 {}}
 
 test gmid-2.3 {nmos, strong inversion off-grid (L 0.7 um, VGS mid-step, VDS 2.0 V, VSB 0.75 V): id, gm within 2 % of ngspice} -constraints tables -body {
-    set vgs [::gmidtest::midstep_vgs sg13_hv_nmos 0.7 7 2.0 0.75]
+    set vgs [::gmidtest::midstep_vgs sg13_hv_nmos tt 27 0.7 7 2.0 0.75]
     set g [dict get [::gmid::lookup sg13_hv_nmos tt 27 0.7 $vgs 2.0 0.75] gmid]
-    list [expr {$g >= 5 && $g <= 9}] [::gmidtest::compare strong_nmos sg13_hv_nmos 0.7 $vgs 2.0 0.75 2.0]
+    list [expr {$g >= 5 && $g <= 9}] [::gmidtest::compare strong_nmos sg13_hv_nmos tt 27 0.7 $vgs 2.0 0.75 2.0]
 } -result {1 {}}
 
 test gmid-2.4 {pmos, strong inversion off-grid (L 0.7 um, VGS mid-step, VDS 2.0 V, VSB 0.75 V): id, gm within 2 % of ngspice} -constraints tables -body {
-    set vgs [::gmidtest::midstep_vgs sg13_hv_pmos 0.7 7 2.0 0.75]
+    set vgs [::gmidtest::midstep_vgs sg13_hv_pmos tt 27 0.7 7 2.0 0.75]
     set g [dict get [::gmid::lookup sg13_hv_pmos tt 27 0.7 $vgs 2.0 0.75] gmid]
-    list [expr {$g >= 5 && $g <= 9}] [::gmidtest::compare strong_pmos sg13_hv_pmos 0.7 $vgs 2.0 0.75 2.0]
+    list [expr {$g >= 5 && $g <= 9}] [::gmidtest::compare strong_pmos sg13_hv_pmos tt 27 0.7 $vgs 2.0 0.75 2.0]
 } -result {1 {}}
+
+# Compare off-grid lookups at the process and temperature corners with ngspice
+test gmid-2.5 {nmos at ss, 85 C, moderate inversion off-grid (L 1.2 um, VGS mid-step, VDS 1.3 V, VSB 0.25 V): id, gm within 2 % of ngspice} -constraints tables -body {
+    set vgs [::gmidtest::midstep_vgs sg13_hv_nmos ss 85 1.2 15 1.3 0.25]
+    ::gmidtest::compare ss_85_nmos sg13_hv_nmos ss 85 1.2 $vgs 1.3 0.25 2.0
+} -result {}
+
+test gmid-2.6 {pmos at ss, 85 C, moderate inversion off-grid (L 0.7 um, VGS mid-step, VDS 2.0 V, VSB 0.75 V): id, gm within 2 % of ngspice} -constraints tables -body {
+    set vgs [::gmidtest::midstep_vgs sg13_hv_pmos ss 85 0.7 12 2.0 0.75]
+    ::gmidtest::compare ss_85_pmos sg13_hv_pmos ss 85 0.7 $vgs 2.0 0.75 2.0
+} -result {}
+
+test gmid-2.7 {nmos at ff, -40 C, strong inversion off-grid (L 0.7 um, VGS mid-step, VDS 2.0 V, VSB 0.75 V): id, gm within 2 % of ngspice} -constraints tables -body {
+    set vgs [::gmidtest::midstep_vgs sg13_hv_nmos ff -40 0.7 8 2.0 0.75]
+    ::gmidtest::compare ff_m40_nmos sg13_hv_nmos ff -40 0.7 $vgs 2.0 0.75 2.0
+} -result {}
+
+test gmid-2.8 {pmos at ff, -40 C, weak inversion off-grid (L 1.2 um, VGS mid-step, VDS 1.3 V, VSB 0.25 V): id, gm within 2 % of ngspice} -constraints tables -body {
+    set vgs [::gmidtest::midstep_vgs sg13_hv_pmos ff -40 1.2 24 1.3 0.25]
+    ::gmidtest::compare ff_m40_pmos sg13_hv_pmos ff -40 1.2 $vgs 1.3 0.25 2.0
+} -result {}
+
+# Catch a swapped corner
+test gmid-2.9 {ss gives less ID/W than tt, and tt less than ff, at one bias of each device, 27 C} -constraints tables -body {
+    set out {}
+    foreach {dev vgs} {sg13_hv_nmos 0.9 sg13_hv_pmos 1.0} {
+        set ids {}
+        foreach c {ss tt ff} {
+            lappend ids [dict get [::gmid::lookup $dev $c 27 1 $vgs 1.65 0] id]
+        }
+        puts [format "  %s L 1 um, |VGS| %g V, |VDS| 1.65 V: ID/W ss %.4g, tt %.4g, ff %.4g A/um" $dev $vgs {*}$ids]
+        lappend out [expr {[lindex $ids 0] < [lindex $ids 1] && [lindex $ids 1] < [lindex $ids 2]}]
+    }
+    set out
+} -result {1 1}
+
+test gmid-2.10 {a table in another corner's folder is refused, naming both corners} -constraints tables -setup {
+    set saved $::gmid::dir
+    set ::gmid::dir [file join $::gmidtest::work swapped]
+    file delete -force $::gmid::dir
+    # Put the ff table of L 1 um where the ss one belongs
+    set to [::gmid::table_file sg13_hv_nmos ss 27 1]
+    file mkdir [file dirname $to]
+    file copy [::gmid::table_file sg13_hv_nmos ff 27 1 [file join $::root build gmid]] $to
+    ::gmid::forget
+} -body {
+    ::gmid::lookup sg13_hv_nmos ss 27 1 0.8 1.0 0
+} -cleanup {
+    set ::gmid::dir $saved
+    ::gmid::forget
+} -returnCodes error -match glob -result "gm/ID table *swapped/sg13_hv_nmos/ss_27/L1/table.tsv is for corner ff, not ss"
 
 # Check inverse lookups against lookup
 test gmid-3.1 {vgs_for_idw, then lookup, gives the ID/W back within 0.5 %} -constraints tables -body {
@@ -276,7 +331,9 @@ foreach {n what args pattern} {
     6 {VSB above 3.0 V}  {sg13_hv_nmos tt 27 1 0.8 1.0 3.1} {VSB 3.1 V is outside*}
     7 {L below lmin}     {sg13_hv_nmos tt 27 0.4 0.8 1.0 0} {L 0.4 um is outside*}
     8 {L above 10 um}    {sg13_hv_pmos tt 27 12 0.8 1.0 0}  {L 12 um is outside*}
-    9 {a temperature without tables} {sg13_hv_nmos tt 50 1 0.8 1.0 0} {temperature 50 C: no gm/ID tables*}
+    9 {a temperature between the grid's} {sg13_hv_nmos tt 50 1 0.8 1.0 0} {temperature 50 C has no gm/ID tables: they are built at -40, 27, 85 C*}
+    12 {temperature above 85 C} {sg13_hv_nmos ff 86 1 0.8 1.0 0} {temperature 86 C is outside the table grid -40 .. 85 C}
+    13 {temperature below -40 C} {sg13_hv_pmos ss -41 1 0.8 1.0 0} {temperature -41 C is outside the table grid -40 .. 85 C}
 } {
     test gmid-4.$n "lookup past the grid: $what is an error" -constraints tables -body {
         ::gmid::lookup {*}$args
@@ -300,6 +357,92 @@ test gmid-4.11 {the grid edges themselves are inside} -constraints tables -body 
     list [dict exists [::gmid::lookup sg13_hv_nmos tt 27 0.45 3.6 3.6 3.0] id] \
         [dict exists [::gmid::lookup sg13_hv_pmos tt 27 10 0 0.1 0] id]
 } -result {1 1}
+
+# ---------------------------------------------------------------------------------------
+# Check the table report
+
+set ::gmidtest::all_ok [expr {![catch {::gmid::build_cost} ::gmidtest::all_msg]}]
+if {!$::gmidtest::all_ok} { puts "not every table is built: $::gmidtest::all_msg" }
+testConstraint alltables $::gmidtest::all_ok
+
+test gmid-7.1 {the committed report's corner table is the one the tables give now} -constraints alltables -body {
+    set fh [open [file join $::root designs gmid report.md]]
+    set text [read $fh]
+    close $fh
+    set now [join [::gmid::corner_lines] \n]
+    set found [expr {[string first $now $text] >= 0}]
+    if {!$found} { puts "  the tables now give:\n$now" }
+    set found
+} -result 1
+
+test gmid-7.2 {the report's gm/ID and VT at 100 nA/um agree with a direct ngspice op (nmos tt, pmos ss): gm/ID within 2 %, ID/W within 2 %, VT within 2 mV} -constraints alltables -body {
+    set bad {}
+    foreach {dev corner col} {sg13_hv_nmos tt 1 sg13_hv_pmos ss 1} {
+        set idw [lindex $::gmid::report_idw $col]
+        set row [::gmid::corner_row $dev $corner]
+        set vgs [::gmid::vgs_for_idw $dev $corner 27 1 $idw 1.65 0]
+        set o [::gmidtest::op report_${dev}_$corner $dev $corner 27 1 $vgs 1.65 0]
+        set gmid [expr {[dict get $o gm] / [dict get $o id]}]
+        set eg [expr {100.0 * ([lindex $row $col] / $gmid - 1.0)}]
+        set ei [expr {100.0 * ($idw / [dict get $o id] - 1.0)}]
+        set ev [expr {1000.0 * ([lindex $row end] - [dict get $o vth])}]
+        puts [format "  %s %s at |VGS| %.4f V: gm/ID report %.3f, ngspice %.3f /V (%+.2f %%), ID/W %+.2f %%, VT report %.4f, ngspice %.4f V (%+.2f mV)" \
+                  $dev $corner $vgs [lindex $row $col] $gmid $eg $ei [lindex $row end] [dict get $o vth] $ev]
+        if {abs($eg) > 2 || abs($ei) > 2 || abs($ev) > 2} { lappend bad "$dev $corner" }
+    }
+    set bad
+} -result {}
+
+test gmid-7.3 {the report's build figures fail on a missing table, naming it} -setup {
+    set saved $::gmid::dir
+    set ::gmid::dir [file join $::gmidtest::work small]
+} -body {
+    ::gmid::build_cost
+} -cleanup {
+    set ::gmid::dir $saved
+} -returnCodes error -match glob -result "tables or their cost files missing for: sg13_hv_nmos tt -40 0.45;*(make tables builds them)"
+
+test gmid-7.4 {a garbled cost file fails the report's build figures, naming it} -setup {
+    set saved $::gmid::dir
+    set ::gmid::dir [file join $::gmidtest::work costs]
+    file delete -force $::gmid::dir
+    # Copy every table's cost file, then garble one
+    foreach dev $::gmid::devices {
+        foreach c $::gmid::corners {
+            foreach t $::gmid::temps {
+                foreach l [dict get $::gmid::lengths $dev] {
+                    set to [::gmid::table_file $dev $c $t $l]
+                    file mkdir [file dirname $to]
+                    set fh [open $to w]
+                    close $fh
+                    set fh [open [file join [file dirname $to] cost.txt] w]
+                    puts $fh "run_s 1.5\nanalysis_s 1.1"
+                    close $fh
+                }
+            }
+        }
+    }
+    set fh [open [file join [file dirname [::gmid::table_file sg13_hv_pmos ff 85 2]] cost.txt] w]
+    puts $fh "run_s 1.x5\nanalysis_s 1.1"
+    close $fh
+} -body {
+    ::gmid::build_cost
+} -cleanup {
+    set ::gmid::dir $saved
+} -returnCodes error -match glob -result "table cost file *costs/sg13_hv_pmos/ff_85/L2/cost.txt has no run_s and analysis_s numbers"
+
+test gmid-7.5 {the report's build figures sum the cost files} -setup {
+    set saved $::gmid::dir
+    set ::gmid::dir [file join $::gmidtest::work costs]
+    set fh [open [file join [file dirname [::gmid::table_file sg13_hv_pmos ff 85 2]] cost.txt] w]
+    puts $fh "run_s 2.5\nanalysis_s 1.1"
+    close $fh
+} -body {
+    set c [::gmid::build_cost]
+    list [dict get $c n] [format %.1f [dict get $c run_s]] [format %.1f [dict get $c analysis_s]]
+} -cleanup {
+    set ::gmid::dir $saved
+} -result {300 451.0 330.0}
 
 # Time one lookup with the tables loaded. The loop sits in a proc so that it is compiled
 # as the sizing's loop is.

@@ -184,4 +184,35 @@ test sizing-2.1 {the long plain diode of sizing.md: the least L with gds2/gm2 <=
         [dict get $opts long reached] [format %.3f [dict get $opts long error]]
 } -result {1 1 1 1 1 -0.200}
 
+test sizing-3.1 {the copies' sigma against a hand calculation from the kit's mismatch numbers, HG within 1 %, and the same figures in sizing.md} -body {
+    set opts [::input_stage::master_options $sp $sizes $tool_op $tool_fig]
+    set mm [::input_stage::copy_mismatch $sp $sizes $tool_op $opts]
+    # Hand: sigma VT 7 mV um / sqrt(m W L), sigma beta from 0.5 % um, 3 nm on W and on L
+    set hand {}
+    foreach name {MHG M2} {
+        set d [dict get $sizes devices $name]
+        set w [expr {[dict get $d wf] * [dict get $d nf]}]
+        set area [expr {[dict get $d m] * $w * [dict get $d l]}]
+        set svt [expr {0.007 / sqrt($area)}]
+        set sb [expr {sqrt(0.005 * 0.005 / $area + (0.003 / $w) ** 2 + (0.003 / [dict get $d l]) ** 2)}]
+        set g [dict get $tool_op dev $name gmid]
+        lappend hand [expr {100.0 * sqrt(($g * $svt) ** 2 + $sb ** 2)}]
+        puts [format "  %s: m W L %.1f um2, sigma VT %.4f mV, sigma beta %.4f %%, gm/ID %.2f /V" $name $area [expr {$svt * 1e3}] [expr {$sb * 100}] $g]
+    }
+    set want [expr {hypot([lindex $hand 0], [lindex $hand 1])}]
+    set got [dict get $mm HG sigma]
+    set e [pct $got $want]
+    puts [format "  HG copy sigma: tool %.4f %%, hand %.4f %%, error %+.3f %%" $got $want $e]
+    set fh [open [file join $root designs input_stage sizing.md]]
+    set md [read $fh]
+    close $fh
+    set prefix [format "| HG | MHG | %.2f x %d |" [expr {[dict get $sizes devices MHG wf] * [dict get $sizes devices MHG nf]}] [dict get $sizes devices MHG m]]
+    set suffix [format " %.3f | %+.3f | %.3f |" $got [dict get $mm HG sys] [dict get $mm HG worst]]
+    set shown 0
+    foreach line [split $md \n] {
+        if {[string first $prefix $line] == 0 && [string range $line end-[expr {[string length $suffix] - 1}] end] eq $suffix} { set shown 1 }
+    }
+    list [expr {abs($e) < 1.0}] $shown
+} -result {1 1}
+
 cleanupTests

@@ -8,7 +8,7 @@ namespace eval ::input_stage {
         ib_tol vdd_min_v vdd_nom_v vdd_max_v c_hg c_lg c_trig copy_err_max_pct
         idd_budget_ma ib_max_a ib_a n_ibd k_fb gmid_m1 l_m1_um gmid_m4_min gmid_m4_max l_m4_um
         gmid_mir l_mir_um vds_mir_v gmid_casc l_casc_um l_vcas_um vsdsat_pb_v l_pb_um wf_max_um
-        copy_step_a
+        copy_step_a copy_sigma_k
     }
     variable nmos sg13_hv_nmos
     variable pmos sg13_hv_pmos
@@ -638,17 +638,6 @@ proc ::input_stage::span {rows zmax lfmax} {
     return $best
 }
 
-# List corners with both tables built
-proc ::input_stage::corners_built {temp} {
-    variable nmos
-    variable pmos
-    set out {}
-    foreach c {tt ss ff sf fs} {
-        if {[::gmid::available $nmos $c $temp] && [::gmid::available $pmos $c $temp]} { lappend out $c }
-    }
-    return $out
-}
-
 proc ::input_stage::fmt {v fmt} {
     if {$v eq ""} { return "-" }
     return [format $fmt $v]
@@ -672,10 +661,10 @@ proc ::input_stage::size {} {
     puts [format "size input_stage: tt 27 C %.1f V, VDAC %.2f V: Vin %.3f V, Lf %.4f, |Zin(1 MHz)| %.1f ohm" \
               [dict get $sp vdd_nom_v] $vnom [dict get $op vin] [dict get $fig lf] [dict get $fig zin_mag]]
 
-    # Sweep built corners
+    # Sweep every corner and temperature
     set evals {}
-    foreach temp {27 -40 85} {
-        foreach c [corners_built $temp] {
+    foreach temp $::gmid::temps {
+        foreach c $::gmid::corners {
             foreach vdd [list [dict get $sp vdd_min_v] [dict get $sp vdd_nom_v]] {
                 foreach {label ibs} [list nominal [expr {$ib / $n}] low [expr {$ib / $n * (1 - [dict get $sp ib_tol])}]] {
                     puts "size input_stage: sweep $c $temp C $vdd V, IB $label"
@@ -729,6 +718,7 @@ proc ::input_stage::write_sizing_md {sp sizes op fig evals opts file} {
                   [expr {[dict get $fig fp_n2m] / 1e6}] [expr {[dict get $fig cn2m] * 1e12}]]
     puts $fh [format "Supply current at this point (IB, M3, MIBD, cascode bias, copies): %.1f uA.\n" [expr {[dict get $op itot] * 1e6}]]
     write_master_md $fh $sp $opts
+    write_mismatch_md $fh $sp $sizes $op [copy_mismatch $sp $sizes $op $opts]
     puts $fh "## Over corners and the VDAC span\n"
     puts $fh "Each row gives a corner and temperature, the supply and IB, nominal or"
     puts $fh "[expr {round([dict get $sp ib_tol] * 100)}] % low, with the predicted Lf and |Zin(1 MHz)| at the nominal VDAC. The span"
@@ -736,10 +726,8 @@ proc ::input_stage::write_sizing_md {sp sizes op fig evals opts file} {
     puts $fh "device saturated, and the Lf range is taken over that span.\n"
     puts $fh "| corner | temp (C) | vdd (V) | IB | Lf at VDAC nom | \\|Zin\\| at VDAC nom (ohm) | span (V) | Vin from .. to (V) | Lf over span | row 1 | row 2 |"
     puts $fh "|---|---|---|---|---|---|---|---|---|---|---|"
-    set built {}
     foreach e $evals {
         lassign $e c temp vdd label rows
-        lappend built "$c $temp"
         set nom {}
         foreach r $rows {
             if {abs([dict get $r vdac] - [dict get $sp vdac_nom_v]) < 1e-6} { set nom $r }
@@ -763,19 +751,10 @@ proc ::input_stage::write_sizing_md {sp sizes op fig evals opts file} {
                       [fmt [expr {$nom eq "" ? "" : [dict get $nom lf]}] %.3f] [fmt [expr {$nom eq "" ? "" : [dict get $nom zin_mag]}] %.1f] \
                       $w [expr {$lo eq "" ? "-" : [format "%.2f .. %.2f" $lo $hi]}] $lfr $row1 $row2]
     }
-    set missing {}
-    foreach temp {-40 27 85} {
-        foreach c {tt ss ff sf fs} {
-            if {"$c $temp" ni $built} { lappend missing "$c $temp C" }
-        }
-    }
-    if {[llength $missing]} {
-        puts $fh "\nNot evaluated because no gm/ID tables are built there yet: [join $missing {, }]."
-        puts $fh "The first cut is sized at tt only. Signoff judges rows 1 and 2 at every corner on the"
-        puts $fh "extracted layout, and the sizing over corners is not built yet. The span here counts"
-        puts $fh "|Zin|, Re Zin, Lf and saturation. The tuning bench also ends it where the HG gain or"
-        puts $fh "current leaves its tolerance."
-    }
+    puts $fh "\nThe first cut is sized at tt, 27 C, and these rows predict it at every corner and"
+    puts $fh "temperature of the tables. Signoff judges rows 1 and 2 at every corner on the"
+    puts $fh "extracted layout. The span here counts |Zin|, Re Zin, Lf and saturation. The tuning"
+    puts $fh "bench also ends it where the HG gain or current leaves its tolerance."
     close $fh
     file rename -force $file.tmp $file
 }
@@ -804,6 +783,61 @@ proc ::input_stage::write_master_md {fh sp opts} {
     set ratio [expr {[dict get $b area] / [dict get $a area]}]
     puts $fh [format "The long diode needs %.1f times the gate area of the cascoded master, so M2 is drawn" $ratio]
     puts $fh "under MC2. The copy bench measures the drawn one after extraction.\n"
+}
+
+# Return sigma of a device's current in % from the mismatch data, with its gm/ID
+proc ::input_stage::current_sigma {d gmid} {
+    set s [::mismatch::sigma [dict get $d model] [expr {[dict get $d wf] * [dict get $d nf]}] [dict get $d l] [dict get $d m]]
+    set vt [dict get $s vt]
+    set beta [dict get $s beta]
+    return [dict create vt $vt beta $beta i [expr {100.0 * hypot($gmid * $vt, $beta)}]]
+}
+
+# Predict each copy's sigma from the mismatch data
+proc ::input_stage::copy_mismatch {sp sizes op opts} {
+    set devs [dict get $sizes devices]
+    set m [current_sigma [dict get $devs M2] [dict get $op dev M2 gmid]]
+    set out {}
+    dict for {b sys} [dict get $opts cascode errors] {
+        set c [current_sigma [dict get $devs M$b] [dict get $op dev M$b gmid]]
+        set sigma [expr {hypot([dict get $c i], [dict get $m i])}]
+        lappend out $b [dict create copy $c master $m sigma $sigma sys $sys \
+                            worst [expr {abs($sys) + [dict get $sp copy_sigma_k] * $sigma}]]
+    }
+    return $out
+}
+
+# Write the copies' mismatch
+proc ::input_stage::write_mismatch_md {fh sp sizes op mm} {
+    set k [dict get $sp copy_sigma_k]
+    set lim [dict get $sp copy_err_max_pct]
+    set devs [dict get $sizes devices]
+    puts $fh "## Mismatch of the copies
+"
+    puts $fh "Each copy's error against M2 has a random part, predicted from the kit's mismatch library."
+    puts $fh "A device's current has sigma sqrt((gm/ID sigma VT)^2 + sigma(beta)^2), with sigma VT and"
+    puts $fh "sigma(beta) taken for its W, L and m as drawn, and a copy's sigma adds its own and M2's in"
+    puts $fh "quadrature. The VT term uses gm/ID, the DC current's sensitivity, which is at least that"
+    puts $fh "of the small-signal copy that row 3 measures. The systematic part is the cascoded"
+    puts $fh "master's predicted error above. A branch must keep |systematic| + $k sigma within $lim %.\n"
+    puts $fh "| branch | device | W x m (um) | L (um) | sigma VT (mV) | sigma beta (%) | sigma I (%) | copy sigma (%) | systematic (%) | \\|systematic\\| + $k sigma (%) |"
+    puts $fh "|---|---|---|---|---|---|---|---|---|---|"
+    set first 1
+    dict for {b r} $mm {
+        foreach {name d} [list M$b [dict get $r copy] M2 [dict get $r master]] {
+            set dev [dict get $devs $name]
+            set line [format "| %s | %s | %.2f x %d | %s | %.3f | %.3f | %.3f |" \
+                          [expr {$name eq "M2" ? "" : $b}] $name [expr {[dict get $dev wf] * [dict get $dev nf]}] [dict get $dev m] [dict get $dev l] \
+                          [expr {[dict get $d vt] * 1e3}] [expr {[dict get $d beta] * 100}] [dict get $d i]]
+            if {$name eq "M2"} {
+                append line " | | |"
+            } else {
+                append line [format " %.3f | %+.3f | %.3f |" [dict get $r sigma] [dict get $r sys] [dict get $r worst]]
+            }
+            puts $fh $line
+        }
+    }
+    puts $fh ""
 }
 
 # ---------------------------------------------------------------- benches

@@ -33,7 +33,8 @@ what the project uses, builds with `make -j$(nproc) build`, runs `make test`, th
 
 ## Using the tool
 
-    tool/abs tables                 # gm/ID tables (build/gmid/), one ngspice run per device and L
+    make -j$(nproc) tables          # gm/ID tables (build/gmid/), one ngspice run per device, corner, temperature and L
+    tool/abs tablereport            # designs/gmid/report.md: the corners at a glance, the mismatch data and its check
     tool/abs size input_stage       # designs/input_stage/sizes.tcl and sizing.md from specs/input_stage.tcl
     tool/abs schematic input_stage  # designs/input_stage/input_stage.sch, .sym; build/netlist/input_stage.spice
     tool/abs benches input_stage    # designs/input_stage/tuning.sch, copy.sch; build/benches/*.spice, the decks that signoff runs
@@ -43,6 +44,24 @@ what the project uses, builds with `make -j$(nproc) build`, runs `make test`, th
 the generated results, which are committed. `sizes.tcl` and `sizing.md` say so on their first
 line. The `.sch` and `.sym` files say so on their second line, because xschem needs its version
 line first.
+
+## gm/ID tables and mismatch data
+
+The tables cover sg13_hv_nmos and sg13_hv_pmos at the cornerMOShv corners tt, ss, ff, sf and fs,
+at -40, 27 and 85 C, and at ten lengths from the least L to 10 um: 300 tables, each one ngspice
+run with one thread in its own folder under build/gmid/. `make -j$(nproc) tables` spreads the
+runs over the cores, and `tool/abs tables` does the same without make. Each table file names its
+grid and columns in its header. A run that fails, or a table with a missing or unparsable line,
+fails the build with the file's name, and a lookup outside the grid, between the temperatures or
+at a corner without tables is an error. The lookups interpolate ln(ID/W) and the ratios to ID in
+VGS, VDS, VSB and ln L, and the sizing reads each table once per process.
+
+Mismatch comes from the kit's own mismatch library, `sg13g2_moshv_mismatch.lib`, whose
+parameters `tool/lib/mismatch.tcl` reads and whose form of use in `sg13g2_moshv_mod_mismatch.lib`
+it checks. The sizing takes sigma(VT) and sigma(beta) of each device from it. The table report
+designs/gmid/report.md gives gm/ID and VT at every corner, the mismatch parameters with a
+200-sample ngspice check, and the build's run count, run time and size. You rewrite it with
+`tool/abs tablereport` after the tables change.
 
 ## Bench decks
 
@@ -73,8 +92,9 @@ transient-op notes in their logs.
 
 ## Status
 
-The input stage is a first cut. The tool sizes it at tt, 27 C and draws it without the
-common-centroid order, dummies and guard rings that come later. The follower M4 stands in its
+The input stage is a first cut. The tool sizes it at tt, 27 C, predicts Lf, Zin and the tuning
+span at every corner and temperature of the tables, and draws it without the common-centroid
+order, dummies and guard rings that come later. The follower M4 stands in its
 own isolated p-well with its bulk on x, and the mirror master M2 stands under a wide-swing
 cascode MC2, so that its drain sits at the copies' drain voltage (doc/datasheet_notes.md). In
 the clean-clone `.ci/run` of commit b53a979 (signoff 1.6c, extracted with parasitics "rc", eight

@@ -53,6 +53,24 @@ cascode. Poles count gate capacitances only.
 The long diode needs 12.7 times the gate area of the cascoded master, so M2 is drawn
 under MC2. The copy bench measures the drawn one after extraction.
 
+## Mismatch of the copies
+
+Each copy's error against M2 has a random part from the kit's mismatch library. A device's
+current has sigma sqrt((gm/ID sigma VT)^2 + sigma(beta)^2), with sigma VT and sigma(beta)
+taken for its W, L and m as drawn, and a copy's sigma adds its own and M2's in quadrature.
+gm/ID is the DC sensitivity to VT, which bounds the small-signal copy's from above. The
+systematic part is the cascoded master's predicted error above. A branch must keep
+|systematic| + 2.5 sigma within 2.0 %.
+
+| branch | device | W x m (um) | L (um) | sigma VT (mV) | sigma beta (%) | sigma I (%) | copy sigma (%) | systematic (%) | \|systematic\| + 2.5 sigma (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| HG | MHG | 37.80 x 2 | 2 | 0.569 | 0.156 | 0.589 | 0.640 | +0.181 | 1.782 |
+|  | M2 | 37.80 x 16 | 2 | 0.201 | 0.151 | 0.251 | | | |
+| LG | MLG | 37.80 x 2 | 2 | 0.569 | 0.156 | 0.589 | 0.640 | +0.181 | 1.782 |
+|  | M2 | 37.80 x 16 | 2 | 0.201 | 0.151 | 0.251 | | | |
+| TRIG | MTRIG | 37.80 x 2 | 2 | 0.569 | 0.156 | 0.589 | 0.640 | +0.181 | 1.782 |
+|  | M2 | 37.80 x 16 | 2 | 0.201 | 0.151 | 0.251 | | | |
+
 ## Over corners and the VDAC span
 
 Each row gives a corner and temperature, the supply and IB, nominal or
@@ -62,13 +80,68 @@ device saturated, and the Lf range is taken over that span.
 
 | corner | temp (C) | vdd (V) | IB | Lf at VDAC nom | \|Zin\| at VDAC nom (ohm) | span (V) | Vin from .. to (V) | Lf over span | row 1 | row 2 |
 |---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 3.0 | nominal | 0.833 | 25.9 | 1.77 | 1.00 .. 2.77 | 0.769 .. 0.843 | met | met |
+| tt | -40 | 3.0 | low | 0.837 | 28.2 | 1.82 | 0.95 .. 2.77 | 0.717 .. 0.844 | met | met |
+| tt | -40 | 3.3 | nominal | 0.831 | 26.1 | 2.07 | 1.00 .. 3.07 | 0.763 .. 0.844 | met | met |
+| tt | -40 | 3.3 | low | 0.834 | 28.6 | 2.12 | 0.95 .. 3.07 | 0.713 .. 0.844 | met | met |
+| ss | -40 | 3.0 | nominal | 0.832 | 26.7 | 1.67 | 1.06 .. 2.74 | 0.771 .. 0.838 | met | met |
+| ss | -40 | 3.0 | low | 0.835 | 29.2 | 1.77 | 1.01 .. 2.79 | 0.741 .. 0.845 | met | met |
+| ss | -40 | 3.3 | nominal | 0.830 | 26.8 | 1.97 | 1.07 .. 3.04 | 0.765 .. 0.840 | met | met |
+| ss | -40 | 3.3 | low | 0.831 | 29.7 | 2.07 | 1.02 .. 3.08 | 0.737 .. 0.846 | met | met |
+| ff | -40 | 3.0 | nominal | 0.832 | 25.6 | 1.82 | 0.94 .. 2.76 | 0.760 .. 0.841 | met | met |
+| ff | -40 | 3.0 | low | 0.837 | 27.7 | 1.82 | 0.93 .. 2.76 | 0.774 .. 0.846 | met | met |
+| ff | -40 | 3.3 | nominal | 0.830 | 25.8 | 2.12 | 0.94 .. 3.06 | 0.757 .. 0.843 | met | met |
+| ff | -40 | 3.3 | low | 0.835 | 27.8 | 2.12 | 0.94 .. 3.05 | 0.769 .. 0.847 | met | met |
+| sf | -40 | 3.0 | nominal | 0.850 | 23.0 | 1.77 | 0.99 .. 2.77 | 0.746 .. 0.859 | met | met |
+| sf | -40 | 3.0 | low | 0.851 | 25.6 | 1.77 | 0.99 .. 2.77 | 0.777 .. 0.861 | met | met |
+| sf | -40 | 3.3 | nominal | 0.848 | 23.2 | 2.07 | 1.00 .. 3.07 | 0.744 .. 0.860 | met | met |
+| sf | -40 | 3.3 | low | 0.847 | 26.1 | 2.07 | 0.99 .. 3.06 | 0.774 .. 0.862 | met | met |
+| fs | -40 | 3.0 | nominal | 0.815 | 29.0 | 1.77 | 1.01 .. 2.78 | 0.755 .. 0.825 | met | met |
+| fs | -40 | 3.0 | low | 0.821 | 31.2 | 1.77 | 1.00 .. 2.78 | 0.764 .. 0.828 | met | met |
+| fs | -40 | 3.3 | nominal | 0.813 | 29.2 | 2.07 | 1.01 .. 3.08 | 0.749 .. 0.826 | met | met |
+| fs | -40 | 3.3 | low | 0.819 | 31.4 | 2.07 | 1.00 .. 3.07 | 0.758 .. 0.829 | met | met |
 | tt | 27 | 3.0 | nominal | 0.832 | 29.9 | 1.77 | 0.98 .. 2.76 | 0.772 .. 0.842 | met | met |
 | tt | 27 | 3.0 | low | 0.836 | 32.7 | 1.82 | 0.93 .. 2.75 | 0.750 .. 0.845 | met | met |
 | tt | 27 | 3.3 | nominal | 0.830 | 30.2 | 2.07 | 0.99 .. 3.05 | 0.769 .. 0.843 | met | met |
 | tt | 27 | 3.3 | low | 0.834 | 33.0 | 2.12 | 0.93 .. 3.05 | 0.748 .. 0.846 | met | met |
+| ss | 27 | 3.0 | nominal | 0.832 | 30.6 | 1.72 | 1.00 .. 2.72 | 0.745 .. 0.840 | met | met |
+| ss | 27 | 3.0 | low | 0.835 | 33.5 | 1.72 | 1.00 .. 2.72 | 0.762 .. 0.842 | met | met |
+| ss | 27 | 3.3 | nominal | 0.830 | 30.8 | 2.02 | 1.00 .. 3.02 | 0.740 .. 0.841 | met | met |
+| ss | 27 | 3.3 | low | 0.833 | 33.9 | 2.07 | 1.00 .. 3.07 | 0.757 .. 0.844 | met | met |
+| ff | 27 | 3.0 | nominal | 0.834 | 29.1 | 1.82 | 0.92 .. 2.74 | 0.768 .. 0.844 | met | met |
+| ff | 27 | 3.0 | low | 0.836 | 32.0 | 1.82 | 0.92 .. 2.74 | 0.782 .. 0.845 | met | met |
+| ff | 27 | 3.3 | nominal | 0.831 | 29.4 | 2.12 | 0.92 .. 3.04 | 0.765 .. 0.845 | met | met |
+| ff | 27 | 3.3 | low | 0.835 | 32.3 | 2.12 | 0.92 .. 3.04 | 0.777 .. 0.846 | met | met |
+| sf | 27 | 3.0 | nominal | 0.847 | 27.1 | 1.77 | 0.98 .. 2.75 | 0.781 .. 0.858 | met | met |
+| sf | 27 | 3.0 | low | 0.851 | 29.4 | 1.77 | 0.98 .. 2.75 | 0.792 .. 0.861 | met | met |
+| sf | 27 | 3.3 | nominal | 0.845 | 27.4 | 2.07 | 0.98 .. 3.05 | 0.777 .. 0.859 | met | met |
+| sf | 27 | 3.3 | low | 0.850 | 29.6 | 2.07 | 0.98 .. 3.05 | 0.788 .. 0.861 | met | met |
+| fs | 27 | 3.0 | nominal | 0.818 | 32.7 | 1.72 | 0.99 .. 2.71 | 0.759 .. 0.826 | met | met |
+| fs | 27 | 3.0 | low | 0.820 | 36.2 | 1.77 | 0.99 .. 2.76 | 0.771 .. 0.829 | met | met |
+| fs | 27 | 3.3 | nominal | 0.816 | 33.0 | 2.02 | 0.99 .. 3.01 | 0.755 .. 0.827 | met | met |
+| fs | 27 | 3.3 | low | 0.818 | 36.5 | 2.07 | 0.99 .. 3.06 | 0.767 .. 0.830 | met | met |
+| tt | 85 | 3.0 | nominal | 0.843 | 31.5 | 1.77 | 0.92 .. 2.69 | 0.754 .. 0.852 | met | met |
+| tt | 85 | 3.0 | low | 0.845 | 34.9 | 1.77 | 0.96 .. 2.74 | 0.795 .. 0.854 | met | met |
+| tt | 85 | 3.3 | nominal | 0.841 | 31.8 | 2.07 | 0.92 .. 2.99 | 0.751 .. 0.853 | met | met |
+| tt | 85 | 3.3 | low | 0.843 | 35.3 | 2.07 | 0.97 .. 3.04 | 0.791 .. 0.854 | met | met |
+| ss | 85 | 3.0 | nominal | 0.841 | 32.5 | 1.72 | 0.98 .. 2.71 | 0.760 .. 0.849 | met | met |
+| ss | 85 | 3.0 | low | 0.844 | 35.7 | 1.68 | 1.03 .. 2.70 | 0.799 .. 0.852 | met | met |
+| ss | 85 | 3.3 | nominal | 0.839 | 32.8 | 2.02 | 0.98 .. 3.00 | 0.758 .. 0.850 | met | met |
+| ss | 85 | 3.3 | low | 0.843 | 36.0 | 1.97 | 1.03 .. 3.00 | 0.795 .. 0.853 | met | met |
+| ff | 85 | 3.0 | nominal | 0.844 | 30.7 | 1.82 | 0.90 .. 2.73 | 0.778 .. 0.853 | met | met |
+| ff | 85 | 3.0 | low | 0.846 | 34.0 | 1.82 | 0.90 .. 2.72 | 0.792 .. 0.855 | met | met |
+| ff | 85 | 3.3 | nominal | 0.842 | 31.1 | 2.12 | 0.91 .. 3.02 | 0.774 .. 0.854 | met | met |
+| ff | 85 | 3.3 | low | 0.844 | 34.4 | 2.12 | 0.90 .. 3.02 | 0.788 .. 0.856 | met | met |
+| sf | 85 | 3.0 | nominal | 0.857 | 28.4 | 1.77 | 0.96 .. 2.74 | 0.787 .. 0.867 | met | met |
+| sf | 85 | 3.0 | low | 0.859 | 31.5 | 1.77 | 0.96 .. 2.73 | 0.801 .. 0.869 | met | met |
+| sf | 85 | 3.3 | nominal | 0.855 | 28.7 | 2.07 | 0.96 .. 3.03 | 0.783 .. 0.868 | met | met |
+| sf | 85 | 3.3 | low | 0.857 | 31.8 | 2.07 | 0.96 .. 3.03 | 0.797 .. 0.870 | met | met |
+| fs | 85 | 3.0 | nominal | 0.828 | 34.7 | 1.72 | 0.97 .. 2.69 | 0.776 .. 0.837 | met | met |
+| fs | 85 | 3.0 | low | 0.831 | 38.3 | 1.77 | 0.97 .. 2.74 | 0.790 .. 0.839 | met | met |
+| fs | 85 | 3.3 | nominal | 0.826 | 35.0 | 2.02 | 0.97 .. 2.99 | 0.773 .. 0.837 | met | met |
+| fs | 85 | 3.3 | low | 0.829 | 38.7 | 2.07 | 0.97 .. 3.04 | 0.786 .. 0.840 | met | met |
 
-Not evaluated because no gm/ID tables are built there yet: tt -40 C, ss -40 C, ff -40 C, sf -40 C, fs -40 C, ss 27 C, ff 27 C, sf 27 C, fs 27 C, tt 85 C, ss 85 C, ff 85 C, sf 85 C, fs 85 C.
-The first cut is sized at tt only. Signoff judges rows 1 and 2 at every corner on the
-extracted layout, and the sizing over corners is not built yet. The span here counts
-|Zin|, Re Zin, Lf and saturation. The tuning bench also ends it where the HG gain or
-current leaves its tolerance.
+The first cut is sized at tt, 27 C, and these rows predict it at every corner and
+temperature of the tables. Signoff judges rows 1 and 2 at every corner on the
+extracted layout. The span here counts |Zin|, Re Zin, Lf and saturation. The tuning
+bench also ends it where the HG gain or current leaves its tolerance.
