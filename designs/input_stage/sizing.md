@@ -55,12 +55,12 @@ under MC2. The copy bench measures the drawn one after extraction.
 
 ## Mismatch of the copies
 
-Each copy's error against M2 has a random part from the kit's mismatch library. A device's
-current has sigma sqrt((gm/ID sigma VT)^2 + sigma(beta)^2), with sigma VT and sigma(beta)
-taken for its W, L and m as drawn, and a copy's sigma adds its own and M2's in quadrature.
-gm/ID is the DC sensitivity to VT, which bounds the small-signal copy's from above. The
-systematic part is the cascoded master's predicted error above. A branch must keep
-|systematic| + 2.5 sigma within 2.0 %.
+Each copy's error against M2 has a random part, predicted from the kit's mismatch library.
+A device's current has sigma sqrt((gm/ID sigma VT)^2 + sigma(beta)^2), with sigma VT and
+sigma(beta) taken for its W, L and m as drawn, and a copy's sigma adds its own and M2's in
+quadrature. The VT term uses gm/ID, the DC current's sensitivity, which is at least that
+of the small-signal copy that row 3 measures. The systematic part is the cascoded
+master's predicted error above. A branch must keep |systematic| + 2.5 sigma within 2.0 %.
 
 | branch | device | W x m (um) | L (um) | sigma VT (mV) | sigma beta (%) | sigma I (%) | copy sigma (%) | systematic (%) | \|systematic\| + 2.5 sigma (%) |
 |---|---|---|---|---|---|---|---|---|---|
