@@ -215,4 +215,23 @@ test sizing-3.1 {the copies' sigma against a hand calculation from the kit's mis
     list [expr {abs($e) < 1.0}] $shown
 } -result {1 1}
 
+# Roots for the solver tests
+proc lin {a x} { expr {$x - $a} }
+proc fall {a x} { expr {exp(-4.0 * $x) - exp(-4.0 * $a)} }
+
+test sizing-4.1 {the root finder: a rising and a falling function, roots near either end, within 1e-9} -body {
+    set bad {}
+    foreach {f a rising} {lin 0.1003 1 lin 2.9991 1 fall 0.1003 0 fall 2.9991 0} {
+        set x [::input_stage::bisect [list $f $a] 0.1 3.0 $rising $f]
+        puts [format "  %s root %.10f, found %.10f" $f $a $x]
+        if {abs($x - $a) > 1e-9} { lappend bad "$f $a: $x" }
+    }
+    set bad
+} -result {}
+
+test sizing-4.2 {the root finder fails where the function keeps its sign, and where it runs the other way} -body {
+    list [catch {::input_stage::bisect {lin 3.5} 0.1 3.0 1 "vx"} m1] $m1 \
+        [catch {::input_stage::bisect {fall 1.0} 0.1 3.0 1 "vin"} m2] $m2
+} -result {1 {vx: no solution between 0.1 and 3} 1 {vin: the function falls between 0.1 and 3}}
+
 cleanupTests

@@ -85,20 +85,37 @@ proc ::input_stage::dev_id {corner temp dev vgs vds vsb} {
 }
 
 # Find root of monotonic function
-# CMD is a command prefix called with x, and RISING is 1 when it rises with x. 40 halvings
-# take 1 V to 1 pV.
+# CMD is a command prefix called with x, and RISING is 1 when it rises with x.
 proc ::input_stage::bisect {cmd lo hi rising {what root}} {
     set flo [{*}$cmd $lo]
     set fhi [{*}$cmd $hi]
     if {($flo > 0) == ($fhi > 0)} {
-        error "$what: no solution between [format %.3f $lo] V and [format %.3f $hi] V"
+        error "$what: no solution between [format %.4g $lo] and [format %.4g $hi]"
     }
-    for {set i 0} {$i < 40} {incr i} {
-        set mid [expr {0.5 * ($lo + $hi)}]
-        set f [{*}$cmd $mid]
-        if {($f > 0) == $rising} { set hi $mid } else { set lo $mid }
+    if {($fhi > 0) != $rising} {
+        error "$what: the function [expr {$rising ? "falls" : "rises"}] between [format %.4g $lo] and [format %.4g $hi]"
     }
-    return [expr {0.5 * ($lo + $hi)}]
+    # Take the Illinois form of regula falsi, which keeps the bracket and halves the
+    # weight of an end that stays, because it needs well under half the calls of halving.
+    set side 0
+    for {set i 0} {$i < 100 && $hi - $lo > 1e-11} {incr i} {
+        set x [expr {($lo * $fhi - $hi * $flo) / ($fhi - $flo)}]
+        if {!($x > $lo && $x < $hi)} { set x [expr {0.5 * ($lo + $hi)}] }
+        set f [{*}$cmd $x]
+        if {$f == 0.0} { return $x }
+        if {($f > 0) == ($fhi > 0)} {
+            set hi $x
+            set fhi $f
+            if {$side == 1} { set flo [expr {0.5 * $flo}] }
+            set side 1
+        } else {
+            set lo $x
+            set flo $f
+            if {$side == -1} { set fhi [expr {0.5 * $fhi}] }
+            set side -1
+        }
+    }
+    return [expr {abs($flo) < abs($fhi) ? $lo : $hi}]
 }
 
 # ---------------------------------------------------------------- operating point

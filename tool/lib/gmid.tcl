@@ -378,7 +378,8 @@ proc ::gmid::job_output {fh a} {
 #   vds vsb                 grid points
 #   n                       number of points
 #   floored                 points raised to idw_floor
-#   data                    ln(ID/W) gm/ID gmb/ID gds/ID cgg/W cgs/W cgd/W vth vdsat per point
+#   data                    ln(ID/W) gm/ID gmb/ID gds/ID cgg/W cgs/W cgd/W vth vdsat per point,
+#                           VGS fastest, then VSB, then VDS
 proc ::gmid::read_table {file} {
     variable columns
     variable format
