@@ -80,7 +80,9 @@ build or CI time, and low where the measured effect lies far inside the limits.
        (a table in another corner's folder), gmid-3.x (inverse lookups), gmid-4.x (past
        each grid edge, temperature included), gmid-7.x (the table report);
        tests/mismatch.test (sigma VT and sigma beta within 10 % of a 200-sample run).
-     - PENDING_F6
+     - closed. Every listed test passed in the clean-clone ``.ci/run`` of commit a8cecb3
+       on 2 cores, where ``make tables`` built the 300 tables (2,690 MB). Off-grid errors
+       there: 1.6 % at most for ID and 1.8 % for gm (ff, -40 C, pmos in weak inversion).
    * - F7
      - A pmos ib_out facing MIBD leaves IB at zero.
      - high
@@ -100,7 +102,9 @@ build or CI time, and low where the measured effect lies far inside the limits.
      - Two-stage search: a screen at tt, the full check on the best 20, ngspice on the
        best 5.
      - The size step's time, printed by the build, under 5 min on 2 cores.
-     - open: no search yet (the first cut takes about 21 s).
+     - open: no search yet. The first cut with its predictions at the 15 corners and
+       temperatures took 92 s in the 2-core ``.ci/run`` of commit a8cecb3, and each
+       fault's rebuild runs it again.
    * - F10
      - Rin at DC misses the n2 pole by 8 to 34 % at 1 MHz.
      - medium
@@ -176,7 +180,11 @@ build or CI time, and low where the measured effect lies far inside the limits.
        107 bench logs, 72,471 and 72,513 iterations and no note. The extracted tuning
        bench took 980 to 1,064 iterations a corner, cold and hot alike. Commit e3822bb
        on 2 cores of the same machine: ``signoff run`` 813 s (spec 492, faults 321),
-       whole run 884 s.
+       whole run 884 s. With the tables at every corner and temperature (commit a8cecb3,
+       2 cores, run beside a 6-core run on the other cores): tables 293 s, the rest of
+       the build 94 s, tests 51 s, ``signoff run`` 419 s (drc 14, lvs 3, pex 33, spec
+       155, faults 264, the faults' rebuilds each sizing again), whole run 857 s; the
+       6-core run took 521 s.
      - open: the channel and yield benches do not exist yet. The zin, tuning and copy
        benches converge by Newton at every corner and sample they run.
    * - F18

@@ -118,8 +118,18 @@ back on gmin stepping at the cold corners, 813 s and 884 s. In both runs of b53a
 operating point of the 107 bench logs converged by Newton, with no gmin, source-stepping or
 transient-op note (design review F17).
 
-input_stage measures 23,490 um2 in that run, more than the 20,000 um2 that the stretch row
-area gives both blocks together. The tool's predictions at tt are in
+With the tables over every corner and temperature (commit a8cecb3), the clean-clone `.ci/run`
+on two cores (`taskset -c 0,1`, beside a run on the other six) took 857 s: tables 293 s, the
+rest of the build 94 s, tests 51 s and `signoff run` 419 s (drc 14 s, lvs 3 s, pex 33 s, spec
+155 s, faults 264 s). Each fault's rebuild sizes the stage again, which took 92 s in this run's
+build.
+The 300 tables take 2,690 MB in build/gmid. On two cores they took 263 s in the `.ci/run` of
+commit 9df60e8 with the machine otherwise idle, and 308 s in a `make -j2 tables` of a8cecb3
+alone, whose runs designs/gmid/report.md sums. The same table deck took 1.3 to 2.5 s of
+ngspice on an idle core of this machine at different times.
+
+input_stage measures 23,490 um2 in the run of b53a979, more than the 20,000 um2 that the stretch row
+area gives both blocks together. The tool's predictions at every corner and temperature are in
 designs/input_stage/sizing.md, and tests/sizing.test and tests/copy.test compare them with
 ngspice.
 `signoff/pending` lists every row, cell, check and fault of the specification that is not built

@@ -41,6 +41,6 @@ takes beta from each sample's ID and VT shift.
 
 ## The build
 
-The tables in build/gmid when this report was written on top of commit 3e0d4a1: 300 runs,
-601 s of run time summed over the runs (ngspice and the table's check, one thread each), of which
-ngspice's analyses took 370 s, and 2690 MB on disk.
+The tables in build/gmid when this report was written on top of commit a8cecb3: 300 runs,
+602 s of run time summed over the runs (ngspice and the table's check, one thread each), of which
+ngspice's analyses took 379 s, and 2690 MB on disk.
