@@ -377,8 +377,8 @@ proc ::magic::run {dir script} {
 # A run fails on a non-zero exit, on any line Magic writes to stderr, and when the
 # script did not reach its end.
 proc ::magic::check_run {dir code msg out err} {
-    set log [expr {[file exists $out] ? [::magic::slurp $out] : ""}]
-    set errtext [expr {[file exists $err] ? [::magic::slurp $err] : ""}]
+    set log [expr {[file exists $out] ? [::abs::slurp $out] : ""}]
+    set errtext [expr {[file exists $err] ? [::abs::slurp $err] : ""}]
     set bad {}
     foreach line [split $errtext \n] {
         if {[string trim $line] ne ""} { lappend bad $line }
@@ -387,13 +387,6 @@ proc ::magic::check_run {dir code msg out err} {
         error "magic failed in $dir (exit [expr {$code ? "non-zero" : 0}]):\n[join [lrange $bad 0 20] \n]\n$msg\nsee [file join $dir magic.log]"
     }
     return $log
-}
-
-proc ::magic::slurp {f} {
-    set fh [open $f r]
-    set t [read $fh]
-    close $fh
-    return $t
 }
 
 # Draw arrays of units in bands

@@ -20,11 +20,9 @@ proc ::mismatch::base {} {
 }
 
 proc ::mismatch::slurp {f} {
-    if {[catch {open $f r} fh]} {
+    if {[catch {::abs::slurp $f} text]} {
         error "mismatch: cannot read $f"
     }
-    set text [read $fh]
-    close $fh
     return $text
 }
 

@@ -97,9 +97,7 @@ proc ::gmid::build_cost {} {
                         continue
                     }
                     incr n
-                    set fh [open $cost]
-                    set text [read $fh]
-                    close $fh
+                    set text [::abs::slurp $cost]
                     if {![regexp -line {^run_s (\S+)$} $text -> rs] || ![regexp -line {^analysis_s (\S+)$} $text -> as]
                         || ![::ngspice::is_number $rs] || ![::ngspice::is_number $as]} {
                         error "table cost file [::gmid::rel $cost] has no run_s and analysis_s numbers"
