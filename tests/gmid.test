@@ -71,14 +71,6 @@ test ngspice-1.2 {a deck that ngspice rejects fails with the folder and its erro
     ::ngspice::run_deck $dir "* a deck naming a device the kit does not have\n.lib cornerMOShv.lib mos_tt\nxm1 d g s b nokit_nmos w=1u l=1u\nvd d 0 1\n.control\nop\n.endc\n.end\n"
 } -returnCodes error -match glob -result "ngspice in *build/test/gmid/bad_deck *rror*"
 
-test ngspice-1.3 {a wrdata file with a non-number fails with the file's name and line} -body {
-    set f [file join $::gmidtest::work bad.dat]
-    set fh [open $f w]
-    puts $fh " v-sweep  v(g)\n 0.0  1.0\n 0.1  nan"
-    close $fh
-    ::ngspice::read_wrdata $f
-} -returnCodes error -match glob -result "*bad.dat line 3: 'nan' is not a number"
-
 # Write TEXT to the file NAME in the test folder and return its path
 proc ::gmidtest::logfile {name text} {
     set f [file join $::gmidtest::work $name]

@@ -839,7 +839,6 @@ proc ::input_stage::write_mismatch_md {fh sp sizes op mm} {
     puts $fh "master's predicted error above. A branch must keep |systematic| + $k sigma within $lim %.\n"
     puts $fh "| branch | device | W x m (um) | L (um) | sigma VT (mV) | sigma beta (%) | sigma I (%) | copy sigma (%) | systematic (%) | \\|systematic\\| + $k sigma (%) |"
     puts $fh "|---|---|---|---|---|---|---|---|---|---|"
-    set first 1
     dict for {b r} $mm {
         foreach {name d} [list M$b [dict get $r copy] M2 [dict get $r master]] {
             set dev [dict get $devs $name]

@@ -59,16 +59,6 @@ proc ::gmid::table_file {dev corner temp l {base {}}} {
     return [file join $base $dev [::gmid::fmt_ct $corner $temp] L[::gmid::fmt $l] table.tsv]
 }
 
-# Check that every L table exists
-proc ::gmid::available {dev corner temp} {
-    variable lengths
-    if {![dict exists $lengths $dev]} { return 0 }
-    foreach l [dict get $lengths $dev] {
-        if {![file exists [::gmid::table_file $dev $corner $temp $l]]} { return 0 }
-    }
-    return 1
-}
-
 proc ::gmid::fmt_ct {corner temp} {
     return ${corner}_[::gmid::fmt $temp]
 }

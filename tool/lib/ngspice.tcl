@@ -137,69 +137,6 @@ proc ::ngspice::count_logs {files} {
     return [dict create runs [llength $files] iterations $iters notes $notes]
 }
 
-# Read wrdata file into blocks
-# With wr_vecnames a line of names heads each block, and appendwrite adds blocks.
-proc ::ngspice::read_wrdata {file} {
-    if {![file readable $file]} {
-        error "ngspice output $file is missing"
-    }
-    set fh [open $file r]
-    set text [read $fh]
-    close $fh
-    set blocks {}
-    set names {}
-    set rows {}
-    set n 0
-    foreach line [split $text \n] {
-        incr n
-        # Take the line as a Tcl list for speed, and split it on blanks when it does not parse.
-        if {[catch {llength $line}]} {
-            set words [regexp -all -inline {\S+} $line]
-        } else {
-            set words $line
-        }
-        if {[llength $words] == 0} continue
-        if {![regexp {^[-+.0-9]} [lindex $words 0]]} {
-            # Start next block at line of names
-            if {[llength $names] > 0 || [llength $rows] > 0} {
-                lappend blocks [dict create names $names rows $rows]
-            }
-            set names $words
-            set rows {}
-            continue
-        }
-        if {[llength $names] > 0 && [llength $words] != [llength $names]} {
-            error "ngspice output $file line $n: [llength $words] columns, [llength $names] expected"
-        }
-        # Check a character class first, because `string is double` takes nan, inf and hex.
-        # The slow exact test only runs to name the bad word.
-        if {[regexp {[^-+.0-9eE \t]} $line]} {
-            set ok 0
-        } else {
-            set ok 1
-            foreach w $words {
-                if {![string is double -strict $w]} { set ok 0; break }
-            }
-        }
-        if {!$ok} {
-            foreach w $words {
-                if {![::ngspice::is_number $w]} {
-                    error "ngspice output $file line $n: '$w' is not a number"
-                }
-            }
-            error "ngspice output $file line $n: not a line of numbers"
-        }
-        lappend rows $words
-    }
-    if {[llength $names] > 0 || [llength $rows] > 0} {
-        lappend blocks [dict create names $names rows $rows]
-    }
-    if {[llength $blocks] == 0} {
-        error "ngspice output $file holds no data"
-    }
-    return $blocks
-}
-
 # Write deck header for corner, temp and vdd
 # It matches the header that signoff writes for its own runs.
 proc ::ngspice::header {corner temp vdd} {
