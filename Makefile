@@ -8,6 +8,11 @@ ifeq ($(strip $(PDK_ROOT)),)
 $(error PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2)
 endif
 
+# Run a job on every core unless the caller gives a job count
+ifeq ($(filter -j%,$(MAKEFLAGS)),)
+MAKEFLAGS += -j$(shell nproc)
+endif
+
 ABS := tclsh tool/abs
 TOOL := tool/abs $(wildcard tool/lib/*.tcl)
 BLOCK_SRC := $(TOOL) $(wildcard tool/blocks/input_stage*.tcl)

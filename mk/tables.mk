@@ -26,7 +26,7 @@ GMID_DIR := build/gmid
 
 # List every table file
 TABLE_FILES := $(foreach d,$(TABLE_DEVICES),$(foreach c,$(TABLE_CORNERS),$(foreach t,$(TABLE_TEMPS),\
-	$(foreach l,$(TABLE_LENGTHS_$(d)),$(GMID_DIR)/$(d)/$(c)_$(t)/L$(l)/table.tsv))))
+	$(foreach l,$(TABLE_LENGTHS_$(d)),$(GMID_DIR)/$(d)/$(c)_$(t)/L$(l)/table.bin))))
 
 # Build every listed table, e.g. make -j2 tables, or some with
 #   make -j2 tables TABLE_CORNERS=tt TABLE_TEMPS=27
@@ -41,5 +41,5 @@ gmid_table_args = $(word 1,$(subst /, ,$(1))) $(subst _, ,$(word 2,$(subst /, ,$
 # Make each table its own target to let make -j spread the ngspice runs over the cores.
 # Remove build/gmid after a change to the deck, because the rule has no prerequisites.
 # The lookup refuses tables of an older format.
-$(GMID_DIR)/%/table.tsv:
+$(GMID_DIR)/%/table.bin:
 	tool/abs table $(call gmid_table_args,$*)

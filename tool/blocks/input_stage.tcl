@@ -80,15 +80,27 @@ proc ::input_stage::dev_op {corner temp dev vgs vds vsb} {
 
 # Get drain current in A
 proc ::input_stage::dev_id {corner temp dev vgs vds vsb} {
-    set q [::gmid::lookup [dict get $dev model] $corner $temp [dict get $dev l] $vgs $vds $vsb]
-    return [expr {[dict get $q id] * [wtot $dev]}]
+    return [expr {[::gmid::idw [dict get $dev model] $corner $temp [dict get $dev l] $vgs $vds $vsb] * [wtot $dev]}]
 }
 
 # Find root of monotonic function
-# CMD is a command prefix called with x, and RISING is 1 when it rises with x.
-proc ::input_stage::bisect {cmd lo hi rising {what root}} {
-    set flo [{*}$cmd $lo]
-    set fhi [{*}$cmd $hi]
+# CMD is a command prefix called with x, and RISING is 1 when it rises with x. GUESS, when
+# given, starts a bracket 10 mV wide round it that widens fourfold a step toward the
+# root, because a solution near the last one then takes a few calls instead of a search
+# over the whole range.
+proc ::input_stage::bisect {cmd lo hi rising {what root} {guess {}}} {
+    if {$guess ne "" && $guess > $lo && $guess < $hi} {
+        lassign [bracket $cmd $lo $hi $rising $guess] a b fa fb
+    }
+    if {[info exists a] && ($fa > 0) != ($fb > 0)} {
+        set lo $a
+        set hi $b
+        set flo $fa
+        set fhi $fb
+    } else {
+        set flo [{*}$cmd $lo]
+        set fhi [{*}$cmd $hi]
+    }
     if {($flo > 0) == ($fhi > 0)} {
         error "$what: no solution between [format %.4g $lo] and [format %.4g $hi]"
     }
@@ -118,43 +130,72 @@ proc ::input_stage::bisect {cmd lo hi rising {what root}} {
     return [expr {abs($flo) < abs($fhi) ? $lo : $hi}]
 }
 
+# Widen a bracket round GUESS toward the root, within LO and HI. Returns {a b f(a) f(b)},
+# whose signs differ unless the whole range holds no root.
+proc ::input_stage::bracket {cmd lo hi rising guess} {
+    set d 0.005
+    set a [expr {max($lo, $guess - $d)}]
+    set b [expr {min($hi, $guess + $d)}]
+    set fa [{*}$cmd $a]
+    set fb [{*}$cmd $b]
+    while {($fa > 0) == ($fb > 0) && ($a > $lo || $b < $hi)} {
+        set d [expr {4.0 * $d}]
+        if {($fa > 0) == $rising} {
+            # Move down: the function is past zero at a already
+            if {$a <= $lo} break
+            set b $a
+            set fb $fa
+            set a [expr {max($lo, $a - $d)}]
+            set fa [{*}$cmd $a]
+        } else {
+            if {$b >= $hi} break
+            set a $b
+            set fa $fb
+            set b [expr {min($hi, $b + $d)}]
+            set fb [{*}$cmd $b]
+        }
+    }
+    return [list $a $b $fa $fb]
+}
+
 # ---------------------------------------------------------------- operating point
 
 # Solve operating point
 # ibs is the current that bias_ref sinks from ib. A node with no solution inside the
 # tables' grid is an error. The cascode bias comes first, because vcas sets the drain
 # n2m of M2 under its cascode MC2, and that moves the gate voltage vn2 of the mirror.
-proc ::input_stage::solve_op {sizes corner temp vdd ibs vdac} {
+# START, an op of a nearby VDAC, gives the first guesses of the node voltages.
+proc ::input_stage::solve_op {sizes corner temp vdd ibs vdac {start {}}} {
     set devs [dict get $sizes devices]
     foreach name {MIBD MIB MPC M1 M2 MC2 M3 M4 MCD} { set $name [dict get $devs $name] }
+    set g [dict merge [dict create vib {} vcas 1.2 vin [expr {$vdd - 1.0}] vx [expr {$vdac - 1.0}] \
+                           vn2 0.8 vn2m 0.4 vhgm {} vlgm {} vtrigm {}] $start]
 
     # Solve bias diode
-    set vsgb [bisect [list ::input_stage::_f_diode $corner $temp $MIBD $ibs] 0.1 [expr {$vdd - 0.01}] 1 "vsg(MIBD)"]
+    set vsgb [bisect [list ::input_stage::_f_diode $corner $temp $MIBD $ibs] 0.1 [expr {$vdd - 0.01}] 1 "vsg(MIBD)" \
+                  [dict get $g vib]]
 
     # Solve cascode bias
     # MPC's VSD is vdd - vcas, so the branch current and vcas are iterated together.
-    set vcas 1.2
+    set vcas [dict get $g vcas]
     for {set it 0} {$it < 30} {incr it} {
         set icb [dev_id $corner $temp $MPC $vsgb [expr {$vdd - $vcas}] 0]
-        set vnew [bisect [list ::input_stage::_f_diode $corner $temp $MCD $icb] 0.1 [expr {$vdd - 0.01}] 1 "vgs(MCD)"]
+        set vnew [bisect [list ::input_stage::_f_diode $corner $temp $MCD $icb] 0.1 [expr {$vdd - 0.01}] 1 "vgs(MCD)" $vcas]
         set dv [expr {abs($vnew - $vcas)}]
         set vcas $vnew
         if {$dv < 1e-7} break
     }
 
     # Iterate Vin and Vx
-    set vin [expr {$vdd - 1.0}]
-    set vx [expr {$vdac - 1.0}]
-    set vn2 0.8
-    set vn2m 0.4
+    foreach v {vin vx vn2 vn2m} { set $v [dict get $g $v] }
     for {set it 0} {$it < 30} {incr it} {
         set vsd_ib [expr {$vdd - $vin}]
         set iib [dev_id $corner $temp $MIB $vsgb $vsd_ib 0]
         lassign [master $corner $temp $M2 $MC2 $iib $vcas $vn2 $vn2m] vn2 vn2m
         set vx_new [bisect [list ::input_stage::_f_follower $corner $temp $M3 $M4 $vn2 $vdd $vdac] \
-                        0.1 [expr {min($vdac, $vdd) - 0.01}] 0 "vx"]
+                        0.1 [expr {min($vdac, $vdd) - 0.01}] 0 "vx" $vx]
         set vin_new [bisect [list ::input_stage::_f_m1 $corner $temp $M1 $iib $vx_new $vn2] \
-                         [expr {max($vx_new, $vn2 + 0.1)}] [expr {$vdd - 0.1}] 1 "vin"]
+                         [expr {max($vx_new, $vn2 + 0.1)}] [expr {$vdd - 0.1}] 1 "vin" $vin]
         set dv [expr {abs($vin_new - $vin) + abs($vx_new - $vx)}]
         set vin $vin_new
         set vx $vx_new
@@ -181,7 +222,7 @@ proc ::input_stage::solve_op {sizes corner temp vdd ibs vdac} {
         set mb [dict get $devs M$b]
         set mc [dict get $devs MC$b]
         set vm [bisect [list ::input_stage::_f_copy $corner $temp $mb $mc $vn2 $vcas [expr {$vdd / 2.0}]] \
-                    0.1 [expr {$vcas - 0.1}] 0 "v(${b}m)"]
+                    0.1 [expr {$vcas - 0.1}] 0 "v(${b}m)" [dict get $g v[string tolower $b]m]]
         dict set op dev M$b [dev_op $corner $temp $mb $vn2 $vm 0]
         dict set op dev MC$b [dev_op $corner $temp $mc [expr {$vcas - $vm}] [expr {$vdd / 2.0 - $vm}] $vm]
         dict set op v[string tolower $b]m $vm
@@ -201,9 +242,9 @@ proc ::input_stage::solve_op {sizes corner temp vdd ibs vdac} {
 proc ::input_stage::master {corner temp m2 mc2 i vcas vn2 vn2m} {
     for {set it 0} {$it < 30} {incr it} {
         set vm [bisect [list ::input_stage::_f_cascode $corner $temp $mc2 $i $vcas $vn2] \
-                    0.1 [expr {min($vcas, $vn2) - 0.1}] 0 "v(n2m)"]
+                    0.1 [expr {min($vcas, $vn2) - 0.1}] 0 "v(n2m)" $vn2m]
         set vg [bisect [list ::input_stage::_f_master $corner $temp $m2 $i $vm] \
-                    0.1 [expr {$vcas + 1.0}] 1 "vgs(M2)"]
+                    0.1 [expr {$vcas + 1.0}] 1 "vgs(M2)" $vn2]
         set dv [expr {abs($vm - $vn2m) + abs($vg - $vn2)}]
         set vn2 $vg
         set vn2m $vm
@@ -612,12 +653,15 @@ proc ::input_stage::sweep {sizes sp corner temp vdd ibs} {
     set f [dict get $sp f_zin_hz]
     set rows {}
     set nstep [expr {int(round($vdd / $step))}]
+    set start {}
     for {set i 0} {$i <= $nstep} {incr i} {
         set vdac [expr {$i * $step}]
         set row [dict create vdac $vdac ok 0 why "" vin {} lf {} zin_mag {} zin_re {}]
-        if {[catch {solve_op $sizes $corner $temp $vdd $ibs $vdac} op]} {
+        if {[catch {solve_op $sizes $corner $temp $vdd $ibs $vdac $start} op]} {
             dict set row why $op
+            set start {}
         } else {
+            set start [dict filter $op key vib vcas vin vx vn2 vn2m vhgm vlgm vtrigm]
             set fig [figures $op $f]
             dict set row vin [dict get $op vin]
             dict set row lf [dict get $fig lf]

@@ -12,34 +12,37 @@ namespace eval ::gmid {
     }
     # Set |VGS| as start, stop and step, |VDS| and |VSB| as points, in V. Extend VDS to
     # 3.6 V and VSB to 3.0 V because the follower M4 reaches VSB 2.2 V and VDS 3.1 V at
-    # VDD 3.3 V, and more at 3.6 V. Step VDS by 0.1 V up to 0.5 V because the mirror's
-    # drains sit at 0.4 V under their cascodes, where gds falls steeply with VDS: between
-    # points at 0.2 and 0.5 V the lookup put gds of M2 at twice ngspice's.
+    # VDD 3.3 V, and more at 3.6 V. Step VDS by 0.1 V up to 0.6 V because the mirror's
+    # drains sit at 0.4 V under their cascodes, where gds falls steeply with VDS. Above
+    # 1 V take steps of 0.3 to 0.4 V, because gds/ID of a long device turns up again near
+    # 2.5 V, and a monotone cubic over 0.6 V steps missed it by up to 16 %.
     variable vgs_grid {0 3.6 0.025}
-    variable vds_grid {0.1 0.2 0.3 0.4 0.5 0.75 1.0 1.65 2.4 3.0 3.6}
+    variable vds_grid {0.1 0.2 0.3 0.4 0.5 0.6 0.75 1.0 1.3 1.65 2.0 2.4 2.7 3.0 3.3 3.6}
     # Step |VSB| by 0.1 V because VT bends with VSB. Interpolated linearly, a 0.5 V step put
     # ln(ID/W) 16 % (nmos) and 31 % (pmos) off mid-step in weak inversion.
     variable vsb_grid {0 3.0 0.1}
     # Simulate one finger of W 10 um
     variable w_um 10
-    variable columns {vgs vds vsb id gm gmb gds cgg cgs cgd vth vdsat}
-    # Bump the format when the deck, the grid or the columns change, so that old tables
-    # are refused.
-    variable format 3
+    # Bump the format when the deck, the grid or the stored quantities change, so that
+    # old tables are refused.
+    variable format 4
     # Raise an ID/W below this to it before the log and the ratios to ID, because ID can
     # round to 0 or below. The models give about 1e-24 A/um at VGS 0, VSB 3 V.
     variable idw_floor 1e-30
-    # Quantities per point
-    variable nq 9
+    # Quantities per point of a binary table
+    variable nq 11
     # Table folder, empty for build/gmid
     variable dir {}
-    # Caches: D(file) flat data, G(file) grid, P(file) gm/ID peak index per VGS column,
-    # F(dev,corner,temp,L index) file, LN(dev) ln L grid
+    # Caches: D(file) points as bytes, G(file) grid, P(file) gm/ID peak index per VGS
+    # column, F(dev,corner,temp,L index) file, LN(dev) ln L grid, LC(dev,corner,temp,L)
+    # the tables and weights of an L, TC(dev,corner,temp,L) the last terms at that L
     variable D
     variable G
     variable P
     variable F
     variable LN
+    variable LC
+    variable TC
 }
 
 # Return ::gmid::dir or build/gmid
@@ -56,7 +59,7 @@ proc ::gmid::fmt {v} {
 
 proc ::gmid::table_file {dev corner temp l {base {}}} {
     if {$base eq ""} { set base [::gmid::base] }
-    return [file join $base $dev [::gmid::fmt_ct $corner $temp] L[::gmid::fmt $l] table.tsv]
+    return [file join $base $dev [::gmid::fmt_ct $corner $temp] L[::gmid::fmt $l] table.bin]
 }
 
 proc ::gmid::fmt_ct {corner temp} {
@@ -112,16 +115,17 @@ proc ::gmid::check_temp {temp} {
 # ---------------------------------------------------------------------------------------
 # Build one table
 
-# Write one table's deck. ngspice appends the rows to PART, which holds the header. Sweep
-# VGS inside VSB with one nested dc per VDS point, because dc's outer sweep needs evenly
-# spaced points and the VDS points are not; set VDS with `alter` between the sweeps. The
+# Write one table's deck. Sweep VGS inside VSB with one nested dc per VDS point, because
+# dc's outer sweep needs evenly spaced points and the VDS points are not, and set VDS with
+# `alter` between the sweeps. Keep every sweep's plot, because the VDS slopes need the
+# neighbours, then write the points of each plot to rows.raw and its grid to grid.raw. The
 # pmos is driven with negative VGS and VDS and positive VB, the source at 0 V.
-proc ::gmid::deck {dev corner temp l vgs_g vds_l vsb_g cmd part} {
+proc ::gmid::deck {dev corner temp l vgs_g vds_l vsb_g cmd} {
     variable w_um
     set sg [expr {$dev eq "sg13_hv_pmos" ? -1 : 1}]
     set inst "@n.xm1.n$dev"
     set saves [list v(g) v(d) v(b)]
-    foreach p {ids gm gmb gds cgg cgs cgd cgsol cgdol lp_cgbov vth vdss} {
+    foreach p {ids gm gmb gds cgg cgs cgd cgsol cgdol vth vdss} {
         lappend saves "${inst}\[$p\]"
     }
     lassign $vgs_g v0 v1 dv
@@ -136,8 +140,9 @@ proc ::gmid::deck {dev corner temp l vgs_g vds_l vsb_g cmd part} {
     append t "xm1 d g s b $dev w=${w_um}u l=[$f $l]u ng=1 m=1\n"
     append t ".control\n"
     append t "set num_threads=1\n"
-    # Write 7 digits after the point, rows only, appended to the header
-    append t "set wr_singlescale\nset numdgt=7\nset appendwrite\n"
+    append t "set filetype=binary\nset appendwrite\n"
+    append t "* Take cgbov from one op, because it does not move with bias\n"
+    append t "op\nlet cgbov = ${inst}\[lp_cgbov\]\n"
     foreach vds $vds_l {
         append t "* |VDS| = $vds V: |VGS| [$f $v0] .. [$f $v1] V inside |VSB| [$f $b0] .. [$f $b1] V\n"
         append t "alter vd dc = [$f [expr {$sg * $vds}]]\n"
@@ -145,35 +150,36 @@ proc ::gmid::deck {dev corner temp l vgs_g vds_l vsb_g cmd part} {
         append t "save [join $saves]\n"
         append t "dc vg [$f [expr {$sg * $v0}]] [$f [expr {$sg * $v1}]] [$f [expr {$sg * $dv}]]"
         append t " vb [$f [expr {-$sg * $b0}]] [$f [expr {-$sg * $b1}]] [$f [expr {-$sg * $db}]]\n"
-        # Write magnitudes with abs, which also makes -0 a 0. PSP reports the pmos in
+        # Take magnitudes with abs, which also makes -0 a 0. PSP reports the pmos in
         # magnitudes already.
-        # Add the overlaps cgsol, cgdol and cgbov to the intrinsic gate capacitances,
-        # because a circuit sees the totals.
-        append t "let vgs = abs(v(g))\nlet vds = abs(v(d))\nlet vsb = abs(v(b))\n"
-        foreach {name terms} {id ids gm gm gmb gmb gds gds cgg {cgg cgsol cgdol lp_cgbov}
-            cgs {cgs cgsol} cgd {cgd cgdol} vth vth vdsat vdss} {
-            append t "let $name = [join [lmap p $terms {string cat $inst \[ $p \]}] { + }]\n"
-        }
-        append t "setscale vgs\n"
-        append t "wrdata $part vds vsb id gm gmb gds cgg cgs cgd vth vdsat\n"
-        append t "destroy all\n"
+        append t [::gmid::point_lines $inst $w_um]
+    }
+    append t "* VDS slopes\n"
+    for {set k 0} {$k < [llength $vds_l]} {incr k} {
+        append t [::gmid::slope_lines $k $vds_l]
+    }
+    append t "* Rows, one plot after the other\n"
+    for {set k 0} {$k < [llength $vds_l]} {incr k} {
+        append t "setplot dc[expr {$k + 1}]\n"
+        append t "setscale vgs\nwrite grid.raw vgs vds vsb\n"
+        append t "setscale lnidw\nwrite rows.raw $::gmid::quantities\n"
     }
     append t "rusage time\n"
     append t ".endc\n.end\n"
     return $t
 }
 
-# Build DIR/DEV/CORNER_TEMP/L<L>/table.tsv and return its path. The options are -dir,
-# -vgs and -vsb {start stop step}, -vds LIST and -cmd, the command named in the header.
+# Build DIR/DEV/CORNER_TEMP/L<L>/table.bin and return its path. The options are -dir,
+# -vgs and -vsb {start stop step}, -vds LIST, -cmd, the command named in the header, and
+# -keep 1 to keep ngspice's rows in rows.raw and grid.raw.
 proc ::gmid::build_table {dev corner temp l args} {
     variable vgs_grid
     variable vds_grid
     variable vsb_grid
     variable w_um
-    variable columns
-    variable format
+    variable quantities
     set o [dict create -dir [::gmid::base] -vgs $vgs_grid -vds $vds_grid -vsb $vsb_grid \
-               -cmd "tool/abs table $dev $corner [::gmid::fmt $temp] [::gmid::fmt $l]"]
+               -cmd "tool/abs table $dev $corner [::gmid::fmt $temp] [::gmid::fmt $l]" -keep 0]
     foreach {k v} $args {
         if {![dict exists $o $k]} { error "build_table: unknown option $k" }
         dict set o $k $v
@@ -185,46 +191,39 @@ proc ::gmid::build_table {dev corner temp l args} {
             error "build_table: $k '$g' is not start stop step"
         }
     }
-    set vgs_l [::gmid::vgs_points [dict get $o -vgs]]
-    set vds_l [dict get $o -vds]
-    set vsb_l [lmap v [::gmid::vgs_points [dict get $o -vsb]] {::gmid::fmt $v}]
+    set vgs [dict get $o -vgs]
+    set vds [dict get $o -vds]
+    set vsb [lmap v [::gmid::vgs_points [dict get $o -vsb]] {::gmid::fmt $v}]
+    set nvg [llength [::gmid::vgs_points $vgs]]
+    set np [expr {$nvg * [llength $vsb]}]
+    set g [dict create device $dev corner $corner temp [::gmid::fmt $temp] l [::gmid::fmt $l] w $w_um \
+               vgs $vgs vds $vds vsb $vsb nvg $nvg nvd [llength $vds] nvs [llength $vsb] \
+               n [expr {$np * [llength $vds]}]]
     set out [::gmid::table_file $dev $corner $temp $l [dict get $o -dir]]
     set rundir [file dirname $out]
     file mkdir $rundir
-    set part table.part
-    file delete -force $out [file join $rundir $part]
-    set h {}
-    lappend h "# Generated by `[dict get $o -cmd]` from one ngspice run (deck.spice beside this file); do not edit."
-    lappend h "# format $format"
-    lappend h "# device $dev"
-    lappend h "# corner $corner"
-    lappend h "# temp_c [::gmid::fmt $temp]"
-    lappend h "# l_um [::gmid::fmt $l]"
-    lappend h "# w_um $w_um"
-    lappend h "# nf 1"
-    lappend h "# vgs_v [dict get $o -vgs]"
-    lappend h "# vds_v $vds_l"
-    lappend h "# vsb_v $vsb_l"
-    lappend h "# rows [expr {[llength $vgs_l] * [llength $vds_l] * [llength $vsb_l]}]"
-    lappend h "# order: vgs fastest, then vsb, then vds; magnitudes for the pmos"
-    lappend h "# units: V, A, S, F for the whole device; id is the channel current (PSP ids)"
-    lappend h "# cgg cgs cgd: PSP's intrinsic values plus the overlaps cgsol, cgdol (and cgbov in cgg)"
-    lappend h "# vth, vdsat: PSP's vth and vdss"
-    lappend h [join $columns " "]
-    set fh [open [file join $rundir $part] w]
-    puts $fh [join $h \n]
-    close $fh
-    set deck [::gmid::deck $dev $corner $temp $l [dict get $o -vgs] $vds_l [dict get $o -vsb] [dict get $o -cmd] $part]
+    set raws [list [file join $rundir grid.raw] [file join $rundir rows.raw]]
+    file delete -force $out $out.tmp {*}$raws
+    set deck [::gmid::deck $dev $corner $temp $l $vgs $vds [dict get $o -vsb] [dict get $o -cmd]]
     set t0 [clock milliseconds]
     set log [::ngspice::run_deck $rundir $deck]
-    # Check the table with the lookup's reader before it takes its name, so that a failed
-    # run leaves no table.
-    set tmp [file join $rundir $part]
-    if {[catch {::gmid::read_table $tmp} msg]} {
-        file delete -force $tmp
+
+    # Write the binary table and check it against ngspice's rows before it takes its
+    # name, so that a failed run leaves no table. Then drop the rows.
+    if {[catch {
+        set grid [::gmid::read_raw [lindex $raws 0] [llength $vds] {vgs vds vsb} $np]
+        ::gmid::check_grid_rows [lindex $raws 0] $grid $vgs $vds $vsb
+        set p [::gmid::read_raw [lindex $raws 1] [llength $vds] $quantities $np]
+        ::gmid::write_bin $out.tmp [dict get $o -cmd] $g $p
+        ::gmid::check_bin $out.tmp $p
+    } msg]} {
+        file delete -force $out.tmp {*}$raws
         error "ngspice output of [::gmid::rel $rundir]: $msg"
     }
-    file rename -force $tmp $out
+    file rename -force $out.tmp $out
+    if {![dict get $o -keep]} {
+        file delete {*}$raws
+    }
 
     # Write the run's cost beside the table
     if {![regexp {Total analysis time \(seconds\) = (\S+)} $log -> analysis]
@@ -360,161 +359,6 @@ proc ::gmid::job_output {fh a} {
 }
 
 # ---------------------------------------------------------------------------------------
-# Read a table
-
-# Read and check FILE. The dict returned holds these keys:
-#   device corner temp l w  from the header
-#   vgs                     start stop step
-#   vds vsb                 grid points
-#   n                       number of points
-#   floored                 points raised to idw_floor
-#   data                    ln(ID/W) gm/ID gmb/ID gds/ID cgg/W cgs/W cgd/W vth vdsat per point,
-#                           VGS fastest, then VSB, then VDS
-proc ::gmid::read_table {file} {
-    variable columns
-    variable format
-    variable idw_floor
-    if {![file exists $file]} {
-        error "gm/ID table $file is missing (tool/abs tables builds it)"
-    }
-    set fh [open $file r]
-    set text [read $fh]
-    close $fh
-    set lines [split $text \n]
-    set hdr [dict create]
-    set n 0
-    set colline -1
-    foreach line $lines {
-        incr n
-        if {[string match "#*" $line]} {
-            set words [regexp -all -inline {\S+} [string range $line 1 end]]
-            dict set hdr [lindex $words 0] [lrange $words 1 end]
-            continue
-        }
-        set colline $n
-        break
-    }
-    if {![string match "# Generated by*" [lindex $lines 0]]} {
-        error "gm/ID table $file: the first line does not say how it was generated"
-    }
-    foreach key {format device corner temp_c l_um w_um vgs_v vds_v vsb_v rows} {
-        if {![dict exists $hdr $key]} {
-            error "gm/ID table $file: header has no '$key'"
-        }
-    }
-    if {[dict get $hdr format] ne $format} {
-        error "gm/ID table $file is of format [dict get $hdr format], this tool reads $format: delete it and rerun tool/abs tables"
-    }
-    foreach key {temp_c l_um w_um} {
-        set v [dict get $hdr $key]
-        if {[llength $v] != 1 || ![::ngspice::is_number $v]} {
-            error "gm/ID table $file: header '$key' is not a number: '$v'"
-        }
-    }
-    foreach key {vgs_v vds_v vsb_v rows} {
-        foreach v [dict get $hdr $key] {
-            if {![::ngspice::is_number $v]} {
-                error "gm/ID table $file: header '$key' holds '$v', not a number"
-            }
-        }
-    }
-    set vgs_g [dict get $hdr vgs_v]
-    if {[llength $vgs_g] != 3 || [lindex $vgs_g 2] <= 0} {
-        error "gm/ID table $file: header 'vgs_v' is not start stop step"
-    }
-    set vgs_l [::gmid::vgs_points $vgs_g]
-    set vds_l [dict get $hdr vds_v]
-    set vsb_l [dict get $hdr vsb_v]
-    foreach {name ax} [list VDS $vds_l VSB $vsb_l] {
-        if {[llength $ax] < 2} {
-            error "gm/ID table $file: the $name grid has fewer than 2 points"
-        }
-        for {set i 1} {$i < [llength $ax]} {incr i} {
-            if {[lindex $ax $i] <= [lindex $ax $i-1]} {
-                error "gm/ID table $file: the $name grid does not rise"
-            }
-        }
-    }
-    set nvgs [llength $vgs_l]
-    set nvds [llength $vds_l]
-    set nvsb [llength $vsb_l]
-    set npts [expr {$nvgs * $nvds * $nvsb}]
-    if {[dict get $hdr rows] != $npts} {
-        error "gm/ID table $file: header says [dict get $hdr rows] rows, the grid has $npts"
-    }
-    if {$colline < 0 || [regexp -all -inline {\S+} [lindex $lines $colline-1]] ne $columns} {
-        error "gm/ID table $file: the column line is not '$columns'"
-    }
-    set w [dict get $hdr w_um]
-    set data {}
-    set floored 0
-    set i 0
-    set ln $colline
-    set body [lrange $lines $colline end]
-    # Check words one by one only when the file holds a letter other than e, as nan, inf
-    # or hex have, or when expr fails, because that check is slow. The header's letters
-    # set it too, so it is tested past the column line.
-    set off 0
-    foreach line [lrange $lines 0 $colline-1] { incr off [expr {[string length $line] + 1}] }
-    set badchar [regexp -start $off {[a-df-zA-DF-Z]} $text]
-    set nvgsb [expr {$nvgs * $nvsb}]
-    set idfloor [expr {$idw_floor * $w}]
-    set lnw [expr {log($w)}]
-    # Catch the errors of llength and expr around the whole loop, and name the line after,
-    # because a catch on each line slows the read.
-    set bad [catch {
-        foreach line $body {
-            incr ln
-            if {$line eq ""} continue
-            # Take the line as a list of words, which is fast. A brace or quote that stops
-            # that is caught below.
-            set nf [llength $line]
-            if {$nf != 12} {
-                error "gm/ID table $file line $ln: $nf columns, 12 expected" {} GMID
-            }
-            if {$i >= $npts} {
-                error "gm/ID table $file line $ln: more rows than the grid's $npts" {} GMID
-            }
-            if {$badchar} { ::gmid::check_words $file $ln $line }
-            lassign $line vgs vds vsb id gm gmb gds cgg cgs cgd vth vdsat
-            if {abs($vgs - [lindex $vgs_l [expr {$i % $nvgs}]]) > 1e-6
-                || abs($vsb - [lindex $vsb_l [expr {($i / $nvgs) % $nvsb}]]) > 1e-6
-                || abs($vds - [lindex $vds_l [expr {$i / $nvgsb}]]) > 1e-6} {
-                error "gm/ID table $file line $ln: point ($vgs, $vds, $vsb) V is off the grid's order" {} GMID
-            }
-            if {$id < $idfloor} {
-                set id $idfloor
-                incr floored
-            }
-            lappend data [expr {log($id) - $lnw}] [expr {$gm / $id}] [expr {$gmb / $id}] \
-                [expr {$gds / $id}] [expr {$cgg / $w}] [expr {$cgs / $w}] [expr {$cgd / $w}] \
-                [expr {double($vth)}] [expr {double($vdsat)}]
-            incr i
-        }
-    } msg opts]
-    if {$bad} {
-        if {[dict get $opts -errorcode] eq "GMID"} { error $msg }
-        ::gmid::check_words $file $ln [regexp -all -inline {\S+} $line]
-        error "gm/ID table $file line $ln: not a line of 12 numbers"
-    }
-    if {$i != $npts} {
-        error "gm/ID table $file is short: $i rows of $npts"
-    }
-    return [dict create device [dict get $hdr device] corner [dict get $hdr corner] \
-                temp [dict get $hdr temp_c] l [dict get $hdr l_um] w $w \
-                vgs $vgs_g vds $vds_l vsb $vsb_l n $npts floored $floored data $data]
-}
-
-# Name the first non-number word
-proc ::gmid::check_words {file ln f} {
-    foreach v $f {
-        if {![::ngspice::is_number $v]} {
-            error "gm/ID table $file line $ln: '$v' is not a number"
-        }
-    }
-}
-
-# ---------------------------------------------------------------------------------------
 # Look up
 
 # Load the table at L index IL once, return its file as cache key
@@ -524,8 +368,9 @@ proc ::gmid::load {dev corner temp il} {
     variable P
     variable F
     variable lengths
-    variable nq
-    variable idw_floor
+    variable vgs_grid
+    variable vds_grid
+    variable vsb_grid
     if {[info exists F($dev,$corner,$temp,$il)]} { return $F($dev,$corner,$temp,$il) }
     if {$corner ni $::gmid::corners} {
         error "corner '$corner' is not one of cornerMOShv's: $::gmid::corners"
@@ -546,53 +391,24 @@ proc ::gmid::load {dev corner temp il} {
         }
         error "temperature $t C: no gm/ID tables of $dev at corner $corner ([::gmid::rel $ct] is missing; $fix)"
     }
-    set t [::gmid::read_table $file]
+    set t [::gmid::read_bin $file]
     foreach {key want} [list device $dev corner $corner temp [::gmid::fmt $temp] l [::gmid::fmt $l]] {
         if {[::gmid::fmt_any [dict get $t $key]] ne $want} {
             error "gm/ID table $file is for $key [dict get $t $key], not $want"
         }
     }
+    # Require the tool's grid, because ln L is blended point by point between tables
+    set want [list $vgs_grid $vds_grid [lmap v [::gmid::vgs_points $vsb_grid] {::gmid::fmt $v}]]
+    set have [list [dict get $t vgs] [dict get $t vds] [dict get $t vsb]]
+    foreach name {VGS VDS VSB} w $want h $have {
+        if {[lmap v $w {::gmid::fmt $v}] ne [lmap v $h {::gmid::fmt $v}]} {
+            error "gm/ID table $file has the $name grid '$h', this tool builds '$w': delete it and rerun make tables"
+        }
+    }
     lassign [dict get $t vgs] v0 v1 dv
-    set nvgs [llength [::gmid::vgs_points [dict get $t vgs]]]
-    set nvds [llength [dict get $t vds]]
-    set nvsb [llength [dict get $t vsb]]
-    set g [list $v0 $dv $nvgs [dict get $t vds] [dict get $t vsb] $nvsb]
-    # Require one grid for every L of a corner and temperature, because ln L is
-    # interpolated point by point.
-    foreach other [array names G] {
-        if {[file dirname [file dirname $other]] eq $ct && $G($other) ne $g} {
-            error "gm/ID table $file has another VGS, VDS or VSB grid than $other"
-        }
-    }
-    set data [dict get $t data]
-    # Index the gm/ID peak of each VGS column, where for_gmid starts its search. Require ID
-    # to rise with VGS, so that vgs_for_idw has one answer.
-    set lnfloor [expr {log($idw_floor)}]
-    set peaks {}
-    set ncol [expr {$nvds * $nvsb}]
-    for {set c 0} {$c < $ncol} {incr c} {
-        set b0 [expr {$c * $nvgs * $nq}]
-        set kp 0
-        set best -1e300
-        set prev -1e300
-        for {set k 0} {$k < $nvgs} {incr k} {
-            set lnid [lindex $data [expr {$b0 + $k * $nq}]]
-            set gmid [lindex $data [expr {$b0 + $k * $nq + 1}]]
-            if {$lnid <= $prev && $lnid > $lnfloor} {
-                error "gm/ID table $file: ID does not rise with VGS at VGS [expr {$v0 + $k * $dv}] V, VDS [lindex [dict get $t vds] [expr {$c / $nvsb}]] V, VSB [lindex [dict get $t vsb] [expr {$c % $nvsb}]] V"
-            }
-            set prev $lnid
-            # Skip floored points
-            if {$gmid > $best && $lnid > $lnfloor} {
-                set best $gmid
-                set kp $k
-            }
-        }
-        lappend peaks $kp
-    }
-    set D($file) $data
-    set G($file) $g
-    set P($file) $peaks
+    set D($file) [dict get $t bytes]
+    set G($file) [list $v0 $dv [dict get $t nvg] [dict get $t vds] [dict get $t vsb] [dict get $t nvs]]
+    set P($file) [dict get $t peaks]
     set F($dev,$corner,$temp,$il) $file
     return $file
 }
@@ -618,16 +434,67 @@ proc ::gmid::locate {ax x name unit} {
     return [list $i $f]
 }
 
-# Weigh the VGS columns around (L, VDS, VSB) and return {vg0 dvg nvg TERMS}. TERMS holds
-# file, w, base, wv and ws per column, base being its flat index at VGS index 0. w is the
-# weight linear in ln L, VDS and VSB. wv and ws are linear in ln L and VDS and weigh the
-# value and the VSB slope of ln(ID/W) in a cubic Hermite in VSB.
-proc ::gmid::terms {dev corner temp l vds vsb} {
+# Return the L index and weight of each table that the blend at X = ln L takes, a cubic
+# Hermite in ln L whose slopes are the three-point (Bessel) ones, and the three-point
+# end form at the first and last L. Both are linear in the values, so the blend is a
+# weighted sum of up to four tables. Linear in ln L, short and long devices erred 2 to
+# 8 % between the L points, where ID and gds/ID bend with L.
+proc ::gmid::l_weights {ax x} {
+    set n [llength $ax]
+    set i [expr {min(max([lsearch -sorted -real -bisect $ax $x], 0), $n - 2)}]
+    set h [expr {[lindex $ax $i+1] - [lindex $ax $i]}]
+    set t [expr {($x - [lindex $ax $i]) / $h}]
+    if {$t < 0.0} { set t 0.0 } elseif {$t > 1.0} { set t 1.0 }
+    set t2 [expr {$t * $t}]
+    set t3 [expr {$t2 * $t}]
+    set w($i) [expr {2.0 * $t3 - 3.0 * $t2 + 1.0}]
+    set w([expr {$i + 1}]) [expr {3.0 * $t2 - 2.0 * $t3}]
+    foreach j [list $i [expr {$i + 1}]] c [list [expr {$h * ($t3 - 2.0 * $t2 + $t)}] [expr {$h * ($t3 - $t2)}]] {
+        if {$c == 0.0} continue
+        foreach {k v} [::gmid::slope_weights $ax $j] {
+            if {![info exists w($k)]} { set w($k) 0.0 }
+            set w($k) [expr {$w($k) + $c * $v}]
+        }
+    }
+    set out {}
+    foreach k [lsort -integer [array names w]] {
+        if {$w($k) != 0.0} { lappend out $k $w($k) }
+    }
+    return $out
+}
+
+# Return the weights {index weight ...} of the values in the slope at point J of AX
+proc ::gmid::slope_weights {ax j} {
+    set n [llength $ax]
+    if {$j > 0 && $j < $n - 1} {
+        set ha [expr {[lindex $ax $j] - [lindex $ax $j-1]}]
+        set hb [expr {[lindex $ax $j+1] - [lindex $ax $j]}]
+        set s [expr {$ha + $hb}]
+        return [list [expr {$j - 1}] [expr {-$hb / $ha / $s}] $j [expr {($hb / $ha - $ha / $hb) / $s}] \
+                    [expr {$j + 1}] [expr {$ha / $hb / $s}]]
+    }
+    # Take the parabola through the end point and its two neighbours
+    if {$j == 0} {
+        lassign {0 1 2 1.0} a b c sign
+    } else {
+        lassign [list [expr {$n - 1}] [expr {$n - 2}] [expr {$n - 3}] -1.0] a b c sign
+    }
+    set h0 [expr {abs([lindex $ax $b] - [lindex $ax $a])}]
+    set h1 [expr {abs([lindex $ax $c] - [lindex $ax $b])}]
+    set s [expr {$h0 + $h1}]
+    return [list $a [expr {-$sign * (2.0 * $h0 + $h1) / $h0 / $s}] \
+                $b [expr {$sign * ((2.0 * $h0 + $h1) / $h0 + $h0 / $h1) / $s}] \
+                $c [expr {-$sign * $h0 / $h1 / $s}]]
+}
+
+# Find the tables and weights of L (um) for DEV at a corner and temperature, and their
+# grid. Returns {files vg0 dvg nvg vds vsb nvsb}, files holding each table's file and
+# weight, and keeps the answer for the next call.
+proc ::gmid::place_l {dev corner temp l} {
     variable lengths
     variable LN
-    variable F
+    variable LC
     variable G
-    variable nq
     if {![info exists LN($dev)]} {
         if {![dict exists $lengths $dev]} {
             error "device '$dev' has no tables (devices: [dict keys $lengths])"
@@ -643,74 +510,114 @@ proc ::gmid::terms {dev corner temp l vds vsb} {
         set ls [dict get $lengths $dev]
         error "L $l um is outside the table grid [lindex $ls 0] .. [lindex $ls end] um of $dev"
     }
-    # Find cells inline, because a call of ::gmid::locate costs as much as the search.
-    set il 0
-    set nl [expr {[llength $ax] - 2}]
-    while {$il < $nl && $x >= [lindex $ax $il+1]} { incr il }
-    set fl [expr {($x - [lindex $ax $il]) / ([lindex $ax $il+1] - [lindex $ax $il])}]
-    if {$fl < 0.0} { set fl 0.0 } elseif {$fl > 1.0} { set fl 1.0 }
-    if {[info exists F($dev,$corner,$temp,$il)]} {
-        set fa $F($dev,$corner,$temp,$il)
+    # Load the tables that carry weight
+    set files {}
+    foreach {il w} [::gmid::l_weights $ax $x] {
+        lappend files [::gmid::load $dev $corner $temp $il] $w
+    }
+    set fa [lindex $files 0]
+    set LC($dev,$corner,$temp,$l) [list $files {*}$G($fa)]
+    return $LC($dev,$corner,$temp,$l)
+}
+
+# Weigh the VGS columns around (L, VDS, VSB) and return {vg0 dvg nvg TERMS}. TERMS holds
+# file, base, w, wv, ws, wd and wg per column, base being its flat index at VGS index 0,
+# and each weight times the table's weight in ln L. w is linear in VDS and VSB. wv, ws and wd weigh the
+# value, the VSB slope and the VDS slope of ln(ID/W) in cubic Hermites in VSB and VDS.
+# wg and wd weigh the value and the VDS slope of ln(gds/ID), a cubic Hermite in VDS and
+# linear in VSB.
+proc ::gmid::terms {dev corner temp l vds vsb} {
+    variable LC
+    variable TC
+    variable nq
+    # Answer a repeat of the last call at this L at once: a solver that moves VGS alone
+    # asks for the same columns again and again.
+    if {[info exists TC($dev,$corner,$temp,$l)]} {
+        lassign $TC($dev,$corner,$temp,$l) v s r
+        if {$v == $vds && $s == $vsb} { return $r }
+    }
+    if {[info exists LC($dev,$corner,$temp,$l)]} {
+        lassign $LC($dev,$corner,$temp,$l) files vg0 dvg nvg vdsl vsbl nvsb
     } else {
-        set fa [::gmid::load $dev $corner $temp $il]
+        lassign [::gmid::place_l $dev $corner $temp $l] files vg0 dvg nvg vdsl vsbl nvsb
     }
-    set files [list $fa [expr {1.0 - $fl}]]
-    if {$fl > 0.0} {
-        set i1 [expr {$il + 1}]
-        if {[info exists F($dev,$corner,$temp,$i1)]} {
-            lappend files $F($dev,$corner,$temp,$i1) $fl
-        } else {
-            lappend files [::gmid::load $dev $corner $temp $i1] $fl
-        }
-    }
-    # Place VDS and VSB on the shared grid
-    lassign $G($fa) vg0 dvg nvg vdsl vsbl nvsb
-    if {$vds < [lindex $vdsl 0] - 1e-9 || $vds > [lindex $vdsl end] + 1e-9} {
+
+    # Place VDS and VSB on the shared grid, by bisection in C
+    set id [lsearch -sorted -real -bisect $vdsl $vds]
+    if {$id < 0 || $id > [llength $vdsl] - 2} {
         ::gmid::locate $vdsl $vds VDS V
+        set id [expr {min(max($id, 0), [llength $vdsl] - 2)}]
     }
-    if {$vsb < [lindex $vsbl 0] - 1e-9 || $vsb > [lindex $vsbl end] + 1e-9} {
-        ::gmid::locate $vsbl $vsb VSB V
-    }
-    set id 0
-    set n [expr {[llength $vdsl] - 2}]
-    while {$id < $n && $vds >= [lindex $vdsl $id+1]} { incr id }
-    set fd [expr {($vds - [lindex $vdsl $id]) / ([lindex $vdsl $id+1] - [lindex $vdsl $id])}]
+    set d0 [lindex $vdsl $id]
+    set hd [expr {[lindex $vdsl $id+1] - $d0}]
+    set fd [expr {($vds - $d0) / $hd}]
     if {$fd < 0.0} { set fd 0.0 } elseif {$fd > 1.0} { set fd 1.0 }
-    set is 0
-    set n [expr {[llength $vsbl] - 2}]
-    while {$is < $n && $vsb >= [lindex $vsbl $is+1]} { incr is }
-    set fs [expr {($vsb - [lindex $vsbl $is]) / ([lindex $vsbl $is+1] - [lindex $vsbl $is])}]
-    if {$fs < 0.0} { set fs 0.0 } elseif {$fs > 1.0} { set fs 1.0 }
+    if {$vsb == 0.0} {
+        set is 0
+        set fs 0.0
+    } else {
+        set is [lsearch -sorted -real -bisect $vsbl $vsb]
+        if {$is < 0 || $is > $nvsb - 2} {
+            ::gmid::locate $vsbl $vsb VSB V
+            set is [expr {min(max($is, 0), $nvsb - 2)}]
+        }
+        set s0 [lindex $vsbl $is]
+        set hs [expr {[lindex $vsbl $is+1] - $s0}]
+        set fs [expr {($vsb - $s0) / $hs}]
+        if {$fs < 0.0} { set fs 0.0 } elseif {$fs > 1.0} { set fs 1.0 }
+    }
     set stride [expr {$nvg * $nq}]
     set c00 [expr {($id * $nvsb + $is) * $stride}]
+
     # Make ln(ID/W) a cubic Hermite in VSB with the model's slope -gmb/ID at each grid
-    # point, because VT bends with VSB.
-    set h [expr {[lindex $vsbl $is+1] - [lindex $vsbl $is]}]
-    set f2 [expr {$fs * $fs}]
-    set f3 [expr {$f2 * $fs}]
-    set hv0 [expr {2.0 * $f3 - 3.0 * $f2 + 1.0}]
-    set hs0 [expr {$h * ($f3 - 2.0 * $f2 + $fs)}]
-    set hv1 [expr {1.0 - $hv0}]
-    set hs1 [expr {$h * ($f3 - $f2)}]
-    # List base, w, wv and ws per column
-    set cols [list $c00 [expr {(1.0 - $fd) * (1.0 - $fs)}] [expr {(1.0 - $fd) * $hv0}] [expr {(1.0 - $fd) * $hs0}] \
-                  [expr {$c00 + $nvsb * $stride}] [expr {$fd * (1.0 - $fs)}] [expr {$fd * $hv0}] [expr {$fd * $hs0}] \
-                  [expr {$c00 + $stride}] [expr {(1.0 - $fd) * $fs}] [expr {(1.0 - $fd) * $hv1}] [expr {(1.0 - $fd) * $hs1}] \
-                  [expr {$c00 + ($nvsb + 1) * $stride}] [expr {$fd * $fs}] [expr {$fd * $hv1}] [expr {$fd * $hs1}]]
+    # point, because VT bends with VSB, and make ln(ID/W) and ln(gds/ID) cubic Hermites
+    # in VDS with the stored slopes.
+    if {$fs == 0.0} {
+        lassign {1.0 0.0 0.0 0.0} hv0 hs0 hv1 hs1
+    } else {
+        set f2 [expr {$fs * $fs}]
+        set f3 [expr {$f2 * $fs}]
+        set hv0 [expr {2.0 * $f3 - 3.0 * $f2 + 1.0}]
+        set hs0 [expr {$hs * ($f3 - 2.0 * $f2 + $fs)}]
+        set hv1 [expr {1.0 - $hv0}]
+        set hs1 [expr {$hs * ($f3 - $f2)}]
+    }
+    set f2 [expr {$fd * $fd}]
+    set f3 [expr {$f2 * $fd}]
+    set hd0 [expr {2.0 * $f3 - 3.0 * $f2 + 1.0}]
+    set sd0 [expr {$hd * ($f3 - 2.0 * $f2 + $fd)}]
+    set hd1 [expr {1.0 - $hd0}]
+    set sd1 [expr {$hd * ($f3 - $f2)}]
+
+    # List base, w, wv, ws, wd and wg of each column and L, the four columns spelled out.
+    # A column whose weights are all zero, at fd or fs 0, is left out.
+    set gd [expr {1.0 - $fd}]
+    set gs [expr {1.0 - $fs}]
+    set c10 [expr {$c00 + $nvsb * $stride}]
+    set c01 [expr {$c00 + $stride}]
+    set c11 [expr {$c10 + $stride}]
     set terms {}
     foreach {file wl} $files {
-        foreach {base w wv ws} $cols {
-            if {$w > 0.0 || $wv != 0.0 || $ws != 0.0} {
-                lappend terms $file [expr {$wl * $w}] $base [expr {$wl * $wv}] [expr {$wl * $ws}]
+        set a [expr {$wl * $gs}]
+        lappend terms $file $c00 [expr {$gd * $a}] [expr {$wl * $hd0 * $hv0}] [expr {$wl * $hd0 * $hs0}] [expr {$sd0 * $a}] [expr {$hd0 * $a}]
+        if {$fd > 0.0} {
+            lappend terms $file $c10 [expr {$fd * $a}] [expr {$wl * $hd1 * $hv0}] [expr {$wl * $hd1 * $hs0}] [expr {$sd1 * $a}] [expr {$hd1 * $a}]
+        }
+        if {$fs > 0.0} {
+            set b [expr {$wl * $fs}]
+            lappend terms $file $c01 [expr {$gd * $b}] [expr {$wl * $hd0 * $hv1}] [expr {$wl * $hd0 * $hs1}] [expr {$sd0 * $b}] [expr {$hd0 * $b}]
+            if {$fd > 0.0} {
+                lappend terms $file $c11 [expr {$fd * $b}] [expr {$wl * $hd1 * $hv1}] [expr {$wl * $hd1 * $hs1}] [expr {$sd1 * $b}] [expr {$hd1 * $b}]
             }
         }
     }
+    set TC($dev,$corner,$temp,$l) [list $vds $vsb [list $vg0 $dvg $nvg $terms]]
     return [list $vg0 $dvg $nvg $terms]
 }
 
-# Interpolate the nine quantities of ::gmid::read_table at VGS for the TERMS of
-# ::gmid::terms. ln(ID/W) is a cubic Hermite in VGS and in VSB, with the model's slopes
-# gm/ID and -gmb/ID at each grid point. The others are linear.
+# Interpolate the stored quantities at VGS for the TERMS of ::gmid::terms. Return ln(ID/W),
+# gm/ID, gmb/ID, ln(gds/ID), cgg/W, cgs/W, cgd/W, vth and vdsat. ln(ID/W) is a cubic
+# Hermite in VGS with the model's slope gm/ID. The others are linear in VGS.
 proc ::gmid::blend {terms vg0 dvg nvg vgs} {
     variable D
     set t [expr {($vgs - $vg0) / $dvg}]
@@ -720,6 +627,7 @@ proc ::gmid::blend {terms vg0 dvg nvg vgs} {
     set ig [expr {int(floor($t))}]
     if {$ig > $nvg - 2} { set ig [expr {$nvg - 2}] } elseif {$ig < 0} { set ig 0 }
     set fg [expr {$t - $ig}]
+    set gg [expr {1.0 - $fg}]
     # Compute Hermite weights in VGS
     set g2 [expr {$fg * $fg}]
     set g3 [expr {$g2 * $fg}]
@@ -727,38 +635,72 @@ proc ::gmid::blend {terms vg0 dvg nvg vgs} {
     set hb [expr {1.0 - $ha}]
     set sa [expr {$dvg * ($g3 - 2.0 * $g2 + $fg)}]
     set sb [expr {$dvg * ($g3 - $g2)}]
-    set r0 0.0; set r1 0.0; set r2 0.0; set r3 0.0; set r4 0.0
-    set r5 0.0; set r6 0.0; set r7 0.0; set r8 0.0
-    # Spell out the nine sums, because the sizing calls this some 1e5 times.
-    foreach {file w base wv ws} $terms {
-        set b [expr {$base + $ig * 9}]
-        lassign [lrange $D($file) $b [expr {$b + 17}]] a0 a1 a2 a3 a4 a5 a6 a7 a8 c0 c1 c2 c3 c4 c5 c6 c7 c8
+    set r0 0.0; set r1 0.0; set r2 0.0; set r3 0.0; set r6 0.0
+    set r7 0.0; set r8 0.0; set r9 0.0; set r10 0.0
+    # Spell out the sums, because the sizing calls this some 1e5 times. Each column reads
+    # the points at VGS indices ig and ig + 1 with one binary scan.
+    foreach {file base w wv ws wd wg} $terms {
+        binary scan $D($file) @[expr {($base + $ig * 11) * 4}]rrrrrrrrrrrrrrrrrrrrrr \
+            a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10
         set wb [expr {$w * $fg}]
         set wa [expr {$w - $wb}]
-        # Blend ln(ID/W) and its VSB slope
+        # Blend ln(ID/W) and ln(gds/ID) with their slopes
         set lnid [expr {$ha * $a0 + $hb * $c0 + $sa * $a1 + $sb * $c1}]
-        set dvsb [expr {-((1.0 - $fg) * $a2 + $fg * $c2)}]
-        set r0 [expr {$r0 + $wv * $lnid + $ws * $dvsb}]
+        set r0 [expr {$r0 + $wv * $lnid - $ws * ($gg * $a2 + $fg * $c2) + $wd * ($gg * $a4 + $fg * $c4)}]
+        set r3 [expr {$r3 + $wg * ($gg * $a3 + $fg * $c3) + $wd * ($gg * $a5 + $fg * $c5)}]
         set r1 [expr {$r1 + $wa * $a1 + $wb * $c1}]
         set r2 [expr {$r2 + $wa * $a2 + $wb * $c2}]
-        set r3 [expr {$r3 + $wa * $a3 + $wb * $c3}]
-        set r4 [expr {$r4 + $wa * $a4 + $wb * $c4}]
-        set r5 [expr {$r5 + $wa * $a5 + $wb * $c5}]
         set r6 [expr {$r6 + $wa * $a6 + $wb * $c6}]
         set r7 [expr {$r7 + $wa * $a7 + $wb * $c7}]
         set r8 [expr {$r8 + $wa * $a8 + $wb * $c8}]
+        set r9 [expr {$r9 + $wa * $a9 + $wb * $c9}]
+        set r10 [expr {$r10 + $wa * $a10 + $wb * $c10}]
     }
-    return [list $r0 $r1 $r2 $r3 $r4 $r5 $r6 $r7 $r8]
+    return [list $r0 $r1 $r2 $r3 $r6 $r7 $r8 $r9 $r10]
+}
+
+# Interpolate ln(ID/W) alone at VGS, as ::gmid::blend does
+proc ::gmid::blend_lnid {terms vg0 dvg nvg vgs} {
+    variable D
+    set t [expr {($vgs - $vg0) / $dvg}]
+    if {$t < -1e-7 || $t > $nvg - 1 + 1e-7} {
+        error "VGS $vgs V is outside the table grid $vg0 .. [expr {$vg0 + ($nvg - 1) * $dvg}] V"
+    }
+    set ig [expr {int(floor($t))}]
+    if {$ig > $nvg - 2} { set ig [expr {$nvg - 2}] } elseif {$ig < 0} { set ig 0 }
+    set fg [expr {$t - $ig}]
+    set gg [expr {1.0 - $fg}]
+    set g2 [expr {$fg * $fg}]
+    set g3 [expr {$g2 * $fg}]
+    set ha [expr {2.0 * $g3 - 3.0 * $g2 + 1.0}]
+    set hb [expr {1.0 - $ha}]
+    set sa [expr {$dvg * ($g3 - 2.0 * $g2 + $fg)}]
+    set sb [expr {$dvg * ($g3 - $g2)}]
+    set r0 0.0
+    # Read ln(ID/W), gm/ID, gmb/ID and the slope of ln(ID/W) at ig and ig + 1, skipping the
+    # six quantities between
+    foreach {file base w wv ws wd wg} $terms {
+        binary scan $D($file) @[expr {($base + $ig * 11) * 4}]rrrx4rx24rrrx4r a0 a1 a2 a4 c0 c1 c2 c4
+        set r0 [expr {$r0 + $wv * ($ha * $a0 + $hb * $c0 + $sa * $a1 + $sb * $c1)
+                      - $ws * ($gg * $a2 + $fg * $c2) + $wd * ($gg * $a4 + $fg * $c4)}]
+    }
+    return $r0
+}
+
+# Return ID/W (A/um) of DEV at L (um) and |VGS|, |VDS|, |VSB| (V), as ::gmid::lookup does
+proc ::gmid::idw {dev corner temp l vgs vds vsb} {
+    lassign [::gmid::terms $dev $corner $temp $l $vds $vsb] vg0 dvg nvg terms
+    return [expr {exp([::gmid::blend_lnid $terms $vg0 $dvg $nvg $vgs])}]
 }
 
 # Look up DEV at L (um) and |VGS|, |VDS|, |VSB| (V). The dict holds id (A/um), gm gmb gds
 # (S/um), cgg cgs cgd (F/um), vth vdsat (V) and gmid (1/V).
 proc ::gmid::lookup {dev corner temp l vgs vds vsb} {
     lassign [::gmid::terms $dev $corner $temp $l $vds $vsb] vg0 dvg nvg terms
-    lassign [::gmid::blend $terms $vg0 $dvg $nvg $vgs] lnid gmid gmbid gdsid cgg cgs cgd vth vdsat
+    lassign [::gmid::blend $terms $vg0 $dvg $nvg $vgs] lnid gmid gmbid lngdsid cgg cgs cgd vth vdsat
     set id [expr {exp($lnid)}]
     return [dict create id $id gm [expr {$gmid * $id}] gmb [expr {$gmbid * $id}] \
-                gds [expr {$gdsid * $id}] cgg $cgg cgs $cgs cgd $cgd vth $vth vdsat $vdsat gmid $gmid]
+                gds [expr {exp($lngdsid) * $id}] cgg $cgg cgs $cgs cgd $cgd vth $vth vdsat $vdsat gmid $gmid]
 }
 
 # Return quantity Q (0 ln(ID/W), 1 gm/ID) of TERMS at VGS index K, as ::gmid::blend does
@@ -766,14 +708,15 @@ proc ::gmid::col {terms k q} {
     variable D
     set s 0.0
     if {$q == 0} {
-        foreach {file w base wv ws} $terms {
-            set b [expr {$base + $k * 9}]
-            set s [expr {$s + $wv * [lindex $D($file) $b] - $ws * [lindex $D($file) [expr {$b + 2}]]}]
+        foreach {file base w wv ws wd wg} $terms {
+            binary scan $D($file) @[expr {($base + $k * 11) * 4}]rrrrr a0 a1 a2 a3 a4
+            set s [expr {$s + $wv * $a0 - $ws * $a2 + $wd * $a4}]
         }
         return $s
     }
-    foreach {file w base wv ws} $terms {
-        set s [expr {$s + $w * [lindex $D($file) [expr {$base + $k * 9 + $q}]]}]
+    foreach {file base w wv ws wd wg} $terms {
+        binary scan $D($file) @[expr {($base + $k * 11 + $q) * 4}]r a
+        set s [expr {$s + $w * $a}]
     }
     return $s
 }
@@ -802,7 +745,7 @@ proc ::gmid::vgs_for_idw {dev corner temp l idw vds vsb} {
     # Halve the 25 mV cell 30 times, to about 23 pV
     for {set i 0} {$i < 30} {incr i} {
         set m [expr {0.5 * ($a + $b)}]
-        if {[lindex [::gmid::blend $terms $vg0 $dvg $nvg $m] 0] <= $y} { set a $m } else { set b $m }
+        if {[::gmid::blend_lnid $terms $vg0 $dvg $nvg $m] <= $y} { set a $m } else { set b $m }
     }
     return [expr {0.5 * ($a + $b)}]
 }
@@ -818,8 +761,8 @@ proc ::gmid::for_gmid {dev corner temp l gmid vds vsb} {
     # Search the blended peak between its columns' peaks
     set k0 $nvg
     set k1 0
-    set stride [expr {$nvg * 9}]
-    foreach {file w base wv ws} $terms {
+    set stride [expr {$nvg * $::gmid::nq}]
+    foreach {file base w wv ws wd wg} $terms {
         set kp [lindex $P($file) [expr {$base / $stride}]]
         if {$kp < $k0} { set k0 $kp }
         if {$kp > $k1} { set k1 $kp }
@@ -848,7 +791,7 @@ proc ::gmid::for_gmid {dev corner temp l gmid vds vsb} {
     set b [::gmid::col $terms $hi 1]
     set f [expr {$a == $b ? 0.0 : ($a - $gmid) / ($a - $b)}]
     set vgs [expr {$vg0 + $dvg * ($lo + $f)}]
-    set lnid [lindex [::gmid::blend $terms $vg0 $dvg $nvg $vgs] 0]
+    set lnid [::gmid::blend_lnid $terms $vg0 $dvg $nvg $vgs]
     return [dict create vgs $vgs idw [expr {exp($lnid)}]]
 }
 
@@ -858,8 +801,12 @@ proc ::gmid::forget {} {
     variable G
     variable P
     variable F
+    variable LC
+    variable TC
     array unset D
     array unset G
     array unset P
     array unset F
+    array unset LC
+    array unset TC
 }

@@ -5,6 +5,19 @@ namespace eval ::gmid {
     variable report_bias {l 1 vds 1.65 vsb 0 temp 27}
     # Check the mismatch library with this size, sample count and seed
     variable report_mc {w 2 l 2 n 200 seed 1}
+    # Sweep VDS densely at these corners and temperatures, lengths, VSB and gm/ID (at
+    # |VDS| 1 V, VGS taken at the nearest grid point)
+    variable report_sweeps {tt 27 sf 85 fs -40}
+    variable report_lengths {0.5 1 2 10}
+    variable report_vsb {0 1}
+    variable report_gmid {5 10 15 20 25}
+    # Check the L blending at these lengths between the grid points, in um
+    variable report_offgrid_l {0.7 1.25 1.75 2.5 4 7}
+    # Check every axis between the grid points at these lengths and VSB, VGS half a step up
+    variable report_between {l {1.25 2.5} vsb 0.45}
+    # Take the VDS grid of the lookup up to commit 697a10b, which blended linearly in VDS
+    # and ln L, as the comparison
+    variable old_vds {0.1 0.2 0.3 0.4 0.5 0.75 1.0 1.65 2.4 3.0 3.6}
 }
 
 # Return {gmid... vt} of DEV at CORNER for the report
@@ -75,6 +88,249 @@ proc ::gmid::mismatch_lines {mc} {
     return $lines
 }
 
+# Return the grid VGS nearest to each gm/ID of GMIDS for DEV at |VDS| 1 V, leaving out a
+# gm/ID above the peak, which a short device does not reach
+proc ::gmid::report_vgs {dev corner temp l vsb gmids} {
+    variable vgs_grid
+    set dv [lindex $vgs_grid 2]
+    set out {}
+    foreach g $gmids {
+        if {[catch {::gmid::for_gmid $dev $corner $temp $l $g 1.0 $vsb} r]} {
+            if {[string match "*above the peak*" $r]} continue
+            error $r
+        }
+        lappend out [::gmid::fmt [expr {$dv * round([dict get $r vgs] / $dv)}]]
+    }
+    return [lsort -unique -real $out]
+}
+
+# Blend ln(ID/W), gm/ID and gds/ID linearly between the points of GRID, from lookups at
+# the grid points, as the lookup did up to commit 697a10b. Returns {id gm gds}.
+proc ::gmid::linear_vds {dev corner temp l vgs vds vsb grid} {
+    set i [expr {min(max([lsearch -sorted -real -bisect $grid $vds], 0), [llength $grid] - 2)}]
+    set a [lindex $grid $i]
+    set b [lindex $grid $i+1]
+    set f [expr {($vds - $a) / ($b - $a)}]
+    set qa [::gmid::lookup $dev $corner $temp $l $vgs $a $vsb]
+    set qb [::gmid::lookup $dev $corner $temp $l $vgs $b $vsb]
+    return [::gmid::linear_pair $qa $qb $f]
+}
+
+# Blend two lookups QA and QB at weight F of QB: ln(ID/W), gm/ID and gds/ID linearly
+proc ::gmid::linear_pair {qa qb f} {
+    set id [expr {exp((1.0 - $f) * log([dict get $qa id]) + $f * log([dict get $qb id]))}]
+    set gm [expr {((1.0 - $f) * [dict get $qa gmid] + $f * [dict get $qb gmid]) * $id}]
+    set gds [expr {((1.0 - $f) * [dict get $qa gds] / [dict get $qa id] + $f * [dict get $qb gds] / [dict get $qb id]) * $id}]
+    return [list $id $gm $gds]
+}
+
+# Keep in array W(KEY) the signed error E of larger magnitude, with its case
+proc ::gmid::worst {var key e case} {
+    upvar 1 $var w
+    if {![info exists w($key)] || abs($e) > abs([lindex $w($key) 0])} {
+        set w($key) [list $e $case]
+    }
+}
+
+# Sweep VDS with VGS, VSB and L on the grid. Returns an array get of the worst errors,
+# keyed by device, VDS interval of the new grid, quantity and before or after.
+proc ::gmid::vds_errors {} {
+    variable devices
+    variable report_sweeps
+    variable report_lengths
+    variable report_vsb
+    variable report_gmid
+    variable vds_grid
+    variable old_vds
+    set dir [file join $::abs::root build tablereport]
+    foreach dev $devices {
+        foreach {c t} $report_sweeps {
+            foreach l $report_lengths {
+                foreach vsb $report_vsb {
+                    set vgs_list [::gmid::report_vgs $dev $c $t $l $vsb $report_gmid]
+                    set sweeps [::gmid::direct_sweep [file join $dir vds_${dev}_${c}_${t}_L${l}_${vsb}] $dev $c $t $l $vsb $vgs_list]
+                    dict for {vgs rows} $sweeps {
+                        set case "$c [::gmid::fmt $t] C, L $l um, VSB $vsb V, VGS $vgs V"
+                        foreach {vds id gm gds} $rows {
+                            set k [lsearch -sorted -real -bisect $vds_grid $vds]
+                            if {[lsearch -exact -real $vds_grid $vds] >= 0 || $k < 0 || $k >= [llength $vds_grid] - 1} continue
+                            set q [::gmid::lookup $dev $c $t $l $vgs $vds $vsb]
+                            set b [::gmid::linear_vds $dev $c $t $l $vgs $vds $vsb $old_vds]
+                            foreach name {id gm gds} truth [list $id $gm $gds] now [list [dict get $q id] [dict get $q gm] [dict get $q gds]] was $b {
+                                ::gmid::worst w "$dev $k $name after" [expr {100.0 * ($now / $truth - 1.0)}] $case
+                                ::gmid::worst w "$dev $k $name before" [expr {100.0 * ($was / $truth - 1.0)}] $case
+                            }
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return [array get w]
+}
+
+# Return the lines of the VDS table of ERRORS
+proc ::gmid::vds_lines {errors} {
+    variable devices
+    variable vds_grid
+    array set w $errors
+    set lines {}
+    foreach dev $devices {
+        lappend lines "| $dev, \\|VDS\\| (V) | ID before | ID after | gm before | gm after | gds before | gds after | worst gds after at |"
+        lappend lines "|---|---|---|---|---|---|---|---|"
+        for {set k 0} {$k < [llength $vds_grid] - 1} {incr k} {
+            set line "| [lindex $vds_grid $k] to [lindex $vds_grid $k+1] |"
+            foreach name {id gm gds} {
+                foreach when {before after} {
+                    append line [format " %+.1f %% |" [lindex $w($dev $k $name $when) 0]]
+                }
+            }
+            append line " [lindex $w($dev $k gds after) 1] |"
+            lappend lines $line
+        }
+        lappend lines ""
+    }
+    return $lines
+}
+
+# Check L between the grid points, at the VDS grid points. Returns an array get of the
+# worst errors keyed by device, L, quantity and before or after.
+proc ::gmid::l_errors {} {
+    variable devices
+    variable lengths
+    variable report_sweeps
+    variable report_offgrid_l
+    variable report_vsb
+    variable report_gmid
+    variable vds_grid
+    set dir [file join $::abs::root build tablereport]
+    foreach dev $devices {
+        set ls [dict get $lengths $dev]
+        foreach {c t} $report_sweeps {
+            foreach l $report_offgrid_l {
+                set i [lsearch -sorted -real -bisect $ls $l]
+                set la [lindex $ls $i]
+                set lb [lindex $ls $i+1]
+                set f [expr {log(double($l) / $la) / log(double($lb) / $la)}]
+                foreach vsb $report_vsb {
+                    set vgs_list [::gmid::report_vgs $dev $c $t $l $vsb $report_gmid]
+                    set sweeps [::gmid::direct_sweep [file join $dir l_${dev}_${c}_${t}_L${l}_${vsb}] $dev $c $t $l $vsb $vgs_list]
+                    dict for {vgs rows} $sweeps {
+                        set case "$c [::gmid::fmt $t] C, VSB $vsb V, VGS $vgs V"
+                        foreach {vds id gm gds} $rows {
+                            if {[lsearch -exact -real $vds_grid $vds] < 0 || $vds < 0.5 - 1e-9} continue
+                            set q [::gmid::lookup $dev $c $t $l $vgs $vds $vsb]
+                            set b [::gmid::linear_pair [::gmid::lookup $dev $c $t $la $vgs $vds $vsb] \
+                                       [::gmid::lookup $dev $c $t $lb $vgs $vds $vsb] $f]
+                            foreach name {id gm gds} truth [list $id $gm $gds] now [list [dict get $q id] [dict get $q gm] [dict get $q gds]] was $b {
+                                ::gmid::worst w "$dev $l $name after" [expr {100.0 * ($now / $truth - 1.0)}] "$case, VDS [::gmid::fmt $vds] V"
+                                ::gmid::worst w "$dev $l $name before" [expr {100.0 * ($was / $truth - 1.0)}] "$case, VDS [::gmid::fmt $vds] V"
+                            }
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return [array get w]
+}
+
+# Return the lines of the L table of ERRORS
+proc ::gmid::l_lines {errors} {
+    variable devices
+    variable report_offgrid_l
+    array set w $errors
+    set lines {}
+    foreach dev $devices {
+        lappend lines "| $dev, L (um) | ID before | ID after | gm before | gm after | gds before | gds after | worst gds after at |"
+        lappend lines "|---|---|---|---|---|---|---|---|"
+        foreach l $report_offgrid_l {
+            set line "| $l |"
+            foreach name {id gm gds} {
+                foreach when {before after} {
+                    append line [format " %+.1f %% |" [lindex $w($dev $l $name $when) 0]]
+                }
+            }
+            append line " [lindex $w($dev $l gds after) 1] |"
+            lappend lines $line
+        }
+        lappend lines ""
+    }
+    return $lines
+}
+
+# Sweep VDS with L, VSB and VGS between the grid points. Returns an array get of the
+# worst errors keyed by device, VDS interval and quantity.
+proc ::gmid::between_errors {} {
+    variable devices
+    variable report_sweeps
+    variable report_between
+    variable report_gmid
+    variable vgs_grid
+    variable vds_grid
+    set dir [file join $::abs::root build tablereport]
+    set vsb [dict get $report_between vsb]
+    foreach dev $devices {
+        foreach {c t} $report_sweeps {
+            foreach l [dict get $report_between l] {
+                set vgs_list [lmap v [::gmid::report_vgs $dev $c $t $l $vsb $report_gmid] {
+                    ::gmid::fmt [expr {$v + 0.5 * [lindex $vgs_grid 2]}]}]
+                set sweeps [::gmid::direct_sweep [file join $dir between_${dev}_${c}_${t}_L${l}] $dev $c $t $l $vsb $vgs_list]
+                dict for {vgs rows} $sweeps {
+                    set case "$c [::gmid::fmt $t] C, L $l um, VGS $vgs V"
+                    foreach {vds id gm gds} $rows {
+                        set k [lsearch -sorted -real -bisect $vds_grid $vds]
+                        if {[lsearch -exact -real $vds_grid $vds] >= 0 || $k < 0 || $k >= [llength $vds_grid] - 1} continue
+                        set q [::gmid::lookup $dev $c $t $l $vgs $vds $vsb]
+                        foreach name {id gm gds} truth [list $id $gm $gds] {
+                            ::gmid::worst w "$dev $k $name" [expr {100.0 * ([dict get $q $name] / $truth - 1.0)}] $case
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return [array get w]
+}
+
+# Return the lines of the table of ERRORS with every axis between the grid points
+proc ::gmid::between_lines {errors} {
+    variable vds_grid
+    array set w $errors
+    set lines {}
+    lappend lines "| \\|VDS\\| (V) | nmos ID | nmos gm | nmos gds | pmos ID | pmos gm | pmos gds |"
+    lappend lines "|---|---|---|---|---|---|---|"
+    for {set k 0} {$k < [llength $vds_grid] - 1} {incr k} {
+        set line "| [lindex $vds_grid $k] to [lindex $vds_grid $k+1] |"
+        foreach dev {sg13_hv_nmos sg13_hv_pmos} {
+            foreach name {id gm gds} {
+                append line [format " %+.1f %% |" [lindex $w($dev $k $name) 0]]
+            }
+        }
+        lappend lines $line
+    }
+    return $lines
+}
+
+# Time the load of every table of one corner and temperature, return {least median most}
+# in ms
+proc ::gmid::load_times {corner temp} {
+    variable devices
+    variable lengths
+    set times {}
+    foreach dev $devices {
+        for {set il 0} {$il < [llength [dict get $lengths $dev]]} {incr il} {
+            ::gmid::forget
+            set t0 [clock microseconds]
+            ::gmid::load $dev $corner $temp $il
+            lappend times [expr {([clock microseconds] - $t0) / 1000.0}]
+        }
+    }
+    ::gmid::forget
+    set times [lsort -real $times]
+    return [list [lindex $times 0] [lindex $times [expr {[llength $times] / 2}]] [lindex $times end]]
+}
+
 # Sum run count, times and size of the built tables
 proc ::gmid::build_cost {} {
     variable devices
@@ -117,6 +373,21 @@ proc ::gmid::build_cost {} {
     return [dict create n $n run_s $run analysis_s $analysis bytes $bytes]
 }
 
+# Time `tool/abs size input_stage` in a copy of the tool, specs and designs that reads
+# these tables, so that the work tree's sizes stay as they are. Returns seconds.
+proc ::gmid::size_time {} {
+    set tmp [file join $::abs::root build tablereport size_run]
+    file delete -force $tmp
+    file mkdir [file join $tmp build]
+    foreach d {tool specs designs} {
+        file copy [file join $::abs::root $d] $tmp
+    }
+    file link -symbolic [file join $tmp build gmid] [file normalize [::gmid::base]]
+    set t0 [clock milliseconds]
+    exec [info nameofexecutable] [file join $tmp tool abs] size input_stage >@ stdout 2>@ stderr
+    return [expr {([clock milliseconds] - $t0) / 1000.0}]
+}
+
 # tool/abs tablereport
 proc ::gmid::report_cmd {argv} {
     variable devices
@@ -128,11 +399,26 @@ proc ::gmid::report_cmd {argv} {
     variable vsb_grid
     variable report_bias
     variable report_mc
+    variable report_sweeps
+    variable report_lengths
+    variable report_vsb
+    variable report_gmid
+    variable report_between
+    variable old_vds
     if {[llength $argv] != 0} {
         error "usage: tool/abs tablereport"
     }
     set cost [::gmid::build_cost]
     set corner_lines [::gmid::corner_lines]
+    puts "tablereport: sweeping VDS with the other axes on the grid"
+    set vds_lines [::gmid::vds_lines [::gmid::vds_errors]]
+    puts "tablereport: checking L between the grid points"
+    set l_lines [::gmid::l_lines [::gmid::l_errors]]
+    puts "tablereport: sweeping VDS with every axis between the grid points"
+    set between_lines [::gmid::between_lines [::gmid::between_errors]]
+    lassign [::gmid::load_times tt 27] load_min load_med load_max
+    puts "tablereport: timing tool/abs size input_stage"
+    set size_s [::gmid::size_time]
     dict with report_mc {
         set mc [::mismatch::mc_check [file join [::gmid::base] mismatch] $w $l $n $seed]
     }
@@ -152,6 +438,40 @@ proc ::gmid::report_cmd {argv} {
         lappend out "strong inversion. VT is PSP's vth at the middle ID/W." ""
     }
     lappend out {*}$corner_lines ""
+    lappend out "## Lookup between the grid points" ""
+    lappend out "The lookup blends ln(ID/W) as a cubic Hermite in VGS, VSB and VDS, with the model's slopes gm/ID"
+    lappend out "and -gmb/ID and a VDS slope that the build stores: the model's gds/ID, held within three times the"
+    lappend out "secants on either side. ln(gds/ID) is a cubic Hermite in VDS whose slopes are the monotone cubic's"
+    lappend out "(Fritsch and Butland), and it is linear in VGS, VSB and ln L. gm/ID and the capacitances are"
+    lappend out "linear. The tables below compare the lookup with direct ngspice sweeps of \\|VDS\\| from 0.1 to"
+    lappend out "3.6 V in 10 mV steps, and give the signed error of larger magnitude. \"Before\" is the lookup up"
+    lappend out "to commit 697a10b: ln(ID/W), gm/ID and gds/ID linear in VDS between the points"
+    lappend out "[join $old_vds {, }] V and linear in ln L."
+    lappend out "Every sweep runs at [join [lmap {c t} $report_sweeps {string cat "$c " [::gmid::fmt $t] " C"}] {, }], with VSB [join $report_vsb { and }] V and"
+    lappend out "VGS on the grid point nearest to gm/ID [join $report_gmid {, }] /V at \\|VDS\\| 1 V (where the device"
+    lappend out "reaches it). The"
+    lappend out "errors below 0.5 V are shown as they are. Between 0.1 and 0.5 V, in the triode region and its"
+    lappend out "edge, gds/ID falls by orders of magnitude, and the steps do not follow it." ""
+    lappend out "### VDS between the grid points" ""
+    lappend out "L is [join $report_lengths {, }] um." ""
+    lappend out {*}$vds_lines
+    lappend out "### L between the grid points" ""
+    lappend out "VDS is on each grid point from 0.5 V up, VGS and VSB as above." ""
+    lappend out {*}$l_lines
+    lappend out "### Every axis between the grid points" ""
+    lappend out "L is [join [dict get $report_between l] { and }] um, VSB [dict get $report_between vsb] V, and VGS half a grid step above the"
+    lappend out "points of the other tables." ""
+    lappend out {*}$between_lines ""
+    lappend out "## Load time" ""
+    lappend out "A table is read whole, its header and checksum checked, and its points kept as bytes, so a load"
+    lappend out "does not walk the points. The figures below were measured when this report was written, on one"
+    lappend out "core of the machine that wrote it. On commit 697a10b, which read text tables of 49,445 rows, one"
+    lappend out "table took 549 to 681 ms to load and `tool/abs size input_stage` took 99.6 s on one core of"
+    lappend out "the same machine (taskset, the machine otherwise idle)." ""
+    lappend out "| step | now |"
+    lappend out "|---|---|"
+    lappend out [format "| load of one table (the 20 of tt, 27 C) | %.1f to %.1f ms, median %.1f ms |" $load_min $load_max $load_med]
+    lappend out [format "| `tool/abs size input_stage` | %.1f s |" $size_s] ""
     lappend out "## Mismatch" ""
     lappend out {*}[::gmid::mismatch_lines $mc] ""
     lappend out "## The build" ""
