@@ -161,6 +161,7 @@ proc ::gmid::deck {dev corner temp l vgs_g vds_l vsb_g cmd} {
     append t "* Rows, one plot after the other\n"
     for {set k 0} {$k < [llength $vds_l]} {incr k} {
         append t "setplot dc[expr {$k + 1}]\n"
+        append t [::gmid::range_lines $k]
         append t "setscale vgs\nwrite grid.raw vgs vds vsb\n"
         append t "setscale lnidw\nwrite rows.raw $::gmid::quantities\n"
     }
@@ -214,6 +215,7 @@ proc ::gmid::build_table {dev corner temp l args} {
         set grid [::gmid::read_raw [lindex $raws 0] [llength $vds] {vgs vds vsb} $np]
         ::gmid::check_grid_rows [lindex $raws 0] $grid $vgs $vds $vsb
         set p [::gmid::read_raw [lindex $raws 1] [llength $vds] $quantities $np]
+        ::gmid::check_ranges $log [llength $vds]
         ::gmid::write_bin $out.tmp [dict get $o -cmd] $g $p
         ::gmid::check_bin $out.tmp $p
     } msg]} {

@@ -5,8 +5,10 @@ namespace eval ::gmid {
     variable quantities {lnidw gmid gmbid lngdsid slope_lnidw slope_lngdsid cggw cgsw cgdw vth vdsat}
     # Keys of a binary table's header
     variable header_keys {format device corner temp_c l_um w_um nf vgs_v vds_v vsb_v rows quantities floored id_rises peaks bytes crc32}
-    # Hold the binary table to ngspice's rows within this relative error
+    # Hold the binary table to ngspice's rows within this relative error: single
+    # precision rounds a number between these magnitudes, or zero, within 6e-8
     variable bin_tol 1e-5
+    variable single_range {1.1754944e-38 3.4028234e+38}
 }
 
 # ---------------------------------------------------------------------------------------
@@ -93,6 +95,45 @@ proc ::gmid::slope_lines {k vds} {
         append t "let slope_lngdsid = same * [expr {$w1 + $w2}] * g0 * g1 / (den + (1 - same) * (1 + abs(den)))\n"
     }
     return $t
+}
+
+# Return the control lines that print the least and the greatest magnitude of every
+# stored quantity of plot dcK+1, zeros left out, as lo<K>_<quantity> and hi<K>_<quantity>
+proc ::gmid::range_lines {k} {
+    variable quantities
+    set t {}
+    set names {}
+    foreach q $quantities {
+        append t "let hi${k}_$q = vecmax(abs($q))\n"
+        append t "let lo${k}_$q = vecmin(abs($q) + 1e300 * (1 - pos(abs($q))))\n"
+        lappend names hi${k}_$q lo${k}_$q
+    }
+    append t "print [join $names]\n"
+    return $t
+}
+
+# Check that every stored quantity of the NB plots lies within single precision's range,
+# from the magnitudes that ngspice printed in LOG. A quantity that is zero throughout
+# prints 1e300 as its least magnitude.
+proc ::gmid::check_ranges {log nb} {
+    variable quantities
+    variable single_range
+    lassign $single_range least most
+    set v [::ngspice::parse_values $log]
+    for {set k 0} {$k < $nb} {incr k} {
+        foreach q $quantities {
+            foreach end {lo hi} {
+                if {![dict exists $v $end${k}_$q]} {
+                    error "ngspice printed no $end${k}_$q, the [expr {$end eq "lo" ? "least" : "greatest"}] magnitude of $q in plot [expr {$k + 1}]"
+                }
+            }
+            set lo [dict get $v lo${k}_$q]
+            set hi [dict get $v hi${k}_$q]
+            if {$hi > $most || ($lo < $least && $hi > 0.0)} {
+                error "$q of plot [expr {$k + 1}] reaches magnitudes $lo to $hi, outside single precision's $least to $most"
+            }
+        }
+    }
 }
 
 # ---------------------------------------------------------------------------------------
@@ -371,29 +412,24 @@ proc ::gmid::check_data {file hdr g bytes} {
     }
 }
 
-# Check the binary table FILE against ngspice's points P, within bin_tol
+# Check the binary table FILE against ngspice's points P: its data must be P rounded to
+# single precision, byte for byte. With every number inside single precision's range
+# (::gmid::check_ranges), each then lies within 6e-8 of its row, inside bin_tol.
 proc ::gmid::check_bin {file p} {
-    variable bin_tol
-    variable quantities
-    binary scan [dict get [::gmid::read_bin $file] bytes] r* f
-    if {[llength $f] != [llength $p]} {
-        error "gm/ID table $file holds [llength $f] numbers, ngspice's rows [llength $p]"
+    set bytes [dict get [::gmid::read_bin $file] bytes]
+    if {[string length $bytes] != 4 * [llength $p]} {
+        error "gm/ID table $file holds [expr {[string length $bytes] / 4}] numbers, ngspice's rows [llength $p]"
     }
-    # Test a whole point in one expression, which is several times faster than one a number
-    set t $bin_tol
-    set i 0
-    foreach {a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10} $p {b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10} $f {
-        if {abs($b0 - $a0) > $t * abs($a0) || abs($b1 - $a1) > $t * abs($a1) || abs($b2 - $a2) > $t * abs($a2)
-            || abs($b3 - $a3) > $t * abs($a3) || abs($b4 - $a4) > $t * abs($a4) || abs($b5 - $a5) > $t * abs($a5)
-            || abs($b6 - $a6) > $t * abs($a6) || abs($b7 - $a7) > $t * abs($a7) || abs($b8 - $a8) > $t * abs($a8)
-            || abs($b9 - $a9) > $t * abs($a9) || abs($b10 - $a10) > $t * abs($a10)} {
-            foreach q $quantities a [list $a0 $a1 $a2 $a3 $a4 $a5 $a6 $a7 $a8 $a9 $a10] \
-                b [list $b0 $b1 $b2 $b3 $b4 $b5 $b6 $b7 $b8 $b9 $b10] {
-                if {abs($b - $a) > $t * abs($a)} {
-                    error "gm/ID table $file: $q of point [expr {$i + 1}] is $b, ngspice's row has $a"
-                }
-            }
+    if {$bytes ne [binary format r* $p]} {
+        # Name the first number that differs
+        binary scan $bytes r* f
+        set i 0
+        foreach a $p b $f {
+            if {$a != $b && abs($b - $a) > $::gmid::bin_tol * abs($a)} break
+            if {[binary format r $a] ne [binary format r $b]} break
+            incr i
         }
-        incr i
+        set q [lindex $::gmid::quantities [expr {$i % 11}]]
+        error "gm/ID table $file: $q of point [expr {$i / 11 + 1}] is [lindex $f $i], ngspice's row has [lindex $p $i]"
     }
 }
