@@ -577,19 +577,9 @@ proc ::gmid::terms {dev corner temp l vds vsb} {
     if {$fs == 0.0} {
         lassign {1.0 0.0 0.0 0.0} hv0 hs0 hv1 hs1
     } else {
-        set f2 [expr {$fs * $fs}]
-        set f3 [expr {$f2 * $fs}]
-        set hv0 [expr {2.0 * $f3 - 3.0 * $f2 + 1.0}]
-        set hs0 [expr {$hs * ($f3 - 2.0 * $f2 + $fs)}]
-        set hv1 [expr {1.0 - $hv0}]
-        set hs1 [expr {$hs * ($f3 - $f2)}]
+        lassign [::gmid::hermite $fs $hs] hv0 hs0 hv1 hs1
     }
-    set f2 [expr {$fd * $fd}]
-    set f3 [expr {$f2 * $fd}]
-    set hd0 [expr {2.0 * $f3 - 3.0 * $f2 + 1.0}]
-    set sd0 [expr {$hd * ($f3 - 2.0 * $f2 + $fd)}]
-    set hd1 [expr {1.0 - $hd0}]
-    set sd1 [expr {$hd * ($f3 - $f2)}]
+    lassign [::gmid::hermite $fd $hd] hd0 sd0 hd1 sd1
 
     # List base, w, wv, ws, wd and wg of each column and L, the four columns spelled out.
     # A column whose weights are all zero, at fd or fs 0, is left out.
@@ -617,11 +607,9 @@ proc ::gmid::terms {dev corner temp l vds vsb} {
     return [list $vg0 $dvg $nvg $terms]
 }
 
-# Interpolate the stored quantities at VGS for the TERMS of ::gmid::terms. Return ln(ID/W),
-# gm/ID, gmb/ID, ln(gds/ID), cgg/W, cgs/W, cgd/W, vth and vdsat. ln(ID/W) is a cubic
-# Hermite in VGS with the model's slope gm/ID. The others are linear in VGS.
-proc ::gmid::blend {terms vg0 dvg nvg vgs} {
-    variable D
+# Place VGS in its grid cell: return its index ig, the fraction fg and 1 - fg, and the
+# cubic Hermite weights of the values (ha, hb) and slopes (sa, sb) at both ends
+proc ::gmid::vgs_cell {vg0 dvg nvg vgs} {
     set t [expr {($vgs - $vg0) / $dvg}]
     if {$t < -1e-7 || $t > $nvg - 1 + 1e-7} {
         error "VGS $vgs V is outside the table grid $vg0 .. [expr {$vg0 + ($nvg - 1) * $dvg}] V"
@@ -629,14 +617,25 @@ proc ::gmid::blend {terms vg0 dvg nvg vgs} {
     set ig [expr {int(floor($t))}]
     if {$ig > $nvg - 2} { set ig [expr {$nvg - 2}] } elseif {$ig < 0} { set ig 0 }
     set fg [expr {$t - $ig}]
-    set gg [expr {1.0 - $fg}]
-    # Compute Hermite weights in VGS
-    set g2 [expr {$fg * $fg}]
-    set g3 [expr {$g2 * $fg}]
-    set ha [expr {2.0 * $g3 - 3.0 * $g2 + 1.0}]
-    set hb [expr {1.0 - $ha}]
-    set sa [expr {$dvg * ($g3 - 2.0 * $g2 + $fg)}]
-    set sb [expr {$dvg * ($g3 - $g2)}]
+    lassign [::gmid::hermite $fg $dvg] ha sa hb sb
+    return [list $ig $fg [expr {1.0 - $fg}] $ha $hb $sa $sb]
+}
+
+# Return the cubic Hermite weights at fraction F of a cell H wide: value and slope at its
+# start, value and slope at its end
+proc ::gmid::hermite {f h} {
+    set f2 [expr {$f * $f}]
+    set f3 [expr {$f2 * $f}]
+    set h0 [expr {2.0 * $f3 - 3.0 * $f2 + 1.0}]
+    return [list $h0 [expr {$h * ($f3 - 2.0 * $f2 + $f)}] [expr {1.0 - $h0}] [expr {$h * ($f3 - $f2)}]]
+}
+
+# Interpolate the stored quantities at VGS for the TERMS of ::gmid::terms. Return ln(ID/W),
+# gm/ID, gmb/ID, ln(gds/ID), cgg/W, cgs/W, cgd/W, vth and vdsat. ln(ID/W) is a cubic
+# Hermite in VGS with the model's slope gm/ID. The others are linear in VGS.
+proc ::gmid::blend {terms vg0 dvg nvg vgs} {
+    variable D
+    lassign [::gmid::vgs_cell $vg0 $dvg $nvg $vgs] ig fg gg ha hb sa sb
     set r0 0.0; set r1 0.0; set r2 0.0; set r3 0.0; set r6 0.0
     set r7 0.0; set r8 0.0; set r9 0.0; set r10 0.0
     # Spell out the sums, because the sizing calls this some 1e5 times. Each column reads
@@ -664,20 +663,7 @@ proc ::gmid::blend {terms vg0 dvg nvg vgs} {
 # Interpolate ln(ID/W) alone at VGS, as ::gmid::blend does
 proc ::gmid::blend_lnid {terms vg0 dvg nvg vgs} {
     variable D
-    set t [expr {($vgs - $vg0) / $dvg}]
-    if {$t < -1e-7 || $t > $nvg - 1 + 1e-7} {
-        error "VGS $vgs V is outside the table grid $vg0 .. [expr {$vg0 + ($nvg - 1) * $dvg}] V"
-    }
-    set ig [expr {int(floor($t))}]
-    if {$ig > $nvg - 2} { set ig [expr {$nvg - 2}] } elseif {$ig < 0} { set ig 0 }
-    set fg [expr {$t - $ig}]
-    set gg [expr {1.0 - $fg}]
-    set g2 [expr {$fg * $fg}]
-    set g3 [expr {$g2 * $fg}]
-    set ha [expr {2.0 * $g3 - 3.0 * $g2 + 1.0}]
-    set hb [expr {1.0 - $ha}]
-    set sa [expr {$dvg * ($g3 - 2.0 * $g2 + $fg)}]
-    set sb [expr {$dvg * ($g3 - $g2)}]
+    lassign [::gmid::vgs_cell $vg0 $dvg $nvg $vgs] ig fg gg ha hb sa sb
     set r0 0.0
     # Read ln(ID/W), gm/ID, gmb/ID and the slope of ln(ID/W) at ig and ig + 1, skipping the
     # six quantities between

@@ -132,33 +132,36 @@ proc ::gmid::worst {var key e case} {
     }
 }
 
-# Sweep VDS with VGS, VSB and L on the grid. Returns an array get of the worst errors,
-# keyed by device, VDS interval of the new grid, quantity and before or after.
-proc ::gmid::vds_errors {} {
+# Sweep VDS at the LENGTHS and VSBS, with VGS on the grid points or SHIFT above them.
+# Returns an array get of the worst errors, keyed by device, VDS interval of the grid,
+# quantity and "after", and with BEFORE 1 "before" too.
+proc ::gmid::interval_errors {name lengths vsbs shift before} {
     variable devices
     variable report_sweeps
-    variable report_lengths
-    variable report_vsb
     variable report_gmid
     variable vds_grid
     variable old_vds
     set dir [file join $::abs::root build tablereport]
     foreach dev $devices {
         foreach {c t} $report_sweeps {
-            foreach l $report_lengths {
-                foreach vsb $report_vsb {
-                    set vgs_list [::gmid::report_vgs $dev $c $t $l $vsb $report_gmid]
-                    set sweeps [::gmid::direct_sweep [file join $dir vds_${dev}_${c}_${t}_L${l}_${vsb}] $dev $c $t $l $vsb $vgs_list]
+            foreach l $lengths {
+                foreach vsb $vsbs {
+                    set vgs_list [lmap v [::gmid::report_vgs $dev $c $t $l $vsb $report_gmid] {
+                        ::gmid::fmt [expr {$v + $shift}]}]
+                    set sweeps [::gmid::direct_sweep [file join $dir ${name}_${dev}_${c}_${t}_L${l}_${vsb}] \
+                                    $dev $c $t $l $vsb $vgs_list]
                     dict for {vgs rows} $sweeps {
                         set case "$c [::gmid::fmt $t] C, L $l um, VSB $vsb V, VGS $vgs V"
                         foreach {vds id gm gds} $rows {
                             set k [lsearch -sorted -real -bisect $vds_grid $vds]
                             if {[lsearch -exact -real $vds_grid $vds] >= 0 || $k < 0 || $k >= [llength $vds_grid] - 1} continue
                             set q [::gmid::lookup $dev $c $t $l $vgs $vds $vsb]
-                            set b [::gmid::linear_vds $dev $c $t $l $vgs $vds $vsb $old_vds]
-                            foreach name {id gm gds} truth [list $id $gm $gds] now [list [dict get $q id] [dict get $q gm] [dict get $q gds]] was $b {
-                                ::gmid::worst w "$dev $k $name after" [expr {100.0 * ($now / $truth - 1.0)}] $case
-                                ::gmid::worst w "$dev $k $name before" [expr {100.0 * ($was / $truth - 1.0)}] $case
+                            foreach n {id gm gds} truth [list $id $gm $gds] {
+                                ::gmid::worst w "$dev $k $n after" [expr {100.0 * ([dict get $q $n] / $truth - 1.0)}] $case
+                            }
+                            if {!$before} continue
+                            foreach n {id gm gds} truth [list $id $gm $gds] was [::gmid::linear_vds $dev $c $t $l $vgs $vds $vsb $old_vds] {
+                                ::gmid::worst w "$dev $k $n before" [expr {100.0 * ($was / $truth - 1.0)}] $case
                             }
                         }
                     }
@@ -169,23 +172,23 @@ proc ::gmid::vds_errors {} {
     return [array get w]
 }
 
-# Return the lines of the VDS table of ERRORS
-proc ::gmid::vds_lines {errors} {
+# Return the lines of a table of ERRORS before and after, a table per device. ROWS holds
+# the key and the label of each row, HEAD the first column's heading.
+proc ::gmid::compare_lines {errors head rows} {
     variable devices
-    variable vds_grid
     array set w $errors
     set lines {}
     foreach dev $devices {
-        lappend lines "| $dev, \\|VDS\\| (V) | ID before | ID after | gm before | gm after | gds before | gds after | worst gds after at |"
+        lappend lines "| $dev, $head | ID before | ID after | gm before | gm after | gds before | gds after | worst gds after at |"
         lappend lines "|---|---|---|---|---|---|---|---|"
-        for {set k 0} {$k < [llength $vds_grid] - 1} {incr k} {
-            set line "| [lindex $vds_grid $k] to [lindex $vds_grid $k+1] |"
+        foreach {key label} $rows {
+            set line "| $label |"
             foreach name {id gm gds} {
                 foreach when {before after} {
-                    append line [format " %+.1f %% |" [lindex $w($dev $k $name $when) 0]]
+                    append line [format " %+.1f %% |" [lindex $w($dev $key $name $when) 0]]
                 }
             }
-            append line " [lindex $w($dev $k gds after) 1] |"
+            append line " [lindex $w($dev $key gds after) 1] |"
             lappend lines $line
         }
         lappend lines ""
@@ -235,64 +238,6 @@ proc ::gmid::l_errors {} {
     return [array get w]
 }
 
-# Return the lines of the L table of ERRORS
-proc ::gmid::l_lines {errors} {
-    variable devices
-    variable report_offgrid_l
-    array set w $errors
-    set lines {}
-    foreach dev $devices {
-        lappend lines "| $dev, L (um) | ID before | ID after | gm before | gm after | gds before | gds after | worst gds after at |"
-        lappend lines "|---|---|---|---|---|---|---|---|"
-        foreach l $report_offgrid_l {
-            set line "| $l |"
-            foreach name {id gm gds} {
-                foreach when {before after} {
-                    append line [format " %+.1f %% |" [lindex $w($dev $l $name $when) 0]]
-                }
-            }
-            append line " [lindex $w($dev $l gds after) 1] |"
-            lappend lines $line
-        }
-        lappend lines ""
-    }
-    return $lines
-}
-
-# Sweep VDS with L, VSB and VGS between the grid points. Returns an array get of the
-# worst errors keyed by device, VDS interval and quantity.
-proc ::gmid::between_errors {} {
-    variable devices
-    variable report_sweeps
-    variable report_between
-    variable report_gmid
-    variable vgs_grid
-    variable vds_grid
-    set dir [file join $::abs::root build tablereport]
-    set vsb [dict get $report_between vsb]
-    foreach dev $devices {
-        foreach {c t} $report_sweeps {
-            foreach l [dict get $report_between l] {
-                set vgs_list [lmap v [::gmid::report_vgs $dev $c $t $l $vsb $report_gmid] {
-                    ::gmid::fmt [expr {$v + 0.5 * [lindex $vgs_grid 2]}]}]
-                set sweeps [::gmid::direct_sweep [file join $dir between_${dev}_${c}_${t}_L${l}] $dev $c $t $l $vsb $vgs_list]
-                dict for {vgs rows} $sweeps {
-                    set case "$c [::gmid::fmt $t] C, L $l um, VGS $vgs V"
-                    foreach {vds id gm gds} $rows {
-                        set k [lsearch -sorted -real -bisect $vds_grid $vds]
-                        if {[lsearch -exact -real $vds_grid $vds] >= 0 || $k < 0 || $k >= [llength $vds_grid] - 1} continue
-                        set q [::gmid::lookup $dev $c $t $l $vgs $vds $vsb]
-                        foreach name {id gm gds} truth [list $id $gm $gds] {
-                            ::gmid::worst w "$dev $k $name" [expr {100.0 * ([dict get $q $name] / $truth - 1.0)}] $case
-                        }
-                    }
-                }
-            }
-        }
-    }
-    return [array get w]
-}
-
 # Return the lines of the table of ERRORS with every axis between the grid points
 proc ::gmid::between_lines {errors} {
     variable vds_grid
@@ -304,7 +249,7 @@ proc ::gmid::between_lines {errors} {
         set line "| [lindex $vds_grid $k] to [lindex $vds_grid $k+1] |"
         foreach dev {sg13_hv_nmos sg13_hv_pmos} {
             foreach name {id gm gds} {
-                append line [format " %+.1f %% |" [lindex $w($dev $k $name) 0]]
+                append line [format " %+.1f %% |" [lindex $w($dev $k $name after) 0]]
             }
         }
         lappend lines $line
@@ -404,6 +349,7 @@ proc ::gmid::report_cmd {argv} {
     variable report_vsb
     variable report_gmid
     variable report_between
+    variable report_offgrid_l
     variable old_vds
     if {[llength $argv] != 0} {
         error "usage: tool/abs tablereport"
@@ -411,11 +357,18 @@ proc ::gmid::report_cmd {argv} {
     set cost [::gmid::build_cost]
     set corner_lines [::gmid::corner_lines]
     puts "tablereport: sweeping VDS with the other axes on the grid"
-    set vds_lines [::gmid::vds_lines [::gmid::vds_errors]]
+    set rows {}
+    for {set k 0} {$k < [llength $vds_grid] - 1} {incr k} {
+        lappend rows $k "[lindex $vds_grid $k] to [lindex $vds_grid $k+1]"
+    }
+    set vds_lines [::gmid::compare_lines [::gmid::interval_errors vds $report_lengths $report_vsb 0 1] \
+                       "\\|VDS\\| (V)" $rows]
     puts "tablereport: checking L between the grid points"
-    set l_lines [::gmid::l_lines [::gmid::l_errors]]
+    set rows [concat {*}[lmap l $report_offgrid_l {list $l $l}]]
+    set l_lines [::gmid::compare_lines [::gmid::l_errors] "L (um)" $rows]
     puts "tablereport: sweeping VDS with every axis between the grid points"
-    set between_lines [::gmid::between_lines [::gmid::between_errors]]
+    set between_lines [::gmid::between_lines [::gmid::interval_errors between [dict get $report_between l] \
+                                                  [dict get $report_between vsb] [expr {0.5 * [lindex $vgs_grid 2]}] 0]]
     lassign [::gmid::load_times tt 27] load_min load_med load_max
     puts "tablereport: timing tool/abs size input_stage"
     set size_s [::gmid::size_time]
