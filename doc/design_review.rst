@@ -2,7 +2,8 @@ Design review
 =============
 
 The table holds every finding of the design review of the plan (F1 to F19, of which F13
-and F14 are the two cases of its second reading) and of the project's own runs (P1, P2).
+and F14 are the two cases of its second reading, and F21 to F23 of its review of the table
+repair) and of the project's own runs (P1 to P3).
 A row gives the failing case, its severity, the fix or the reason for none, the test or
 run that covers it, and its state. A state stays open until that test or run exists and
 passes, and a figure names the run that made it.
@@ -103,8 +104,8 @@ build or CI time, and low where the measured effect lies far inside the limits.
        best 5.
      - The size step's time, printed by the build, under 5 min on 2 cores.
      - open: no search yet. The first cut with its predictions at the 15 corners and
-       temperatures took 92 s in the 2-core ``.ci/run`` of commit a8cecb3, and each
-       fault's rebuild runs it again.
+       temperatures took 92 s in the 2-core ``.ci/run`` of commit a8cecb3 and 14.7 s in
+       that of commit 7c5650b (F23), and each fault's rebuild runs it again.
    * - F10
      - Rin at DC misses the n2 pole by 8 to 34 % at 1 MHz.
      - medium
@@ -184,7 +185,10 @@ build or CI time, and low where the measured effect lies far inside the limits.
        2 cores, run beside a 6-core run on the other cores): tables 293 s, the rest of
        the build 94 s, tests 51 s, ``signoff run`` 419 s (drc 14, lvs 3, pex 33, spec
        155, faults 264, the faults' rebuilds each sizing again), whole run 857 s; the
-       6-core run took 521 s.
+       6-core run took 521 s. With the binary tables (commit 7c5650b, 2 cores beside a
+       6-core run): tables 284 s, the rest of the build 16 s, tests 16 s, ``signoff run``
+       301 s (drc 14, lvs 3, pex 33, spec 136, faults 165), whole run 617 s, 107 bench
+       logs with 72,479 iterations and no note; the 6-core run took 276 s.
      - open: the channel and yield benches do not exist yet. The zin, tuning and copy
        benches converge by Newton at every corner and sample they run.
    * - F18
@@ -202,6 +206,53 @@ build or CI time, and low where the measured effect lies far inside the limits.
      - The nominals are fixed .param lines from specs/bias_ref.tcl.
      - A case with every rppd 1.136 times longer that fails iref_nominal.
      - open: bias_ref is not built.
+   * - F21
+     - Keeping the 8.95 MB text of a table beside a 1.78 MB binary puts the 300 tables at
+       3.22 GB. Past 3 GB signoff copies a built file over 1 MB into a fault's copy only
+       if the run reads it, so each fault's build would run the 300 tables again, and a
+       binary that is not make's target reruns them on every ``make``.
+     - medium
+     - ngspice writes its rows as a binary raw file, which the build checks against the
+       grid, turns into table.bin and deletes. table.bin is make's target. No text table
+       is written.
+     - tests/gmid.test gmid-5.3 (``make -q tables`` finds every table up to date after
+       the build); the size of build/gmid in CI's log; the faults group of a 2-core
+       ``.ci/run``.
+     - closed. build/gmid held 932 MiB after the tables of the clean-clone ``.ci/run`` of
+       commit 7c5650b (2,571 MiB of text at 697a10b), gmid-5.3 passed there, and the
+       faults group took 165 s on 2 cores, where a8cecb3's took 264 s.
+   * - F22
+     - The 3 % gds bound at an L between the grid points left little room for the VDS
+       blending, because gds/ID linear in ln L already erred 1.5 to 2.3 % at a grid VDS.
+     - medium
+     - ln(gds/ID) is a cubic Hermite in VDS whose slopes are the monotone cubic's, and
+       the points 0.6, 1.3, 2.0, 2.7 and 3.3 V are added to the VDS grid where 10 mV
+       sweeps showed that the blending alone missed 3 % (16 % between 1.65 and 2.4 V at
+       L 10 um). Every quantity is a cubic in ln L over up to four tables, with
+       three-point slopes, because ln(gds/ID) linear in ln L still erred up to 5.4 % and
+       ID up to 4.3 %.
+     - tests/gmid.test gmid-6.1 to gmid-6.12 (VDS alone, L alone and every axis between
+       the grid points, both devices at sf, 85 C and fs, -40 C: gds within 3 %, ID and
+       gm within 2 % of a direct ngspice op) and gmid-6.13 (the nmos case of P3);
+       designs/gmid/report.md, with 10 mV sweeps before and after.
+     - closed for the points the tests hold. The report keeps what stays above the bound:
+       gds +3.5 % between 2.0 and 2.4 V at L 10 um and gm/ID 5, and ID -3.9 %, gds -3.4 %
+       for the nmos at L 0.7 um, between the grid's 0.6 and 0.8 um.
+   * - F23
+     - 100 ms a table does not give a 20 s sizing pass, because a load also walked all
+       49,445 points in Tcl to index the gm/ID peaks and check that ID rises with VGS.
+     - medium
+     - The build writes the gm/ID peak index and the result of the rising-ID check into
+       the header. A load reads the header, the data bytes and their checksum, and keeps
+       the bytes, which the lookup reads with ``binary scan``. The solver of the sizing
+       brackets each root round its last value.
+     - tests/gmid.test gmid-5.2 (one table's load, printed); tests/gmidtable.test
+       gmidtable-3.x (a cut, garbled or mis-checked table fails); designs/gmid/report.md
+       (load time and ``tool/abs size input_stage`` on one core).
+     - closed. On one core of one machine commit 697a10b loaded a table in 549 to 681 ms
+       and sized the stage in 99.6 s. The table report of commit 7c5650b gives 3.0 to
+       9.7 ms and 17.1 s, and the size step took 14.7 s in the 2-core ``.ci/run`` of
+       7c5650b and 14.4 s in the 6-core one.
    * - P1
      - Magic's extraction omits the junction between M4's isolated p-well and its
        nBuLay, about 0.4 pF from x to vdd.
@@ -218,3 +269,19 @@ build or CI time, and low where the measured effect lies far inside the limits.
      - The copy bench on the extracted layout at tt without mismatch at three widths.
      - closed for this layout: +0.52 % at the least width, +0.07 % at 2 um (runs outside
        CI on the sizes of commit b290cb4).
+   * - P3
+     - Direct ngspice ops at W 10 um (sg13_hv_nmos at sf, 85 C, VGS 1.137 V, VSB 0.45 V;
+       sg13_hv_pmos at fs, -40 C) put the lookup's gds 4.6 to 16.3 % above the model
+       between the VDS points, worst between 0.5 and 0.75 V, and 1.5 to 2.3 % above it at
+       a grid VDS with L between the grid points. A table took about 0.5 s to read,
+       ``tool/abs size input_stage`` 102 s on one core, and the 300 tables 2,690 MB.
+     - medium
+     - The forms and VDS points of F22, the binary table of F21 and the load of F23.
+     - As F21 to F23; tests/gmid.test gmid-6.14 (at a grid point every looked-up
+       quantity within 1e-5 of a direct ngspice op); tests/gmidtable.test for the build
+       and the binary; the table report's sweeps.
+     - closed. Every listed test passed in the clean-clone ``.ci/run`` of commit 7c5650b,
+       on 2 and on 6 cores. In the table report of 7c5650b the worst gds error from 0.5 V
+       up, with the other axes on the grid, fell from +47 % to +3.5 %. ``make -j2
+       tables`` took 285 s on clean clones beside 697a10b's 257 s, because the added VDS
+       points cost ngspice 45 % more model evaluations.

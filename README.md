@@ -49,12 +49,22 @@ line first.
 
 The tables cover sg13_hv_nmos and sg13_hv_pmos at the cornerMOShv corners tt, ss, ff, sf and fs,
 at -40, 27 and 85 C, and at ten lengths from the least L to 10 um: 300 tables, each one ngspice
-run with one thread in its own folder under build/gmid/. `make -j$(nproc) tables` spreads the
-runs over the cores, and `tool/abs tables` does the same without make. Each table file names its
-grid and columns in its header. A run that fails, or a table with a missing or unparsable line,
-fails the build with the file's name, and a lookup outside the grid, between the temperatures or
-at a corner without tables is an error. The lookups interpolate ln(ID/W) and the ratios to ID in
-VGS, VDS, VSB and ln L, and the sizing reads each table once per process.
+run with one thread in its own folder under build/gmid/. A bare `make` runs them on every core,
+and `make -jN` on N. ngspice computes the stored quantities of every point and their slopes in
+VDS, and writes them as binary rows. The build checks the rows against the grid, writes
+build/gmid/DEVICE/CORNER_TEMP/L<L>/table.bin in single precision, reads it back, holds it to the
+rows within 1e-5, and then deletes the rows. table.bin is make's target. Its text header names
+the format, the grid, the row count, a checksum of the data, the gm/ID peak of every column and
+the result of the check that ID rises with VGS, so a load reads the header and the bytes and
+walks no point. A run that fails, or a table that is cut short, garbled, of another format or
+grid, or whose checksum disagrees, fails with the file's name. A lookup outside the grid,
+between the temperatures or at a corner without tables is an error.
+
+The lookups blend ln(ID/W) as a cubic Hermite in VGS, VSB and VDS with the model's slopes, and
+ln(gds/ID) as a cubic Hermite in VDS whose slopes are a monotone cubic's, so that gds follows
+the model between the VDS points. Every quantity is a cubic in ln L over up to four tables.
+designs/gmid/report.md compares the lookup with direct 10 mV sweeps of ngspice, before and after
+this form, and gives the load time of a table and the time of a sizing pass.
 
 Mismatch comes from the kit's own mismatch library, `sg13g2_moshv_mismatch.lib`, whose
 parameters `tool/lib/mismatch.tcl` reads and whose form of use in `sg13g2_moshv_mod_mismatch.lib`
@@ -121,12 +131,21 @@ transient-op note (design review F17).
 With the tables over every corner and temperature (commit a8cecb3), the clean-clone `.ci/run`
 on two cores (`taskset -c 0,1`, beside a run on the other six) took 857 s: tables 293 s, the
 rest of the build 94 s, tests 51 s and `signoff run` 419 s (drc 14 s, lvs 3 s, pex 33 s, spec
-155 s, faults 264 s). Each fault's rebuild sizes the stage again, which took 92 s in this run's
-build.
-The 300 tables take 2,690 MB in build/gmid. On two cores they took 263 s in the `.ci/run` of
-commit 9df60e8 with the machine otherwise idle, and 308 s in a `make -j2 tables` of a8cecb3
-alone, whose runs designs/gmid/report.md sums. The same table deck took 1.3 to 2.5 s of
-ngspice on an idle core of this machine at different times.
+155 s, faults 264 s). Each fault's rebuild sized the stage again, which took 92 s in that run.
+
+Since the repair of the tables (commit 7c5650b) a table is a single-precision binary with 16
+VDS points, and the 300 tables take 932 MiB in build/gmid, where the text tables took 2,571 MiB.
+The clean-clone `.ci/run` of 7c5650b on two cores (`taskset -c 0,1`, beside a run on the other
+six) took 617 s: tables 284 s, the rest of the build 16 s (`tool/abs size input_stage` 14.7 s),
+tests 16 s and `signoff run` 301 s (drc 14 s, lvs 3 s, pex 33 s, spec 136 s, faults 165 s). The
+run on six cores took 276 s, with `signoff run` 145 s, and both exited 0 with SIGNOFF OPEN, 217
+tests passed and the listed miss zin-1.2. In `make -j2 tables` on clean clones, run side by side
+on two cores each, commit 697a10b took 257 s and commit 63a3369, whose tables equal 7c5650b's,
+took 285 s. The five added VDS points cost ngspice 45 % more model evaluations, and the time of
+a table outside ngspice's analyses fell from 0.74 s to 0.39 s on average. The `make -j2 tables`
+of a8cecb3 summed 602 s of run time, 379 s of it in analyses, and that of 63a3369 556 s and 440 s.
+designs/gmid/report.md gives the lookup's errors against direct ngspice sweeps before and after
+the repair.
 
 input_stage measures 23,490 um2 in the run of b53a979, more than the 20,000 um2 that the stretch row
 area gives both blocks together. The tool's predictions at every corner and temperature are in

@@ -4,7 +4,7 @@
 The tables cover the cornerMOShv corners tt, ss, ff, sf, fs at -40, 27, 85 C, with one table per
 device, corner, temperature and L. The L grid is 0.45 0.5 0.6 0.8 1 1.5 2 3 5 10 um (nmos) and
 0.4 0.5 0.6 0.8 1 1.5 2 3 5 10 um (pmos). |VGS| runs from 0 to 3.6 V in 25 mV steps, |VSB|
-from 0 to 3.0 V in 100 mV steps, and |VDS| takes the points 0.1 0.2 0.3 0.4 0.5 0.75 1.0 1.65 2.4 3.0 3.6 V. You build them with
+from 0 to 3.0 V in 100 mV steps, and |VDS| takes the points 0.1 0.2 0.3 0.4 0.5 0.6 0.75 1.0 1.3 1.65 2.0 2.4 2.7 3.0 3.3 3.6 V. You build them with
 `make tables` and read them with the lookups of tool/lib/gmid.tcl.
 
 ## Corners at a glance
@@ -25,6 +25,120 @@ strong inversion. VT is PSP's vth at the middle ID/W.
 | sg13_hv_pmos | sf | 23.73 | 16.45 | 7.25 | 0.642 |
 | sg13_hv_pmos | fs | 23.46 | 16.17 | 7.08 | 0.694 |
 
+## Lookup between the grid points
+
+The lookup blends ln(ID/W) as a cubic Hermite in VGS, VSB and VDS, with the model's slopes gm/ID
+and -gmb/ID and a VDS slope that the build stores: the model's gds/ID, held within three times the
+secants on either side. ln(gds/ID) is a cubic Hermite in VDS whose slopes are the monotone cubic's
+(Fritsch and Butland), and it is linear in VGS, VSB and ln L. gm/ID and the capacitances are
+linear. The tables below compare the lookup with direct ngspice sweeps of \|VDS\| from 0.1 to
+3.6 V in 10 mV steps, and give the signed error of larger magnitude. "Before" is the lookup up
+to commit 697a10b: ln(ID/W), gm/ID and gds/ID linear in VDS between the points
+0.1, 0.2, 0.3, 0.4, 0.5, 0.75, 1.0, 1.65, 2.4, 3.0, 3.6 V and linear in ln L.
+Every sweep runs at tt 27 C, sf 85 C, fs -40 C, with VSB 0 and 1 V and
+VGS on the grid point nearest to gm/ID 5, 10, 15, 20, 25 /V at \|VDS\| 1 V (where the device
+reaches it). The
+errors below 0.5 V are shown as they are. Between 0.1 and 0.5 V, in the triode region and its
+edge, gds/ID falls by orders of magnitude, and the steps do not follow it.
+
+### VDS between the grid points
+
+L is 0.5, 1, 2, 10 um.
+
+| sg13_hv_nmos, \|VDS\| (V) | ID before | ID after | gm before | gm after | gds before | gds after | worst gds after at |
+|---|---|---|---|---|---|---|---|
+| 0.1 to 0.2 | -6.3 % | +0.6 % | -8.7 % | -3.5 % | +588.2 % | +53.1 % | fs -40 C, L 10 um, VSB 1 V, VGS 0.85 V |
+| 0.2 to 0.3 | -2.4 % | +0.1 % | -3.3 % | -1.1 % | +104.2 % | +14.4 % | fs -40 C, L 10 um, VSB 1 V, VGS 1.025 V |
+| 0.3 to 0.4 | -0.6 % | +0.0 % | -1.8 % | -1.2 % | +108.8 % | +5.8 % | fs -40 C, L 10 um, VSB 0 V, VGS 1.025 V |
+| 0.4 to 0.5 | -0.2 % | +0.0 % | -0.4 % | -0.2 % | +30.6 % | +4.2 % | fs -40 C, L 10 um, VSB 0 V, VGS 1.025 V |
+| 0.5 to 0.6 | -0.4 % | +0.0 % | -0.7 % | -0.1 % | +30.9 % | -0.7 % | fs -40 C, L 10 um, VSB 0 V, VGS 1.025 V |
+| 0.6 to 0.75 | -0.4 % | +0.0 % | -0.8 % | -0.1 % | +32.7 % | +0.3 % | fs -40 C, L 1 um, VSB 0 V, VGS 1.075 V |
+| 0.75 to 1.0 | -0.1 % | +0.0 % | -0.2 % | -0.1 % | +4.3 % | +0.4 % | sf 85 C, L 1 um, VSB 1 V, VGS 1.25 V |
+| 1.0 to 1.3 | -0.5 % | +0.0 % | -0.4 % | +0.0 % | +7.4 % | -0.1 % | sf 85 C, L 10 um, VSB 0 V, VGS 0.475 V |
+| 1.3 to 1.65 | -0.5 % | -0.0 % | -0.4 % | +0.0 % | +7.5 % | -1.0 % | sf 85 C, L 10 um, VSB 0 V, VGS 0.55 V |
+| 1.65 to 2.0 | -0.5 % | -0.0 % | -0.4 % | +0.0 % | +18.9 % | +2.1 % | sf 85 C, L 10 um, VSB 0 V, VGS 0.55 V |
+| 2.0 to 2.4 | -0.5 % | -0.0 % | -0.4 % | +0.1 % | +19.3 % | +3.5 % | fs -40 C, L 10 um, VSB 1 V, VGS 1.275 V |
+| 2.4 to 2.7 | -0.3 % | -0.1 % | +0.1 % | +0.0 % | +26.7 % | -1.6 % | fs -40 C, L 10 um, VSB 0 V, VGS 1.025 V |
+| 2.7 to 3.0 | -0.3 % | -0.1 % | +0.1 % | -0.1 % | +25.1 % | -0.7 % | fs -40 C, L 10 um, VSB 1 V, VGS 1.275 V |
+| 3.0 to 3.3 | -0.2 % | -0.2 % | +0.3 % | -0.1 % | +15.6 % | -0.3 % | fs -40 C, L 10 um, VSB 1 V, VGS 1.275 V |
+| 3.3 to 3.6 | -0.2 % | -0.3 % | +0.4 % | -0.2 % | +14.3 % | -0.5 % | fs -40 C, L 2 um, VSB 1 V, VGS 1.275 V |
+
+| sg13_hv_pmos, \|VDS\| (V) | ID before | ID after | gm before | gm after | gds before | gds after | worst gds after at |
+|---|---|---|---|---|---|---|---|
+| 0.1 to 0.2 | -6.6 % | -1.0 % | -10.0 % | -5.8 % | +2330.9 % | +175.3 % | fs -40 C, L 10 um, VSB 0 V, VGS 0.8 V |
+| 0.2 to 0.3 | -2.7 % | +0.1 % | -4.9 % | -2.7 % | +249.0 % | +55.4 % | sf 85 C, L 10 um, VSB 1 V, VGS 1.1 V |
+| 0.3 to 0.4 | -0.5 % | +0.0 % | -1.7 % | -1.3 % | +199.9 % | +20.5 % | fs -40 C, L 10 um, VSB 0 V, VGS 1.15 V |
+| 0.4 to 0.5 | -0.2 % | +0.0 % | -0.4 % | -0.2 % | +33.0 % | +5.9 % | sf 85 C, L 10 um, VSB 1 V, VGS 1.35 V |
+| 0.5 to 0.6 | -0.3 % | +0.0 % | -0.7 % | -0.1 % | +30.5 % | -0.6 % | tt 27 C, L 10 um, VSB 1 V, VGS 1.45 V |
+| 0.6 to 0.75 | -0.3 % | +0.0 % | -0.7 % | -0.1 % | +32.6 % | +0.3 % | sf 85 C, L 1 um, VSB 1 V, VGS 1.325 V |
+| 0.75 to 1.0 | -0.1 % | +0.0 % | -0.2 % | -0.1 % | +6.3 % | +0.5 % | fs -40 C, L 0.5 um, VSB 1 V, VGS 1.475 V |
+| 1.0 to 1.3 | -0.1 % | +0.0 % | -0.2 % | -0.0 % | +9.5 % | +0.1 % | fs -40 C, L 0.5 um, VSB 1 V, VGS 1.475 V |
+| 1.3 to 1.65 | -0.1 % | +0.0 % | -0.2 % | -0.0 % | +9.6 % | -0.4 % | sf 85 C, L 10 um, VSB 0 V, VGS 0.45 V |
+| 1.65 to 2.0 | -0.1 % | -0.0 % | -0.1 % | -0.0 % | +15.2 % | -1.1 % | tt 27 C, L 10 um, VSB 0 V, VGS 0.5 V |
+| 2.0 to 2.4 | -0.1 % | -0.0 % | -0.1 % | +0.0 % | +16.0 % | +3.0 % | tt 27 C, L 10 um, VSB 0 V, VGS 0.5 V |
+| 2.4 to 2.7 | -0.0 % | -0.0 % | -0.0 % | -0.0 % | +40.6 % | +2.8 % | tt 27 C, L 10 um, VSB 0 V, VGS 1.05 V |
+| 2.7 to 3.0 | -0.0 % | -0.0 % | -0.0 % | +0.0 % | +39.6 % | +1.7 % | fs -40 C, L 10 um, VSB 1 V, VGS 1.55 V |
+| 3.0 to 3.3 | -0.0 % | -0.0 % | +0.1 % | +0.0 % | +47.0 % | -1.2 % | tt 27 C, L 10 um, VSB 0 V, VGS 1.05 V |
+| 3.3 to 3.6 | -0.0 % | -0.0 % | +0.1 % | +0.0 % | +42.2 % | -2.1 % | fs -40 C, L 10 um, VSB 1 V, VGS 1.55 V |
+
+### L between the grid points
+
+VDS is on each grid point from 0.5 V up, VGS and VSB as above.
+
+| sg13_hv_nmos, L (um) | ID before | ID after | gm before | gm after | gds before | gds after | worst gds after at |
+|---|---|---|---|---|---|---|---|
+| 0.7 | +4.3 % | -3.9 % | +3.3 % | -3.1 % | +5.6 % | -3.4 % | fs -40 C, VSB 1 V, VGS 0.875 V, VDS 0.5 V |
+| 1.25 | +3.1 % | -0.4 % | +2.2 % | -0.3 % | +6.2 % | -0.3 % | fs -40 C, VSB 0 V, VGS 0.65 V, VDS 0.5 V |
+| 1.75 | -0.9 % | -0.1 % | -0.8 % | -0.1 % | +2.1 % | -0.1 % | fs -40 C, VSB 1 V, VGS 0.875 V, VDS 0.5 V |
+| 2.5 | -1.4 % | -0.1 % | -1.3 % | -0.1 % | +3.5 % | -0.1 % | fs -40 C, VSB 0 V, VGS 0.625 V, VDS 0.5 V |
+| 4 | -1.5 % | -0.1 % | -1.3 % | -0.0 % | +5.3 % | -0.1 % | sf 85 C, VSB 1 V, VGS 0.7 V, VDS 2.4 V |
+| 7 | -1.6 % | +0.6 % | -1.4 % | +0.6 % | +9.5 % | +0.6 % | tt 27 C, VSB 0 V, VGS 0.5 V, VDS 2.4 V |
+
+| sg13_hv_pmos, L (um) | ID before | ID after | gm before | gm after | gds before | gds after | worst gds after at |
+|---|---|---|---|---|---|---|---|
+| 0.7 | +4.1 % | -0.1 % | +3.2 % | -0.1 % | +8.3 % | -0.1 % | tt 27 C, VSB 0 V, VGS 0.5 V, VDS 3.3 V |
+| 1.25 | +2.7 % | -0.0 % | +2.4 % | -0.0 % | +12.5 % | +0.2 % | fs -40 C, VSB 0 V, VGS 1.125 V, VDS 0.75 V |
+| 1.75 | +0.8 % | -0.0 % | +0.7 % | -0.0 % | +5.2 % | +0.1 % | fs -40 C, VSB 0 V, VGS 1.125 V, VDS 0.5 V |
+| 2.5 | +0.9 % | +0.0 % | +0.7 % | +0.0 % | +8.5 % | +0.2 % | fs -40 C, VSB 1 V, VGS 1.15 V, VDS 3.6 V |
+| 4 | +0.7 % | -0.0 % | +0.5 % | -0.0 % | +9.5 % | +0.3 % | fs -40 C, VSB 1 V, VGS 1.15 V, VDS 3 V |
+| 7 | +0.6 % | -0.3 % | +0.5 % | -0.3 % | +9.7 % | -1.6 % | fs -40 C, VSB 1 V, VGS 1.15 V, VDS 3.3 V |
+
+### Every axis between the grid points
+
+L is 1.25 and 2.5 um, VSB 0.45 V, and VGS half a grid step above the
+points of the other tables.
+
+| \|VDS\| (V) | nmos ID | nmos gm | nmos gds | pmos ID | pmos gm | pmos gds |
+|---|---|---|---|---|---|---|
+| 0.1 to 0.2 | +0.5 % | -2.2 % | +25.8 % | +0.5 % | -3.5 % | +59.4 % |
+| 0.2 to 0.3 | -0.4 % | +0.9 % | +6.8 % | +0.1 % | -1.8 % | +16.2 % |
+| 0.3 to 0.4 | -0.4 % | +0.9 % | +1.5 % | -0.1 % | +1.2 % | +4.7 % |
+| 0.4 to 0.5 | -0.4 % | +0.9 % | +2.1 % | -0.1 % | +1.2 % | +2.6 % |
+| 0.5 to 0.6 | -0.4 % | +0.9 % | -1.0 % | -0.1 % | +1.2 % | +1.0 % |
+| 0.6 to 0.75 | -0.4 % | +0.9 % | -0.9 % | -0.1 % | +1.2 % | +0.9 % |
+| 0.75 to 1.0 | -0.4 % | +0.9 % | -0.8 % | -0.1 % | +1.2 % | +0.8 % |
+| 1.0 to 1.3 | -0.4 % | +0.9 % | -0.8 % | -0.1 % | +1.2 % | -0.7 % |
+| 1.3 to 1.65 | -0.4 % | +0.9 % | -0.9 % | -0.1 % | +1.2 % | -0.8 % |
+| 1.65 to 2.0 | -0.4 % | +1.0 % | -1.0 % | -0.1 % | +1.2 % | -0.9 % |
+| 2.0 to 2.4 | -0.4 % | +1.0 % | +1.6 % | -0.1 % | +1.2 % | -1.1 % |
+| 2.4 to 2.7 | -0.4 % | +1.0 % | -1.0 % | -0.1 % | +1.2 % | +1.8 % |
+| 2.7 to 3.0 | -0.4 % | +1.0 % | -0.8 % | -0.1 % | +1.2 % | +1.4 % |
+| 3.0 to 3.3 | -0.5 % | +1.1 % | -0.7 % | -0.1 % | +1.2 % | -1.0 % |
+| 3.3 to 3.6 | -0.5 % | +1.2 % | -0.8 % | -0.1 % | +1.3 % | -1.5 % |
+
+## Load time
+
+A table is read whole, its header and checksum checked, and its points kept as bytes, so a load
+does not walk the points. The figures below were measured when this report was written, on one
+core of the machine that wrote it. On commit 697a10b, which read text tables of 49,445 rows, one
+table took 549 to 681 ms to load and `tool/abs size input_stage` took 99.6 s on one core of
+the same machine (taskset, the machine otherwise idle).
+
+| step | now |
+|---|---|
+| load of one table (the 20 of tt, 27 C) | 3.0 to 9.7 ms, median 4.6 ms |
+| `tool/abs size input_stage` | 17.1 s |
+
 ## Mismatch
 
 The kit's mismatch library gives each instance a VT shift of sigma A_VT / sqrt(m W L), a
@@ -41,6 +155,6 @@ takes beta from each sample's ID and VT shift.
 
 ## The build
 
-The tables in build/gmid when this report was written on top of commit a8cecb3: 300 runs,
-602 s of run time summed over the runs (ngspice and the table's check, one thread each), of which
-ngspice's analyses took 379 s, and 2690 MB on disk.
+The tables in build/gmid when this report was written on top of commit 7c5650b: 300 runs,
+556 s of run time summed over the runs (ngspice and the table's check, one thread each), of which
+ngspice's analyses took 440 s, and 971 MB on disk.
