@@ -4,16 +4,6 @@ namespace eval ::gmid {
     variable sweep_vds {0.1 3.6 0.01}
 }
 
-# Return the deck lines that place DEV at CORNER, TEMP and L (um), W 10 um one finger
-proc ::gmid::device_deck {title dev corner temp l} {
-    variable w_um
-    set t "* $title\n"
-    append t ".lib cornerMOShv.lib mos_$corner\n.temp [::gmid::fmt $temp]\n"
-    append t "vd d 0 dc 0\nvg g 0 dc 0\nvs s 0 dc 0\nvb b 0 dc 0\n"
-    append t "xm1 d g s b $dev w=${w_um}u l=[::gmid::fmt $l]u ng=1 m=1\n"
-    return $t
-}
-
 # Sweep |VDS| of DEV at each |VGS| of VGS_LIST and at |VSB| in one ngspice run in DIR.
 # Returns a dict from each VGS to its rows {vds id gm gds}, per um of width.
 proc ::gmid::direct_sweep {dir dev corner temp l vsb vgs_list} {
@@ -22,8 +12,8 @@ proc ::gmid::direct_sweep {dir dev corner temp l vsb vgs_list} {
     set sg [expr {$dev eq "sg13_hv_pmos" ? -1 : 1}]
     set inst "@n.xm1.n$dev"
     lassign $sweep_vds v0 v1 dv
-    set t [::gmid::device_deck "direct VDS sweep for the table report: $dev at $corner, [::gmid::fmt $temp] C, L [::gmid::fmt $l] um, |VSB| $vsb V" \
-               $dev $corner $temp $l]
+    set t "* direct VDS sweep for the table report: $dev at $corner, [::gmid::fmt $temp] C, L [::gmid::fmt $l] um, |VSB| $vsb V\n"
+    append t [::gmid::device_deck $dev $corner $temp $l]
     append t ".control\nset num_threads=1\nset wr_singlescale\nset numdgt=8\n"
     append t "alter vb dc = [::gmid::fmt [expr {-$sg * $vsb}]]\n"
     set i 0
@@ -59,8 +49,8 @@ proc ::gmid::direct_ops {dir dev corner temp l points} {
     variable w_um
     set sg [expr {$dev eq "sg13_hv_pmos" ? -1 : 1}]
     set i "@n.xm1.n$dev"
-    set t [::gmid::device_deck "direct ops for the gm/ID checks: $dev at $corner, [::gmid::fmt $temp] C, L [::gmid::fmt $l] um" \
-               $dev $corner $temp $l]
+    set t "* direct ops for the gm/ID checks: $dev at $corner, [::gmid::fmt $temp] C, L [::gmid::fmt $l] um\n"
+    append t [::gmid::device_deck $dev $corner $temp $l]
     append t ".control\nset num_threads=1\n"
     set k 0
     foreach p $points {

@@ -425,11 +425,11 @@ proc ::gmid::check_bin {file p} {
         binary scan $bytes r* f
         set i 0
         foreach a $p b $f {
-            if {$a != $b && abs($b - $a) > $::gmid::bin_tol * abs($a)} break
             if {[binary format r $a] ne [binary format r $b]} break
             incr i
         }
-        set q [lindex $::gmid::quantities [expr {$i % 11}]]
-        error "gm/ID table $file: $q of point [expr {$i / 11 + 1}] is [lindex $f $i], ngspice's row has [lindex $p $i]"
+        set nq [llength $::gmid::quantities]
+        set q [lindex $::gmid::quantities [expr {$i % $nq}]]
+        error "gm/ID table $file: $q of point [expr {$i / $nq + 1}] is [lindex $f $i], ngspice's row has [lindex $p $i]"
     }
 }
