@@ -250,8 +250,8 @@ build or CI time, and low where the measured effect lies far inside the limits.
        gmidtable-3.x (a cut, garbled or mis-checked table fails); designs/gmid/report.md
        (load time and ``tool/abs size input_stage`` on one core).
      - closed. On one core of one machine commit 697a10b loaded a table in 549 to 681 ms
-       and sized the stage in 99.6 s. The table report of commit 7c5650b gives 3.0 to
-       9.7 ms and 17.1 s, and the size step took 14.7 s in the 2-core ``.ci/run`` of
+       and sized the stage in 99.6 s. The table report of commit 86679af gives 3.0 to
+       7.1 ms and 17.3 s, and the size step took 14.7 s in the 2-core ``.ci/run`` of
        7c5650b and 14.4 s in the 6-core one.
    * - P1
      - Magic's extraction omits the junction between M4's isolated p-well and its
@@ -281,7 +281,7 @@ build or CI time, and low where the measured effect lies far inside the limits.
        quantity within 1e-5 of a direct ngspice op); tests/gmidtable.test for the build
        and the binary; the table report's sweeps.
      - closed. Every listed test passed in the clean-clone ``.ci/run`` of commit 7c5650b,
-       on 2 and on 6 cores. In the table report of 7c5650b the worst gds error from 0.5 V
+       on 2 and on 6 cores. In the table report of 86679af the worst gds error from 0.5 V
        up, with the other axes on the grid, fell from +47 % to +3.5 %. ``make -j2
        tables`` took 285 s on clean clones beside 697a10b's 257 s, because the added VDS
        points cost ngspice 45 % more model evaluations.

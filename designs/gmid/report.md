@@ -30,15 +30,15 @@ strong inversion. VT is PSP's vth at the middle ID/W.
 The lookup blends ln(ID/W) as a cubic Hermite in VGS, VSB and VDS, with the model's slopes gm/ID
 and -gmb/ID and a VDS slope that the build stores: the model's gds/ID, held within three times the
 secants on either side. ln(gds/ID) is a cubic Hermite in VDS whose slopes are the monotone cubic's
-(Fritsch and Butland), and it is linear in VGS, VSB and ln L. gm/ID and the capacitances are
-linear. The tables below compare the lookup with direct ngspice sweeps of \|VDS\| from 0.1 to
+(Fritsch and Butland), and it is linear in VGS and VSB. gm/ID and the capacitances are linear in
+VGS, VSB and VDS. Every quantity is a cubic Hermite in ln L with three-point slopes, over up to four
+tables. The tables below compare the lookup with direct ngspice sweeps of \|VDS\| from 0.1 to
 3.6 V in 10 mV steps, and give the signed error of larger magnitude. "Before" is the lookup up
 to commit 697a10b: ln(ID/W), gm/ID and gds/ID linear in VDS between the points
 0.1, 0.2, 0.3, 0.4, 0.5, 0.75, 1.0, 1.65, 2.4, 3.0, 3.6 V and linear in ln L.
 Every sweep runs at tt 27 C, sf 85 C, fs -40 C, with VSB 0 and 1 V and
 VGS on the grid point nearest to gm/ID 5, 10, 15, 20, 25 /V at \|VDS\| 1 V (where the device
-reaches it). The
-errors below 0.5 V are shown as they are. Between 0.1 and 0.5 V, in the triode region and its
+reaches it). The errors below 0.5 V are shown as they are. Between 0.1 and 0.5 V, in the triode region and its
 edge, gds/ID falls by orders of magnitude, and the steps do not follow it.
 
 ### VDS between the grid points
@@ -136,8 +136,8 @@ the same machine (taskset, the machine otherwise idle).
 
 | step | now |
 |---|---|
-| load of one table (the 20 of tt, 27 C) | 3.0 to 9.7 ms, median 4.6 ms |
-| `tool/abs size input_stage` | 17.1 s |
+| load of one table (the 20 of tt, 27 C) | 3.0 to 7.1 ms, median 3.7 ms |
+| `tool/abs size input_stage` | 17.3 s |
 
 ## Mismatch
 
@@ -155,6 +155,6 @@ takes beta from each sample's ID and VT shift.
 
 ## The build
 
-The tables in build/gmid when this report was written on top of commit 7c5650b: 300 runs,
-556 s of run time summed over the runs (ngspice and the table's check, one thread each), of which
-ngspice's analyses took 440 s, and 971 MB on disk.
+The tables in build/gmid when this report was written on top of commit 86679af: 300 runs,
+665 s of run time summed over the runs (ngspice and the table's check, one thread each), of which
+ngspice's analyses took 529 s, and 971 MB on disk.
