@@ -17,7 +17,7 @@ ABS := tclsh tool/abs
 TOOL := tool/abs $(wildcard tool/lib/*.tcl)
 BLOCK_SRC := $(TOOL) $(wildcard tool/blocks/input_stage*.tcl)
 
-.PHONY: all build size schematic benches layout signoff test clean
+.PHONY: all build search size schematic benches layout signoff test clean
 all: signoff
 
 include mk/tables.mk
@@ -25,9 +25,18 @@ include mk/tables.mk
 build: size schematic benches layout
 
 # Make a stamp in build/ the target, not the committed sizes.tcl and sizing.md, so that
-# a checkout that moves their time stamps neither starts nor skips the sizing.
+# a checkout that moves their time stamps neither starts nor skips the sizing. The search
+# reads the sizing equations and writes each candidate's schematic, and the size step
+# writes the chosen sizes, so a change to that step alone reruns no search.
+SEARCH_SRC := $(TOOL) $(addprefix tool/blocks/input_stage,.tcl _search.tcl _schematic.tcl)
+search: build/stamp/search_input_stage
+build/stamp/search_input_stage: $(TABLE_FILES) specs/input_stage.tcl $(SEARCH_SRC)
+	@mkdir -p $(@D)
+	$(ABS) search input_stage
+	@touch $@
+
 size: build/stamp/size_input_stage
-build/stamp/size_input_stage: $(TABLE_FILES) specs/input_stage.tcl $(BLOCK_SRC)
+build/stamp/size_input_stage: build/stamp/search_input_stage specs/input_stage.tcl $(BLOCK_SRC)
 	@mkdir -p $(@D)
 	$(ABS) size input_stage
 	@touch $@
@@ -36,7 +45,7 @@ schematic: build/netlist/input_stage.spice
 build/netlist/input_stage.spice: build/stamp/size_input_stage $(BLOCK_SRC)
 	$(ABS) schematic input_stage
 
-# The tuning and copy decks hold the block's .subckt, which xschem reads from the schematic.
+# Each bench deck holds the block's .subckt, which xschem reads from the schematic.
 benches: build/stamp/benches_input_stage
 build/stamp/benches_input_stage: build/netlist/input_stage.spice specs/input_stage.tcl $(BLOCK_SRC)
 	@mkdir -p $(@D)

@@ -4,7 +4,6 @@ set spec(kit)                ihp-sg13g2   ;# process kit, installed under PDK_RO
 
 # Rows 1 and 2
 set spec(zin_max_ohm)        50           ;# row 1 limit of |Zin| at 1 MHz
-set spec(zin_target_ohm)     30           ;# first cut's Re Zin at tt, leaves margin for the corners
 set spec(f_zin_hz)           1e6          ;# frequency of row 1
 set spec(span_min_v)         1.5          ;# row 2 Vin,DC span with |Zin| <= 50 ohm
 set spec(vdac_nom_v)         2.0          ;# nominal VDAC of row 1, mid span
@@ -30,24 +29,35 @@ set spec(c_trig)             0.125        ;# c_spec of TRIG
 set spec(copy_err_max_pct)   2.0          ;# row 6 limit of each branch in a sample
 set spec(copy_sigma_k)       2.5          ;# sizing keeps |systematic| + k sigma of each branch within that limit
 set spec(copy_step_a)        10e-6        ;# row 3 input step of the copy bench
-set spec(idd_budget_ma)      0.85         ;# channel's design budget under row 5's 1.0 mA
-set spec(ib_max_a)           500e-6       ;# largest IB the budget allows
-
-# First cut at tt, 27 C
-set spec(ib_a)               400e-6       ;# input-stage bias IB
+set spec(idd_budget_ma)      0.85         ;# channel's design budget under row 5's 1.0 mA, at ff, 3.6 V and IB + ib_tol
+set spec(iref_own_a)         60e-6        ;# bias_ref's own supply current, outputs excluded, counted in the budget
+set spec(ib_branch_a)        10e-6        ;# each of ib_hg, ib_lg and ib_trig, sunk by bias_ref and counted in the budget
+set spec(copy_sigma_max_pct) 0.7          ;# row 6: largest sigma of a branch's copy error
+set spec(copy_sys_max_pct)   0.2          ;# row 6: largest systematic copy error of a branch
 set spec(n_ibd)              10           ;# MIB : MIBD, so bias_ref sinks IB/n
-set spec(k_fb)               0.25         ;# M3 : M2, feedback branch current k*IB
-set spec(gmid_m1)            14           ;# 1/V, M1 common gate
-set spec(l_m1_um)            0.5
-set spec(gmid_m4_min)        6            ;# 1/V, search range of M4's gm/ID
-set spec(gmid_m4_max)        24           ;# 1/V
-set spec(l_m4_um)            1.0
-set spec(gmid_mir)           10           ;# 1/V, mirror unit (M2, M3, copies)
-set spec(l_mir_um)           2.0
+
+# Search
+# Every combination of these values is a candidate. Lf is close to (gm/ID)1 / (gm/ID)4,
+# because M2 and M3 share the mirror's gm/ID, so M4 takes (gm/ID)1 / r for each r of
+# search_lf_ratio. The mirror unit takes, at each gm/ID, the shortest L whose copies meet
+# copy_sigma_max_pct, and M3 is k times its units, so L3 is the mirror's L.
+set spec(search_ib_a)        {200e-6 225e-6 250e-6 275e-6 300e-6 325e-6 350e-6 375e-6 400e-6}
+set spec(search_k)           {0.125 0.25 0.5}
+set spec(search_gmid_m1)     {12 14 16 18 20 22}
+set spec(search_l_m1_um)     {0.4 0.5 0.6}
+set spec(search_lf_ratio)    {0.80 0.83 0.86 0.89}
+set spec(search_l_m4_um)     {0.5 1 2}
+set spec(search_gmid_mir)    {8 10 12}
+set spec(search_l_mir_um)    {1 1.5 2 3 5}
+set spec(w_m1_max_um)        2500         ;# widest M1, whose capacitance on in, x and n2 sets the bandwidth
+set spec(search_full)        20           ;# candidates of the screen that get the check at every corner
+set spec(search_confirm)     5            ;# candidates of that check that ngspice confirms
+
+# Fixed parts
 set spec(vds_mir_v)          0.40         ;# mirror drains under their wide-swing cascodes, M2's and MC2's margins alike at tt
 set spec(gmid_casc)          18           ;# 1/V, cascodes of M2 and of the copies
 set spec(l_casc_um)          0.5
 set spec(l_vcas_um)          2.0          ;# vcas diode MCD, long enough for a finger of some um
-set spec(vsdsat_pb_v)        0.19         ;# pmos bias units MIBD, MIB, MPC; MIB's sets the top of the span
+set spec(vsdsat_pb_v)        0.19         ;# pmos bias units MIBD, MIB, MPC; MIB's sets the top of the tuning span
 set spec(l_pb_um)            1.0
 set spec(wf_max_um)          10           ;# widest finger the hv model covers

@@ -62,26 +62,21 @@ test junction-1.4 {a well file without its ring net fails} -body {
     ::input_stage::load_well [file join $cases no_ring.tcl]
 } -returnCodes error -match glob -result "well file *no_ring.tcl: 'ring_net' is missing"
 
-# Run the zin deck on the schematic netlist, optionally with the isolbox at x
+# Run the zin deck on the schematic, optionally with the isolbox at x
 proc run_zin {name corner temp vdd with} {
-    global work sp sizes well root
-    set net [file join $root build netlist input_stage.spice]
-    set fh [open $net r]
-    set text [read $fh]
+    global work well root
+    set f [file join $root build benches zin.spice]
+    if {![file readable $f]} { error "$f is missing; run make build first" }
+    set fh [open $f r]
+    set deck [read $fh]
     close $fh
     if {$with} {
         set line [::input_stage::isolbox_line $well vss]
-        set text [regsub -line {^\.ends} $text "$line\n.ends"]
-        if {[string first $line $text] < 0} { error "no .ends in $net" }
+        set deck [regsub -line {^\.ends} $deck "$line\n.ends"]
+        if {[string first $line $deck] < 0} { error "no .ends of input_stage in $f" }
     }
     set dir [file join $work $name]
     file mkdir $dir
-    set copy [file join $dir input_stage.spice]
-    set fh [open $copy w]
-    puts -nonewline $fh $text
-    close $fh
-    set deck [::input_stage::zin_deck $sp $sizes]
-    set deck [regsub -line {^\.include \.\./netlist/input_stage\.spice$} $deck ".include $copy"]
     set deck [::ngspice::standalone $deck $dir $corner $temp $vdd]
     # Add the diode models after the header, because standalone drops every .lib line
     if {$with} { set deck [string map {"\n.temp" "\n.lib cornerDIO.lib dio_tt\n.temp"} $deck] }

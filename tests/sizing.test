@@ -17,16 +17,17 @@ set vdac [dict get $sp vdac_nom_v]
 set vdd [dict get $sp vdd_nom_v]
 set netlist [file join $root build netlist input_stage.spice]
 
-# An ngspice op and ac of the stage at tt, 27 C: each device's gm, gmb, gds (with its m)
-# and Zin at 10 kHz and 1 MHz. Returns a dict of the printed values.
+# An ngspice op and ac of the stage at tt, 27 C in the bw bench, its control section
+# replaced: each device's gm, gmb, gds (with its m) and Zin at 10 kHz and 1 MHz. Returns a
+# dict of the printed values.
 proc sim_point {} {
-    global root work ibs vdac vdd netlist
-    if {![file exists $netlist]} { error "no schematic netlist $netlist: run make build" }
-    set t "* F1 check: input_stage op and ac at tt, 27 C (tests/sizing.test)\n"
-    append t [::ngspice::header tt 27 $vdd]
-    append t ".include $netlist\n"
-    append t [regsub -all -line {^\.(lib|include) .*$} [::input_stage::dut_lines $ibs $vdac] {}]
-    append t "Iin 0 in dc 0 ac 1\n.control\nset num_threads=1\nop\n"
+    global root work vdd
+    set f [file join $root build benches bw.spice]
+    if {![file readable $f]} { error "$f is missing; run make build first" }
+    set fh [open $f r]
+    set deck [read $fh]
+    close $fh
+    set t ".control\nset num_threads=1\nop\n"
     foreach {d model} {M1 sg13_hv_pmos M2 sg13_hv_nmos MC2 sg13_hv_nmos M3 sg13_hv_nmos M4 sg13_hv_nmos} {
         set i "@n.xdut.x[string tolower $d].n$model"
         foreach q {gm gmb gds ids} {
@@ -42,8 +43,10 @@ proc sim_point {} {
     # the pole of n2: -3 dB of v(n2) per unit input current, against its value at 10 kHz
     append t "ac dec 50 10k 10g\nlet zn2 = mag(v(xdut.n2))\nlet zn2_3db = zn2\[0\] / sqrt(2)\n"
     append t "meas ac fp_n2_sim when zn2=zn2_3db fall=1\n"
-    append t ".endc\n.end\n"
-    return [::ngspice::parse_values [::ngspice::run_deck [file join $work f1] $t]]
+    append t ".endc\n"
+    if {![regexp -indices {(?w)^\.control.*?^\.endc\n} $deck span]} { error "no .control section in $f" }
+    set deck [::ngspice::standalone [string replace $deck {*}$span $t] $work tt 27 $vdd]
+    return [::ngspice::parse_values [::ngspice::run_deck [file join $work f1] $deck]]
 }
 
 set tool_op [::input_stage::solve_op $sizes tt 27 $vdd $ibs $vdac]
@@ -172,7 +175,7 @@ test sizing-1.9 {the pole of n2m in sizing.md within 25 % of the -3 dB point of 
 } -result 1
 
 test sizing-2.1 {the long plain diode of sizing.md: the least L with gds2/gm2 <= 0.2 % lies between the tables' 5 and 10 um, where it is 0.2 %} -body {
-    set g [dict get $sp gmid_mir]
+    set g [dict get $sizes params gmid_mir]
     set at5 [::input_stage::_f_gds_gm sg13_hv_nmos tt 27 $g 0.002 5]
     set at10 [::input_stage::_f_gds_gm sg13_hv_nmos tt 27 $g 0.002 10]
     set opts [::input_stage::master_options $sp $sizes $tool_op $tool_fig]

@@ -3,23 +3,23 @@
 # per instance, instances m. The schematic gives each device w = wf*nf, ng = nf, m = m.
 set block input_stage
 set pins {in vdac ib hg lg trig vdd vss}
-set params {IB 400e-6 n 10 k 0.25 c_hg 0.125 c_lg 0.125 c_trig 0.125 vdac_nom 2.0 units 16}
+set params {IB 225e-6 n 10 k 0.5 c_hg 0.125 c_lg 0.125 c_trig 0.125 vdac_nom 2.0 units 16 gmid1 20 l1 0.4 gmid4 22.47 l4 1 gmid_mir 10 l_mir 3}
 set devices {
-    MIBD    {model sg13_hv_pmos d ib     g ib    s vdd    b vdd  wf 8.2   l 1    nf 3   m 2}
-    MIB     {model sg13_hv_pmos d in     g ib    s vdd    b vdd  wf 8.2   l 1    nf 3   m 20}
-    MPC     {model sg13_hv_pmos d vcas   g ib    s vdd    b vdd  wf 8.2   l 1    nf 3   m 1}
-    M1      {model sg13_hv_pmos d n2     g x     s in     b in   wf 9.6   l 0.5  nf 20  m 6}
-    M2      {model sg13_hv_nmos d n2m    g n2    s vss    b vss  wf 9.45  l 2    nf 4   m 16}
-    M3      {model sg13_hv_nmos d x      g n2    s vss    b vss  wf 9.45  l 2    nf 4   m 4}
-    MHG     {model sg13_hv_nmos d hgm    g n2    s vss    b vss  wf 9.45  l 2    nf 4   m 2}
-    MLG     {model sg13_hv_nmos d lgm    g n2    s vss    b vss  wf 9.45  l 2    nf 4   m 2}
-    MTRIG   {model sg13_hv_nmos d trigm  g n2    s vss    b vss  wf 9.45  l 2    nf 4   m 2}
-    MC2     {model sg13_hv_nmos d n2     g vcas  s n2m    b vss  wf 9.6   l 0.5  nf 7   m 8}
-    MCHG    {model sg13_hv_nmos d hg     g vcas  s hgm    b vss  wf 9.6   l 0.5  nf 7   m 1}
-    MCLG    {model sg13_hv_nmos d lg     g vcas  s lgm    b vss  wf 9.6   l 0.5  nf 7   m 1}
-    MCTRIG  {model sg13_hv_nmos d trig   g vcas  s trigm  b vss  wf 9.6   l 0.5  nf 7   m 1}
-    MCD     {model sg13_hv_nmos d vcas   g vcas  s vss    b vss  wf 2.55  l 2    nf 1   m 1}
-    M4      {model sg13_hv_nmos d vdd    g vdac  s x      b x    wf 9.5   l 1    nf 15  m 2}
+    MIBD    {model sg13_hv_pmos d ib     g ib    s vdd    b vdd  wf 6.95  l 1    nf 2   m 2}
+    MIB     {model sg13_hv_pmos d in     g ib    s vdd    b vdd  wf 6.95  l 1    nf 2   m 20}
+    MPC     {model sg13_hv_pmos d vcas   g ib    s vdd    b vdd  wf 6.95  l 1    nf 2   m 1}
+    M1      {model sg13_hv_pmos d n2     g x     s in     b in   wf 9.8   l 0.4  nf 19  m 11}
+    M2      {model sg13_hv_nmos d n2m    g n2    s vss    b vss  wf 8.25  l 3    nf 4   m 16}
+    M3      {model sg13_hv_nmos d x      g n2    s vss    b vss  wf 8.25  l 3    nf 4   m 8}
+    MHG     {model sg13_hv_nmos d hgm    g n2    s vss    b vss  wf 8.25  l 3    nf 4   m 2}
+    MLG     {model sg13_hv_nmos d lgm    g n2    s vss    b vss  wf 8.25  l 3    nf 4   m 2}
+    MTRIG   {model sg13_hv_nmos d trigm  g n2    s vss    b vss  wf 8.25  l 3    nf 4   m 2}
+    MC2     {model sg13_hv_nmos d n2     g vcas  s n2m    b vss  wf 9.45  l 0.5  nf 4   m 8}
+    MCHG    {model sg13_hv_nmos d hg     g vcas  s hgm    b vss  wf 9.45  l 0.5  nf 4   m 1}
+    MCLG    {model sg13_hv_nmos d lg     g vcas  s lgm    b vss  wf 9.45  l 0.5  nf 4   m 1}
+    MCTRIG  {model sg13_hv_nmos d trig   g vcas  s trigm  b vss  wf 9.45  l 0.5  nf 4   m 1}
+    MCD     {model sg13_hv_nmos d vcas   g vcas  s vss    b vss  wf 1.45  l 2    nf 1   m 1}
+    M4      {model sg13_hv_nmos d vdd    g vdac  s x      b x    wf 9.9   l 1    nf 17  m 6}
 }
 # Layout groups: the mirror array of equal units, the copies' cascodes, the pmos
 # bias units, the common gate and the follower.

@@ -3,12 +3,16 @@ namespace eval ::input_stage {
     variable block input_stage
     # List required spec keys
     variable spec_keys {
-        kit zin_max_ohm zin_target_ohm f_zin_hz span_min_v vdac_nom_v vdac_step_v lf_max
+        kit zin_max_ohm f_zin_hz span_min_v vdac_nom_v vdac_step_v lf_max
         f_gain_hz tuning_gain_tol tuning_current_tol tuning_dc_step_v tuning_grid_v tuning_edge_v
-        ib_tol vdd_min_v vdd_nom_v vdd_max_v c_hg c_lg c_trig copy_err_max_pct
-        idd_budget_ma ib_max_a ib_a n_ibd k_fb gmid_m1 l_m1_um gmid_m4_min gmid_m4_max l_m4_um
-        gmid_mir l_mir_um vds_mir_v gmid_casc l_casc_um l_vcas_um vsdsat_pb_v l_pb_um wf_max_um
-        copy_step_a copy_sigma_k
+        ib_tol vdd_min_v vdd_nom_v vdd_max_v c_hg c_lg c_trig copy_err_max_pct copy_sigma_k
+        copy_step_a idd_budget_ma iref_own_a ib_branch_a copy_sigma_max_pct copy_sys_max_pct n_ibd
+        search_full search_confirm w_m1_max_um vds_mir_v gmid_casc l_casc_um l_vcas_um vsdsat_pb_v l_pb_um wf_max_um
+    }
+    # List the search's grids
+    variable search_keys {
+        search_ib_a search_k search_gmid_m1 search_l_m1_um search_lf_ratio search_l_m4_um
+        search_gmid_mir search_l_mir_um
     }
     variable nmos sg13_hv_nmos
     variable pmos sg13_hv_pmos
@@ -27,8 +31,9 @@ proc ::input_stage::sizesfile {} {
 
 proc ::input_stage::load_spec {{file ""}} {
     variable spec_keys
+    variable search_keys
     if {$file eq ""} { set file [specfile] }
-    return [::spec::load $file $spec_keys]
+    return [::spec::load $file $spec_keys {kit} $search_keys]
 }
 
 # ---------------------------------------------------------------- device helpers
@@ -300,26 +305,82 @@ proc ::input_stage::figures {op f} {
     set lf [expr {($gm1 * $gm3 / ($gms4 + $gds3) - $gds1) / $gn}]
     set rin [expr {(1.0 - $lf) / ($gm1 + $gds1)}]
 
-    # Sum capacitances of n2, x and n2m
-    # The tables hold gate capacitances only, so the drain junctions are left out.
-    set cn2 [expr {[dict get $M2 cgg] + [dict get $M3 cgg] + [dict get $MHG cgg] + [dict get $MLG cgg] \
-                   + [dict get $MTRIG cgg] + [dict get $M1 cgd] + [dict get $M3 cgd] + [dict get $MC2 cgd]}]
-    set cx [expr {[dict get $M4 cgs] + [dict get $M3 cgd] + [dict get $M1 cgd]}]
+    # Sum capacitances to ground
+    # The tables hold gate capacitances only, so the drain junctions are left out. M1's
+    # bulk is its source, so all its gate capacitance but cgd joins x to in, cgd1 and M3's
+    # gate-drain capacitance join x to n2, and the nodal solve below keeps them there.
+    # M4's gate and drain are AC grounds and its bulk is x or vss.
+    set cgs1 [expr {[dict get $M1 cgg] - [dict get $M1 cgd]}]
+    set cgd1 [dict get $M1 cgd]
+    set cgd3 [dict get $M3 cgd]
+    set cn2 [expr {[dict get $M2 cgg] + [dict get $M3 cgg] - $cgd3 + [dict get $MHG cgg] + [dict get $MLG cgg] \
+                   + [dict get $MTRIG cgg] + [dict get $MC2 cgd]}]
+    set cx [dict get $M4 cgs]
+    if {[dict get $op bulk4] eq "source"} {
+        set cx [expr {[dict get $M4 cgg] - [dict get $M4 cgd]}]
+    }
     set cn2m [expr {[dict get $MC2 cgs] + [dict get $M2 cgd]}]
     set gn2m [expr {[dict get $MC2 gm] + [dict get $MC2 gmb] + [dict get $MC2 gds] + [dict get $M2 gds]}]
     set w [expr {2.0 * acos(-1) * $f}]
 
-    # Evaluate Lf(f) with cdiv, because expr has no complex numbers
-    #   Lf(f) = (gm1*gm3/(gx + j*w*cx) - gds1) / (gn + j*w*cn2)
+    # Solve nodes in, x and n2 for a unit current into in
+    # Each entry is a complex admittance {re im}; MIB's gds loads in.
+    set gib [dict get $op dev MIB gds]
     set gx [expr {$gms4 + $gds3}]
-    lassign [cdiv [expr {$gm1 * $gm3}] 0.0 $gx [expr {$w * $cx}]] ar ai
-    set ar [expr {$ar - $gds1}]
-    lassign [cdiv $ar $ai $gn [expr {$w * $cn2}]] lr li
-    set zr [expr {(1.0 - $lr) / ($gm1 + $gds1)}]
-    set zi [expr {-$li / ($gm1 + $gds1)}]
+    set y [list \
+        [list [list [expr {$gib + $gm1 + $gds1}] [expr {$w * $cgs1}]] [list [expr {-$gm1}] [expr {-$w * $cgs1}]] [list [expr {-$gds1}] 0.0]] \
+        [list [list 0.0 [expr {-$w * $cgs1}]] [list $gx [expr {$w * ($cx + $cgs1 + $cgd1 + $cgd3)}]] [list $gm3 [expr {-$w * ($cgd1 + $cgd3)}]]] \
+        [list [list [expr {-$gm1 - $gds1}] 0.0] [list $gm1 [expr {-$w * ($cgd1 + $cgd3)}]] [list [expr {$gn + $gds1}] [expr {$w * ($cn2 + $cgd1 + $cgd3)}]]]]
+    lassign [lindex [csolve $y {{1.0 0.0} {0.0 0.0} {0.0 0.0}}] 0] zr zi
     return [dict create lf $lf rin $rin zin_re $zr zin_mag [expr {hypot($zr, $zi)}] gn2 $gn \
                 fp_n2 [expr {$gn / (2.0 * acos(-1) * $cn2)}] cn2 $cn2 cx $cx \
                 fp_n2m [expr {$gn2m / (2.0 * acos(-1) * $cn2m)}] cn2m $cn2m]
+}
+
+# Solve complex linear equations
+# A is a list of rows of {re im} entries and B a list of {re im}. Gaussian elimination
+# with the largest pivot of each column, because expr has no complex numbers.
+proc ::input_stage::csolve {a b} {
+    set n [llength $b]
+    for {set k 0} {$k < $n} {incr k} {
+        set p $k
+        set best -1.0
+        for {set i $k} {$i < $n} {incr i} {
+            lassign [lindex $a $i $k] re im
+            if {hypot($re, $im) > $best} { set best [expr {hypot($re, $im)}]; set p $i }
+        }
+        if {$best <= 0.0} { error "csolve: singular matrix" }
+        if {$p != $k} {
+            set t [lindex $a $k]; lset a $k [lindex $a $p]; lset a $p $t
+            set t [lindex $b $k]; lset b $k [lindex $b $p]; lset b $p $t
+        }
+        lassign [lindex $a $k $k] pr pi
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            lassign [lindex $a $i $k] ar ai
+            lassign [cdiv $ar $ai $pr $pi] fr fi
+            for {set j $k} {$j < $n} {incr j} {
+                lassign [lindex $a $i $j] xr xi
+                lassign [lindex $a $k $j] kr ki
+                lset a $i $j [list [expr {$xr - ($fr * $kr - $fi * $ki)}] [expr {$xi - ($fr * $ki + $fi * $kr)}]]
+            }
+            lassign [lindex $b $i] xr xi
+            lassign [lindex $b $k] kr ki
+            lset b $i [list [expr {$xr - ($fr * $kr - $fi * $ki)}] [expr {$xi - ($fr * $ki + $fi * $kr)}]]
+        }
+    }
+    set x [lrepeat $n {0.0 0.0}]
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+        lassign [lindex $b $i] sr si
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $a $i $j] ar ai
+            lassign [lindex $x $j] xr xi
+            set sr [expr {$sr - ($ar * $xr - $ai * $xi)}]
+            set si [expr {$si - ($ar * $xi + $ai * $xr)}]
+        }
+        lassign [lindex $a $i $i] ar ai
+        lset x $i [cdiv $sr $si $ar $ai]
+    }
+    return $x
 }
 
 # Get conductance of n2 into the cascoded master
@@ -410,45 +471,61 @@ proc ::input_stage::mirror_units {k cs} {
     error "no mirror of up to 128 units gives k = $k and copy ratios $cs as whole units"
 }
 
-# Size first cut at tt, 27 C
-proc ::input_stage::first_cut {sp} {
+# Size a candidate at tt, 27 C
+# CAND holds the search's variables: ib (A), k, gmid1, l1, gmid4, l4, gmid_mir and l_mir
+# (1/V and um). The mirror unit is sized at the copies' drain voltage, M4 for k*IB at the
+# nominal supply and VDAC, and the parts that only IB sets are kept between calls.
+proc ::input_stage::candidate_sizes {sp cand} {
     variable nmos
     variable pmos
+    variable memo_cache
+    variable memo_spec
+    if {![info exists memo_spec] || $memo_spec ne $sp} {
+        set memo_cache {}
+        set memo_spec $sp
+    }
     set corner tt; set temp 27
     set vdd [dict get $sp vdd_nom_v]
-    set ib [dict get $sp ib_a]
+    set ib [dict get $cand ib]
+    set k [dict get $cand k]
     set n [dict get $sp n_ibd]
-    set k [dict get $sp k_fb]
     set cs [list [dict get $sp c_hg] [dict get $sp c_lg] [dict get $sp c_trig]]
     set wfmax [dict get $sp wf_max_um]
     set vdac [dict get $sp vdac_nom_v]
+    set devs [dict create]
 
     # Size mirror unit
     # Every mirror drain but M3's sits at vds_mir_v under its cascode.
     set u [mirror_units $k $cs]
-    set vm [dict get $sp vds_mir_v]
-    set r2 [bias_point $nmos $corner $temp [dict get $sp l_mir_um] [dict get $sp gmid_mir] $vm 0]
-    set unit [split_width [expr {$ib / $u / [dict get $r2 idw]}] $wfmax]
+    set lm [dict get $cand l_mir]
+    set unit [memo [list mirror_unit $ib $u $lm [dict get $cand gmid_mir]] {
+        set r2 [bias_point $nmos $corner $temp $lm [dict get $cand gmid_mir] [dict get $sp vds_mir_v] 0]
+        split_width [expr {$ib / $u / [dict get $r2 idw]}] $wfmax
+    }]
     if {[lindex $unit 2] != 1} { error "mirror unit [lindex $unit 0] um x [lindex $unit 1] is wider than one instance" }
-    set lm [dict get $sp l_mir_um]
-    set devs [dict create]
 
     # Size pmos bias
     # MIBD is 2 units so that MPC, one unit, feeds IB/(2n) to the cascode bias. MIB's VSDsat
     # sets the top of the tuning span, so the units' gm/ID is found from its target.
-    set gpb [bisect [list ::input_stage::_f_vsdsat $pmos $corner $temp [dict get $sp l_pb_um] [dict get $sp vsdsat_pb_v]] \
-                 4 20 0 "pmos bias gm/ID for VSDsat [dict get $sp vsdsat_pb_v] V"]
-    set rp [bias_point $pmos $corner $temp [dict get $sp l_pb_um] $gpb diode 0]
-    set punit [split_width [expr {$ib / $n / 2.0 / [dict get $rp idw]}] $wfmax]
     set lp [dict get $sp l_pb_um]
+    set punit [memo [list pmos_unit $ib $n] {
+        set gpb [bisect [list ::input_stage::_f_vsdsat $pmos $corner $temp $lp [dict get $sp vsdsat_pb_v]] \
+                     4 20 0 "pmos bias gm/ID for VSDsat [dict get $sp vsdsat_pb_v] V"]
+        set rp [bias_point $pmos $corner $temp $lp $gpb diode 0]
+        split_width [expr {$ib / $n / 2.0 / [dict get $rp idw]}] $wfmax
+    }]
     set icb [expr {$ib / $n / 2.0}]
     dict set devs MIBD [device $pmos ib ib vdd vdd [with_m $punit 2] $lp]
     dict set devs MIB  [device $pmos in ib vdd vdd [with_m $punit [expr {2 * $n}]] $lp]
     dict set devs MPC  [device $pmos vcas ib vdd vdd [with_m $punit 1] $lp]
 
     # Size M1 at VSD near Vin - Vn2
-    set r1 [bias_point $pmos $corner $temp [dict get $sp l_m1_um] [dict get $sp gmid_m1] 0.8 0]
-    dict set devs M1 [device $pmos n2 x in in [split_width [expr {$ib / [dict get $r1 idw]}] $wfmax] [dict get $sp l_m1_um]]
+    set l1 [dict get $cand l1]
+    set w1 [memo [list m1 $ib $l1 [dict get $cand gmid1]] {
+        set r1 [bias_point $pmos $corner $temp $l1 [dict get $cand gmid1] 0.8 0]
+        split_width [expr {$ib / [dict get $r1 idw]}] $wfmax
+    }]
+    dict set devs M1 [device $pmos n2 x in in $w1 $l1]
 
     # Build mirror from equal units
     dict set devs M2 [device $nmos n2m n2 vss vss [with_m $unit $u] $lm]
@@ -462,10 +539,13 @@ proc ::input_stage::first_cut {sp} {
     # MC2 on the master and each copy's cascode are whole cascode units, each unit with
     # the current of the least copy, so that n2m and every copy's drain sit at one
     # voltage, vds_mir_v. The unit is sized at the copies' VDS, their outputs at vdd/2.
+    set vm [dict get $sp vds_mir_v]
     set lc [dict get $sp l_casc_um]
-    set rc [bias_point $nmos $corner $temp $lc [dict get $sp gmid_casc] [expr {$vdd / 2.0 - $vm}] $vm]
     set cmin [tcl::mathfunc::min {*}$cs]
-    set cunit [split_width [expr {$cmin * $ib / [dict get $rc idw]}] $wfmax]
+    lassign [memo [list cascode $ib $cmin] {
+        set rc [bias_point $nmos $corner $temp $lc [dict get $sp gmid_casc] [expr {$vdd / 2.0 - $vm}] $vm]
+        list [split_width [expr {$cmin * $ib / [dict get $rc idw]}] $wfmax] [dict get $rc vgs]
+    }] cunit vgsc
     if {[lindex $cunit 2] != 1} { error "cascode unit [lindex $cunit 0] um x [lindex $cunit 1] is wider than one instance" }
     dict set devs MC2 [device $nmos n2 vcas n2m vss [with_m $cunit [cascode_units 1.0 $cmin]] $lc]
     foreach b {HG LG TRIG} c $cs {
@@ -477,24 +557,33 @@ proc ::input_stage::first_cut {sp} {
     # MCD takes MPC's current with vcas = vds_mir_v + VGS of a cascode unit, so that the
     # cascodes hold every mirror drain at vds_mir_v (a wide-swing cascode).
     set lv [dict get $sp l_vcas_um]
-    set vcas [expr {$vm + [dict get $rc vgs]}]
-    set gv [bisect [list ::input_stage::_f_vgs_diode $nmos $corner $temp $lv $vcas] 1 20 0 \
-                "vcas diode gm/ID for vcas [format %.3f $vcas] V"]
-    set rv [bias_point $nmos $corner $temp $lv $gv diode 0]
-    dict set devs MCD [device $nmos vcas vcas vss vss [split_width [expr {$icb / [dict get $rv idw]}] $wfmax] $lv]
+    set vcas [expr {$vm + $vgsc}]
+    set wv [memo [list vcas $ib $n $vcas] {
+        set gv [bisect [list ::input_stage::_f_vgs_diode $nmos $corner $temp $lv $vcas] 1 20 0 \
+                    "vcas diode gm/ID for vcas [format %.3f $vcas] V"]
+        set rv [bias_point $nmos $corner $temp $lv $gv diode 0]
+        split_width [expr {$icb / [dict get $rv idw]}] $wfmax
+    }]
+    dict set devs MCD [device $nmos vcas vcas vss vss $wv $lv]
 
-    # Find M4 gm/ID for Re Zin target
-    set lm4 [dict get $sp l_m4_um]
-    set draft [dict create block input_stage params {} devices $devs]
-    set target [dict get $sp zin_target_ohm]
-    set cmd [list ::input_stage::_f_gmid4 $sp $draft $corner $temp $vdd $vdac $k $ib $wfmax]
-    set g4 [bisect $cmd [dict get $sp gmid_m4_min] [dict get $sp gmid_m4_max] 1 "(gm/ID)4 for Re Zin $target ohm"]
-    dict set devs M4 [m4_device $corner $temp $lm4 $g4 $vdd $vdac $k $ib $wfmax]
+    # Size the follower
+    dict set devs M4 [m4_device $corner $temp [dict get $cand l4] [dict get $cand gmid4] $vdd $vdac $k $ib $wfmax]
     set params [dict create IB $ib n $n k $k c_hg [lindex $cs 0] c_lg [lindex $cs 1] c_trig [lindex $cs 2] \
-                    vdac_nom $vdac units $u]
+                    vdac_nom $vdac units $u gmid1 [dict get $cand gmid1] l1 $l1 gmid4 [dict get $cand gmid4] \
+                    l4 [dict get $cand l4] gmid_mir [dict get $cand gmid_mir] l_mir $lm]
     return [dict create block input_stage pins {in vdac ib hg lg trig vdd vss} params $params devices $devs \
                 groups {mirror {M2 M3 MHG MLG MTRIG} cascode {MC2 MCHG MCLG MCTRIG MCD}
                     pbias {MIBD MIB MPC} input {M1} follower {M4}}]
+}
+
+# Evaluate SCRIPT once for KEY
+# The sizes that only IB and a device's own targets set are kept for the next candidate.
+proc ::input_stage::memo {key script} {
+    variable memo_cache
+    if {![dict exists $memo_cache $key]} {
+        dict set memo_cache $key [uplevel 1 $script]
+    }
+    return [dict get $memo_cache $key]
 }
 
 # Count cascode units of a branch with copy ratio c
@@ -544,9 +633,9 @@ proc ::input_stage::master_options {sp sizes op fig} {
     # Find least L with gds2/gm2 <= 0.2 %
     set corner [dict get $op corner]
     set temp [dict get $op temp]
-    set g [dict get $sp gmid_mir]
+    set g [dict get $sizes params gmid_mir]
     set lmax [lindex [dict get $::gmid::lengths $nmos] end]
-    set l0 [dict get $sp l_mir_um]
+    set l0 [dict get $sizes params l_mir]
     set target 0.002
     set cmd [list ::input_stage::_f_gds_gm $nmos $corner $temp $g $target]
     if {[{*}$cmd $lmax] > 0} {
@@ -594,14 +683,6 @@ proc ::input_stage::m4_device {corner temp l g4 vdd vdac k ib wfmax} {
         set vx $vxn
     }
     return [device $nmos vdd vdac x x [split_width [expr {$k * $ib / [dict get $r4 idw]}] $wfmax] $l]
-}
-
-# Get Re Zin error with M4 at g4
-proc ::input_stage::_f_gmid4 {sp draft corner temp vdd vdac k ib wfmax g4} {
-    dict set draft devices M4 [m4_device $corner $temp [dict get $sp l_m4_um] $g4 $vdd $vdac $k $ib $wfmax]
-    set op [solve_op $draft $corner $temp $vdd [expr {$ib / [dict get $sp n_ibd]}] $vdac]
-    set fig [figures $op [dict get $sp f_zin_hz]]
-    return [expr {[dict get $fig zin_re] - [dict get $sp zin_target_ohm]}]
 }
 
 # Write sizes.tcl
@@ -691,198 +772,10 @@ proc ::input_stage::fmt {v fmt} {
     return [format $fmt $v]
 }
 
-# Size input_stage
-proc ::input_stage::size {} {
-    set sp [load_spec]
-    puts "size input_stage: first cut at tt, 27 C from [file tail [specfile]]"
-    set sizes [first_cut $sp]
-    write_sizes $sizes [sizesfile]
-    set sizes [::spec::load_sizes [sizesfile]]
-
-    # Predict nominal point
-    set ib [dict get $sp ib_a]
-    set n [dict get $sp n_ibd]
-    set vnom [dict get $sp vdac_nom_v]
-    set f [dict get $sp f_zin_hz]
-    set op [solve_op $sizes tt 27 [dict get $sp vdd_nom_v] [expr {$ib / $n}] $vnom]
-    set fig [figures $op $f]
-    puts [format "size input_stage: tt 27 C %.1f V, VDAC %.2f V: Vin %.3f V, Lf %.4f, |Zin(1 MHz)| %.1f ohm" \
-              [dict get $sp vdd_nom_v] $vnom [dict get $op vin] [dict get $fig lf] [dict get $fig zin_mag]]
-
-    # Sweep every corner and temperature
-    set evals {}
-    foreach temp $::gmid::temps {
-        foreach c $::gmid::corners {
-            foreach vdd [list [dict get $sp vdd_min_v] [dict get $sp vdd_nom_v]] {
-                foreach {label ibs} [list nominal [expr {$ib / $n}] low [expr {$ib / $n * (1 - [dict get $sp ib_tol])}]] {
-                    puts "size input_stage: sweep $c $temp C $vdd V, IB $label"
-                    lappend evals [list $c $temp $vdd $label [sweep $sizes $sp $c $temp $vdd $ibs]]
-                }
-            }
-        }
-    }
-
-    set opts [master_options $sp $sizes $op $fig]
-    write_sizing_md $sp $sizes $op $fig $evals $opts [file join $::abs::root designs input_stage sizing.md]
-}
-
-proc ::input_stage::write_sizing_md {sp sizes op fig evals opts file} {
-    set zmax [dict get $sp zin_max_ohm]
-    set lfmax [dict get $sp lf_max]
-    set fh [open $file.tmp w]
-    puts $fh "<!-- Generated by `tool/abs size input_stage` from specs/input_stage.tcl; do not edit. -->"
-    puts $fh "# input_stage: first-cut sizing\n"
-    puts $fh "Predicted from the gm/ID tables with the full loop equations, with every gds in Lf and"
-    puts $fh "Rin, M4's source conductance gm4 + gds4 (M4 stands in its own isolated p-well with its"
-    puts $fh "bulk on x, so gmb4 drops out), n2's conductance into M2 under its cascode MC2, the node"
-    puts $fh "voltages solved at each VDAC step and the poles of n2 and x at 1 MHz. These are the"
-    puts $fh "tool's predictions, not simulations. The signoff benches judge the extracted layout.\n"
-    set p [dict get $sizes params]
-    puts $fh "## Design point\n"
-    puts $fh [format "IB %.0f uA, MIB : MIBD = %d, k = %.3f (M3 : M2), copy ratios c = %.3f / %.3f / %.3f (HG / LG / TRIG), M2 of %d mirror units." \
-                  [expr {[dict get $p IB] * 1e6}] [dict get $p n] [dict get $p k] [dict get $p c_hg] [dict get $p c_lg] [dict get $p c_trig] [dict get $p units]]
-    puts $fh [format "Targets: (gm/ID)1 %s /V at L %s um, M4 at L %s um with the gm/ID that gives Re Zin(1 MHz) of %s ohm at tt, mirror %s /V at L %s um with its drains at %s V, cascodes %s /V at L %s um, the vcas diode at L %s um, pmos bias VSDsat %s V at L %s um.\n" \
-                  [dict get $sp gmid_m1] [dict get $sp l_m1_um] [dict get $sp l_m4_um] [dict get $sp zin_target_ohm] \
-                  [dict get $sp gmid_mir] [dict get $sp l_mir_um] [dict get $sp vds_mir_v] [dict get $sp gmid_casc] [dict get $sp l_casc_um] \
-                  [dict get $sp l_vcas_um] [dict get $sp vsdsat_pb_v] [dict get $sp l_pb_um]]
-    puts $fh [format "## Devices at tt, 27 C, %.1f V, VDAC %.2f V\n" [dict get $op vdd] [dict get $op vdac]]
-    puts $fh "| device | model | W (um) | L (um) | fingers x instances | ID (uA) | gm/ID (1/V) | \\|VDS\\| (V) | VDSAT (V) |"
-    puts $fh "|---|---|---|---|---|---|---|---|---|"
-    dict for {name d} [dict get $sizes devices] {
-        set row [format "| %s | %s | %.2f | %s | %s x %s |" $name [dict get $d model] [wtot $d] [dict get $d l] [dict get $d nf] [dict get $d m]]
-        if {[dict exists $op dev $name]} {
-            set o [dict get $op dev $name]
-            append row [format " %.1f | %.1f | %.3f | %.3f |" [expr {[dict get $o id] * 1e6}] [dict get $o gmid] [dict get $o vds] [dict get $o vdsat]]
-        } else {
-            append row " - | - | - | - |"
-        }
-        puts $fh $row
-    }
-    puts $fh ""
-    puts $fh [format "Nodes: Vin %.3f V, Vx %.3f V, Vn2 %.3f V, Vn2m %.3f V, vcas %.3f V, ib %.3f V below vdd." \
-                  [dict get $op vin] [dict get $op vx] [dict get $op vn2] [dict get $op vn2m] [dict get $op vcas] [dict get $op vib]]
-    puts $fh [format "Lf %.4f, Rin %.1f ohm, |Zin(1 MHz)| %.1f ohm, pole of n2 at %.0f MHz (C_n2 %.2f pF), pole of n2m at %.0f MHz (C_n2m %.2f pF)." \
-                  [dict get $fig lf] [dict get $fig rin] [dict get $fig zin_mag] [expr {[dict get $fig fp_n2] / 1e6}] [expr {[dict get $fig cn2] * 1e12}] \
-                  [expr {[dict get $fig fp_n2m] / 1e6}] [expr {[dict get $fig cn2m] * 1e12}]]
-    puts $fh [format "Supply current at this point (IB, M3, MIBD, cascode bias, copies): %.1f uA.\n" [expr {[dict get $op itot] * 1e6}]]
-    write_master_md $fh $sp $opts
-    write_mismatch_md $fh $sp $sizes $op [copy_mismatch $sp $sizes $op $opts]
-    puts $fh "## Over corners and the VDAC span\n"
-    puts $fh "Each row gives a corner and temperature, the supply and IB, nominal or"
-    puts $fh "[expr {round([dict get $sp ib_tol] * 100)}] % low, with the predicted Lf and |Zin(1 MHz)| at the nominal VDAC. The span"
-    puts $fh "is the widest contiguous Vin span with |Zin| <= $zmax ohm, Re Zin > 0, Lf <= $lfmax and every"
-    puts $fh "device saturated, and the Lf range is taken over that span.\n"
-    puts $fh "| corner | temp (C) | vdd (V) | IB | Lf at VDAC nom | \\|Zin\\| at VDAC nom (ohm) | span (V) | Vin from .. to (V) | Lf over span | row 1 | row 2 |"
-    puts $fh "|---|---|---|---|---|---|---|---|---|---|---|"
-    foreach e $evals {
-        lassign $e c temp vdd label rows
-        set nom {}
-        foreach r $rows {
-            if {abs([dict get $r vdac] - [dict get $sp vdac_nom_v]) < 1e-6} { set nom $r }
-        }
-        lassign [span $rows $zmax $lfmax] w lo hi
-        set lfs {}
-        foreach r $rows {
-            if {[dict get $r ok] && $lo ne "" && [dict get $r vin] >= $lo - 1e-9 && [dict get $r vin] <= $hi + 1e-9} {
-                lappend lfs [dict get $r lf]
-            }
-        }
-        set lfr [expr {[llength $lfs] ? [format "%.3f .. %.3f" [tcl::mathfunc::min {*}$lfs] [tcl::mathfunc::max {*}$lfs]] : "-"}]
-        set row1 "-"
-        if {$nom ne "" && [dict get $nom ok]} {
-            set row1 [expr {[dict get $nom zin_mag] <= $zmax && [dict get $nom zin_re] > 0 ? "met" : "missed"}]
-        } elseif {$nom ne ""} {
-            set row1 "missed ([dict get $nom why])"
-        }
-        set row2 [expr {$w >= [dict get $sp span_min_v] ? "met" : "missed"}]
-        puts $fh [format "| %s | %s | %.1f | %s | %s | %s | %.2f | %s | %s | %s | %s |" $c $temp $vdd $label \
-                      [fmt [expr {$nom eq "" ? "" : [dict get $nom lf]}] %.3f] [fmt [expr {$nom eq "" ? "" : [dict get $nom zin_mag]}] %.1f] \
-                      $w [expr {$lo eq "" ? "-" : [format "%.2f .. %.2f" $lo $hi]}] $lfr $row1 $row2]
-    }
-    puts $fh "\nThe first cut is sized at tt, 27 C, and these rows predict it at every corner and"
-    puts $fh "temperature of the tables. Signoff judges rows 1 and 2 at every corner on the"
-    puts $fh "extracted layout. The span here counts |Zin|, Re Zin, Lf and saturation. The tuning"
-    puts $fh "bench also ends it where the HG gain or current leaves its tolerance."
-    close $fh
-    file rename -force $file.tmp $file
-}
-
-# Write the comparison of the two masters
-proc ::input_stage::write_master_md {fh sp opts} {
-    set a [dict get $opts cascode]
-    set b [dict get $opts long]
-    set errs {}
-    dict for {br e} [dict get $a errors] { lappend errs [format "%s %+.3f" $br $e] }
-    puts $fh "## Mirror master of row 3\n"
-    puts $fh "The copies are cascoded, so a master whose drain follows n2, a plain diode, leaves its"
-    puts $fh "own -gds2/gm2 in every copy's incremental current (row 3's copy bench). Two masters"
-    puts $fh "avoid it: M2 under a wide-swing cascode, whose drain then sits at the copies' drain"
-    puts $fh "voltage, or a plain diode long enough that gds2/gm2 <= 0.2 %. Both at tt, 27 C, from"
-    puts $fh "the tables. Area is the sum of W*L over the mirror's units, plus MC2 and MCD for the"
-    puts $fh "cascode. Poles count gate capacitances only.\n"
-    puts $fh "| master | L of the mirror (um) | predicted error (%) | gate area (um2) | poles |"
-    puts $fh "|---|---|---|---|---|"
-    puts $fh [format "| M2 under MC2, vcas from MCD (drawn) | %s | %s | %.0f | n2 %.0f MHz, n2m %.0f MHz |" \
-                  [dict get $a l] [join $errs {, }] [dict get $a area] \
-                  [expr {[dict get $a fp_n2] / 1e6}] [expr {[dict get $a fp_n2m] / 1e6}]]
-    set lnote [expr {[dict get $b reached] ? "" : " (the tables' longest; 0.2 % not reached)"}]
-    puts $fh [format "| plain diode M2, every unit at the longer L | %.1f%s | %+.3f (the master's own term) | %.0f | n2 %.0f MHz |\n" \
-                  [dict get $b l] $lnote [dict get $b error] [dict get $b area] [expr {[dict get $b fp_n2] / 1e6}]]
-    set ratio [expr {[dict get $b area] / [dict get $a area]}]
-    puts $fh [format "The long diode needs %.1f times the gate area of the cascoded master, so M2 is drawn" $ratio]
-    puts $fh "under MC2. The copy bench measures the drawn one after extraction.\n"
-}
-
 # Return sigma of a device's current in % from the mismatch data, with its gm/ID
 proc ::input_stage::current_sigma {d gmid} {
     set s [::mismatch::sigma [dict get $d model] [expr {[dict get $d wf] * [dict get $d nf]}] [dict get $d l] [dict get $d m]]
     set vt [dict get $s vt]
     set beta [dict get $s beta]
     return [dict create vt $vt beta $beta i [expr {100.0 * hypot($gmid * $vt, $beta)}]]
-}
-
-# Predict each copy's sigma from the mismatch data
-proc ::input_stage::copy_mismatch {sp sizes op opts} {
-    set devs [dict get $sizes devices]
-    set m [current_sigma [dict get $devs M2] [dict get $op dev M2 gmid]]
-    set out {}
-    dict for {b sys} [dict get $opts cascode errors] {
-        set c [current_sigma [dict get $devs M$b] [dict get $op dev M$b gmid]]
-        set sigma [expr {hypot([dict get $c i], [dict get $m i])}]
-        lappend out $b [dict create copy $c master $m sigma $sigma sys $sys \
-                            worst [expr {abs($sys) + [dict get $sp copy_sigma_k] * $sigma}]]
-    }
-    return $out
-}
-
-# Write the copies' mismatch
-proc ::input_stage::write_mismatch_md {fh sp sizes op mm} {
-    set k [dict get $sp copy_sigma_k]
-    set lim [dict get $sp copy_err_max_pct]
-    set devs [dict get $sizes devices]
-    puts $fh "## Mismatch of the copies
-"
-    puts $fh "Each copy's error against M2 has a random part, predicted from the kit's mismatch library."
-    puts $fh "A device's current has sigma sqrt((gm/ID sigma VT)^2 + sigma(beta)^2), with sigma VT and"
-    puts $fh "sigma(beta) taken for its W, L and m as drawn, and a copy's sigma adds its own and M2's in"
-    puts $fh "quadrature. The VT term uses gm/ID, the DC current's sensitivity, which is at least that"
-    puts $fh "of the small-signal copy that row 3 measures. The systematic part is the cascoded"
-    puts $fh "master's predicted error above. A branch must keep |systematic| + $k sigma within $lim %.\n"
-    puts $fh "| branch | device | W x m (um) | L (um) | sigma VT (mV) | sigma beta (%) | sigma I (%) | copy sigma (%) | systematic (%) | \\|systematic\\| + $k sigma (%) |"
-    puts $fh "|---|---|---|---|---|---|---|---|---|---|"
-    dict for {b r} $mm {
-        foreach {name d} [list M$b [dict get $r copy] M2 [dict get $r master]] {
-            set dev [dict get $devs $name]
-            set line [format "| %s | %s | %.2f x %d | %s | %.3f | %.3f | %.3f |" \
-                          [expr {$name eq "M2" ? "" : $b}] $name [expr {[dict get $dev wf] * [dict get $dev nf]}] [dict get $dev m] [dict get $dev l] \
-                          [expr {[dict get $d vt] * 1e3}] [expr {[dict get $d beta] * 100}] [dict get $d i]]
-            if {$name eq "M2"} {
-                append line " | | |"
-            } else {
-                append line [format " %.3f | %+.3f | %.3f |" [dict get $r sigma] [dict get $r sys] [dict get $r worst]]
-            }
-            puts $fh $line
-        }
-    }
-    puts $fh ""
 }

@@ -12,7 +12,7 @@ namespace eval ::input_stage {
 # leg.
 proc ::input_stage::copy_bench {sp sizes {schdir ""} {benchdir ""}} {
     return [bench_files copy "incremental copy error of input_stage" "dc 0" \
-                [join [list [bench_params $sp $sizes [bench_seeds $sp $sizes]] [copy_params $sp]] \n] [copy_control $sp] $schdir $benchdir]
+                [join [list [bench_params $sp $sizes [bench_seeds $sp $sizes]] [copy_params $sp]] \n] [seeded $sp $sizes [copy_control $sp]] $schdir $benchdir]
 }
 
 # Write the copy bench's own parameters

@@ -283,13 +283,7 @@ proc ::gmid::tables_cmd {argv} {
         if {![dict exists $o $k]} { error "tables: unknown option '$k'" }
         dict set o $k $v
     }
-    set jobs 2
-    if {[info exists ::env(ABS_JOBS)] && $::env(ABS_JOBS) ne ""} {
-        set jobs $::env(ABS_JOBS)
-        if {![string is integer -strict $jobs] || $jobs < 1} {
-            error "ABS_JOBS '$jobs' is not a positive whole number"
-        }
-    }
+    set jobs [::jobs::count 2]
     set todo {}
     set have 0
     foreach dev [dict get $o --devices] {
@@ -303,68 +297,19 @@ proc ::gmid::tables_cmd {argv} {
                     if {[file exists [::gmid::table_file $dev $corner $temp $l]]} {
                         incr have
                     } else {
-                        lappend todo [list $dev $corner [::gmid::fmt $temp] [::gmid::fmt $l]]
+                        lappend todo [list table $dev $corner [::gmid::fmt $temp] [::gmid::fmt $l]]
                     }
                 }
             }
         }
     }
     set t0 [clock milliseconds]
-    set failed [::gmid::run_jobs $todo $jobs]
+    set failed [::jobs::run $todo $jobs]
     set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
     puts "tables: [llength $todo] run, $have already there, [llength $failed] failed, [format %.1f $dt] s with $jobs jobs"
     if {[llength $failed] > 0} {
         error "tables failed: [join $failed {; }]"
     }
-}
-
-# Run table processes, return failures
-proc ::gmid::run_jobs {todo jobs} {
-    variable run
-    array unset run
-    set run(todo) $todo
-    set run(active) 0
-    set run(failed) {}
-    set run(done) 0
-    set run(jobs) $jobs
-    ::gmid::start_jobs
-    while {$run(active) > 0} {
-        vwait ::gmid::run(done)
-    }
-    return $run(failed)
-}
-
-proc ::gmid::start_jobs {} {
-    variable run
-    while {$run(active) < $run(jobs) && [llength $run(todo)] > 0} {
-        set a [lindex $run(todo) 0]
-        set run(todo) [lrange $run(todo) 1 end]
-        set cmd [list [info nameofexecutable] [file join $::abs::root tool abs] table {*}$a]
-        set fh [open |[list {*}$cmd 2>@1] r]
-        fconfigure $fh -blocking 0
-        set run(out,$fh) ""
-        incr run(active)
-        fileevent $fh readable [list ::gmid::job_output $fh $a]
-    }
-}
-
-proc ::gmid::job_output {fh a} {
-    variable run
-    append run(out,$fh) [read $fh]
-    if {![eof $fh]} return
-    fconfigure $fh -blocking 1
-    set bad [catch {close $fh} msg]
-    set out [string trim $run(out,$fh)]
-    unset run(out,$fh)
-    if {$bad} {
-        lappend run(failed) "$a: [lindex [split $out \n] end]"
-        puts stderr "table $a failed:\n$out"
-    } else {
-        puts $out
-    }
-    incr run(active) -1
-    ::gmid::start_jobs
-    incr run(done)
 }
 
 # ---------------------------------------------------------------------------------------

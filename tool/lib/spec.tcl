@@ -5,17 +5,27 @@ namespace eval ::spec {}
 set ::spec::kits {ihp-sg13g2}
 
 # Load spec() values and check keys
-proc ::spec::load {file required {textkeys {kit}}} {
+# A key of LISTKEYS holds a list of one or more numbers.
+proc ::spec::load {file required {textkeys {kit}} {listkeys {}}} {
     set d [::spec::read_safe $file "specs file" {
         if {![array exists spec]} { return -code error "sets no spec() values" }
         array get spec
     }]
-    foreach key $required {
+    foreach key [concat $required $listkeys] {
         if {![dict exists $d $key]} {
             error "specs file $file: key '$key' is missing"
         }
         set v [dict get $d $key]
-        if {$key ni $textkeys && ![string is double -strict $v]} {
+        if {$key in $listkeys} {
+            if {[catch {llength $v} n] || $n == 0} {
+                error "specs file $file: key '$key' is not a list of numbers: '$v'"
+            }
+            foreach x $v {
+                if {![string is double -strict $x]} {
+                    error "specs file $file: key '$key' holds '$x', not a number"
+                }
+            }
+        } elseif {$key ni $textkeys && ![string is double -strict $v]} {
             error "specs file $file: key '$key' is not a number: '$v'"
         }
     }

@@ -35,12 +35,14 @@ what the project uses, builds with `make -j$(nproc) build`, runs `make test`, th
 
     make -j$(nproc) tables          # gm/ID tables (build/gmid/), one ngspice run per device, corner, temperature and L
     tool/abs tablereport            # designs/gmid/report.md: the corners at a glance, the mismatch data and its check
-    tool/abs size input_stage       # designs/input_stage/sizes.tcl and sizing.md from specs/input_stage.tcl
+    tool/abs search input_stage     # the sizing search over corners, temperatures and VDAC (build/size/input_stage/found.tcl)
+    tool/abs size input_stage       # designs/input_stage/sizes.tcl and sizing.md from the search's choice
     tool/abs schematic input_stage  # designs/input_stage/input_stage.sch, .sym; build/netlist/input_stage.spice
-    tool/abs benches input_stage    # designs/input_stage/tuning.sch, copy.sch; build/benches/*.spice, the decks that signoff runs
+    tool/abs benches input_stage    # designs/input_stage/zin.sch, tuning.sch, copy.sch, bw.sch; build/benches/*.spice, the decks that signoff runs
     tool/abs layout input_stage     # build/gds/input_stage.gds
 
-`specs/input_stage.tcl` holds the block's targets and the design starting point. `designs/` holds
+`specs/input_stage.tcl` holds the block's targets, the grids of the sizing search and the
+parts that the search does not vary. `designs/` holds
 the generated results, which are committed. `sizes.tcl` and `sizing.md` say so on their first
 line. The `.sch` and `.sym` files say so on their second line, because xschem needs its version
 line first.
