@@ -3,7 +3,7 @@ Design review
 
 The table holds every finding of the design review of the plan (F1 to F19, of which F13
 and F14 are the two cases of its second reading, and F21 to F23 of its review of the table
-repair) and of the project's own runs (P1 to P3).
+repair) and of the project's own runs (P1 to P6).
 A row gives the failing case, its severity, the fix or the reason for none, the test or
 run that covers it, and its state. A state stays open until that test or run exists and
 passes, and a figure names the run that made it.
@@ -29,28 +29,36 @@ build or CI time, and low where the measured effect lies far inside the limits.
      - Full form of Lf and Rin with gds1, gds2, gds3 and gms4, evaluated with the node
        voltages solved at each VDAC step. n2's conductance is taken through MC2.
      - tests/sizing.test sizing-1.3 (Lf) and sizing-1.4 (Rin against Re Zin at 10 kHz),
-       within 3 % at tt, 27 C, 3.3 V on the schematic.
-     - closed. The ``.ci/run`` of commit b290cb4 gave Lf -0.15 % and Rin +0.68 %.
+       within 3 % at tt, 27 C, 3.3 V on the schematic; the search's ngspice op and ac of
+       its five best candidates in designs/input_stage/sizing.md.
+     - closed. On the searched sizes (IB 225 uA) the clean-clone ``.ci/run`` of commit
+       f4a3678 gave Lf +0.01 % and Rin -0.06 %. The tool's \|Zin(1 MHz)\| of the five best
+       lay within 2.0 % of ngspice on their schematics at tt and at the corner of their
+       least span.
    * - F2
      - The first cut reached Lf 0.82 to 1.01 over corners, and no 50 ohm at ss_hot and
        fs_hot.
      - high
      - IB is a search variable, and acceptance covers every corner, temperature and VDAC
        step with IB at -15 %.
-     - sizing.md with Lf and Zin per corner at both span ends; rows zin and tuning_range
-       at all 9 corners.
-     - open. Rows zin and tuning_range are met at all 9 corners on the extracted layout
-       (``.ci/run`` of commit e3822bb: zin 23.4 to 35.0 ohm, span 1.82 to 2.19 V).
-       sizing.md covers tt only until the tables over corners exist.
+     - designs/input_stage/sizing.md with the span, the greatest Lf and \|Zin\| of each
+       corner for the five best, and Lf over the span for the chosen sizes; rows zin and
+       tuning_range at all 9 corners.
+     - closed. In the clean-clone ``.ci/run`` of commit f4a3678 row zin read 23.1 to 32.6
+       ohm (fs_hot) and row tuning_range 1.92 (ss_hot) to 2.27 V on the extracted layout.
+       The search chose IB 225 uA, k 0.5, (gm/ID)1 20 /V at L 0.4 um; its least predicted
+       span at 3.0 V with IB low is 1.77 V and its greatest Lf 0.910.
    * - F3
      - With Lf > 1 the stage passed rows 1 and 2 on \|Zin\| alone.
      - high
      - The zin bench prints a negative figure when Re Zin at 10 kHz <= 0, and row 2
        counts a step only with Re Zin > 0.
      - tests/zin.test zin-1.2, zin-1.3, zin-2.1 to zin-2.6; tests/tuning.test tuning-3.6;
-       the fault m4_narrowed.
-     - closed for the input stage (see F13). At Lf 1.06 the stage still settles after
-       the pulse, so zin-1.2 is a listed miss.
+       the faults m4_narrowed and undersized_m3.
+     - closed for the input stage (see F13). In the clean-clone ``.ci/run`` of commit
+       f4a3678 m4_narrowed read -19.6 to -13.1 ohm at all 9 corners, and undersized_m3 (M3
+       at a quarter of its units, Lf about 0.72) read 59.5 to 66.0 ohm; row zin caught both.
+       At Lf 1.05 the stage still settles after the pulse, so zin-1.2 stays a listed miss.
    * - F4
      - An uncascoded copy is +3.5 % off at vdd/2, and row 6 yields about 0.
      - high
@@ -65,10 +73,12 @@ build or CI time, and low where the measured effect lies far inside the limits.
    * - F5
      - Dividing by the drawn ratio hides a widened leg.
      - high
-     - The copy bench divides by c_spec, a fixed .param from specs/input_stage.tcl.
+     - The copy bench divides by c_spec, a fixed .param from specs/input_stage.tcl. The
+       faults change the sizes where the size step writes them, after the search, so the
+       search does not size round them.
      - The fault widened_mirror_leg fails row copy_error_spread with drc and lvs
        passing; tests/copy.test copy-2.6.
-     - closed. Caught at 23.5 to 26.2 % in the ``.ci/run`` of commit b290cb4.
+     - closed. Caught at 23.9 to 25.9 % in the clean-clone ``.ci/run`` of commit f4a3678.
    * - F6
      - The tables ended at VSB 2.0 V and VDS 3.0 V, and linear ID errs 5 to 7 % mid-step.
      - medium
@@ -96,23 +106,33 @@ build or CI time, and low where the measured effect lies far inside the limits.
      - One dc sweep, an ac grid with bisected edges, and ac only where the HG current
        is in tolerance (F16, F17).
      - The time of one whole ``signoff run`` in CI's log, under 30 min on 2 cores.
-     - open until the channel and yield benches run. The run times are in F17.
+     - open until the channel and yield benches run. ``signoff run`` took 534 s on 2
+       cores in the clean-clone ``.ci/run`` of commit f4a3678 (F17).
    * - F9
      - A full 4-D sizing search in Tcl takes hours.
      - medium
-     - Two-stage search: a screen at tt, the full check on the best 20, ngspice on the
-       best 5.
-     - The size step's time, printed by the build, under 5 min on 2 cores.
-     - open: no search yet. The first cut with its predictions at the 15 corners and
-       temperatures took 92 s in the 2-core ``.ci/run`` of commit a8cecb3 and 14.7 s in
-       that of commit 7c5650b (F23), and each fault's rebuild runs it again.
+     - Two-stage search: a screen at tt of every candidate, the full check at every
+       corner and temperature of 20, ngspice on the best 5. The screen runs one worker a
+       family and the full check one a candidate, on every core, and each ngspice run of
+       the confirmation has its own folder.
+       ``tool/abs search`` is a make step of its own, so a planted fault reruns only the
+       size step.
+     - The search's and the size step's times, printed by the build, under 5 min on 2
+       cores; tests/search.test.
+     - closed. In the clean-clone ``.ci/run`` of commit f4a3678 on 2 cores (``taskset -c
+       0,1``) the search took 145.9 s for 12,960 screened candidates and the size step 9.4
+       s, and on 6 cores 58.8 s and 3.9 s. Each fault's rebuild ran the size step alone, 15.5 to
+       15.9 s.
    * - F10
      - Rin at DC misses the n2 pole by 8 to 34 % at 1 MHz.
      - medium
-     - The prediction includes the poles of n2 and n2m.
-     - Predicted Zin(1 MHz) within 15 % of the extracted tt simulation.
-     - open: sizing-1.5 holds the tool within 0.75 % of ngspice on the schematic, and no
-       test reads the extracted figure yet.
+     - The prediction includes the poles of n2 and n2m, and Zin(1 MHz) comes from a nodal
+       solve of in, x and n2 in which M1's gate capacitance but cgd joins x to in (P4).
+     - tests/predict.test predict-1.1 to predict-1.3: Zin(1 MHz) within 15 %, Vin,DC
+       within 50 mV and the worst copy error within 0.5 % of the extracted tt simulation
+       (``signoff sim``).
+     - closed. In the clean-clone ``.ci/run`` of commit f4a3678: \|Zin(1 MHz)\| -0.8 %,
+       Vin,DC +0.0 mV, copy error +0.048 %.
    * - F11
      - A low-voltage variant under sipm_afe would run its lv devices at 3.0 to 3.6 V
        unseen, and its build paths collide.
@@ -188,7 +208,12 @@ build or CI time, and low where the measured effect lies far inside the limits.
        6-core run took 521 s. With the binary tables (commit 7c5650b, 2 cores beside a
        6-core run): tables 284 s, the rest of the build 16 s, tests 16 s, ``signoff run``
        301 s (drc 14, lvs 3, pex 33, spec 136, faults 165), whole run 617 s, 107 bench
-       logs with 72,479 iterations and no note; the 6-core run took 276 s.
+       logs with 72,479 iterations and no note; the 6-core run took 276 s. With the sizing
+       search and the bw bench (commit f4a3678, 2 cores beside a 6-core run): tables
+       298 s, the rest of the build 158 s (search 145.9 s, size 9.4 s), tests 159 s,
+       ``signoff run`` 534 s (drc 17, lvs 4, pex 68, spec 222, faults 311), whole run
+       1,149 s, 125 bench logs with 94,047 iterations and no note; the 6-core run took
+       593 s. The bw bench's nine extracted runs took 13.9 s two at a time on 2 cores.
      - open: the channel and yield benches do not exist yet. The zin, tuning and copy
        benches converge by Newton at every corner and sample they run.
    * - F18
@@ -285,3 +310,41 @@ build or CI time, and low where the measured effect lies far inside the limits.
        up, with the other axes on the grid, fell from +47 % to +3.5 %. ``make -j2
        tables`` took 285 s on clean clones beside 697a10b's 257 s, because the added VDS
        points cost ngspice 45 % more model evaluations.
+   * - P4
+     - The tool's \|Zin(1 MHz)\| left M1's gate-source and gate-bulk capacitance out, which
+       joins x to in. For a candidate with M1 3,528 um wide at L 0.8 um it read 32.3 ohm
+       where ngspice read 36.7 ohm on the schematic at tt, and 8 to 18 % low at ss, 85 C
+       and fs, 85 C, an error that grows with M1's width.
+     - medium
+     - Zin(f) from a nodal solve of in, x and n2: M1's gate capacitance but cgd from x to
+       in, cgd1 and cgd3 from x to n2, M4's gate capacitance but cgd at x when its bulk is
+       x, MIB's gds at in. An M1 wider than 2,500 um fails the screen.
+     - The search's ngspice op and ac of its five best in designs/input_stage/sizing.md;
+       tests/sizing.test sizing-1.5; tests/predict.test predict-1.1.
+     - closed. The same candidate then read 36.9 ohm against ngspice's 36.7 ohm. In the
+       ``.ci/run`` of commit f4a3678 the five best lay within 2.0 % of ngspice, and the
+       chosen sizes within 0.3 % on the schematic and 0.8 % on the extracted layout at tt.
+   * - P5
+     - With the searched sizes the zin and bw benches failed their op at ss_cold (3.0 V,
+       -40 C): Newton did not reach it from the tool's nodesets at tt, 27 C, with gmin
+       and source stepping off. The tool's op at tt, -40 C reached it at every cold
+       corner.
+     - high
+     - Every bench moves the nodesets of the block's inner nets to the tool's op at tt
+       and the nearest temperature of its tables (alterparam, reset) before its first
+       op, reading the temperature from ngspice.
+     - Rows zin, stability, tuning_range and the bw bench at all 9 corners.
+     - closed. All 9 corners of every bench converged by Newton in the ``.ci/run`` of
+       commit f4a3678, with no gmin, source-stepping or transient-op note.
+   * - P6
+     - The searched sizes put the pole of n2 at 40 MHz, and the stretch row bandwidth read
+       42.0 (ff_hot) to 51.0 MHz, where the first cut (IB 400 uA, mirror L 2 um) read 115
+       to 140 MHz. The mirror's area is set by the copies' sigma, so its capacitance is
+       nearly fixed, and the pole follows IB and the mirror's gm/ID; the budget with
+       bias_ref's own current and its branch outputs leaves IB at most about 390 uA.
+     - low
+     - None in the search: a stretch row gates nothing and the score leaves it out.
+       sizing.md names the accepted candidate with the highest n2 pole (84 MHz, IB
+       375 uA, score 0.030 against the chosen 0.182).
+     - signoff's stretch row bandwidth; the n2 pole column of sizing.md.
+     - open, listed in signoff/pending as build:stretch:bandwidth.

@@ -319,17 +319,23 @@ proc ::gmid::build_cost {} {
 }
 
 # Time `tool/abs size input_stage` in a copy of the tool, specs and designs that reads
-# these tables, so that the work tree's sizes stay as they are. Returns seconds.
+# these tables, so that the work tree's sizes stay as they are. The copy takes the
+# search's result from build/size/input_stage, and the size step runs as one job, so
+# that its sweeps over the 15 corners and temperatures are one core's pass. Returns
+# seconds.
 proc ::gmid::size_time {} {
     set tmp [file join $::abs::root build tablereport size_run]
+    set found [file join $::abs::root build size input_stage found.tcl]
+    if {![file readable $found]} { error "no search result $found: run `tool/abs search input_stage` first" }
     file delete -force $tmp
-    file mkdir [file join $tmp build]
+    file mkdir [file join $tmp build size input_stage]
     foreach d {tool specs designs} {
         file copy [file join $::abs::root $d] $tmp
     }
+    file copy $found [file join $tmp build size input_stage]
     file link -symbolic [file join $tmp build gmid] [file normalize [::gmid::base]]
     set t0 [clock milliseconds]
-    exec [info nameofexecutable] [file join $tmp tool abs] size input_stage >@ stdout 2>@ stderr
+    exec env ABS_JOBS=1 [info nameofexecutable] [file join $tmp tool abs] size input_stage >@ stdout 2>@ stderr
     return [expr {([clock milliseconds] - $t0) / 1000.0}]
 }
 

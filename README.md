@@ -79,7 +79,10 @@ designs/gmid/report.md gives gm/ID and VT at every corner, the mismatch paramete
 
 Every operating point of a bench starts from nodesets that the tool writes from its own
 operating point at tt, 27 C, the nominal supply and the nominal VDAC. The supply and VDAC reach
-the block through 1 mOhm, so that their nodesets hold the block's pins as well. The tuning bench
+the block through 1 mOhm, so that their nodesets hold the block's pins as well. Before its first
+op every bench moves the nodesets of the block's inner nets to the tool's operating point at tt
+and the temperature of its tables nearest to the run's, because from the 27 C values Newton did
+not reach the op at ss, -40 C. The tuning bench
 first solves the corner's own operating point at the nominal VDAC and moves every nodeset onto it
 with `alterparam` and `reset`. gmin stepping, source stepping and ngspice's transient op are
 switched off, so an op that Newton does not solve from its nodesets ends the run with an error
@@ -102,56 +105,56 @@ transient-op notes in their logs.
 | doc/design_review.rst | the review table: each finding with its severity, fix, the test or run that covers it, and its state |
 | doc/datasheet_notes.md | notes for the datasheet, such as the junction that the extracted netlist omits |
 
+## Sizing the input stage
+
+`tool/abs search input_stage` sizes every combination of the grids in `specs/input_stage.tcl`
+from the equations and screens it at tt, 27 C, 3.0 V with IB 15 % low. The best 20 get a VDAC
+sweep at every corner and temperature of the tables, and ngspice runs op and ac on the
+schematics of the best 5. The candidate with the greatest least headroom against the limits
+(|Zin| at the nominal VDAC, the span, Lf and the channel current) is chosen, and `tool/abs
+size input_stage` writes it to `designs/input_stage/sizes.tcl` and `sizing.md`. The search
+runs one worker per family or candidate on every core (`ABS_JOBS` sets the count). sizing.md
+lists the five best with their figures at every corner, what each family of candidates failed
+on, and the predictions for the chosen sizes.
+
 ## Status
 
-The input stage is a first cut. The tool sizes it at tt, 27 C, predicts Lf, Zin and the tuning
-span at every corner and temperature of the tables, and draws it without the common-centroid
-order, dummies and guard rings that come later. The follower M4 stands in its
-own isolated p-well with its bulk on x, and the mirror master M2 stands under a wide-swing
-cascode MC2, so that its drain sits at the copies' drain voltage (doc/datasheet_notes.md). In
-the clean-clone `.ci/run` of commit b53a979 (signoff 1.6c, extracted with parasitics "rc", eight
-cores), drc, lvs and pex of input_stage passed, and:
+The input stage is sized by the search and drawn without the common-centroid order, dummies
+and guard rings that come later. The search chose IB 225 uA, k = 0.5, (gm/ID)1 20 /V at L
+0.4 um, (gm/ID)4 22.47 /V at L 1 um and a mirror unit of 10 /V at L 3 um. The follower M4
+stands in its own isolated p-well with its bulk on x, and the mirror master M2 stands under a
+wide-swing cascode MC2, so that its drain sits at the copies' drain voltage
+(doc/datasheet_notes.md). In the clean-clone `.ci/run` of commit f4a3678 (signoff 1.6c,
+extracted with parasitics "rc"), drc, lvs and pex of input_stage passed, and:
 
 | row | figure | limit | extracted |
 |---|---|---|---|
-| zin (row 1) | \|Zin\| at 1 MHz, signed by Re Zin at 10 kHz, nominal VDAC 2.0 V, IB 400 uA | 0 to 50 ohm | 23.4 ohm (sf_cold) to 35.0 ohm (fs_hot), 30.3 ohm at tt |
+| zin (row 1) | \|Zin\| at 1 MHz, signed by Re Zin at 10 kHz, nominal VDAC 2.0 V | 0 to 50 ohm | 23.1 ohm to 32.6 ohm (fs_hot) |
 | stability (row 1) | settled after a 1 uA, 10 ns pulse with 100 pF | 1 | 1 at every corner |
-| tuning_range (row 2) | Vin,DC span of counted VDAC steps | at least 1.5 V | 1.82 V (ss_hot) to 1.96 V (ff_cold) at 3.0 V, 2.19 V at tt (3.3 V) |
+| tuning_range (row 2) | Vin,DC span of counted VDAC steps | at least 1.5 V | 1.92 V (ss_hot) to 2.27 V |
 | tuning_monotonic (row 2) | Vin rises at every 10 mV step of the span | 1 | 1 at every corner |
-| copy_error_sigma (row 3) | sigma of the worst branch's copy error, 40 mismatch samples at tt | at most 2 % | 0.51 % |
-| copy_error_spread (row 3) | mean +- 3 sigma of the same | -6 to 6 % | -1.41 to 1.67 % (mean 0.13 %) |
+| copy_error_sigma (row 3) | sigma of the worst branch's copy error, 40 mismatch samples at tt | at most 2 % | 0.50 % |
+| copy_error_spread (row 3) | mean +- 3 sigma of the same | -6 to 6 % | -1.30 to 1.70 % |
+| bandwidth (stretch) | -3 dB of the HG copy current | at least 100 MHz | 42.0 MHz (ff_hot) to 51.0 MHz, not met |
 
-The planted fault m4_narrowed (M4 at half its fingers) turned the zin figure negative, -18.8 to
--11.3 ohm, and row zin caught it. The planted fault widened_mirror_leg (MHG one finger wider)
-put the copy error at 23.5 to 26.2 % (mean +- 3 sigma), and row copy_error_spread caught it.
-`signoff run` took 124 s and the whole run 172 s. On two cores of the same machine
-(`taskset -c 0,1`) the same commit took 292 s and 370 s, and commit e3822bb, whose benches fell
-back on gmin stepping at the cold corners, 813 s and 884 s. In both runs of b53a979 every
-operating point of the 107 bench logs converged by Newton, with no gmin, source-stepping or
-transient-op note (design review F17).
+The planted faults were caught: m4_narrowed (M4 at half its fingers) read -19.6 to -13.1 ohm
+and undersized_m3 (M3 at a quarter of its units) 59.5 to 66.0 ohm in row zin, and
+widened_mirror_leg (MHG one finger wider) 23.9 to 25.9 % in row copy_error_spread. On two
+cores (`taskset -c 0,1`, beside a run on the other six) the run took 1,149 s: tables 298 s,
+the rest of the build 158 s (the search 145.9 s, the size step 9.4 s), tests 159 s and
+`signoff run` 534 s (drc 17 s, lvs 4 s, pex 68 s, spec 222 s, faults 311 s). The six-core
+run took 593 s. Both exited 0 with SIGNOFF OPEN, 249 tests passed with the listed miss
+zin-1.2, and every op of the 125 bench logs converged by Newton, with no gmin,
+source-stepping or transient-op note.
 
-With the tables over every corner and temperature (commit a8cecb3), the clean-clone `.ci/run`
-on two cores (`taskset -c 0,1`, beside a run on the other six) took 857 s: tables 293 s, the
-rest of the build 94 s, tests 51 s and `signoff run` 419 s (drc 14 s, lvs 3 s, pex 33 s, spec
-155 s, faults 264 s). Each fault's rebuild sized the stage again, which took 92 s in that run.
+The tables are single-precision binaries with 16 VDS points, 932 MiB for the 300 in
+build/gmid. designs/gmid/report.md gives the lookup's errors against direct ngspice sweeps
+before and after the repair of commit 7c5650b.
 
-Since the repair of the tables (commit 7c5650b) a table is a single-precision binary with 16
-VDS points, and the 300 tables take 932 MiB in build/gmid, where the text tables took 2,571 MiB.
-The clean-clone `.ci/run` of 7c5650b on two cores (`taskset -c 0,1`, beside a run on the other
-six) took 617 s: tables 284 s, the rest of the build 16 s (`tool/abs size input_stage` 14.7 s),
-tests 16 s and `signoff run` 301 s (drc 14 s, lvs 3 s, pex 33 s, spec 136 s, faults 165 s). The
-run on six cores took 276 s, with `signoff run` 145 s, and both exited 0 with SIGNOFF OPEN, 217
-tests passed and the listed miss zin-1.2. In `make -j2 tables` on clean clones, run side by side
-on two cores each, commit 697a10b took 257 s and commit 63a3369, whose tables equal 7c5650b's,
-took 285 s. The five added VDS points cost ngspice 45 % more model evaluations, and the time of
-a table outside ngspice's analyses fell from 0.74 s to 0.39 s on average. The `make -j2 tables`
-of a8cecb3 summed 602 s of run time, 379 s of it in analyses, and that of 63a3369 556 s and 440 s.
-designs/gmid/report.md gives the lookup's errors against direct ngspice sweeps before and after
-the repair.
-
-input_stage measures 23,490 um2 in the run of b53a979, more than the 20,000 um2 that the stretch row
-area gives both blocks together. The tool's predictions at every corner and temperature are in
-designs/input_stage/sizing.md, and tests/sizing.test and tests/copy.test compare them with
-ngspice.
+input_stage measures 30,619 um2, more than the 20,000 um2 that the stretch row area gives both
+blocks together. The bandwidth falls short because the mirror's area, set by the copies'
+sigma, fixes its capacitance, and the budget leaves IB at most about 390 uA
+(doc/design_review.rst, P6). tests/sizing.test, tests/predict.test and tests/copy.test compare
+the tool's predictions with ngspice on the schematic and on the extracted layout.
 `signoff/pending` lists every row, cell, check and fault of the specification that is not built
 or not met yet. CI prints it, and no release is cut while it holds a row.

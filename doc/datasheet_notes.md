@@ -9,7 +9,7 @@ The follower M4 (drain vdd, gate vdac, source x) stands in its own isolated p-we
 on x. The p-well sits on nBuLay, inside an NWell ring with an n+ tap ring, and the ring is tied
 to vdd. With the bulk on the source, VGS4 carries no body effect, so the top of the tuning span,
 vdd - VGS4 + VSG1 at VDAC = vdd, rises, and gmb4 drops out of M4's source conductance. The tool
-sizes M4 with VSB 0 for Re Zin(1 MHz) of 30 ohm at tt. The top of the span is then set by MIB
+sizes M4 with VSB 0 at the gm/ID that the search picks. The top of the span is then set by MIB
 leaving saturation, where the HG gain and current leave their tolerances, so MIB's VSDsat is a
 sizing target in specs/input_stage.tcl (`vsdsat_pb_v`). A lower target widens the span's top and
 makes MIB wider.
@@ -23,8 +23,9 @@ copies' one each, and all cascode gates sit on vcas, which one diode MCD sets to
 `vds_mir_v` (0.40 V in specs/input_stage.tcl). A plain diode master would follow n2 and leave
 its own -gds2/gm2 in every copy's signal current: the first cut's diode at L 2 um put -0.99 %
 on every copy (its schematic at tt, 3.0 V, VDAC 2.0 V, a +10 uA step, before commit b290cb4).
-A plain diode long enough for 0.2 % needs L of 7.4 um and 12.7 times the gate area, and puts
-the pole of n2 near 7 MHz (designs/input_stage/sizing.md, from the tables).
+In the first cut's sizing.md of commit b290cb4 a plain diode long enough for 0.2 % needed L of
+7.4 um and 12.7 times the gate area, and put the pole of n2 near 7 MHz, from the tables.
+designs/input_stage/sizing.md gives the same comparison for the searched sizes.
 
 Row 3 judges the copy bench (a +10 uA step into `in`, each copy's change against c_spec times
 the step, the branch of largest magnitude). The figures are of commit b290cb4: the schematic
