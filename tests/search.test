@@ -169,4 +169,23 @@ test search-7.3 {M1 drawn wider than the limit fails the screen before any op} -
     list [dict get $r ok] [dict get $r cat]
 } -result {0 {M1 wider than 100 um}}
 
+test search-8.1 {a worker that fails fails the step, naming the job kind} -body {
+    ::input_stage::run_shares $sp nokind {{}} [file join $work jobs]
+} -returnCodes error -match glob -result {size input_stage: 1 nokind jobs failed: *job kind 'nokind' is none of screen, full, sweeps, confirm*}
+
+test search-8.2 {a screen share that is not a family fails the step} -body {
+    ::input_stage::run_shares $sp screen {{k 0.5}} [file join $work jobs]
+} -returnCodes error -match glob -result {size input_stage: 1 screen jobs failed: *}
+
+test search-8.3 {the size step without a search result fails naming the file} -body {
+    set f [::input_stage::foundfile]
+    set keep [file join $work found.keep]
+    if {[file exists $f]} { file rename -force $f $keep }
+    try {
+        ::input_stage::read_found
+    } finally {
+        if {[file exists $keep]} { file rename -force $keep $f }
+    }
+} -returnCodes error -match glob -result {no search result *found.tcl: run `tool/abs search input_stage` first}
+
 cleanupTests
