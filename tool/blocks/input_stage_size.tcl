@@ -252,7 +252,7 @@ proc ::input_stage::write_search_md {fh sp found} {
     set i 1
     foreach f [dict get $found best] {
         set s [dict get $f summary]
-        set st [expr {[llength [dict get $f fails]] ? "rejected: [join [dict get $f fails] {; }]" : "accepted"}]
+        set st [expr {[llength [dict get $f fails]] ? "rejected: [cell [join [dict get $f fails] {; }]]" : "accepted"}]
         if {[dict exists $f confirmed]} {
             append st [expr {[dict get $f confirmed] ? ", confirmed" : ", not confirmed"}]
         }
@@ -327,7 +327,7 @@ proc ::input_stage::write_search_md {fh sp found} {
             if {[dict get $r ok]} { incr ok } else { dict incr cats [dict get $r cat] }
         }
         set fails {}
-        foreach {c n} [lsort -stride 2 -index 1 -integer -decreasing $cats] { lappend fails "$c ($n)" }
+        foreach {c n} [lsort -stride 2 -index 1 -integer -decreasing $cats] { lappend fails "[cell $c] ($n)" }
         set key [list [dict get $fam k] [dict get $fam l1] [dict get $fam l4]]
         set nchk [expr {[dict exists $checked $key] ? [llength [dict get $checked $key]] : 0}]
         set nacc [expr {[dict exists $checked $key] ? [tcl::mathop::+ 0 {*}[dict get $checked $key]] : 0}]
@@ -343,6 +343,11 @@ proc ::input_stage::write_search_md {fh sp found} {
         }
         puts $fh ""
     }
+}
+
+# Escape the bars of a table cell
+proc ::input_stage::cell {text} {
+    return [string map {| \\|} $text]
 }
 
 proc ::input_stage::where_of {s key} {

@@ -191,33 +191,33 @@ A family shares k, L1 and L4. The screen's failures are counted by kind.
 
 | family | candidates | rejected before any op | passed the screen | screen failures | fully checked | accepted |
 |---|---|---|---|---|---|---|
-| k 0.125, L1 0.4 um, L4 0.5 um | 576 | 72: budget: at least 862 uA (72) | 237 | |Zin| over the limit at tt (195); M1 wider than 2500 um (144) | 1 | 1 |
-| k 0.125, L1 0.4 um, L4 1 um | 576 | 72: budget: at least 862 uA (72) | 264 | |Zin| over the limit at tt (168); M1 wider than 2500 um (144) | 2 | 2 |
-| k 0.125, L1 0.4 um, L4 2 um | 576 | 72: budget: at least 862 uA (72) | 261 | |Zin| over the limit at tt (171); M1 wider than 2500 um (144) | 1 | 1 |
-| k 0.125, L1 0.5 um, L4 0.5 um | 576 | 72: budget: at least 862 uA (72) | 191 | M1 wider than 2500 um (204); |Zin| over the limit at tt (181) | 0 | 0 |
-| k 0.125, L1 0.5 um, L4 1 um | 576 | 72: budget: at least 862 uA (72) | 213 | M1 wider than 2500 um (204); |Zin| over the limit at tt (159) | 0 | 0 |
-| k 0.125, L1 0.5 um, L4 2 um | 576 | 72: budget: at least 862 uA (72) | 210 | M1 wider than 2500 um (204); |Zin| over the limit at tt (162) | 0 | 0 |
-| k 0.125, L1 0.6 um, L4 0.5 um | 576 | 72: budget: at least 862 uA (72) | 165 | M1 wider than 2500 um (240); |Zin| over the limit at tt (171) | 0 | 0 |
-| k 0.125, L1 0.6 um, L4 1 um | 576 | 72: budget: at least 862 uA (72) | 186 | M1 wider than 2500 um (240); |Zin| over the limit at tt (150) | 0 | 0 |
-| k 0.125, L1 0.6 um, L4 2 um | 576 | 72: budget: at least 862 uA (72) | 184 | M1 wider than 2500 um (240); |Zin| over the limit at tt (152) | 0 | 0 |
-| k 0.25, L1 0.4 um, L4 0.5 um | 504 | 144: budget: at least 869 uA (72); budget: at least 920 uA (72) | 197 | |Zin| over the limit at tt (187); M1 wider than 2500 um (120) | 2 | 2 |
-| k 0.25, L1 0.4 um, L4 1 um | 504 | 144: budget: at least 869 uA (72); budget: at least 920 uA (72) | 221 | |Zin| over the limit at tt (163); M1 wider than 2500 um (120) | 1 | 1 |
-| k 0.25, L1 0.4 um, L4 2 um | 504 | 144: budget: at least 869 uA (72); budget: at least 920 uA (72) | 224 | |Zin| over the limit at tt (160); M1 wider than 2500 um (120) | 2 | 2 |
-| k 0.25, L1 0.5 um, L4 0.5 um | 504 | 144: budget: at least 869 uA (72); budget: at least 920 uA (72) | 166 | |Zin| over the limit at tt (170); M1 wider than 2500 um (168) | 0 | 0 |
-| k 0.25, L1 0.5 um, L4 1 um | 504 | 144: budget: at least 869 uA (72); budget: at least 920 uA (72) | 185 | M1 wider than 2500 um (168); |Zin| over the limit at tt (151) | 1 | 1 |
-| k 0.25, L1 0.5 um, L4 2 um | 504 | 144: budget: at least 869 uA (72); budget: at least 920 uA (72) | 188 | M1 wider than 2500 um (168); |Zin| over the limit at tt (148) | 1 | 1 |
-| k 0.25, L1 0.6 um, L4 0.5 um | 504 | 144: budget: at least 869 uA (72); budget: at least 920 uA (72) | 145 | M1 wider than 2500 um (204); |Zin| over the limit at tt (155) | 0 | 0 |
-| k 0.25, L1 0.6 um, L4 1 um | 504 | 144: budget: at least 869 uA (72); budget: at least 920 uA (72) | 157 | M1 wider than 2500 um (204); |Zin| over the limit at tt (143) | 0 | 0 |
-| k 0.25, L1 0.6 um, L4 2 um | 504 | 144: budget: at least 869 uA (72); budget: at least 920 uA (72) | 163 | M1 wider than 2500 um (204); |Zin| over the limit at tt (137) | 0 | 0 |
-| k 0.5, L1 0.4 um, L4 0.5 um | 360 | 288: budget: at least 860 uA (72); budget: at least 919 uA (72); budget: at least 977 uA (72); budget: at least 1035 uA (72) | 118 | |Zin| over the limit at tt (170); M1 wider than 2500 um (72) | 1 | 1 |
-| k 0.5, L1 0.4 um, L4 1 um | 360 | 288: budget: at least 860 uA (72); budget: at least 919 uA (72); budget: at least 977 uA (72); budget: at least 1035 uA (72) | 139 | |Zin| over the limit at tt (149); M1 wider than 2500 um (72) | 4 | 4 |
-| k 0.5, L1 0.4 um, L4 2 um | 360 | 288: budget: at least 860 uA (72); budget: at least 919 uA (72); budget: at least 977 uA (72); budget: at least 1035 uA (72) | 139 | |Zin| over the limit at tt (149); M1 wider than 2500 um (72) | 0 | 0 |
-| k 0.5, L1 0.5 um, L4 0.5 um | 360 | 288: budget: at least 860 uA (72); budget: at least 919 uA (72); budget: at least 977 uA (72); budget: at least 1035 uA (72) | 98 | |Zin| over the limit at tt (154); M1 wider than 2500 um (108) | 1 | 1 |
-| k 0.5, L1 0.5 um, L4 1 um | 360 | 288: budget: at least 860 uA (72); budget: at least 919 uA (72); budget: at least 977 uA (72); budget: at least 1035 uA (72) | 114 | |Zin| over the limit at tt (138); M1 wider than 2500 um (108) | 1 | 1 |
-| k 0.5, L1 0.5 um, L4 2 um | 360 | 288: budget: at least 860 uA (72); budget: at least 919 uA (72); budget: at least 977 uA (72); budget: at least 1035 uA (72) | 117 | |Zin| over the limit at tt (135); M1 wider than 2500 um (108) | 2 | 2 |
-| k 0.5, L1 0.6 um, L4 0.5 um | 360 | 288: budget: at least 860 uA (72); budget: at least 919 uA (72); budget: at least 977 uA (72); budget: at least 1035 uA (72) | 87 | |Zin| over the limit at tt (141); M1 wider than 2500 um (132) | 0 | 0 |
-| k 0.5, L1 0.6 um, L4 1 um | 360 | 288: budget: at least 860 uA (72); budget: at least 919 uA (72); budget: at least 977 uA (72); budget: at least 1035 uA (72) | 99 | M1 wider than 2500 um (132); |Zin| over the limit at tt (129) | 0 | 0 |
-| k 0.5, L1 0.6 um, L4 2 um | 360 | 288: budget: at least 860 uA (72); budget: at least 919 uA (72); budget: at least 977 uA (72); budget: at least 1035 uA (72) | 103 | M1 wider than 2500 um (132); |Zin| over the limit at tt (125) | 0 | 0 |
+| k 0.125, L1 0.4 um, L4 0.5 um | 576 | 72: budget: at least 862 uA (72) | 237 | \|Zin\| over the limit at tt (195); M1 wider than 2500 um (144) | 1 | 1 |
+| k 0.125, L1 0.4 um, L4 1 um | 576 | 72: budget: at least 862 uA (72) | 264 | \|Zin\| over the limit at tt (168); M1 wider than 2500 um (144) | 2 | 2 |
+| k 0.125, L1 0.4 um, L4 2 um | 576 | 72: budget: at least 862 uA (72) | 261 | \|Zin\| over the limit at tt (171); M1 wider than 2500 um (144) | 1 | 1 |
+| k 0.125, L1 0.5 um, L4 0.5 um | 576 | 72: budget: at least 862 uA (72) | 191 | M1 wider than 2500 um (204); \|Zin\| over the limit at tt (181) | 0 | 0 |
+| k 0.125, L1 0.5 um, L4 1 um | 576 | 72: budget: at least 862 uA (72) | 213 | M1 wider than 2500 um (204); \|Zin\| over the limit at tt (159) | 0 | 0 |
+| k 0.125, L1 0.5 um, L4 2 um | 576 | 72: budget: at least 862 uA (72) | 210 | M1 wider than 2500 um (204); \|Zin\| over the limit at tt (162) | 0 | 0 |
+| k 0.125, L1 0.6 um, L4 0.5 um | 576 | 72: budget: at least 862 uA (72) | 165 | M1 wider than 2500 um (240); \|Zin\| over the limit at tt (171) | 0 | 0 |
+| k 0.125, L1 0.6 um, L4 1 um | 576 | 72: budget: at least 862 uA (72) | 186 | M1 wider than 2500 um (240); \|Zin\| over the limit at tt (150) | 0 | 0 |
+| k 0.125, L1 0.6 um, L4 2 um | 576 | 72: budget: at least 862 uA (72) | 184 | M1 wider than 2500 um (240); \|Zin\| over the limit at tt (152) | 0 | 0 |
+| k 0.25, L1 0.4 um, L4 0.5 um | 504 | 144: budget: at least 869 uA (72); budget: at least 920 uA (72) | 197 | \|Zin\| over the limit at tt (187); M1 wider than 2500 um (120) | 2 | 2 |
+| k 0.25, L1 0.4 um, L4 1 um | 504 | 144: budget: at least 869 uA (72); budget: at least 920 uA (72) | 221 | \|Zin\| over the limit at tt (163); M1 wider than 2500 um (120) | 1 | 1 |
+| k 0.25, L1 0.4 um, L4 2 um | 504 | 144: budget: at least 869 uA (72); budget: at least 920 uA (72) | 224 | \|Zin\| over the limit at tt (160); M1 wider than 2500 um (120) | 2 | 2 |
+| k 0.25, L1 0.5 um, L4 0.5 um | 504 | 144: budget: at least 869 uA (72); budget: at least 920 uA (72) | 166 | \|Zin\| over the limit at tt (170); M1 wider than 2500 um (168) | 0 | 0 |
+| k 0.25, L1 0.5 um, L4 1 um | 504 | 144: budget: at least 869 uA (72); budget: at least 920 uA (72) | 185 | M1 wider than 2500 um (168); \|Zin\| over the limit at tt (151) | 1 | 1 |
+| k 0.25, L1 0.5 um, L4 2 um | 504 | 144: budget: at least 869 uA (72); budget: at least 920 uA (72) | 188 | M1 wider than 2500 um (168); \|Zin\| over the limit at tt (148) | 1 | 1 |
+| k 0.25, L1 0.6 um, L4 0.5 um | 504 | 144: budget: at least 869 uA (72); budget: at least 920 uA (72) | 145 | M1 wider than 2500 um (204); \|Zin\| over the limit at tt (155) | 0 | 0 |
+| k 0.25, L1 0.6 um, L4 1 um | 504 | 144: budget: at least 869 uA (72); budget: at least 920 uA (72) | 157 | M1 wider than 2500 um (204); \|Zin\| over the limit at tt (143) | 0 | 0 |
+| k 0.25, L1 0.6 um, L4 2 um | 504 | 144: budget: at least 869 uA (72); budget: at least 920 uA (72) | 163 | M1 wider than 2500 um (204); \|Zin\| over the limit at tt (137) | 0 | 0 |
+| k 0.5, L1 0.4 um, L4 0.5 um | 360 | 288: budget: at least 860 uA (72); budget: at least 919 uA (72); budget: at least 977 uA (72); budget: at least 1035 uA (72) | 118 | \|Zin\| over the limit at tt (170); M1 wider than 2500 um (72) | 1 | 1 |
+| k 0.5, L1 0.4 um, L4 1 um | 360 | 288: budget: at least 860 uA (72); budget: at least 919 uA (72); budget: at least 977 uA (72); budget: at least 1035 uA (72) | 139 | \|Zin\| over the limit at tt (149); M1 wider than 2500 um (72) | 4 | 4 |
+| k 0.5, L1 0.4 um, L4 2 um | 360 | 288: budget: at least 860 uA (72); budget: at least 919 uA (72); budget: at least 977 uA (72); budget: at least 1035 uA (72) | 139 | \|Zin\| over the limit at tt (149); M1 wider than 2500 um (72) | 0 | 0 |
+| k 0.5, L1 0.5 um, L4 0.5 um | 360 | 288: budget: at least 860 uA (72); budget: at least 919 uA (72); budget: at least 977 uA (72); budget: at least 1035 uA (72) | 98 | \|Zin\| over the limit at tt (154); M1 wider than 2500 um (108) | 1 | 1 |
+| k 0.5, L1 0.5 um, L4 1 um | 360 | 288: budget: at least 860 uA (72); budget: at least 919 uA (72); budget: at least 977 uA (72); budget: at least 1035 uA (72) | 114 | \|Zin\| over the limit at tt (138); M1 wider than 2500 um (108) | 1 | 1 |
+| k 0.5, L1 0.5 um, L4 2 um | 360 | 288: budget: at least 860 uA (72); budget: at least 919 uA (72); budget: at least 977 uA (72); budget: at least 1035 uA (72) | 117 | \|Zin\| over the limit at tt (135); M1 wider than 2500 um (108) | 2 | 2 |
+| k 0.5, L1 0.6 um, L4 0.5 um | 360 | 288: budget: at least 860 uA (72); budget: at least 919 uA (72); budget: at least 977 uA (72); budget: at least 1035 uA (72) | 87 | \|Zin\| over the limit at tt (141); M1 wider than 2500 um (132) | 0 | 0 |
+| k 0.5, L1 0.6 um, L4 1 um | 360 | 288: budget: at least 860 uA (72); budget: at least 919 uA (72); budget: at least 977 uA (72); budget: at least 1035 uA (72) | 99 | M1 wider than 2500 um (132); \|Zin\| over the limit at tt (129) | 0 | 0 |
+| k 0.5, L1 0.6 um, L4 2 um | 360 | 288: budget: at least 860 uA (72); budget: at least 919 uA (72); budget: at least 977 uA (72); budget: at least 1035 uA (72) | 103 | M1 wider than 2500 um (132); \|Zin\| over the limit at tt (125) | 0 | 0 |
 
 ## Design point
 
