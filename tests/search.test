@@ -52,7 +52,7 @@ test search-1.7 {a summary without a figure, or with a garbled one, fails naming
         [catch {::input_stage::accept $sp [dict replace $good span 1.6x]} b] $b
 } -result {1 {acceptance: figure 'lf' is missing or not a number} 1 {acceptance: figure 'span' is missing or not a number}}
 
-# Margins by hand: zmax/Z - 1, (1 - Lf)/(1 - 0.93) - 1, span/1.5 - 1, budget/I - 1
+# Margins by hand: zin_max_ohm/Z - 1, (1 - Lf)/(1 - lf_max) - 1, span/span_min_v - 1, budget/I - 1
 test search-2.1 {each margin against a hand calculation} -body {
     set m [::input_stage::margins $sp [dict create zin 40.0 lf 0.86 span 1.8 itot 0.8e-3]]
     lmap k {zin lf span current} {format %.4f [dict get $m $k]}

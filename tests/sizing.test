@@ -189,7 +189,7 @@ test sizing-2.1 {the long plain diode of sizing.md: the least L with gds2/gm2 <=
 
 test sizing-3.1 {the copies' sigma against a hand calculation from the kit's mismatch numbers, HG within 1 %, and the same figures in sizing.md} -body {
     set opts [::input_stage::master_options $sp $sizes $tool_op $tool_fig]
-    set mm [::input_stage::copy_mismatch $sp $sizes $tool_op $opts]
+    set mm [::input_stage::copy_mismatch $sp $sizes $tool_op [dict get $opts cascode errors]]
     # Hand: sigma VT 7 mV um / sqrt(m W L), sigma beta from 0.5 % um, 3 nm on W and on L
     set hand {}
     foreach name {MHG M2} {

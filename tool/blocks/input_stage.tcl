@@ -779,3 +779,19 @@ proc ::input_stage::current_sigma {d gmid} {
     set beta [dict get $s beta]
     return [dict create vt $vt beta $beta i [expr {100.0 * hypot($gmid * $vt, $beta)}]]
 }
+
+# Predict each copy's sigma from the mismatch data
+# ERRORS holds each branch's systematic error in %, which the result carries beside its
+# sigma and their worst sum.
+proc ::input_stage::copy_mismatch {sp sizes op errors} {
+    set devs [dict get $sizes devices]
+    set m [current_sigma [dict get $devs M2] [dict get $op dev M2 gmid]]
+    set out {}
+    dict for {b sys} $errors {
+        set c [current_sigma [dict get $devs M$b] [dict get $op dev M$b gmid]]
+        set sigma [expr {hypot([dict get $c i], [dict get $m i])}]
+        lappend out $b [dict create copy $c master $m sigma $sigma sys $sys \
+                            worst [expr {abs($sys) + [dict get $sp copy_sigma_k] * $sigma}]]
+    }
+    return $out
+}

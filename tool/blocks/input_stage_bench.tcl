@@ -32,11 +32,11 @@ proc ::input_stage::benches {} {
 
 # List the bench nodesets from the tool's operating point
 # Returns name, node and voltage of each net of the block and of the bench's vdd and vdac
-# pins, at tt, 27 C, the nominal supply and the nominal VDAC.
-proc ::input_stage::bench_seeds {sp sizes} {
+# pins, at tt, TEMP, the nominal supply and the nominal VDAC.
+proc ::input_stage::bench_seeds {sp sizes {temp 27}} {
     set p [dict get $sizes params]
     set vdd [dict get $sp vdd_nom_v]
-    set op [solve_op $sizes tt 27 $vdd [expr {[dict get $p IB] / [dict get $p n]}] [dict get $sp vdac_nom_v]]
+    set op [solve_op $sizes tt $temp $vdd [expr {[dict get $p IB] / [dict get $p n]}] [dict get $sp vdac_nom_v]]
     set out [list vdd vdd $vdd vdac vdac [dict get $op vdac] in in [dict get $op vin] \
                  ib ib [expr {$vdd - [dict get $op vib]}]]
     foreach {name key} {x vx n2 vn2 n2m vn2m vcas vcas hgm vhgm lgm vlgm trigm vtrigm} {
@@ -65,18 +65,17 @@ proc ::input_stage::bench_nodeset {sp seeds} {
 # control section moves the nodesets to those of the nearest temperature (alterparam,
 # reset) before its first op. The supply and ib keep theirs.
 proc ::input_stage::temperature_seeds {sp sizes} {
-    set p [dict get $sizes params]
     set temps [lsort -real $::gmid::temps]
     set t "* Move the nodesets to the tool's op at the nearest temperature of its tables\n"
     foreach temp $temps {
         if {$temp == 27} continue
-        set op [solve_op $sizes tt $temp [dict get $sp vdd_nom_v] [expr {[dict get $p IB] / [dict get $p n]}] [dict get $sp vdac_nom_v]]
         set i [lsearch -exact $temps $temp]
         set sense [expr {$temp < 27 ? "lt" : "gt"}]
         set next [lindex $temps [expr {$temp < 27 ? $i + 1 : $i - 1}]]
         append t [format "if \$temp %s %g\n" $sense [expr {($temp + $next) / 2.0}]]
-        foreach {name key} {in vin x vx n2 vn2 n2m vn2m vcas vcas hgm vhgm lgm vlgm trigm vtrigm} {
-            append t [format "  alterparam ns_%s = %.4f\n" $name [dict get $op $key]]
+        foreach {name node v} [bench_seeds $sp $sizes $temp] {
+            if {$name in {vdd vdac ib}} continue
+            append t [format "  alterparam ns_%s = %.4f\n" $name $v]
         }
         append t "  reset\nend\n"
     }

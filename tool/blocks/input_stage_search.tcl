@@ -2,8 +2,6 @@
 namespace eval ::input_stage {
     # Set the search's work folder under build/
     variable search_dir {build size input_stage}
-    # Name a family's variables
-    variable family_keys {k l1 l4}
 }
 
 # ---------------------------------------------------------------- candidates
@@ -34,7 +32,7 @@ proc ::input_stage::current_floor {sp ib k} {
     set c [expr {[dict get $sp c_hg] + [dict get $sp c_lg] + [dict get $sp c_trig]}]
     set n [dict get $sp n_ibd]
     set scale [expr {1.0 + [dict get $sp ib_tol]}]
-    return [expr {$scale * ($ib * (1.0 + $k + $c + 1.5 / $n) + [dict get $sp iref_own_a] + 3.0 * [dict get $sp ib_branch_a])}]
+    return [channel_current $sp [dict create itot [expr {$scale * $ib * (1.0 + $k + $c + 1.5 / $n)}]] $scale]
 }
 
 # Choose the mirror unit at each gm/ID
@@ -379,8 +377,6 @@ proc ::input_stage::full_check {sp cand} {
     set tol [dict get $sp ib_tol]
     set ib [dict get $cand ib]
     set n [dict get $sp n_ibd]
-    set zmax [dict get $sp zin_max_ohm]
-    set lfmax [dict get $sp lf_max]
     set vnom [dict get $sp vdac_nom_v]
     set corners {}
     set s [dict create span 1e9 lf 0.0 zin_nom 0.0 nom_ok 1 where {}]
@@ -426,18 +422,13 @@ proc ::input_stage::full_check {sp cand} {
     set fig [figures $op [dict get $sp f_zin_hz]]
     set cs [dict create HG [dict get $sp c_hg] LG [dict get $sp c_lg] TRIG [dict get $sp c_trig]]
     set sys 0.0
-    dict for {b e} [copy_errors $op $fig $cs] {
-        if {abs($e) > abs($sys)} { set sys $e }
-    }
-    set m2 [current_sigma [dict get $sizes devices M2] [dict get $op dev M2 gmid]]
     set sigma 0.0
-    foreach b {HG LG TRIG} {
-        set cp [current_sigma [dict get $sizes devices M$b] [dict get $op dev M$b gmid]]
-        set sigma [expr {max($sigma, hypot([dict get $cp i], [dict get $m2 i]))}]
+    dict for {b r} [copy_mismatch $sp $sizes $op [copy_errors $op $fig $cs]] {
+        if {abs([dict get $r sys]) > abs($sys)} { set sys [dict get $r sys] }
+        set sigma [expr {max($sigma, [dict get $r sigma])}]
     }
     dict set s sys $sys
     dict set s sigma $sigma
-    dict set s zin_tt [dict get $fig zin_mag]
     dict set s fp_n2 [dict get $fig fp_n2]
     dict set s area [gate_area $sizes]
     set fails [accept $sp $s]
@@ -448,12 +439,12 @@ proc ::input_stage::full_check {sp cand} {
 
 # Reduce one corner's sweep
 # Returns its widest span and where it lies, the greatest Lf and |Zin| over it, and
-# whether the nominal VDAC's step counts, with its |Zin| and Lf.
+# whether the nominal VDAC's step counts, with its |Zin|.
 proc ::input_stage::corner_figures {sp rows} {
     set zmax [dict get $sp zin_max_ohm]
     set lfmax [dict get $sp lf_max]
     lassign [span $rows $zmax $lfmax] w lo hi
-    set r [dict create span $w lo $lo hi $hi lf "" zin "" vdac_zin "" nom_ok 0 zin_nom "" lf_nom ""]
+    set r [dict create span $w lo $lo hi $hi lf "" zin "" vdac_zin "" nom_ok 0 zin_nom ""]
     foreach row $rows {
         if {[dict get $row ok] && $lo ne "" && [dict get $row vin] >= $lo - 1e-9 && [dict get $row vin] <= $hi + 1e-9} {
             if {[dict get $r lf] eq "" || [dict get $row lf] > [dict get $r lf]} { dict set r lf [dict get $row lf] }
@@ -465,7 +456,6 @@ proc ::input_stage::corner_figures {sp rows} {
         }
         if {abs([dict get $row vdac] - [dict get $sp vdac_nom_v]) < 1e-6 && [dict get $row ok]} {
             dict set r zin_nom [dict get $row zin_mag]
-            dict set r lf_nom [dict get $row lf]
         }
     }
     return $r
@@ -490,14 +480,10 @@ proc ::input_stage::confirm {sp full dir} {
     set n [dict get $sp n_ibd]
     set tol [dict get $sp ib_tol]
 
-    # Find worst corner
+    # Find corner of least span
     set worst {}
     foreach r [dict get $full corners] {
-        set m [score [margins $sp [dict create span [expr {max([dict get $r span], 1e-6)}]]]]
-        if {$worst eq "" || $m < $wm} {
-            set worst $r
-            set wm $m
-        }
+        if {$worst eq "" || [dict get $r span] < [dict get $worst span]} { set worst $r }
     }
     set vnom [dict get $sp vdac_nom_v]
     set points [list [list tt 27 [dict get $sp vdd_nom_v] [expr {$ib / $n}] $vnom]]
@@ -554,9 +540,7 @@ proc ::input_stage::confirm_run {sp dir net corner temp vdd ibs vdac} {
 # chosen sizes) or confirm (a candidate's ngspice runs). IN holds the specs dict and the
 # share, and OUT gets the result as a Tcl list.
 proc ::input_stage::job {kind in out} {
-    set fh [open $in r]
-    set data [read $fh]
-    close $fh
+    set data [::abs::slurp $in]
     if {[catch {llength $data} n] || $n != 2} { error "job file $in does not hold a specs dict and a share" }
     lassign $data sp share
     set t0 [clock milliseconds]
@@ -613,9 +597,7 @@ proc ::input_stage::run_shares {sp kind shares dir} {
     set res {}
     foreach out $outs {
         if {![file readable $out]} { error "size input_stage: the $kind job wrote no $out" }
-        set fh [open $out r]
-        lappend res [string trimright [read $fh] \n]
-        close $fh
+        lappend res [string trimright [::abs::slurp $out] \n]
     }
     return $res
 }
@@ -682,9 +664,7 @@ proc ::input_stage::foundfile {} {
 proc ::input_stage::read_found {} {
     set f [foundfile]
     if {![file readable $f]} { error "no search result $f: run `tool/abs search input_stage` first" }
-    set fh [open $f r]
-    set found [read $fh]
-    close $fh
+    set found [::abs::slurp $f]
     foreach key {chosen best accepted rejected fams screened ncand nfloor npassed picked} {
         if {[catch {dict exists $found $key} ok] || !$ok} { error "search result $f has no '$key'" }
     }

@@ -77,7 +77,7 @@ proc ::input_stage::write_sizing_md {sp sizes op fig evals opts found file} {
                   [expr {[dict get $fig fp_n2m] / 1e6}] [expr {[dict get $fig cn2m] * 1e12}]]
     puts $fh [format "Supply current at this point (IB, M3, MIBD, cascode bias, copies): %.1f uA.\n" [expr {[dict get $op itot] * 1e6}]]
     write_master_md $fh $sp $opts
-    write_mismatch_md $fh $sp $sizes $op [copy_mismatch $sp $sizes $op $opts]
+    write_mismatch_md $fh $sp $sizes $op [copy_mismatch $sp $sizes $op [dict get $opts cascode errors]]
     puts $fh "## Over corners and the VDAC span\n"
     puts $fh "Each row gives a corner and temperature, the supply and IB, nominal or"
     puts $fh "[expr {round([dict get $sp ib_tol] * 100)}] % low, with the predicted Lf and |Zin(1 MHz)| at the nominal VDAC. The span"
@@ -142,20 +142,6 @@ proc ::input_stage::write_master_md {fh sp opts} {
     set ratio [expr {[dict get $b area] / [dict get $a area]}]
     puts $fh [format "The long diode needs %.1f times the gate area of the cascoded master, so M2 is drawn" $ratio]
     puts $fh "under MC2. The copy bench measures the drawn one after extraction.\n"
-}
-
-# Predict each copy's sigma from the mismatch data
-proc ::input_stage::copy_mismatch {sp sizes op opts} {
-    set devs [dict get $sizes devices]
-    set m [current_sigma [dict get $devs M2] [dict get $op dev M2 gmid]]
-    set out {}
-    dict for {b sys} [dict get $opts cascode errors] {
-        set c [current_sigma [dict get $devs M$b] [dict get $op dev M$b gmid]]
-        set sigma [expr {hypot([dict get $c i], [dict get $m i])}]
-        lappend out $b [dict create copy $c master $m sigma $sigma sys $sys \
-                            worst [expr {abs($sys) + [dict get $sp copy_sigma_k] * $sigma}]]
-    }
-    return $out
 }
 
 # Write the copies' mismatch
