@@ -69,6 +69,7 @@ proc ::spec::check_kit {kit {where "input"}} {
 }
 
 # Load and check sizes.tcl
+# Each device kind has its own terminals and sizes, and every size must be a positive number.
 proc ::spec::load_sizes {file} {
     if {![file readable $file]} {
         error "sizes file $file is missing; run `tool/abs size` first"
@@ -81,13 +82,33 @@ proc ::spec::load_sizes {file} {
         }
         set d
     }]
+
+    # List terminals and sizes of each model
+    set kinds {
+        sg13_hv_nmos {nets {d g s b}    sizes {wf l nf m}}
+        sg13_hv_pmos {nets {d g s b}    sizes {wf l nf m}}
+        pnpMPA       {nets {c b e}      sizes {w l m}}
+        rppd         {nets {p n body}   sizes {w l}}
+        cap_cmim     {nets {p n}        sizes {w l}}
+    }
     dict for {name dev} [dict get $d devices] {
-        foreach key {model d g s b wf l nf m} {
+        if {[catch {dict size $dev}]} {
+            error "sizes file $file: device $name is not a list of keys and values"
+        }
+        if {![dict exists $dev model]} {
+            error "sizes file $file: device $name has no 'model'"
+        }
+        set model [dict get $dev model]
+        if {![dict exists $kinds $model]} {
+            error "sizes file $file: device $name has model '$model', which is none of [join [dict keys $kinds] {, }]"
+        }
+        set kind [dict get $kinds $model]
+        foreach key [concat [dict get $kind nets] [dict get $kind sizes]] {
             if {![dict exists $dev $key]} {
                 error "sizes file $file: device $name has no '$key'"
             }
         }
-        foreach key {wf l nf m} {
+        foreach key [dict get $kind sizes] {
             if {![string is double -strict [dict get $dev $key]] || [dict get $dev $key] <= 0} {
                 error "sizes file $file: device $name has a bad '$key': '[dict get $dev $key]'"
             }

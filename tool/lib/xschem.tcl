@@ -11,8 +11,18 @@ namespace eval ::xschem {
     # The bulk stub must clear the symbol's w/l/ng/m texts, which start 31 units right.
     variable bulk_stub 90
     # Map symbol types of a bench to the element letter their names must start with
+    # The kit's MOS symbols add their X to an M name (MIBD becomes XMIBD).
     variable bench_letters {
-        vsource V isource I capacitor C resistor R subcircuit X
+        vsource V isource I capacitor C resistor R subcircuit X nmos M pmos M
+    }
+    # Map kit models to symbols, symbol pins to terminals of the sizes file, and the
+    # terminals in netlist order
+    variable kit_devices {
+        sg13_hv_nmos {symbol sg13g2_pr/sg13_hv_nmos.sym pins {D d G g S s B b} nodes {d g s b}}
+        sg13_hv_pmos {symbol sg13g2_pr/sg13_hv_pmos.sym pins {D d G g S s B b} nodes {d g s b}}
+        pnpMPA       {symbol sg13g2_pr/pnpMPA.sym pins {collector c base b emitter e} nodes {c b e}}
+        rppd         {symbol sg13g2_pr/rppd.sym pins {P p M n} nodes {p n body}}
+        cap_cmim     {symbol sg13g2_pr/cap_cmim.sym pins {c0 p c1 n} nodes {p n}}
     }
     # Set text widths per character in xschem units, about 34 times the text size
     variable char_label 11.2
@@ -44,19 +54,69 @@ proc ::xschem::num {x} {
     return $s
 }
 
+# Check whole count of device
+proc ::xschem::whole {name dev key} {
+    set v [dict get $dev $key]
+    if {![string is integer -strict $v] || $v < 1} {
+        error "device $name: '$key' must be a whole number >= 1, not '$v'"
+    }
+}
+
+# Write length in um as metres
+proc ::xschem::metres {x} {
+    return "[num $x]e-6"
+}
+
 # Map device sizes to symbol w l ng m
 proc ::xschem::mos {name dev} {
     foreach key {nf m} {
-        set v [dict get $dev $key]
-        if {![string is integer -strict $v] || $v < 1} {
-            error "device $name: '$key' must be a whole number >= 1, not '$v'"
-        }
+        whole $name $dev $key
     }
     return [dict create \
         w "[num [expr {double([dict get $dev wf]) * [dict get $dev nf]}]]u" \
         l "[num [dict get $dev l]]u" \
         ng [dict get $dev nf] \
         m [dict get $dev m]]
+}
+
+# Map sizes device to symbol, pins and properties
+# The pnp, the resistor and the capacitor take their sizes in metres, as the kit's templates
+# do, because the pnp's netlist line and the values these symbols show are computed by Tcl
+# expr, which reads no unit suffix. The rppd's body is a property that its netlist line
+# puts after the two pins.
+proc ::xschem::kit_device {name dev} {
+    variable kit_devices
+    set model [dict get $dev model]
+    if {![dict exists $kit_devices $model]} {
+        error "device $name has model '$model', which is none of [join [dict keys $kit_devices] {, }]"
+    }
+    set kind [dict get $kit_devices $model]
+    set pins {}
+    dict for {pin key} [dict get $kind pins] {
+        lappend pins $pin [dict get $dev $key]
+    }
+    switch -- $model {
+        pnpMPA {
+            whole $name $dev m
+            set props [list w [metres [dict get $dev w]] l [metres [dict get $dev l]] m [dict get $dev m]]
+        }
+        rppd {
+            set props [list w [metres [dict get $dev w]] l [metres [dict get $dev l]] b 0 m 1 \
+                           body [dict get $dev body]]
+        }
+        cap_cmim {
+            set props [list w [metres [dict get $dev w]] l [metres [dict get $dev l]] m 1]
+        }
+        default {
+            set mos [mos $name $dev]
+            set props {}
+            foreach key {l w ng m} {
+                lappend props $key [dict get $mos $key]
+            }
+        }
+    }
+    lappend props model $model
+    return [dict create symbol [dict get $kind symbol] pins $pins props $props]
 }
 
 # Read symbol pins in file order
@@ -105,13 +165,32 @@ proc ::xschem::header {comment} {
 }
 
 # Write schematic FILE from SPEC
-# SPEC holds comment, title, pins {name dir} in port order, devices
-# {name {symbol model d g s b w l ng m}} and rows {title {names}} from top to bottom.
+# SPEC holds comment, title, pins {name dir} in port order, devices and rows {title {names}}
+# from top to bottom. A device is {symbol pins {PIN net ...} props {key value ...}}, as
+# kit_device makes it, or a MOS {symbol model d g s b w l ng m}.
 proc ::xschem::write_sch {file spec} {
     variable col_pitch
     variable row_pitch
     set kitdir [kitdir]
-    set devices [dict get $spec devices]
+
+    # Put each MOS in the form of kit_device
+    set devices {}
+    dict for {name dev} [dict get $spec devices] {
+        if {![dict exists $dev props]} {
+            set props {}
+            foreach key {l w ng m model} {
+                lappend props $key [dict get $dev $key]
+            }
+            set pins {}
+            foreach key {d g s b} {
+                if {[dict exists $dev $key]} {
+                    lappend pins [string toupper $key] [dict get $dev $key]
+                }
+            }
+            set dev [dict create symbol [dict get $dev symbol] pins $pins props $props]
+        }
+        dict set devices $name $dev
+    }
 
     # Check each device is placed once
     set placed {}
@@ -175,12 +254,12 @@ proc ::xschem::write_sch {file spec} {
                 dict set symcache $sym [sym_pins [file join $kitdir $sym]]
             }
             set props "name=$name\n"
-            foreach key {l w ng m model} {
-                append props "$key=[dict get $dev $key]\n"
+            dict for {key value} [dict get $dev props] {
+                append props "$key=$value\n"
             }
             append props "spiceprefix=X\n"
             append out "C [br $sym] $x $rowy 0 0 [br $props]\n"
-            append out [draw_terminals $name $dev [dict get $symcache $sym] $x $rowy nlab]
+            append out [draw_terminals $name [dict get $dev pins] [dict get $symcache $sym] $x $rowy nlab]
             incr x $col_pitch
         }
         incr rowy $row_pitch
@@ -205,10 +284,24 @@ proc ::xschem::write_sch {file spec} {
     writefile $file $out
 }
 
+# Find side of a device pin
+# A pin left of the origin is on the left, one on the middle line on the right.
+proc ::xschem::terminal_side {px py} {
+    if {$px < 0} {
+        return left
+    } elseif {$py < 0} {
+        return top
+    } elseif {$py > 0} {
+        return bottom
+    }
+    return right
+}
+
 # Draw terminal stubs and net labels
-# A diode's gate is wired to its drain or source instead of getting a second label.
-# NLABVAR counts the labels, which number their instance names.
-proc ::xschem::draw_terminals {name dev pins x y nlabvar} {
+# A diode's gate is wired to its drain or source instead of getting a second label. NETS
+# maps the symbol's pins to nets. NLABVAR counts the labels, which number their instance
+# names.
+proc ::xschem::draw_terminals {name nets pins x y nlabvar} {
     variable stub
     variable bulk_stub
     upvar 1 $nlabvar nlab
@@ -217,20 +310,11 @@ proc ::xschem::draw_terminals {name dev pins x y nlabvar} {
     set side {}
     foreach pin $pins {
         lassign $pin pname px py
-        set key [string tolower $pname]
-        if {![dict exists $dev $key]} {
+        if {![dict exists $nets $pname]} {
             error "xschem: device $name has no net for its pin $pname"
         }
-        if {$px < 0} {
-            set where left
-        } elseif {$py < 0} {
-            set where top
-        } elseif {$py > 0} {
-            set where bottom
-        } else {
-            set where right
-        }
-        dict set side $pname [list [dict get $dev $key] [expr {$x + [snap $px]}] [expr {$y + [snap $py]}] $where]
+        dict set side $pname [list [dict get $nets $pname] [expr {$x + [snap $px]}] [expr {$y + [snap $py]}] \
+                                  [terminal_side $px $py]]
     }
 
     # Find diode gate tie
@@ -480,7 +564,10 @@ proc ::xschem::pin_side {pins px py} {
 
 # Read bench instance
 # The result holds the symbol as the .sch names it, the pins {name x y side net} and the
-# property lines.
+# property lines. A symbol is one of xschem's devices library, a block symbol file or a
+# kit symbol such as sg13g2_pr/sg13_hv_pmos.sym, named relative to the kit's xschem folder.
+# A net may be an inner node of a block, such as xdut.no, which ngspice connects to the
+# flattened node of that name.
 proc ::xschem::bench_instance {name inst schdir devdir} {
     variable bench_letters
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
@@ -500,6 +587,7 @@ proc ::xschem::bench_instance {name inst schdir devdir} {
     set props [expr {[dict exists $inst props] ? [dict get $inst props] : {}}]
 
     # Find symbol file
+    set kit 0
     if {[file tail $sym] eq $sym && [file exists [file join $devdir $sym]]} {
         set path [file join $devdir $sym]
         set ref $sym
@@ -512,8 +600,14 @@ proc ::xschem::bench_instance {name inst schdir devdir} {
         }
         set ref [relpath $sym $schdir]
         set block 1
+    } elseif {[file pathtype $sym] eq "relative" && [file tail $sym] ne $sym
+              && [file exists [file join [kitdir] $sym]]} {
+        set path [file join [kitdir] $sym]
+        set ref $sym
+        set block 0
+        set kit 1
     } else {
-        error "xschem: instance $name: symbol $sym is missing (neither a block symbol file nor in xschem's devices library)"
+        error "xschem: instance $name: symbol $sym is missing (neither a block symbol file, nor in xschem's devices library, nor a kit symbol)"
     }
     if {[catch {list [sym_pins $path] [sym_props $path] [sym_box $path]} got]} {
         error "xschem: instance $name: [regsub {^xschem: } $got {}]"
@@ -538,8 +632,8 @@ proc ::xschem::bench_instance {name inst schdir devdir} {
         if {$pname ni $names} {
             error "xschem: instance $name: symbol $sym has no pin '$pname' (its pins: [join $names {, }])"
         }
-        if {![regexp {^[A-Za-z0-9_]+$} $net]} {
-            error "xschem: instance $name: net '$net' of pin $pname is not a plain name"
+        if {![regexp {^[A-Za-z0-9_]+(\.[A-Za-z0-9_]+)*$} $net]} {
+            error "xschem: instance $name: net '$net' of pin $pname is neither a plain name nor an inner node such as xdut.no"
         }
     }
     set out {}
@@ -548,15 +642,18 @@ proc ::xschem::bench_instance {name inst schdir devdir} {
         if {![dict exists $nets $pname]} {
             error "xschem: instance $name has no net for its pin $pname"
         }
-        lappend out [list $pname [snap $px] [snap $py] [pin_side $pins $px $py] [dict get $nets $pname]]
+        set side [expr {$kit ? [terminal_side $px $py] : [pin_side $pins $px $py]}]
+        lappend out [list $pname [snap $px] [snap $py] $side [dict get $nets $pname]]
     }
 
     # Check properties
     if {[llength $props] % 2} {
         error "xschem: instance $name: props must be pairs of key and value, not '$props'"
     }
-    if {!$block && "value" in [dict get $sp keys] && ![dict exists $props value]} {
-        error "xschem: instance $name has no value, so the symbol's default would be netlisted"
+    foreach key {value w l} {
+        if {!$block && $key in [dict get $sp keys] && ![dict exists $props $key]} {
+            error "xschem: instance $name has no $key, so the symbol's default would be netlisted"
+        }
     }
     set keys [lsort -unique [concat name [dict keys $props] [dict get $sp keys]]]
     set lines [list "name=$name"]
@@ -570,7 +667,7 @@ proc ::xschem::bench_instance {name inst schdir devdir} {
         }
         lappend lines "$key=[qval $value]"
     }
-    return [dict create name $name ref $ref block $block pins $out lines $lines box $box]
+    return [dict create name $name ref $ref block $block kit $kit pins $out lines $lines box $box]
 }
 
 # Draw pin stub and its label
@@ -595,9 +692,21 @@ proc ::xschem::bench_stub {px py side net len usedvar nlabvar} {
     return $out
 }
 
+# Get stub length of a bench part's pin
+# A kit MOS's bulk stub clears the symbol's texts, as in a block schematic.
+proc ::xschem::part_stub {part side} {
+    variable stub
+    variable bulk_stub
+    if {[dict get $part kit] && $side eq "right"} {
+        return $bulk_stub
+    }
+    return [expr {2 * $stub}]
+}
+
 # Write bench schematic FILE from SPEC
 # SPEC holds comment, title, instances {name {symbol pins props}} and code {name text}, both
-# in drawing order. A block symbol is named relative to FILE's folder.
+# in drawing order. A block symbol is named relative to FILE's folder. A kit MOS is drawn
+# as in a block schematic, gate left, bulk right, drain and source below and above.
 proc ::xschem::write_bench {file spec} {
     variable stub
     variable char_label
@@ -713,13 +822,21 @@ proc ::xschem::write_bench {file spec} {
             }
             set text [expr {20 + $char_small * $chars}]
             set label 0
+            set sidel 0
+            set sider 0
             foreach p $pins {
-                set label [expr {max($label, $char_label * [string length [lindex $p 4]] + 10)}]
+                lassign $p pname px - pside net
+                set width [expr {$char_label * [string length $net] + 10}]
+                switch -- $pside {
+                    left  { set sidel [expr {max($sidel, -$px + [part_stub $d $pside] + $width)}] }
+                    right { set sider [expr {max($sider, $px + [part_stub $d $pside] + $width)}] }
+                    default { set label [expr {max($label, $px + $width)}] }
+                }
             }
             lassign [dict get $d box] bx1 - bx2
             if {$rot == 0} {
-                set extl [expr {-$bx1}]
-                set extr [expr {max($text, $label, $bx2)}]
+                set extl [expr {max(-$bx1, $sidel)}]
+                set extr [expr {max($text, $label, $bx2, $sider)}]
             } else {
                 set extl [expr {max($text, $bx2)}]
                 set extr [expr {max($label, -$bx1)}]
@@ -740,7 +857,7 @@ proc ::xschem::write_bench {file spec} {
                     set px [expr {-$px}]; set py [expr {-$py}]
                     set pside [dict get {top bottom bottom top left right right left} $pside]
                 }
-                append out [bench_stub [expr {$x + $px}] $py $pside $net [expr {2 * $stub}] used nlab]
+                append out [bench_stub [expr {$x + $px}] $py $pside $net [part_stub $d $pside] used nlab]
                 set ymin [expr {min($ymin, $py - 2 * $stub - 20)}]
                 set ymax [expr {max($ymax, $py + 2 * $stub + 20)}]
             }
@@ -1015,8 +1132,11 @@ proc ::xschem::um {text} {
 }
 
 # Parse .subckt NAME of netlist
-# A device line that cannot be read is an error, not a skip.
+# A MOS gives model d g s b w l ng m, a pnpMPA model c b e a p m, an rppd model p n body
+# w l b m and a cap_cmim model p n w l m, with lengths in um and areas in um2. A device
+# line that cannot be read is an error, not a skip.
 proc ::xschem::read_subckt {file name} {
+    variable kit_devices
     if {![file readable $file]} {
         error "netlist $file is missing"
     }
@@ -1054,11 +1174,22 @@ proc ::xschem::read_subckt {file name} {
                     lappend pos $w
                 }
             }
-            if {[llength $pos] != 5} {
-                error "netlist $file: device line not read (want 4 nets and a model): $line"
+            set model [lindex $pos end]
+            if {[dict exists $kit_devices $model]} {
+                set nodes [dict get $kit_devices $model nodes]
+            } else {
+                set nodes {d g s b}
             }
-            lassign $pos d g s b model
-            foreach k {w l ng m} {
+            if {[llength $pos] != [llength $nodes] + 1} {
+                error "netlist $file: device line not read (want [llength $nodes] nets and a model): $line"
+            }
+            switch -- $model {
+                pnpMPA   { set keys {a p m} }
+                rppd     { set keys {w l b m} }
+                cap_cmim { set keys {w l m} }
+                default  { set keys {w l ng m} }
+            }
+            foreach k $keys {
                 if {![dict exists $params $k]} {
                     error "netlist $file: device line has no $k=: $line"
                 }
@@ -1066,9 +1197,19 @@ proc ::xschem::read_subckt {file name} {
             # Strip the X that xschem's spiceprefix adds
             set dname [lindex $words 0]
             if {[string match -nocase x* $dname]} { set dname [string range $dname 1 end] }
-            dict set devices $dname [dict create model $model d $d g $g s $s b $b \
-                w [um [dict get $params w]] l [um [dict get $params l]] \
-                ng [dict get $params ng] m [dict get $params m]]
+            set dev [dict create model $model]
+            foreach node $nodes net [lrange $pos 0 end-1] {
+                dict set dev $node $net
+            }
+            foreach k $keys {
+                set v [dict get $params $k]
+                switch -- $k {
+                    w - l - p { set v [um $v] }
+                    a { set v [expr {[um $v] * 1e6}] }
+                }
+                dict set dev $k $v
+            }
+            dict set devices $dname $dev
             continue
         }
         if {[string index $w0 0] eq "."} continue

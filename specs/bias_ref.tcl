@@ -1,0 +1,81 @@
+# bias_ref specification
+
+set spec(kit)                ihp-sg13g2   ;# process kit, installed under PDK_ROOT
+
+# Row 4: the nominal of every delivered current is fixed here, never taken from a
+# simulation or the datasheet (design review F19). ib_out is IB/n of the input stage:
+# IB 225 uA and n 10 in designs/input_stage/sizes.tcl, and the size step fails when they differ.
+set spec(i_out_a)            22.5e-6      ;# ib_out, sunk from input_stage's diode MIBD
+set spec(i_branch_a)         10e-6        ;# each of ib_hg, ib_lg and ib_trig
+set spec(dev_max_pct)        15           ;# row 4 iref_spread and iref_startup, each signed deviation within +-
+set spec(nominal_max_pct)    1            ;# row 4 iref_nominal at tt, 27 C, 3.3 V
+set spec(out_min_v)          1.8          ;# compliance of ib_out: lowest pin voltage
+set spec(branch_min_v)       1.0          ;# compliance of ib_hg, ib_lg and ib_trig
+
+# Supply and temperature of row 4
+set spec(vdd_min_v)          3.0
+set spec(vdd_nom_v)          3.3
+set spec(vdd_max_v)          3.6
+set spec(temps_c)            {-40 27 85}
+
+# Project rows of bias_ref (design review F18)
+set spec(pm_min_deg)         45           ;# ref_phase_margin: loop.pm_deg at every corner, 3.0 and 3.6 V
+set spec(ripple_max_pct)     1            ;# ref_ripple: iref.ripple_pct
+
+# Budget
+set spec(own_max_a)          60e-6        ;# supply current of bias_ref itself, outputs excluded, at tt
+
+# Core (Banba): two pnpMPA branches at 1:N, R1 across each, R2 in series with the N side
+set spec(i_core_a)           10e-6        ;# current of each core branch at tt, 27 C; the loop bench's guard nominal
+set spec(guard_pct)          30           ;# the loop bench's op must hold the core current within +- of i_core_a (F20)
+set spec(n_pnp)              8            ;# emitter area ratio of Q2 to Q1
+set spec(pnp_w_um)           1.0          ;# pnpMPA emitter, the kit's default 2 um2
+set spec(pnp_l_um)           2.0
+set spec(r_w_um)             1.0          ;# width of the core's rppd resistors
+set spec(r1b_ratio)          0.97         ;# R1B / R1A: VB sits under VA while the pnps are off, so the loop leaves the zero-current state
+set spec(v_sense_v)          0.2          ;# drop across RSA and RSB at i_core_a: the core current's sense and the OTA's input lift
+set spec(flat_temps_c)       {-40 85}     ;# R1/R2 makes the current at tt equal at these temperatures
+
+# Distribution: a pmos-nmos mirror pair, then cascoded nmos sinks
+set spec(unit_a)             2.5e-6       ;# current of one nmos mirror unit
+set spec(rf_ohm)             200e3        ;# each output's gate-line low-pass: rppd
+set spec(rf_w_um)            0.5
+set spec(cf_um)              25           ;# and a square MIM of this side
+set spec(cc_um)              30           ;# compensation MIM at the OTA output, square side
+
+# Bench loads, as in the channel
+set spec(load_branch_w_um)   10           ;# pmos diode to vdd on each of ib_hg, ib_lg and ib_trig
+set spec(load_branch_l_um)   1
+
+# Benches
+set spec(iref_ramp_s)        10e-6        ;# iref: vdd ramp, then settle, currents read over the last 10 us
+set spec(iref_settle_s)      50e-6
+set spec(startup_ramp_s)     10e-3        ;# startup: 10 ms ramp from 0 V, held 2 ms (row iref_startup)
+set spec(startup_hold_s)     2e-3
+set spec(startup_step_s)     20e-6        ;# its largest time step
+set spec(loop_ramp_s)        10e-6        ;# loop: the op is seeded from this supply ramp (F20)
+
+# MOS devices, sized from the gm/ID tables at tt, 27 C
+set spec(gmid_src)           8            ;# 1/V, pmos sources of the core, MPD, MP3, MP4 and the tail MPT
+set spec(l_src)              4            ;# um
+set spec(gmid_pair)          15           ;# OTA input pair MPA and MPB at half a mirror unit each
+set spec(l_pair)             2
+set spec(gmid_load)          8            ;# OTA load MNA and MNB, and MND at their density
+set spec(l_load)             4
+set spec(gmid_mir)           8            ;# nmos mirror units of MN0 and the outputs
+set spec(l_mir)              4
+set spec(gmid_casc)          12           ;# their cascodes
+set spec(l_casc)             0.5
+set spec(vds_mir_v)          0.3          ;# mirror drains under the cascodes
+set spec(l_vcas)             8            ;# cascode bias diode MCD
+set spec(msp_w_um)           0.5          ;# start-up: weak pull-up MSP, sense MSN, injector MSI
+set spec(msp_l_um)           40
+set spec(msn_w_um)           5
+set spec(msn_l_um)           2
+set spec(msi_w_um)           0.5
+set spec(msi_l_um)           10
+
+# Candidate B, the beta multiplier, studied for comparison
+set spec(beta_k)             4            ;# MB2 : MB1
+set spec(beta_gmid)          12           ;# MB1 at i_core_a
+set spec(beta_l)             4

@@ -1,0 +1,9 @@
+# Test input for tests/xschem.test: a bias_ref sizes file whose pnpMPA Q1 has no 'e' (deliberately broken).
+set block bias_ref
+set pins {ib_out vdd vss}
+set params {}
+set devices {
+    R1 {model rppd p ib_out n ve body vss w 1 l 76.92}
+    Q1 {model pnpMPA c vss b vss w 1 l 2 m 1}
+}
+set groups {bandgap {R1 Q1}}

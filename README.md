@@ -117,6 +117,35 @@ runs one worker per family or candidate on every core (`ABS_JOBS` sets the count
 lists the five best with their figures at every corner, what each family of candidates failed
 on, and the predictions for the chosen sizes.
 
+## Sizing the reference
+
+`bias_ref` is a current-mode bandgap (Banba): two pnpMPA branches at 1:8, R1A across Q1 and
+R1B across R2 and the eight Q2, rppd throughout, and pmos sources held at equal voltages by a
+pmos-input OTA that drives them through MND and the diode MPD. Its current, VEB/R1 +
+VT ln(N)/R2, feeds a pmos-nmos mirror pair and four cascoded nmos sinks, each with an RC
+low-pass (rppd and MIM) on its gate line. A start-up pulls the pmos gates down while the core
+carries no current.
+
+    tool/abs kitdev                 # build/kitdev/pnpMPA.tcl and rppd.tcl from direct ngspice runs of the kit's models
+    tool/abs size bias_ref          # designs/bias_ref/sizes.tcl and sizing.md
+    tool/abs schematic bias_ref     # designs/bias_ref/bias_ref.sch, .sym; build/netlist/bias_ref.spice
+    tool/abs benches bias_ref       # designs/bias_ref/iref.sch, startup.sch, loop.sch; build/benches/*.spice
+    tool/abs crossings bias_ref     # designs/bias_ref/crossings.md, runs outside CI
+
+The size step sets R1A/R2 so that the core current at tt is equal at -40 and 85 C, with
+rppd's own temperature coefficient and the curvature of VEB, and scales the resistors for
+`i_core_a`. It sizes the MOS devices from the gm/ID tables and predicts every output at the 81
+points of row 4 for the Banba core and for a beta multiplier, which it studies for comparison.
+sizing.md gives both side by side, with the worst deviation split into the resistor corner,
+temperature, supply, and the MOS and pnp corners. ib_out must carry the input stage's IB/n,
+and the size step fails when `i_out_a` in `specs/bias_ref.tcl` differs from it.
+
+| bench | prints | method |
+|---|---|---|
+| iref | dev_pct, ripple_pct | vdd ramps from 0 V in 10 us and settles for 50 us. ib_out is loaded by a replica of MIBD and each branch by a pmos diode. Every current is compared with its fixed nominal, and an output that sources counts as -100 %. ripple_pct is the core current's peak-to-peak over the last 10 us, read from the drop across RSA |
+| startup | dev_pct | as iref, with a 10 ms ramp and a 2 ms hold |
+| loop | icore_ua, pm_deg | a 10 us supply ramp seeds the op (every nodeset moved onto its last point), the run fails when the core current lies outside +-30 % of `i_core_a`, and the loop gain at the OTA output comes from Blackman's driving-point impedance with and without na and nb held |
+
 ## Status
 
 The input stage is sized by the search and drawn without the common-centroid order, dummies
