@@ -26,7 +26,7 @@ proc ::input_stage::benches {} {
     set sizes [::spec::load_sizes [sizesfile]]
     foreach bench {zin_bench tuning_bench copy_bench bw_bench} {
         lassign [$bench $sp $sizes] sch deck
-        puts "benches input_stage: wrote [schem_relpath $sch] and [schem_relpath $deck]"
+        puts "benches input_stage: wrote [::abs::relpath $sch] and [::abs::relpath $deck]"
     }
 }
 
