@@ -758,13 +758,26 @@ proc ::bias_ref::sizing_md {sp a b mos study_a study_b pred_nom loop own vmin po
 
     set r0 [::kitdev::rppd typ 27 [dict get $a r_w] 100.0]
     append t "## Resistor floor\n\n"
-    append t "| res corner | R of a [dict get $a r_w] um x 100 um rppd at 27 C | 1/R current |\n|---|---|---|\n"
+    append t "| res corner | R of a [dict get $a r_w] um x 100 um rppd at 27 C | 1/R current | mean TC from -40 to 85 C |\n|---|---|---|---|\n"
     foreach c {bcs typ wcs} {
         set r [::kitdev::rppd $c 27 [dict get $a r_w] 100.0]
-        append t "| $c | [num [expr {$r / 1e3}]] kohm | [pct [expr {100.0 * ($r0 / $r - 1.0)}]] % |\n"
+        set tc [expr {([::kitdev::rppd $c 85 [dict get $a r_w] 100.0] - [::kitdev::rppd $c -40 [dict get $a r_w] 100.0]) / ($r * 125.0)}]
+        append t "| $c | [num [expr {$r / 1e3}]] kohm | [pct [expr {100.0 * ($r0 / $r - 1.0)}]] % | [format %.0f [expr {$tc * 1e6}]] ppm/K |\n"
     }
     append t "\nAny current that goes as 1/R spends these on the resistor alone, and row 4 leaves the rest\n"
     append t "of +-$lim % for temperature, supply and the MOS and pnp corners.\n\n"
+    set nom [nominal_point $sp]
+    set ie1 [dict get [core_solve $a $nom] ie1]
+    append t "VEB of one pnpMPA at Q1's emitter current at tt, [num [expr {$ie1 * 1e6}]] uA, from the pnpMPA table:\n\n"
+    append t "| hbt corner | -40 C | 27 C | 85 C |\n|---|---|---|---|\n"
+    foreach c {bcs typ wcs} {
+        append t "| $c |"
+        foreach temp {-40 27 85} {
+            append t " [format %.4f [::kitdev::veb $c $temp $ie1]] V |"
+        }
+        append t "\n"
+    }
+    append t "\n"
 
     append t "## Candidate A\n\n"
     append t "| device | value | at tt, 27 C |\n|---|---|---|\n"

@@ -35,14 +35,22 @@ typ) to the worst point's value. The OTA's offset and the loop's finite gain are
 
 ## Resistor floor
 
-| res corner | R of a 1.0 um x 100 um rppd at 27 C | 1/R current |
-|---|---|---|
-| bcs | 23.19 kohm | +11.08 % |
-| typ | 25.76 kohm | +0.00 % |
-| wcs | 28.33 kohm | -9.07 % |
+| res corner | R of a 1.0 um x 100 um rppd at 27 C | 1/R current | mean TC from -40 to 85 C |
+|---|---|---|---|
+| bcs | 23.19 kohm | +11.08 % | 163 ppm/K |
+| typ | 25.76 kohm | +0.00 % | 163 ppm/K |
+| wcs | 28.33 kohm | -9.07 % | 164 ppm/K |
 
 Any current that goes as 1/R spends these on the resistor alone, and row 4 leaves the rest
 of +-15 % for temperature, supply and the MOS and pnp corners.
+
+VEB of one pnpMPA at Q1's emitter current at tt, 4.142 uA, from the pnpMPA table:
+
+| hbt corner | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| bcs | 0.8739 V | 0.7747 V | 0.6857 V |
+| typ | 0.8738 V | 0.7754 V | 0.6873 V |
+| wcs | 0.8731 V | 0.7755 V | 0.6882 V |
 
 ## Candidate A
 
