@@ -2,8 +2,8 @@ Design review
 =============
 
 The table holds every finding of the design review of the plan (F1 to F19, of which F13
-and F14 are the two cases of its second reading, and F21 to F23 of its review of the table
-repair) and of the project's own runs (P1 to P6).
+and F14 are the two cases of its second reading, and F20 to F23 of its review of the table
+repair) and of the project's own runs (P1 to P7).
 A row gives the failing case, its severity, the fix or the reason for none, the test or
 run that covers it, and its state. A state stays open until that test or run exists and
 passes, and a figure names the run that made it.
@@ -97,9 +97,14 @@ build or CI time, and low where the measured effect lies far inside the limits.
    * - F7
      - A pmos ib_out facing MIBD leaves IB at zero.
      - high
-     - Every bias output is a cascoded nmos sink.
-     - iref bench with a replica MIBD load, and a reversed-output case at -100 %.
-     - open: bias_ref is not built.
+     - Every bias output is a cascoded nmos sink (MOUT under MCOUT for ib_out). The iref
+       and startup benches load ib_out with a replica of MIBD from the input stage's
+       sizes and each branch with a pmos diode, and count an output that sources as
+       -100 %.
+     - iref and startup benches on the schematic; bias_ref_bench-2.4, a stand-in whose
+       ib_hg sources current, prints -100.
+     - closed on the schematic in the clean-clone ``.ci/run`` of commit 522162b: row iref_spread/schematic read -9.46 to +11.82 %
+       with every output sinking. The layout issue keeps the row open.
    * - F8
      - An op and ac at every 10 mV step break the CI budget.
      - medium
@@ -160,9 +165,11 @@ build or CI time, and low where the measured effect lies far inside the limits.
        board ramp leaves it off.
      - high
      - Locked row iref_startup on a 10 ms ramp; the start-up path works at DC.
-     - Row iref_startup at every corner, 3.0 and 3.6 V; a case with the start-up path
-       removed at -100 %.
-     - open: bias_ref is not built.
+     - Row iref_startup at every corner, 3.0 and 3.6 V; bias_ref_bench-4.1 cuts MSI's
+       drain on a copy and the startup bench prints -100 %.
+     - closed on the schematic in the clean-clone ``.ci/run`` of commit 522162b: row iref_startup/schematic read -9.33 to +11.53 %
+       (fs_hot, 3.6 V). MSP, MSN and MSI pull vp down while vn is low, and R1B is 3 %
+       under R1A, so the loop leaves the state of no pnp current (P7).
    * - F15
      - Near vdd MIB leaves saturation, IB and the HG gain collapse, and \|Zin\| still
        counts the step.
@@ -221,16 +228,44 @@ build or CI time, and low where the measured effect lies far inside the limits.
        passes.
      - high
      - A loop bench and an iref ripple figure as project rows that gate.
-     - Rows ref_phase_margin and ref_ripple at every corner; a case with the
-       compensation capacitor removed.
-     - open: bias_ref is not built.
+     - Rows ref_phase_margin and ref_ripple at every corner; bias_ref_bench-5.1 and
+       5.2 leave CC out on a copy, and the loop bench prints pm_deg -12.1 and the iref
+       bench ripple_pct 134. bias_ref_bench-6.1 holds the loop bench's margin to a loop
+       broken at MND's gate with Middlebrook's two injections (56.77 against 56.73
+       degrees at tt).
+     - closed on the schematic in the clean-clone ``.ci/run`` of commit 522162b: ref_phase_margin/schematic 50.6 degrees at
+       sf_cold, 3.0 V (18 values up to 62.7), ref_ripple/schematic at most 1.0e-4 %.
+       Both rows stay open under 'tool:' rows of signoff/pending until the layout,
+       because the lock admits no pending row for a project row.
    * - F19
      - The iref nominal taken from the datasheet lets every rppd drawn 13.6 % long pass
        iref_nominal.
      - high
      - The nominals are fixed .param lines from specs/bias_ref.tcl.
-     - A case with every rppd 1.136 times longer that fails iref_nominal.
-     - open: bias_ref is not built.
+     - bias_ref-6.1 makes every rppd of the iref deck 1.136 times longer and reads
+       -11.97 % at tt, 27 C, 3.3 V, where the drawn rppd read +0.28 %. The size step
+       also fails when i_out_a differs from the input stage's IB/n (bias_ref-1.5).
+     - closed on the schematic in the clean-clone ``.ci/run`` of commit 522162b: iref_nominal/schematic read +0.28 %.
+   * - F20
+     - At ff, -40 C an op of the core from a good nodeset at 3.3 V landed at 1.9 uA, and
+       with gmin stepping, source stepping and the transient op off such an op ends the
+       run or trips the guard.
+     - high
+     - The loop bench ramps the supply from 0 V in 10 us, lets the core settle for
+       50 us, moves every nodeset onto the last point (alterparam, reset) and runs op.
+       It prints icore_ua, the drop across RSA over its nominal 20 kohm, and fails when
+       that lies outside +-30 % of i_core_a, or when the ramp never brought the core
+       current up to the guard. The nodesets start at 0 V. The iref and startup benches
+       start from the supply ramp and use no op at all. The bias_ref benches solve with
+       Sparse, because KLU stopped with "out of memory" at a nodeset on a net that an
+       rppd reaches.
+     - bias_ref_bench-3.1 at ff_cold with every nodeset at 0 V reads icore 9.86 uA and
+       pm_deg 52.6; bias_ref_bench-4.2 cuts the start-up path on a copy, and the loop
+       run fails at the guard and prints no margin. No test shows the op from the tool's
+       nodesets alone landing low at ff, -40 C.
+     - closed on the schematic in the clean-clone ``.ci/run`` of commit 522162b: the 18 loop runs held icore between 9.86 and
+       10.12 uA, and no bench log has a gmin, source-stepping or transient-op note. The
+       ramp's time on the extracted netlist comes with the layout issue.
    * - F21
      - Keeping the 8.95 MB text of a table beside a 1.78 MB binary puts the 300 tables at
        3.22 GB. Past 3 GB signoff copies a built file over 1 MB into a fault's copy only
@@ -348,3 +383,16 @@ build or CI time, and low where the measured effect lies far inside the limits.
        375 uA, score 0.030 against the chosen 0.182).
      - signoff's stretch row bandwidth; the n2 pole column of sizing.md.
      - open, listed in signoff/pending as build:stretch:bandwidth.
+   * - P7
+     - In a hand-written probe deck of the Banba core (not committed) with an nmos-input
+       OTA and R1B equal to R1A, the 10 ms ramp left the core at tt, 3.0 V in a state of
+       no pnp current: VA 0.28 V, 2.2 uA through R1 alone, the OTA's inputs under its pair's
+       VGS, and the start-up already off. With R1B 3 % under R1A the cold corners with
+       res bcs still rested at -75.7 % (ss_cold) and -71.3 % (sf_cold) at 3.0 V.
+     - high
+     - A pmos-input OTA, which works down to the pnp's VEB at every corner, drives the
+       pmos sources through MND and the diode MPD, and R1B stays 3 % under R1A so that
+       VB sits under VA while the pnps are off. The size step solves the core for the
+       root with conducting pnps and takes R1B into R1A/R2.
+     - Row iref_startup at every corner, 3.0 and 3.6 V; bias_ref_bench-4.1.
+     - closed on the schematic in the clean-clone ``.ci/run`` of commit 522162b.

@@ -9,7 +9,7 @@ small-signal and bias equations, writes the xschem schematic and benches, draws 
 Magic and hands the result to `signoff`. The specification is `signoff/sipm_afe.limits.toml`, a
 locked copy that the project never edits.
 
-You change `specs/input_stage.tcl` and run `make`.
+You change `specs/input_stage.tcl` or `specs/bias_ref.tcl` and run `make`.
 
 ## Set-up on a fresh machine
 
@@ -175,6 +175,30 @@ the rest of the build 158 s (the search 145.9 s, the size step 9.4 s), tests 159
 run took 593 s. Both exited 0 with SIGNOFF OPEN, 249 tests passed with the listed miss
 zin-1.2, and every op of the 125 bench logs converged by Newton, with no gmin,
 source-stepping or transient-op note.
+
+bias_ref is sized and drawn as a schematic, and its layout comes next. The size step set
+R1A/R2 to 9.29 for a core current at tt that is equal at -40 and 85 C, and predicts -9.69 to
++11.50 % over the 81 points of row 4, against -26.8 to +35.8 % for the beta multiplier
+(designs/bias_ref/sizing.md). In the clean-clone `.ci/run` of commit 522162b, signoff judged
+its rows on the schematic, where each stays open in `signoff/pending` until the layout exists:
+
+| row | figure | limit | schematic |
+|---|---|---|---|
+| iref_spread (row 4) | every delivered current against its nominal, 9 corners x 3 temperatures x 3 supplies | -15 to 15 % | -9.46 to +11.82 % (ss_cold, 27 C, 3.6 V) |
+| iref_nominal (row 4) | the same at tt, 27 C, 3.3 V | -1 to 1 % | +0.28 % |
+| iref_startup (row 4) | the same after a 10 ms supply ramp, 3.0 and 3.6 V | -15 to 15 % | -9.33 to +11.53 % (fs_hot, 3.6 V) |
+| ref_phase_margin (project) | phase margin of the core's OTA loop, 3.0 and 3.6 V | at least 45 degrees | 50.6 (sf_cold, 3.0 V) to 62.7 degrees |
+| ref_ripple (project) | peak-to-peak core current over the last 10 us of iref | at most 1 % | 1.0e-4 % at most |
+
+The tool's predicted worst deviation lay 0.3 points from ngspice's and its core current at tt
+within 0.01 % (tests/bias_ref.test). On two cores that run took 1,430 s: tables 335 s, the rest
+of the build 183 s, tests 241 s and `signoff run` 671 s (drc 19 s, lvs 4 s, pex 69 s, spec
+330 s, faults 341 s). Of the spec group, bias_ref's 81 iref runs took 57 s, its 18 startup
+runs 10 s and its 18 loop runs 16 s, two at a time. The six-core run took 732 s. Both exited 0
+with SIGNOFF OPEN, and the 242 bench logs held no gmin, source-stepping or transient-op note.
+The crossings of tt MOS with res bcs and hbt wcs, and with res wcs and hbt bcs, which no corner
+of the specification holds, met row 4 at -40 and 85 C and 3.0 and 3.6 V
+(designs/bias_ref/crossings.md, run outside CI).
 
 The tables are single-precision binaries with 16 VDS points, 932 MiB for the 300 in
 build/gmid. designs/gmid/report.md gives the lookup's errors against direct ngspice sweeps
