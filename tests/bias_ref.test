@@ -79,6 +79,20 @@ test bias_ref-1.5 {input stage sizes whose IB/n differs from i_out_a fail the si
     fails_with { ::bias_ref::check_ib_out $sp [file join $cases input_stage_other_ib.tcl] }
 } -match glob -result {*i_out_a is 22.5e-6 A, but the input stage's IB/n is 2.5e-5 A*}
 
+test bias_ref-1.6 {an own supply current 0.1 uA past own_max_a fails, 0.1 uA under it passes} -body {
+    set max [dict get $sp own_max_a]
+    list [::bias_ref::limit_fails $sp [expr {$max + 0.1e-6}] 0.5] [::bias_ref::limit_fails $sp [expr {$max - 0.1e-6}] 0.5]
+} -result {{{own supply current 60.1 uA > 60.0 uA}} {}}
+
+test bias_ref-1.7 {a sink that needs 10 mV more than the branches' compliance fails, 10 mV less passes} -body {
+    set v [dict get $sp branch_min_v]
+    list [::bias_ref::limit_fails $sp 40e-6 [expr {$v + 0.01}]] [::bias_ref::limit_fails $sp 40e-6 [expr {$v - 0.01}]]
+} -result {{{lowest output voltage 1.010 V > 1.000 V, the branches' compliance}} {}}
+
+test bias_ref-1.8 {a garbled own current fails} -body {
+    fails_with { ::bias_ref::limit_fails $sp {} 0.5 }
+} -match glob -result {*'' is not a number*}
+
 test bias_ref-2.1 {the specification's nine corners are read with their res and hbt corners} -body {
     set c [::bias_ref::read_corners]
     set out {}

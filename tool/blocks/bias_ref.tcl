@@ -669,6 +669,23 @@ proc ::bias_ref::compliance {sp mos} {
     return [expr {$vdsm + $vdsat}]
 }
 
+# List what the sizes miss of the block's own limits
+# OWN is the supply current of bias_ref itself at tt and VMIN the lowest output voltage of
+# a cascoded sink, both as the tool predicts them.
+proc ::bias_ref::limit_fails {sp own vmin} {
+    foreach v [list $own $vmin] {
+        if {![::ngspice::is_number $v]} { error "limit_fails: '$v' is not a number" }
+    }
+    set out {}
+    if {$own > [dict get $sp own_max_a]} {
+        lappend out [format "own supply current %.1f uA > %.1f uA" [expr {$own * 1e6}] [expr {[dict get $sp own_max_a] * 1e6}]]
+    }
+    if {$vmin > [dict get $sp branch_min_v]} {
+        lappend out [format "lowest output voltage %.3f V > %.3f V, the branches' compliance" $vmin [dict get $sp branch_min_v]]
+    }
+    return $out
+}
+
 # Size bias_ref: both candidates, the study, sizes.tcl and sizing.md
 proc ::bias_ref::size {} {
     set sp [load_spec]
@@ -690,6 +707,8 @@ proc ::bias_ref::size {} {
     set loop [predict_loop $sp $a $mos $nom]
     set own [own_current $sp $mos]
     set vmin [compliance $sp $mos]
+    set fails [limit_fails $sp $own $vmin]
+    if {[llength $fails]} { error "size bias_ref: [join $fails {; }]" }
 
     set sizes [sizes_dict $sp $a $mos]
     set dir [file join $::abs::root designs bias_ref]
