@@ -196,6 +196,9 @@ of the build 183 s, tests 241 s and `signoff run` 671 s (drc 19 s, lvs 4 s, pex 
 330 s, faults 341 s). Of the spec group, bias_ref's 81 iref runs took 57 s, its 18 startup
 runs 10 s and its 18 loop runs 16 s, two at a time. The six-core run took 732 s. Both exited 0
 with SIGNOFF OPEN, and the 242 bench logs held no gmin, source-stepping or transient-op note.
+The clean-clone runs of commit 30a3696, which adds the size step's checks of the own current and
+the compliance, gave the same figures in 1,434 s on two cores and 724 s on six, with 299 tests
+passing beside the listed miss zin-1.2.
 The crossings of tt MOS with res bcs and hbt wcs, and with res wcs and hbt bcs, which no corner
 of the specification holds, met row 4 at -40 and 85 C and 3.0 and 3.6 V
 (designs/bias_ref/crossings.md, run outside CI).
