@@ -3,7 +3,7 @@
 set spec(kit)                ihp-sg13g2   ;# process kit, installed under PDK_ROOT
 
 # Row 4: the nominal of every delivered current is fixed here, never taken from a
-# simulation or the datasheet (design review F19). ib_out is IB/n of the input stage:
+# simulation or the datasheet, so that a wrong resistor shows as a deviation. ib_out is IB/n of the input stage:
 # IB 225 uA and n 10 in designs/input_stage/sizes.tcl, and the size step fails when they differ.
 set spec(i_out_a)            22.5e-6      ;# ib_out, sunk from input_stage's diode MIBD
 set spec(i_branch_a)         10e-6        ;# each of ib_hg, ib_lg and ib_trig
@@ -18,7 +18,7 @@ set spec(vdd_nom_v)          3.3
 set spec(vdd_max_v)          3.6
 set spec(temps_c)            {-40 27 85}
 
-# Project rows of bias_ref (design review F18)
+# Project rows of bias_ref: the core's OTA loop, stable and quiet
 set spec(pm_min_deg)         45           ;# ref_phase_margin: loop.pm_deg at every corner, 3.0 and 3.6 V
 set spec(ripple_max_pct)     1            ;# ref_ripple: iref.ripple_pct
 
@@ -27,7 +27,7 @@ set spec(own_max_a)          60e-6        ;# supply current of bias_ref itself, 
 
 # Core (Banba): two pnpMPA branches at 1:N, R1 across each, R2 in series with the N side
 set spec(i_core_a)           10e-6        ;# current of each core branch at tt, 27 C; the loop bench's guard nominal
-set spec(guard_pct)          30           ;# the loop bench's op must hold the core current within +- of i_core_a (F20)
+set spec(guard_pct)          30           ;# the loop bench's op must hold the core current within +- of i_core_a, since a fallen-back op can rest far off
 set spec(n_pnp)              8            ;# emitter area ratio of Q2 to Q1
 set spec(pnp_w_um)           1.0          ;# pnpMPA emitter, the kit's default 2 um2
 set spec(pnp_l_um)           2.0
@@ -53,7 +53,7 @@ set spec(iref_settle_s)      50e-6
 set spec(startup_ramp_s)     10e-3        ;# startup: 10 ms ramp from 0 V, held 2 ms (row iref_startup)
 set spec(startup_hold_s)     2e-3
 set spec(startup_step_s)     20e-6        ;# its largest time step
-set spec(loop_ramp_s)        10e-6        ;# loop: the op is seeded from this supply ramp (F20)
+set spec(loop_ramp_s)        10e-6        ;# loop: the op is seeded from this supply ramp, since a lone op can miss the core's state
 
 # MOS devices, sized from the gm/ID tables at tt, 27 C
 set spec(gmid_src)           8            ;# 1/V, pmos sources of the core, MPD, MP3, MP4 and the tail MPT

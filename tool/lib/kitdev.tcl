@@ -196,22 +196,23 @@ proc ::kitdev::load {kind} {
     return $T($kind)
 }
 
-proc ::kitdev::check_point {kind corner temp} {
+# Return the table of KIND and its data at CORNER and TEMP
+proc ::kitdev::point_data {kind corner temp} {
     set t [load $kind]
     if {$corner ni [dict get $t grid corners]} {
         error "kitdev: $kind has no corner '$corner' ([dict get $t grid corners])"
     }
-    if {[lsearch -exact -real [dict get $t grid temps] $temp] < 0} {
-        error "kitdev: $kind has no temperature $temp C; the tables hold [dict get $t grid temps]"
+    set temps [dict get $t grid temps]
+    set i [lsearch -exact -real $temps $temp]
+    if {$i < 0} {
+        error "kitdev: $kind has no temperature $temp C; the tables hold $temps"
     }
-    return $t
+    return [list $t [dict get $t data $corner [lindex $temps $i]]]
 }
 
 # Return VEB (V) of a pnpMPA of M emitters at emitter current IE (A)
 proc ::kitdev::veb {corner temp ie {m 1}} {
-    set t [check_point pnpMPA $corner $temp]
-    set key [lindex [dict get $t grid temps] [lsearch -exact -real [dict get $t grid temps] $temp]]
-    set ies [dict get $t data $corner $key]
+    lassign [point_data pnpMPA $corner $temp] t ies
     lassign [dict get $t grid veb] v0 v1 dv
     if {!($ie > 0)} { error "kitdev: emitter current $ie A is not positive" }
     set y [expr {log(double($ie) / $m)}]
@@ -232,9 +233,7 @@ proc ::kitdev::veb {corner temp ie {m 1}} {
 
 # Return emitter current (A) of a pnpMPA of M emitters at VEB (V)
 proc ::kitdev::ie {corner temp veb {m 1}} {
-    set t [check_point pnpMPA $corner $temp]
-    set key [lindex [dict get $t grid temps] [lsearch -exact -real [dict get $t grid temps] $temp]]
-    set ies [dict get $t data $corner $key]
+    lassign [point_data pnpMPA $corner $temp] t ies
     lassign [dict get $t grid veb] v0 v1 dv
     set x [expr {($veb - $v0) / $dv}]
     set n [llength $ies]
@@ -250,8 +249,7 @@ proc ::kitdev::ie {corner temp veb {m 1}} {
 
 # Return resistance (ohm) of an rppd W um wide and L um long
 proc ::kitdev::rppd {corner temp w l} {
-    set t [check_point rppd $corner $temp]
-    set key [lindex [dict get $t grid temps] [lsearch -exact -real [dict get $t grid temps] $temp]]
+    lassign [point_data rppd $corner $temp] t d
     set wkey ""
     foreach ww [dict get $t grid widths] {
         if {abs($ww - $w) < 1e-9} { set wkey $ww }
@@ -260,7 +258,7 @@ proc ::kitdev::rppd {corner temp w l} {
         error "kitdev: rppd has no width $w um; the table holds [dict get $t grid widths]"
     }
     if {!($l > 0)} { error "kitdev: rppd length $l um is not positive" }
-    lassign [dict get $t data $corner $key $wkey] rl r0
+    lassign [dict get $d $wkey] rl r0
     return [expr {$rl * $l + $r0}]
 }
 

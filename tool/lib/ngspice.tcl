@@ -138,23 +138,27 @@ proc ::ngspice::count_logs {files} {
 }
 
 # Write deck header for corner, temp and vdd
-# It matches the header that signoff writes for its own runs.
-proc ::ngspice::header {corner temp vdd} {
+# It matches the header that signoff writes for its own runs. LIBS adds the other
+# corner libraries as pairs of file and section, such as cornerRES.lib res_bcs.
+proc ::ngspice::header {corner temp vdd {libs {}}} {
     if {$corner ni {tt ss ff sf fs}} {
         error "ngspice: '$corner' is not a corner of cornerMOShv (tt ss ff sf fs)"
     }
-    return ".lib cornerMOShv.lib mos_$corner\n.temp $temp\n.param vdd=$vdd\n"
+    if {[llength $libs] % 2} { error "ngspice: corner libraries come in pairs of file and section, not '$libs'" }
+    set t ".lib cornerMOShv.lib mos_$corner\n"
+    foreach {file section} $libs { append t ".lib $file $section\n" }
+    return "$t.temp $temp\n.param vdd=$vdd\n"
 }
 
 # Make bench deck run alone
-# The header of CORNER, TEMP and VDD replaces the deck's .lib line, and each relative
-# .include is made absolute from FROM, the deck's folder.
-proc ::ngspice::standalone {text from corner temp vdd} {
+# The header of CORNER, TEMP, VDD and LIBS replaces the deck's .lib lines, and each
+# relative .include is made absolute from FROM, the deck's folder.
+proc ::ngspice::standalone {text from corner temp vdd {libs {}}} {
     set out {}
     set first 1
     foreach line [split $text \n] {
         if {$first} {
-            lappend out $line [string trimright [::ngspice::header $corner $temp $vdd] \n]
+            lappend out $line [string trimright [::ngspice::header $corner $temp $vdd $libs] \n]
             set first 0
             continue
         }
