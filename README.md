@@ -198,7 +198,9 @@ runs 10 s and its 18 loop runs 16 s, two at a time. The six-core run took 732 s.
 with SIGNOFF OPEN, and the 242 bench logs held no gmin, source-stepping or transient-op note.
 The clean-clone runs of commit 30a3696, which adds the size step's checks of the own current and
 the compliance, gave the same figures in 1,434 s on two cores and 724 s on six, with 299 tests
-passing beside the listed miss zin-1.2.
+passing beside the listed miss zin-1.2, and those of commit 38f2c32, a clean-up without change
+in behaviour, gave them again in 1,309 s on two cores (tables 293 s, the rest of the build
+157 s, tests 216 s, `signoff run` 643 s) and 641 s on six.
 The crossings of tt MOS with res bcs and hbt wcs, and with res wcs and hbt bcs, which no corner
 of the specification holds, met row 4 at -40 and 85 C and 3.0 and 3.6 V
 (designs/bias_ref/crossings.md, run outside CI).
