@@ -169,13 +169,18 @@ proc ::bias_ref::core_resistors {a pt} {
     return $out
 }
 
-# Residual of the N-side branch at VA
+# Branch currents of the core at VA
 # Q1 takes IE1 at VA, both branches carry I = VA/R1A + IE1, and IE2 = I - VA/R1B flows
-# through R2 into the N emitters of Q2. The residual is VEB2 + IE2*R2 - VA.
-proc ::bias_ref::_f_core {hbt temp n r va} {
+# through R2 into the N emitters of Q2. Returns I, IE1 and IE2.
+proc ::bias_ref::core_currents {hbt temp r va} {
     set ie1 [::kitdev::ie $hbt $temp $va]
     set i [expr {$va / [dict get $r r1a] + $ie1}]
-    set ie2 [expr {$i - $va / [dict get $r r1b]}]
+    return [list $i $ie1 [expr {$i - $va / [dict get $r r1b]}]]
+}
+
+# Residual of the N-side branch at VA: VEB2 + IE2*R2 - VA
+proc ::bias_ref::_f_core {hbt temp n r va} {
+    lassign [core_currents $hbt $temp $r $va] i ie1 ie2
     if {$ie2 <= 0} { return -1.0 }
     return [expr {[::kitdev::veb $hbt $temp $ie2 $n] + $ie2 * [dict get $r r2] - $va}]
 }
@@ -199,9 +204,7 @@ proc ::bias_ref::core_solve {a pt} {
         if {$lo < 0.32} { error "core at [pt_name $pt]: no operating point above VA 0.32 V" }
     }
     set va [bisect $cmd $lo [expr {$lo + 0.01}] "core VA at [pt_name $pt]"]
-    set ie1 [::kitdev::ie $hbt $temp $va]
-    set i [expr {$va / [dict get $r r1a] + $ie1}]
-    set ie2 [expr {$i - $va / [dict get $r r1b]}]
+    lassign [core_currents $hbt $temp $r $va] i ie1 ie2
     return [dict create i $i va $va ie1 $ie1 ie2 $ie2 r $r]
 }
 
@@ -407,6 +410,11 @@ proc ::bias_ref::deviations {sp pred} {
     return $out
 }
 
+# Worst deviation of the outputs of a prediction, in %
+proc ::bias_ref::worst_dev {sp pred} {
+    return [worst [dict values [deviations $sp $pred]]]
+}
+
 # Pick the signed value of largest magnitude; the first of equal magnitudes wins
 proc ::bias_ref::worst {values} {
     if {[llength $values] == 0} { error "worst: no values" }
@@ -601,14 +609,14 @@ proc ::bias_ref::sweep {sp cmd points} {
 # conditions add together.
 proc ::bias_ref::split_dev {sp cmd pt} {
     set nom [nominal_point $sp]
-    set total [worst [dict values [deviations $sp [{*}$cmd $pt]]]]
+    set total [worst_dev $sp [{*}$cmd $pt]]
     set out [dict create total $total]
     set sum 0.0
     foreach {part keys} {res {res} temperature {temp} supply {vdd} mos {process} pnp {hbt}} {
         set p $nom
         foreach k $keys { dict set p $k [dict get $pt $k] }
         dict set p corner $part
-        set v [worst [dict values [deviations $sp [{*}$cmd $p]]]]
+        set v [worst_dev $sp [{*}$cmd $p]]
         dict set out $part $v
         set sum [expr {$sum + $v}]
     }
@@ -918,7 +926,7 @@ proc ::bias_ref::crossings {} {
     append t "| res | hbt | temperature | supply | predicted | iref dev_pct | iref ripple_pct | startup dev_pct | row 4 |\n|---|---|---|---|---|---|---|---|---|\n"
     set miss 0
     foreach pt $points vi $iref vs $start {
-        set pred [worst [dict values [deviations $sp [predict $sp $a $mos $pt]]]]
+        set pred [worst_dev $sp [predict $sp $a $mos $pt]]
         set di [dict get $vi dev_pct]
         set ds [dict get $vs dev_pct]
         set ok [expr {[within $di $lim] && [within $ds $lim] && [dict get $vi ripple_pct] <= [dict get $sp ripple_max_pct]}]

@@ -40,8 +40,8 @@ proc ::bias_ref::bench_seed_nets {sizes} {
     set pins [dict get $sizes pins]
     set nets {}
     dict for {name dev} [dict get $sizes devices] {
-        dict for {key net} $dev {
-            if {$key ni {d g s b c e p n body}} continue
+        foreach key [::spec::terminals [dict get $dev model]] {
+            set net [dict get $dev $key]
             if {$net in $pins || $net in $nets} continue
             lappend nets $net
         }

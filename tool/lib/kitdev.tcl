@@ -247,27 +247,26 @@ proc ::kitdev::ie {corner temp veb {m 1}} {
     return [expr {$m * exp($ya + $f * ($yb - $ya))}]
 }
 
+# Return the resistance per um and of both heads (ohm) of an rppd W um wide
+proc ::kitdev::rppd_terms {corner temp w} {
+    lassign [point_data rppd $corner $temp] t d
+    foreach ww [dict get $t grid widths] {
+        if {abs($ww - $w) < 1e-9} { return [dict get $d $ww] }
+    }
+    error "kitdev: rppd has no width $w um; the table holds [dict get $t grid widths]"
+}
+
 # Return resistance (ohm) of an rppd W um wide and L um long
 proc ::kitdev::rppd {corner temp w l} {
-    lassign [point_data rppd $corner $temp] t d
-    set wkey ""
-    foreach ww [dict get $t grid widths] {
-        if {abs($ww - $w) < 1e-9} { set wkey $ww }
-    }
-    if {$wkey eq ""} {
-        error "kitdev: rppd has no width $w um; the table holds [dict get $t grid widths]"
-    }
+    lassign [rppd_terms $corner $temp $w] rl r0
     if {!($l > 0)} { error "kitdev: rppd length $l um is not positive" }
-    lassign [dict get $d $wkey] rl r0
     return [expr {$rl * $l + $r0}]
 }
 
 # Return the length (um) of an rppd W um wide with resistance R (ohm)
 proc ::kitdev::rppd_length {corner temp w r} {
-    set r0 [rppd $corner $temp $w 1.0]
-    set r1 [rppd $corner $temp $w 2.0]
-    set rl [expr {$r1 - $r0}]
-    set l [expr {1.0 + ($r - $r0) / $rl}]
+    lassign [rppd_terms $corner $temp $w] rl r0
+    set l [expr {($r - $r0) / $rl}]
     if {!($l > 0)} { error "kitdev: an rppd $w um wide can't be $r ohm" }
     return $l
 }

@@ -4,6 +4,23 @@ namespace eval ::spec {}
 # List served kits
 set ::spec::kits {ihp-sg13g2}
 
+# List terminals and sizes of each model that a sizes file may hold
+set ::spec::device_kinds {
+    sg13_hv_nmos {nets {d g s b}    sizes {wf l nf m}}
+    sg13_hv_pmos {nets {d g s b}    sizes {wf l nf m}}
+    pnpMPA       {nets {c b e}      sizes {w l m}}
+    rppd         {nets {p n body}   sizes {w l}}
+    cap_cmim     {nets {p n}        sizes {w l}}
+}
+
+# Return the terminals of MODEL, in netlist order
+proc ::spec::terminals {model} {
+    if {![dict exists $::spec::device_kinds $model]} {
+        error "model '$model' is none of [join [dict keys $::spec::device_kinds] {, }]"
+    }
+    return [dict get $::spec::device_kinds $model nets]
+}
+
 # Load spec() values and check keys
 # A key of LISTKEYS holds a list of one or more numbers.
 proc ::spec::load {file required {textkeys {kit}} {listkeys {}}} {
@@ -83,14 +100,7 @@ proc ::spec::load_sizes {file} {
         set d
     }]
 
-    # List terminals and sizes of each model
-    set kinds {
-        sg13_hv_nmos {nets {d g s b}    sizes {wf l nf m}}
-        sg13_hv_pmos {nets {d g s b}    sizes {wf l nf m}}
-        pnpMPA       {nets {c b e}      sizes {w l m}}
-        rppd         {nets {p n body}   sizes {w l}}
-        cap_cmim     {nets {p n}        sizes {w l}}
-    }
+    set kinds $::spec::device_kinds
     dict for {name dev} [dict get $d devices] {
         if {[catch {dict size $dev}]} {
             error "sizes file $file: device $name is not a list of keys and values"

@@ -15,14 +15,14 @@ namespace eval ::xschem {
     variable bench_letters {
         vsource V isource I capacitor C resistor R subcircuit X nmos M pmos M
     }
-    # Map kit models to symbols, symbol pins to terminals of the sizes file, and the
-    # terminals in netlist order
+    # Map kit models to symbols, and symbol pins to terminals of the sizes file
+    # ::spec::terminals gives each model's terminals in netlist order.
     variable kit_devices {
-        sg13_hv_nmos {symbol sg13g2_pr/sg13_hv_nmos.sym pins {D d G g S s B b} nodes {d g s b}}
-        sg13_hv_pmos {symbol sg13g2_pr/sg13_hv_pmos.sym pins {D d G g S s B b} nodes {d g s b}}
-        pnpMPA       {symbol sg13g2_pr/pnpMPA.sym pins {collector c base b emitter e} nodes {c b e}}
-        rppd         {symbol sg13g2_pr/rppd.sym pins {P p M n} nodes {p n body}}
-        cap_cmim     {symbol sg13g2_pr/cap_cmim.sym pins {c0 p c1 n} nodes {p n}}
+        sg13_hv_nmos {symbol sg13g2_pr/sg13_hv_nmos.sym pins {D d G g S s B b}}
+        sg13_hv_pmos {symbol sg13g2_pr/sg13_hv_pmos.sym pins {D d G g S s B b}}
+        pnpMPA       {symbol sg13g2_pr/pnpMPA.sym pins {collector c base b emitter e}}
+        rppd         {symbol sg13g2_pr/rppd.sym pins {P p M n}}
+        cap_cmim     {symbol sg13g2_pr/cap_cmim.sym pins {c0 p c1 n}}
     }
     # Set text widths per character in xschem units, about 34 times the text size
     variable char_label 11.2
@@ -258,26 +258,25 @@ proc ::xschem::block_spec {sz sizes devices pin_dirs pin_sides schem_rows} {
         pins $pins devices $devices rows $rows]
 }
 
-# List what the netlist must hold for a device
-# Returns its terminals and its netlisted sizes, each with a relative tolerance. xschem
-# rounds the pnp's area and perimeter to 4 digits, so they get 1e-3.
+# List the sizes that the netlist must hold for a device
+# Each comes with a relative tolerance. xschem rounds the pnp's area and perimeter to 4
+# digits, so they get 1e-3.
 proc ::xschem::netlist_want {dev} {
     switch -- [dict get $dev model] {
         pnpMPA {
             set w [dict get $dev w]
             set l [dict get $dev l]
-            return [list {c b e} [list a [expr {$w * $l}] 1e-3 p [expr {2.0 * ($w + $l)}] 1e-3 \
-                                      m [dict get $dev m] 0]]
+            return [list a [expr {$w * $l}] 1e-3 p [expr {2.0 * ($w + $l)}] 1e-3 m [dict get $dev m] 0]
         }
         rppd {
-            return [list {p n body} [list w [dict get $dev w] 1e-6 l [dict get $dev l] 1e-6 b 0 0 m 1 0]]
+            return [list w [dict get $dev w] 1e-6 l [dict get $dev l] 1e-6 b 0 0 m 1 0]
         }
         cap_cmim {
-            return [list {p n} [list w [dict get $dev w] 1e-6 l [dict get $dev l] 1e-6 m 1 0]]
+            return [list w [dict get $dev w] 1e-6 l [dict get $dev l] 1e-6 m 1 0]
         }
         default {
-            return [list {d g s b} [list w [expr {double([dict get $dev wf]) * [dict get $dev nf]}] 1e-6 \
-                                        l [dict get $dev l] 1e-6 ng [dict get $dev nf] 0 m [dict get $dev m] 0]]
+            return [list w [expr {double([dict get $dev wf]) * [dict get $dev nf]}] 1e-6 \
+                        l [dict get $dev l] 1e-6 ng [dict get $dev nf] 0 m [dict get $dev m] 0]
         }
     }
 }
@@ -296,14 +295,13 @@ proc ::xschem::check_netlist {net sz sizes} {
             error "netlist $net: device $name of $sizes is missing"
         }
         set g [dict get $gd $name]
-        lassign [netlist_want $dev] terminals sizes_want
-        foreach t [concat model $terminals] {
+        foreach t [concat model [::spec::terminals [dict get $dev model]]] {
             if {![dict exists $g $t] || [dict get $g $t] ne [dict get $dev $t]} {
                 set have [expr {[dict exists $g $t] ? [dict get $g $t] : ""}]
                 error "netlist $net: $name $t is '$have', sizes say '[dict get $dev $t]'"
             }
         }
-        foreach {k v tol} $sizes_want {
+        foreach {k v tol} [netlist_want $dev] {
             if {abs([dict get $g $k] - $v) > $tol * abs($v)} {
                 error "netlist $net: $name $k is [dict get $g $k], sizes say $v"
             }
@@ -1285,7 +1283,6 @@ proc ::xschem::um {text} {
 # w l b m and a cap_cmim model p n w l m, with lengths in um and areas in um2. A device
 # line that cannot be read is an error, not a skip.
 proc ::xschem::read_subckt {file name} {
-    variable kit_devices
     if {![file readable $file]} {
         error "netlist $file is missing"
     }
@@ -1324,8 +1321,8 @@ proc ::xschem::read_subckt {file name} {
                 }
             }
             set model [lindex $pos end]
-            if {[dict exists $kit_devices $model]} {
-                set nodes [dict get $kit_devices $model nodes]
+            if {[dict exists $::spec::device_kinds $model]} {
+                set nodes [::spec::terminals $model]
             } else {
                 set nodes {d g s b}
             }
