@@ -31,14 +31,7 @@ proc ::bias_ref::schem_spec {sz sizes} {
     variable schem_pin_dirs
     variable schem_pin_sides
     variable schem_rows
-    set devices {}
-    dict for {name dev} [dict get $sz devices] {
-        if {[catch {::xschem::kit_device $name $dev} d]} {
-            error "sizes file $sizes: $d"
-        }
-        dict set devices $name $d
-    }
-    return [::xschem::block_spec $sz $sizes $devices $schem_pin_dirs $schem_pin_sides $schem_rows]
+    return [::xschem::block_spec $sz $sizes $schem_pin_dirs $schem_pin_sides $schem_rows]
 }
 
 

@@ -15,10 +15,6 @@ namespace eval ::input_stage {
         {cascode          {cascodes: MC2 on the master M2 and those of the HG, LG and TRIG copies; MCD, the vcas diode}}
         {mirror           {mirror on n2: M2 under MC2, M3 feedback copy, the HG, LG and TRIG copies}}
     }
-    variable schem_symbols {
-        sg13_hv_nmos sg13g2_pr/sg13_hv_nmos.sym
-        sg13_hv_pmos sg13g2_pr/sg13_hv_pmos.sym
-    }
 }
 
 # Draw schematic and netlist
@@ -32,20 +28,6 @@ proc ::input_stage::schem_spec {sz sizes} {
     variable schem_pin_dirs
     variable schem_pin_sides
     variable schem_rows
-    variable schem_symbols
-    set devices {}
-    dict for {name dev} [dict get $sz devices] {
-        set model [dict get $dev model]
-        if {![dict exists $schem_symbols $model]} {
-            error "sizes file $sizes: device $name has model '$model'; the schematic knows [dict keys $schem_symbols]"
-        }
-        if {[catch {::xschem::mos $name $dev} mos]} {
-            error "sizes file $sizes: $mos"
-        }
-        set d [dict create symbol [dict get $schem_symbols $model] model $model]
-        foreach t {d g s b} { dict set d $t [dict get $dev $t] }
-        dict set devices $name [dict merge $d $mos]
-    }
-    return [::xschem::block_spec $sz $sizes $devices $schem_pin_dirs $schem_pin_sides $schem_rows]
+    return [::xschem::block_spec $sz $sizes $schem_pin_dirs $schem_pin_sides $schem_rows]
 }
 

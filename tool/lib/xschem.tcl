@@ -196,13 +196,21 @@ proc ::xschem::block_schematic {block sizes schdir netdir picdir} {
 }
 
 # Build the writer's spec of a block
-# DEVICES are the writer's devices of the sizes file SZ. Each row of SCHEM_ROWS names
-# its groups and its title, from vdd down. A group that no row names gets a row of its
-# own, and a device in no group gets the last row.
-proc ::xschem::block_spec {sz sizes devices pin_dirs pin_sides schem_rows} {
+# Each device of the sizes file SZ becomes a kit symbol. Each row of SCHEM_ROWS names its
+# groups and its title, from vdd down. A group that no row names gets a row of its own,
+# and a device in no group gets the last row.
+proc ::xschem::block_spec {sz sizes pin_dirs pin_sides schem_rows} {
     set block [dict get $sz block]
     set cmd "tool/abs schematic $block"
     set rel [::abs::relpath $sizes]
+
+    set devices {}
+    dict for {name dev} [dict get $sz devices] {
+        if {[catch {kit_device $name $dev} d]} {
+            error "sizes file $sizes: $d"
+        }
+        dict set devices $name $d
+    }
 
     set pins {}
     foreach p [dict get $sz pins] {
@@ -314,30 +322,12 @@ proc ::xschem::check_netlist {net sz sizes} {
 # Write schematic FILE from SPEC
 # SPEC holds comment, title, pins {name dir} in port order, devices and rows {title {names}}
 # from top to bottom. A device is {symbol pins {PIN net ...} props {key value ...}}, as
-# kit_device makes it, or a MOS {symbol model d g s b w l ng m}.
+# kit_device makes it.
 proc ::xschem::write_sch {file spec} {
     variable col_pitch
     variable row_pitch
     set kitdir [kitdir]
-
-    # Put each MOS in the form of kit_device
-    set devices {}
-    dict for {name dev} [dict get $spec devices] {
-        if {![dict exists $dev props]} {
-            set props {}
-            foreach key {l w ng m model} {
-                lappend props $key [dict get $dev $key]
-            }
-            set pins {}
-            foreach key {d g s b} {
-                if {[dict exists $dev $key]} {
-                    lappend pins [string toupper $key] [dict get $dev $key]
-                }
-            }
-            set dev [dict create symbol [dict get $dev symbol] pins $pins props $props]
-        }
-        dict set devices $name $dev
-    }
+    set devices [dict get $spec devices]
 
     # Check each device is placed once
     set placed {}
