@@ -50,7 +50,7 @@ build/stamp/size_input_stage: build/stamp/search_input_stage specs/input_stage.t
 
 # bias_ref's ib_out carries the input stage's IB/n, so its size step reads that stage's sizes.
 build/stamp/size_bias_ref: $(KITDEV) $(TABLE_FILES) build/stamp/size_input_stage specs/bias_ref.tcl \
-		signoff/sipm_afe.limits.toml $(TOOL) tool/blocks/bias_ref.tcl
+		signoff/sipm_afe.limits.toml $(TOOL) tool/blocks/bias_ref.tcl tool/blocks/bias_ref_mismatch.tcl
 	@mkdir -p $(@D)
 	$(ABS) size bias_ref
 	@touch $@

@@ -2,8 +2,9 @@ Design review
 =============
 
 The table holds every finding of the design review of the plan (F1 to F19, of which F13
-and F14 are the two cases of its second reading, and F20 to F23 of its review of the table
-repair) and of the project's own runs (P1 to P7).
+and F14 are the two cases of its second reading, F20 to F24 of its review of the table
+repair, and F25 to F31 of its mismatch runs and their review) and of the project's own runs
+(P1 to P8).
 A row gives the failing case, its severity, the fix or the reason for none, the test or
 run that covers it, and its state. A state stays open until that test or run exists and
 passes, and a figure names the run that made it.
@@ -313,6 +314,89 @@ build or CI time, and low where the measured effect lies far inside the limits.
        and sized the stage in 99.6 s. The table report of commit 86679af gives 3.0 to
        7.1 ms and 17.3 s, and the size step took 14.7 s in the 2-core ``.ci/run`` of
        7c5650b and 14.4 s in the 6-core one.
+   * - F24
+     - The 20-minute CI target does not close on the plan's own figures once the channel
+       and yield benches, iref, startup, loop, bw and more extractions land.
+     - medium
+     - The target is about 30 minutes on 2 cores, under the specification's 60. Each bench
+       lands with a 2-core run's group times.
+     - Clean-clone ``.ci/run`` on 2 cores (``taskset -c 0,1``) as each bench lands; the
+       times stand in F17.
+     - open: the channel and yield benches do not exist yet. @F24@
+   * - F25
+     - At 3.0 V, 1 to 3 of 100 mismatch samples at six of nine corners of the study's
+       reference (commit 5a096f1) rested at 1.5 to 2.5 uA of core current after the 10 ms
+       ramp (outputs -78 to -86 %), because its start-up sensed vn, already above
+       threshold in that state, and turned off.
+     - high
+     - The locked row iref_mismatch. MSF copies the pmos sources into RSU, and MSN on
+       RSU's drop holds MSI off only once the core current nears its nominal. The size
+       step gives the threshold as a share of the core current at every corner,
+       temperature and supply end, and fails outside 0.5 to 0.85. The iref bench prints
+       settle_us, the time from the ramp's end until the core current stays within 2 %.
+     - bias_ref_bench-10.1 draws the study's sizes in a copy of the project and its
+       startup bench leaves a sample below -15 % (signoff sim, tt, 3.0 V, 40 samples);
+       bias_ref_bench-7.1 holds the threshold within 3 % of an ngspice sweep with vp held,
+       at three points; bias_ref_bench-7.2 holds MSI's current at the op under 0.1 % of
+       the core's; bias_ref_bench-8.1 to 8.3 hold settle_us against a hand calculation;
+       bias_ref-7.7 to 7.9 the threshold bounds.
+     - @F25@
+   * - F26
+     - Started samples of the study spread with sigma 2.2 to 2.7 %, so 19 to 22 of 100 at
+       each res bcs corner lay above +15 %. The OTA's nmos load pair, 2.2 x 4 um, has
+       sigma(VT) 2.4 mV each.
+     - high
+     - The size step predicts each output's sigma from the kit's A_VT, A_f and rppd
+       mismatch, split by pair in sizing.md. The pmos sources sit at gm/ID 3 and L 10 um,
+       the OTA's input pair at L 4 um, its loads at L 10 um on RDA and RDB (0.2 V), the
+       mirror units at gm/ID 4 and L 10 um, and RSA and RSB drop 0.05 V.
+     - bias_ref_bench-9.1 holds the prediction against a 100-sample ``signoff sim`` of
+       iref at tt, 3.3 V within 15 %; bias_ref-7.1 and 7.6 hold the rppd and MOS sigmas
+       against hand calculations; bias_ref-7.3 to 7.5 the bound.
+     - @F26@
+   * - F27
+     - One startup run of 1,800 of the study (ff, 85 C, 3.0 V) stopped at 4 ms with
+       "Timestep too small" at Q1, and signoff voided it. Without mismatch the crossing
+       of ff with res and hbt bcs, 27 C, 3.0 V aborted the same way.
+     - high
+     - @F27FIX@
+     - @F27TEST@
+     - @F27@
+   * - F28
+     - iref_mismatch judges one set of 40 chips, four outputs each, at eight res bcs
+       conditions with about 2.5 points left, so at 1 % an output the set fails the row
+       about half the time.
+     - high
+     - The size step fails when an output's predicted sigma passes 0.7 %
+       (``sigma_max_pct``), with the rppd pairs in the prediction.
+     - Row iref_mismatch on the schematic; the largest deviation of the 40 samples at the
+       res bcs corners at least 1 point inside +15 %.
+     - @F28@
+   * - F29
+     - The ramp seed of the channel benches pays for every microsecond of the reference's
+       start-up on the extracted channel.
+     - medium
+     - The quick start-up of F25, and the iref bench's settle_us, with a target of 20 us
+       after the ramp at every corner and sample (``settle_max_s``).
+     - designs/bias_ref/mismatch.md, ``tool/abs mismatch bias_ref`` (100 samples a
+       corner, outside CI); the channel bench's iteration totals when it lands.
+     - @F29@
+   * - F30
+     - input_stage and bias_ref must share the stretch row's 20,000 um2 with the wiring,
+       and bias_ref's devices alone took about 7,100 um2 in the study.
+     - medium
+     - bias_ref within 7,500 um2 with its MIM over its resistors or devices. The size
+       step prints the estimated area, and sizing.md splits it.
+     - bias_ref-7.10 and 7.11; the layout report's split when bias_ref is drawn.
+     - @F30@
+   * - F31
+     - signoff voids any run whose log holds "Timestep too small", so one abort among
+       iref_mismatch's 720 samples fails the row.
+     - high
+     - Every sample must reach its stop time (F27). The benches carry no stop-time check
+       of their own, since signoff's would only be repeated.
+     - As F27.
+     - @F31@
    * - P1
      - Magic's extraction omits the junction between M4's isolated p-well and its
        nBuLay, about 0.4 pF from x to vdd.

@@ -278,4 +278,103 @@ test bias_ref-6.3 {the tool's core current at tt, 27 C, 3.3 V within 2 % of the 
     expr {abs($tool / $sim - 1) <= 0.02}
 } -result 1
 
+# ---------------------------------------------------------------- mismatch budget and start-up
+
+# Write a copy of the kit's resistor mismatch library changed by MAP into folder NAME
+proc res_lib_with {name map} {
+    global work
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set dir [file join $work $name]
+    file mkdir $dir
+    set text [string map $map [::abs::slurp [file join $kit resistors_mod_mismatch.lib]]]
+    set fh [open [file join $dir resistors_mod_mismatch.lib] w]
+    puts -nonewline $fh $text
+    close $fh
+    return $dir
+}
+
+test bias_ref-7.1 {rppd sigma of 1 x 100 um is the hand-calculated 0.1806 %} -body {
+    # 1.5 % / sqrt(100 um2), 0.01 um / (1 um sqrt(100 um)) and 0.01 um / (100 um sqrt(1 um)) as squares
+    set hand [expr {100 * sqrt(0.015 ** 2 / 100 + (0.01 / 10) ** 2 + (0.01 / 100) ** 2)}]
+    set tool [expr {100 * [::mismatch::rppd_sigma 1 100]}]
+    puts [format "  hand %.4f %%, tool %.4f %%" $hand $tool]
+    list [format %.4f $hand] [expr {abs($tool - $hand) < 1e-6}]
+} -result {0.1806 1}
+
+test bias_ref-7.2 {an rppd mismatch library without smm_rsh, or with it garbled, fails} -body {
+    set out {}
+    foreach {name map} {
+        nosmm {{+smm_rsh=1.5 ;} {+other=1.5 ;}}
+        garbled {{+smm_rsh=1.5 ;} {+smm_rsh=x1.5 ;}}
+    } {
+        set ::mismatch::dir [res_lib_with $name $map]
+        lappend out [fails_with { ::mismatch::rppd_sigma 1 100 }]
+    }
+    set ::mismatch::dir {}
+    set out
+} -match glob -result {{*subckt rppd sets no smm_rsh} {*gives smm_rsh the value 'x1.5'*}}
+
+test bias_ref-7.3 {a predicted sigma of 0.701 % fails the size step and 0.699 % passes, on either output} -body {
+    list [::bias_ref::sigma_fails $sp {out 0.699 hg 0.701}] [::bias_ref::sigma_fails $sp {out 0.701 hg 0.699}] \
+        [::bias_ref::sigma_fails $sp {out 0.699 hg 0.699}]
+} -result {{{predicted mismatch sigma of hg 0.701 % > 0.700 %}} {{predicted mismatch sigma of out 0.701 % > 0.700 %}} {}}
+
+test bias_ref-7.4 {a garbled sigma fails} -body {
+    fails_with { ::bias_ref::sigma_fails $sp {out 0.5 hg {}} }
+} -match glob -result {*'' of hg is not a number*}
+
+test bias_ref-7.5 {the drawn sizes' budget meets sigma_max_pct, and a bound 0.001 % under their worst fails} -body {
+    set b [::bias_ref::mismatch_budget $sp $sizes]
+    set worst [tcl::mathfunc::max {*}[dict values [dict get $b outputs]]]
+    puts [format "  worst predicted sigma %.4f %%, core %.4f %%" $worst [dict get $b core_total]]
+    set tight [dict replace $sp sigma_max_pct [expr {$worst - 0.001}]]
+    list [llength [::bias_ref::sigma_fails $sp [dict get $b outputs]]] [expr {[llength [::bias_ref::sigma_fails $tight [dict get $b outputs]]] > 0}]
+} -result {0 1}
+
+test bias_ref-7.6 {MHG's copy sigma is the hand-calculated 0.353 %} -body {
+    # 4 units of 2 x 10 um at gm/ID 4: VT 7 mV um / sqrt(80 um2), beta 0.5 % um / sqrt(80 um2)
+    # with the edges 3 nm / 2 um and 3 nm / 10 um, as squares
+    set vt [expr {7e-3 / sqrt(80)}]
+    set beta [expr {sqrt(0.005 ** 2 / 80 + (0.003 / 2) ** 2 + (0.003 / 10) ** 2)}]
+    set hand [expr {100 * hypot(4 * $vt, $beta)}]
+    set tool [expr {100 * [::bias_ref::copy_sigma [dict get $sizes devices MHG] [dict get $sp gmid_mir]]}]
+    puts [format "  hand %.4f %%, tool %.4f %%" $hand $tool]
+    list [format %.3f $hand] [expr {abs($tool - $hand) < 1e-4}]
+} -result {0.353 1}
+
+# A start-up threshold row at RATIO
+proc threshold_row {ratio} {
+    return [list [dict create corner tt process tt res typ hbt typ temp 27 vdd 3.0] [dict create ratio $ratio]]
+}
+
+test bias_ref-7.7 {start-up thresholds just outside start_min_ratio and start_max_ratio fail, just inside pass, in either order} -body {
+    set lo [dict get $sp start_min_ratio]
+    set hi [dict get $sp start_max_ratio]
+    set out {}
+    foreach pair [list [list [expr {$lo - 0.001}] [expr {$lo + 0.001}]] [list [expr {$lo + 0.001}] [expr {$lo - 0.001}]] \
+                      [list [expr {$hi + 0.001}] [expr {$hi - 0.001}]] [list [expr {$hi - 0.001}] [expr {$hi - 0.002}]]] {
+        lappend out [llength [::bias_ref::start_fails $sp [lmap r $pair { threshold_row $r }]]]
+    }
+    set out
+} -result {1 1 1 0}
+
+test bias_ref-7.8 {a garbled start-up threshold fails} -body {
+    fails_with { ::bias_ref::start_fails $sp [list [threshold_row x]] }
+} -match glob -result {*'x' is not a number*}
+
+test bias_ref-7.9 {start_min_ratio over start_max_ratio fails the specification} -body {
+    fails_with { ::bias_ref::load_spec [spec_with ratios {set spec(start_min_ratio) 0.9}] }
+} -match glob -result {*start_min_ratio and start_max_ratio must rise*}
+
+test bias_ref-7.10 {study_gate_area_um2 is the MOS gate of the study's sizes before the mismatch repair} -body {
+    set study [::spec::load_sizes [file join $cases study_sizes.tcl]]
+    set gate [dict get [::bias_ref::areas $study] gate]
+    puts [format "  study gate %.1f um2, key %s um2" $gate [dict get $sp study_gate_area_um2]]
+    expr {abs($gate - [dict get $sp study_gate_area_um2]) < 1}
+} -result 1
+
+test bias_ref-7.11 {the area estimate puts the MIM over the rest, and counts only what the rest cannot hold} -body {
+    list [format %.1f [::bias_ref::area_estimate {gate 100 rppd 50 pnp 10 mim 100}]] [format %.1f [::bias_ref::area_estimate {gate 100 rppd 50 pnp 10 mim 200}]]
+} -result {160.0 200.0}
+
 cleanupTests

@@ -234,4 +234,160 @@ test bias_ref_bench-6.1 {at tt, pm_deg agrees within 5 degrees with the loop bro
     expr {abs([dict get $v pm_deg] - [dict get $m pm_both]) <= 5}
 } -result 1
 
+# ---------------------------------------------------------------- start-up, settling and mismatch
+
+# Write the test's own deck of the block with vp held VSG under vdd, swept
+# The loop is open: each pmos source, MSF among them, carries what VSG gives it. The
+# deck prints MP1's current where st falls through vdd/2, and MSI's current where MP1
+# carries I_OP.
+proc open_loop_deck {i_op} {
+    set t "* bias_ref start-up, loop held open at vp\n"
+    append t [block_netlist]
+    append t "Xdut ib_out ib_hg ib_lg ib_trig vdd 0 bias_ref\nVdd vdd 0 {vdd}\n"
+    foreach pin {ib_out ib_hg ib_lg ib_trig} { append t "V$pin $pin vdd 0\n" }
+    append t "Vsg vdd xdut.vp 1.0\n.control\nset num_threads=1\n"
+    append t "save v(xdut.st) @n.xdut.xmp1.nsg13_hv_pmos\[ids\] @n.xdut.xmsi.nsg13_hv_nmos\[ids\] v(vdd)\n"
+    append t "dc Vsg 0.6 2.0 0.001\n"
+    append t "let imp1 = abs(@n.xdut.xmp1.nsg13_hv_pmos\[ids\])\nlet imsi = abs(@n.xdut.xmsi.nsg13_hv_nmos\[ids\])\n"
+    append t "let half = v(xdut.st) / v(vdd)\n"
+    append t "meas dc i_th find imp1 when half=0.5 cross=1\n"
+    append t "meas dc i_msi find imsi when imp1=[format %.6g $i_op] cross=1\n"
+    append t "print i_th i_msi\n.endc\n.end\n"
+    return $t
+}
+
+test bias_ref_bench-7.1 {the tool's start-up threshold within 3 % of an ngspice sweep with the loop held open, at three points} -body {
+    set sizes [::spec::load_sizes [::bias_ref::sizesfile]]
+    set out {}
+    foreach {corner temp vdd} {tt 27 3.0 ss_cold -40 3.6 ff_hot 85 3.0} {
+        set pt [dict replace [dict get $corners $corner] corner $corner temp $temp vdd $vdd]
+        set tool [::bias_ref::start_threshold $sp $sizes $pt]
+        set v [run_values open_$corner [open_loop_deck [dict get $tool i]] $corner $temp $vdd]
+        puts [format "  %s, %s C, %s V: tool %.3f uA (%.2f of the core), ngspice %.3f uA" $corner $temp $vdd \
+                  [expr {[dict get $tool i_th] * 1e6}] [dict get $tool ratio] [expr {[dict get $v i_th] * 1e6}]]
+        lappend out [expr {abs([dict get $tool i_th] / [dict get $v i_th] - 1) <= 0.03}]
+    }
+    set out
+} -result {1 1 1}
+
+test bias_ref_bench-7.2 {at the op current MSI injects at most 0.1 % of the core current, where the threshold is highest and at tt} -body {
+    set sizes [::spec::load_sizes [::bias_ref::sizesfile]]
+    set out {}
+    foreach {corner temp vdd} {ss_cold -40 3.6 tt 27 3.3} {
+        set pt [dict replace [dict get $corners $corner] corner $corner temp $temp vdd $vdd]
+        set i [dict get [::bias_ref::start_threshold $sp $sizes $pt] i]
+        set v [run_values inject_$corner [open_loop_deck $i] $corner $temp $vdd]
+        set share [expr {100 * [dict get $v i_msi] / $i}]
+        puts [format "  %s, %s C, %s V: MSI %.3g A at a core current of %.3f uA, %.2g %%" $corner $temp $vdd [dict get $v i_msi] [expr {$i * 1e6}] $share]
+        lappend out [expr {$share <= 0.1}]
+    }
+    set out
+} -result {1 1}
+
+# A stand-in block whose core current rises from the ramp's end with time constant TAU,
+# plus a lasting ring of RING times its final value at 1 MHz, at a crest when the run
+# ends. The drop across RSA reads it at rs_sense, and the outputs sink their nominals.
+proc standin_settle {tau ring} {
+    global sp
+    set ramp [dict get $sp iref_ramp_s]
+    set v [dict get $sp v_sense_v]
+    set t ".subckt bias_ref ib_out ib_hg ib_lg ib_trig vdd vss\n"
+    foreach {pin key} {ib_out i_out_a ib_hg i_branch_a ib_lg i_branch_a ib_trig i_branch_a} {
+        append t [format "B%s %s vss I = %.9g\n" $pin $pin [dict get $sp $key]]
+    }
+    append t [format "Bsense na va V = %g * (time > %g) * (1 - exp(-(time - %g) / %g) + %g * cos(6.283185e6 * time))\n" \
+                  $v $ramp $ramp $tau $ring]
+    append t "Rbottom va vss 50k\n.ends\n"
+    return $t
+}
+
+test bias_ref_bench-8.1 {settle_us of a core current rising with tau 2 us is the hand-calculated 7.82 us} -body {
+    # The current stays within 2 % once exp(-t/tau) <= 0.02, at tau ln 50
+    set hand [expr {2.0 * log(50)}]
+    set v [run_values settle_tau2 [with_block [bench_deck iref] [standin_settle 2e-6 0]] tt]
+    show $v {settle_us dev_pct}
+    puts [format "  hand %.3f us" $hand]
+    expr {abs([dict get $v settle_us] - $hand) <= 0.05}
+} -result 1
+
+test bias_ref_bench-8.2 {a core current with a lasting 5 % ring never settles: settle_us is the whole 50 us after the ramp} -body {
+    set v [run_values settle_ring [with_block [bench_deck iref] [standin_settle 2e-6 0.05]] tt]
+    show $v {settle_us}
+    format %.2f [dict get $v settle_us]
+} -result 50.00
+
+test bias_ref_bench-8.3 {a core current settled before the ramp's end gives settle_us 0} -body {
+    set v [run_values settle_fast [with_block [bench_deck iref] [standin_settle 1e-9 0]] tt]
+    show $v {settle_us}
+    format %.2f [dict get $v settle_us]
+} -result 0.00
+
+# Read each output's sigma from the summary line of a `signoff sim` Monte Carlo
+proc mc_sigmas {text bench} {
+    if {![regexp -line "^$bench \\S+ vdd=\\S+ mismatch: (.*)$" $text -> line]} {
+        error "signoff sim printed no mismatch line for $bench"
+    }
+    set out {}
+    foreach name {i_out i_hg i_lg i_trig} {
+        if {![regexp "(?:^|, )$name=(\\S+?)\\.\\.(\\S+?)\\(sigma (\\S+?)\\)" $line -> lo hi sigma]} {
+            error "signoff sim's mismatch line gives no $name: $line"
+        }
+        foreach x [list $lo $hi $sigma] {
+            if {![::ngspice::is_number $x]} { error "signoff sim's mismatch line gives $name '$x'" }
+        }
+        dict set out $name $sigma
+    }
+    return $out
+}
+
+test bias_ref_bench-9.1 {the predicted sigma of each output within 15 % of a 100-sample signoff sim of iref at tt, 3.3 V} -body {
+    global root
+    set sizes [::spec::load_sizes [::bias_ref::sizesfile]]
+    set pred [dict get [::bias_ref::mismatch_budget $sp $sizes] outputs]
+    puts "  signoff sim iref at tt, 3.3 V, 100 samples"
+    # signoff sim's exit status follows the rows, which this test does not judge
+    catch {exec sh -c "cd '$root' && signoff sim signoff/sipm_afe.toml iref --schematic --corner tt --at vdd=3.3 --samples 100" 2>@1} text
+    set sim [mc_sigmas $text iref]
+    set out {}
+    foreach {k name key} {out i_out i_out_a hg i_hg i_branch_a lg i_lg i_branch_a trig i_trig i_branch_a} {
+        set s [expr {100 * [dict get $sim $name] / [dict get $sp $key]}]
+        puts [format "  %s: predicted %.3f %%, simulated %.3f %%" $name [dict get $pred $k] $s]
+        lappend out [expr {abs([dict get $pred $k] / $s - 1) <= 0.15}]
+    }
+    set out
+} -result {1 1 1 1}
+
+test bias_ref_bench-9.2 {a mismatch line without i_lg, or with a garbled sigma, fails} -body {
+    set good "iref tt vdd=3.3 mismatch: i_out=2.2e-05..2.3e-05(sigma 1.3e-07), i_hg=9.8e-06..1e-05(sigma 6.4e-08), i_lg=9.8e-06..1e-05(sigma 6.1e-08), i_trig=9.8e-06..1e-05(sigma 6.2e-08)"
+    list [dict get [mc_sigmas $good iref] i_lg] \
+        [catch {mc_sigmas [string map {i_lg= i_xx=} $good] iref}] \
+        [catch {mc_sigmas [string map {{sigma 6.1e-08} {sigma x}} $good] iref}] \
+        [catch {mc_sigmas "row iref_spread, met" iref}]
+} -result {6.1e-08 1 1 1}
+
+# Copy the project's sources, specification and designs into DIR with SIZES as bias_ref's
+proc project_copy {dir sizes} {
+    global root
+    file delete -force $dir
+    file mkdir [file join $dir designs]
+    foreach d {tool specs signoff} { file copy [file join $root $d] $dir }
+    foreach d {input_stage bias_ref} { file copy [file join $root designs $d] [file join $dir designs] }
+    file copy -force $sizes [file join $dir designs bias_ref sizes.tcl]
+}
+
+test bias_ref_bench-10.1 {the study's sizes before the mismatch repair leave a sample in a false state at tt, 3.0 V} -body {
+    global root work
+    set dir [file join $work study]
+    project_copy $dir [file join $root tests cases bias_ref study_sizes.tcl]
+    puts "  drawing the study's sizes in a copy of the project"
+    foreach step {schematic benches} { exec tclsh [file join $dir tool abs] $step bias_ref }
+    puts "  signoff sim startup at tt, 3.0 V, 40 samples, in the copy"
+    catch {exec sh -c "cd '$dir' && signoff sim signoff/sipm_afe.toml startup --schematic --corner tt --at vdd=3.0 --samples 40" 2>@1} text
+    if {![regexp -line {^startup tt vdd=3\.0 mismatch: .*dev_pct=(\S+?)\.\.(\S+?)\(} $text -> lo hi]} {
+        error "signoff sim printed no dev_pct of the samples"
+    }
+    puts "  dev_pct of the 40 samples from $lo to $hi %"
+    expr {$lo < -[dict get $sp dev_max_pct]}
+} -result 1
+
 cleanupTests

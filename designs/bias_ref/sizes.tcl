@@ -7,39 +7,44 @@ set block bias_ref
 set pins {ib_out ib_hg ib_lg ib_trig vdd vss}
 set params {i_core 10e-6 n_pnp 8 ratio 9.294 unit 2.5e-6 i_out 22.5e-6 i_branch 10e-6}
 set devices {
-    MP1     {model sg13_hv_pmos d na      g vp     s vdd   b vdd  wf 9.5   l 4    nf 6  m 1}
-    MP2     {model sg13_hv_pmos d nb      g vp     s vdd   b vdd  wf 9.5   l 4    nf 6  m 1}
-    MPD     {model sg13_hv_pmos d vp      g vp     s vdd   b vdd  wf 9.5   l 4    nf 6  m 1}
-    MP3     {model sg13_hv_pmos d vn      g vp     s vdd   b vdd  wf 9.5   l 4    nf 6  m 1}
-    MP4     {model sg13_hv_pmos d vcasn   g vp     s vdd   b vdd  wf 7.15  l 4    nf 2  m 1}
-    MPT     {model sg13_hv_pmos d nt      g vp     s vdd   b vdd  wf 7.15  l 4    nf 2  m 1}
-    MPA     {model sg13_hv_pmos d nm      g na     s nt    b vdd  wf 9.8   l 2    nf 2  m 1}
-    MPB     {model sg13_hv_pmos d no      g nb     s nt    b vdd  wf 9.8   l 2    nf 2  m 1}
-    MNA     {model sg13_hv_nmos d nm      g nm     s vss   b vss  wf 2.2   l 4    nf 1  m 1}
-    MNB     {model sg13_hv_nmos d no      g nm     s vss   b vss  wf 2.2   l 4    nf 1  m 1}
-    MND     {model sg13_hv_nmos d vp      g no     s vss   b vss  wf 8.7   l 4    nf 2  m 1}
+    MP1     {model sg13_hv_pmos d na      g vp     s vdd   b vdd  wf 8.8   l 10   nf 2  m 1}
+    MP2     {model sg13_hv_pmos d nb      g vp     s vdd   b vdd  wf 8.8   l 10   nf 2  m 1}
+    MPD     {model sg13_hv_pmos d vp      g vp     s vdd   b vdd  wf 8.8   l 10   nf 2  m 1}
+    MP3     {model sg13_hv_pmos d vn      g vp     s vdd   b vdd  wf 8.8   l 10   nf 2  m 1}
+    MP4     {model sg13_hv_pmos d vcasn   g vp     s vdd   b vdd  wf 4.4   l 10   nf 1  m 1}
+    MPT     {model sg13_hv_pmos d nt      g vp     s vdd   b vdd  wf 4.4   l 10   nf 1  m 1}
+    MPA     {model sg13_hv_pmos d nm      g na     s nt    b vdd  wf 9.75  l 4    nf 14 m 1}
+    MPB     {model sg13_hv_pmos d no      g nb     s nt    b vdd  wf 9.75  l 4    nf 14 m 1}
+    MNA     {model sg13_hv_nmos d nm      g nm     s sa    b vss  wf 5     l 10   nf 2  m 1}
+    MNB     {model sg13_hv_nmos d no      g nm     s sb    b vss  wf 5     l 10   nf 2  m 1}
+    MND     {model sg13_hv_nmos d vp      g no     s sd    b vss  wf 9.55  l 2    nf 2  m 1}
+    MSF     {model sg13_hv_pmos d sr      g vp     s vdd   b vdd  wf 8.8   l 10   nf 1  m 1}
     MSP     {model sg13_hv_pmos d st      g vss    s vdd   b vdd  wf 0.5   l 40   nf 1  m 1}
-    MSN     {model sg13_hv_nmos d st      g vn     s vss   b vss  wf 5     l 2    nf 1  m 1}
+    MSN     {model sg13_hv_nmos d st      g sr     s vss   b vss  wf 1     l 2    nf 1  m 1}
     MSI     {model sg13_hv_nmos d vp      g st     s vss   b vss  wf 0.5   l 10   nf 1  m 1}
-    MCN     {model sg13_hv_nmos d vn      g vcasn  s vm    b vss  wf 1.05  l 0.5  nf 1  m 4}
-    MN0     {model sg13_hv_nmos d vm      g vn     s vss   b vss  wf 4.45  l 4    nf 1  m 4}
-    MCD     {model sg13_hv_nmos d vcasn   g vcasn  s vss   b vss  wf 1.4   l 8    nf 1  m 1}
-    MOUT    {model sg13_hv_nmos d dout    g gout   s vss   b vss  wf 4.45  l 4    nf 1  m 9}
-    MCOUT   {model sg13_hv_nmos d ib_out  g vcasn  s dout  b vss  wf 1.05  l 0.5  nf 1  m 9}
-    MHG     {model sg13_hv_nmos d dhg     g ghg    s vss   b vss  wf 4.45  l 4    nf 1  m 4}
-    MCHG    {model sg13_hv_nmos d ib_hg   g vcasn  s dhg   b vss  wf 1.05  l 0.5  nf 1  m 4}
-    MLG     {model sg13_hv_nmos d dlg     g glg    s vss   b vss  wf 4.45  l 4    nf 1  m 4}
-    MCLG    {model sg13_hv_nmos d ib_lg   g vcasn  s dlg   b vss  wf 1.05  l 0.5  nf 1  m 4}
-    MTRIG   {model sg13_hv_nmos d dtrig   g gtrig  s vss   b vss  wf 4.45  l 4    nf 1  m 4}
-    MCTRIG  {model sg13_hv_nmos d ib_trig g vcasn  s dtrig b vss  wf 1.05  l 0.5  nf 1  m 4}
+    MCN     {model sg13_hv_nmos d vn      g vcasn  s vm    b vss  wf 1     l 0.5  nf 1  m 4}
+    MN0     {model sg13_hv_nmos d vm      g vn     s vss   b vss  wf 2     l 10   nf 1  m 4}
+    MCD     {model sg13_hv_nmos d vcasn   g vcasn  s vss   b vss  wf 0.55  l 8    nf 1  m 1}
+    MOUT    {model sg13_hv_nmos d dout    g gout   s vss   b vss  wf 2     l 10   nf 1  m 9}
+    MCOUT   {model sg13_hv_nmos d ib_out  g vcasn  s dout  b vss  wf 1     l 0.5  nf 1  m 9}
+    MHG     {model sg13_hv_nmos d dhg     g ghg    s vss   b vss  wf 2     l 10   nf 1  m 4}
+    MCHG    {model sg13_hv_nmos d ib_hg   g vcasn  s dhg   b vss  wf 1     l 0.5  nf 1  m 4}
+    MLG     {model sg13_hv_nmos d dlg     g glg    s vss   b vss  wf 2     l 10   nf 1  m 4}
+    MCLG    {model sg13_hv_nmos d ib_lg   g vcasn  s dlg   b vss  wf 1     l 0.5  nf 1  m 4}
+    MTRIG   {model sg13_hv_nmos d dtrig   g gtrig  s vss   b vss  wf 2     l 10   nf 1  m 4}
+    MCTRIG  {model sg13_hv_nmos d ib_trig g vcasn  s dtrig b vss  wf 1     l 0.5  nf 1  m 4}
     Q1      {model pnpMPA c vss b vss e va w 1 l 2 m 1}
     Q2      {model pnpMPA c vss b vss e ve2 w 1 l 2 m 8}
-    RSA     {model rppd p na n va body vss w 1 l 77.57}
-    RSB     {model rppd p nb n vb body vss w 1 l 77.57}
+    RSA     {model rppd p na n va body vss w 2 l 38.42}
+    RSB     {model rppd p nb n vb body vss w 2 l 38.42}
     R1A     {model rppd p va n vss body vss w 1 l 514.91}
     R1B     {model rppd p vb n vss body vss w 1 l 499.45}
     R2      {model rppd p vb n ve2 body vss w 1 l 55.16}
-    CC      {model cap_cmim p no n vss w 30 l 30}
+    RDA     {model rppd p sa n vss body vss w 0.5 l 314.80}
+    RDB     {model rppd p sb n vss body vss w 0.5 l 314.80}
+    RDD     {model rppd p sd n vss body vss w 0.5 l 39.11}
+    RSU     {model rppd p sr n vss body vss w 0.5 l 472.34}
+    CC      {model cap_cmim p no n vss w 50 l 50}
     RFOUT   {model rppd p vn n gout body vss w 0.5 l 393.57}
     CFOUT   {model cap_cmim p gout n vss w 25 l 25}
     RFHG    {model rppd p vn n ghg body vss w 0.5 l 393.57}
@@ -53,8 +58,8 @@ set devices {
 # mirror with its cascoded sinks, and the gate-line filters.
 set groups {
     core {MP1 MP2 MPD MP3 MP4 MPT}
-    ota {MPA MPB MNA MNB MND CC}
-    startup {MSP MSN MSI}
+    ota {MPA MPB MNA MNB RDA RDB MND RDD CC}
+    startup {MSF RSU MSP MSN MSI}
     bandgap {RSA RSB R1A R1B R2 Q1 Q2}
     mirror {MCN MN0 MCD MOUT MCOUT MHG MCHG MLG MCLG MTRIG MCTRIG}
     filter {RFOUT RFHG RFLG RFTRIG CFOUT CFHG CFLG CFTRIG}

@@ -2,13 +2,14 @@
 namespace eval ::bias_ref {
     variable spec_keys {
         kit i_out_a i_branch_a dev_max_pct nominal_max_pct out_min_v branch_min_v
-        vdd_min_v vdd_nom_v vdd_max_v pm_min_deg ripple_max_pct own_max_a
-        i_core_a guard_pct n_pnp pnp_w_um pnp_l_um r_w_um r1b_ratio v_sense_v
+        vdd_min_v vdd_nom_v vdd_max_v pm_min_deg ripple_max_pct own_max_a area_max_um2 study_gate_area_um2
+        i_core_a guard_pct n_pnp pnp_w_um pnp_l_um r_w_um r1b_ratio v_sense_v rs_w_um
         unit_a rf_ohm rf_w_um cf_um cc_um load_branch_w_um load_branch_l_um
-        iref_ramp_s iref_settle_s startup_ramp_s startup_hold_s startup_step_s loop_ramp_s
-        gmid_src l_src gmid_pair l_pair gmid_load l_load gmid_mir l_mir gmid_casc l_casc
-        vds_mir_v l_vcas
-        msp_w_um msp_l_um msn_w_um msn_l_um msi_w_um msi_l_um
+        iref_ramp_s iref_settle_s settle_band_pct settle_max_s startup_ramp_s startup_hold_s startup_step_s loop_ramp_s
+        gmid_src l_src gmid_pair l_pair gmid_load l_load v_degen_v rd_w_um l_mnd
+        gmid_mir l_mir gmid_casc l_casc vds_mir_v l_vcas
+        msf_units v_start_v rsu_w_um msp_w_um msp_l_um msn_w_um msn_l_um msi_w_um msi_l_um
+        start_min_ratio start_max_ratio sigma_max_pct
         beta_k beta_gmid beta_l
     }
     variable list_keys {temps_c flat_temps_c}
@@ -41,7 +42,11 @@ proc ::bias_ref::load_spec {{file ""}} {
     variable list_keys
     if {$file eq ""} { set file [specfile] }
     set sp [::spec::load $file $spec_keys {kit} $list_keys]
-    foreach key {i_out_a i_branch_a i_core_a unit_a n_pnp r1b_ratio v_sense_v rf_ohm own_max_a} {
+    if {!([dict get $sp start_min_ratio] < [dict get $sp start_max_ratio] && [dict get $sp start_max_ratio] < 1)} {
+        error "specs file $file: start_min_ratio and start_max_ratio must rise and stay under 1"
+    }
+    foreach key {i_out_a i_branch_a i_core_a unit_a n_pnp r1b_ratio v_sense_v rf_ohm own_max_a
+                 v_degen_v msf_units v_start_v sigma_max_pct start_min_ratio start_max_ratio} {
         if {!([dict get $sp $key] > 0)} {
             error "specs file $file: key '$key' must be positive, not '[dict get $sp $key]'"
         }
@@ -161,10 +166,9 @@ proc ::bias_ref::bisect {cmd lo hi {what root}} {
 proc ::bias_ref::core_resistors {a pt} {
     set res [dict get $pt res]
     set temp [dict get $pt temp]
-    set w [dict get $a r_w]
     set out {}
-    foreach key {r1a r1b r2 rs} {
-        dict set out $key [::kitdev::rppd $res $temp $w [dict get $a l_$key]]
+    foreach {key wkey} {r1a r_w r1b r_w r2 r_w rs rs_w} {
+        dict set out $key [::kitdev::rppd $res $temp [dict get $a $wkey] [dict get $a l_$key]]
     }
     return $out
 }
@@ -228,17 +232,16 @@ proc ::bias_ref::core_impedances {a pt core} {
     lassign $ge ge1 ge2
     set za [expr {1.0 / (1.0 / [dict get $r r1a] + $ge1)}]
     set zb [expr {1.0 / (1.0 / [dict get $r r1b] + 1.0 / ([dict get $r r2] + 1.0 / $ge2))}]
-    return [dict create za $za zb $zb]
+    return [dict create za $za zb $zb ge1 $ge1 ge2 $ge2]
 }
 
 # Size the core resistors
 # R1A/R2 makes the current at tt equal at the two flat_temps_c, with rppd's own TC and
 # the curvature of VEB, and a common scale sets it to i_core_a at 27 C.
 proc ::bias_ref::size_core {sp} {
-    set w [dict get $sp r_w_um]
     set rs [expr {[dict get $sp v_sense_v] / [dict get $sp i_core_a]}]
-    set a [dict create r_w $w n_pnp [dict get $sp n_pnp] \
-               l_rs [::kitdev::rppd_length typ 27 $w $rs]]
+    set a [dict create r_w [dict get $sp r_w_um] rs_w [dict get $sp rs_w_um] n_pnp [dict get $sp n_pnp] \
+               l_rs [::kitdev::rppd_length typ 27 [dict get $sp rs_w_um] $rs]]
     lassign [dict get $sp flat_temps_c] t1 t2
     set ratio [bisect [list ::bias_ref::_f_flat $sp $a $t1 $t2] 5.0 14.0 "R1A/R2 for a flat current at tt"]
     set a [scale_core $sp $a $ratio]
@@ -306,15 +309,17 @@ proc ::bias_ref::width_for {model l g i vds {vsb 0}} {
     return [expr {$i / [dict get $r idw]}]
 }
 
-# Width of a diode at L carrying I with VGS
-proc ::bias_ref::width_at_vgs {model l vgs i} {
-    return [expr {$i / [::gmid::idw $model tt 27 $l $vgs $vgs 0]}]
+# Width of a diode at L carrying I with VGS over VSB
+proc ::bias_ref::width_at_vgs {model l vgs i {vsb 0}} {
+    return [expr {$i / [::gmid::idw $model tt 27 $l $vgs $vgs $vsb]}]
 }
 
 # Size every MOS device from the gm/ID tables at tt, 27 C
 # The core pmos sources, MPD and MP3 are equal, MP4 and the OTA's tail MPT carry one
-# mirror unit at their density. MND sits at the density of the OTA's load MNA, so the
-# OTA's output rests where its load diode does and the OTA has no systematic offset.
+# mirror unit at their density and MSF msf_units. The OTA's loads MNA and MNB stand on
+# RDA and RDB, and MND on RDD with the same drop, sized to the loads' VGS at the core
+# current, so that the OTA's output rests where its load diode does and the OTA has no
+# systematic offset. Returns the devices, vcasn and the resistances of RDA, RDD and RSU.
 proc ::bias_ref::size_mos {sp} {
     variable nmos
     variable pmos
@@ -335,15 +340,23 @@ proc ::bias_ref::size_mos {sp} {
     dict set d MPA [mos $pmos nm na nt vdd $wpair [dict get $sp l_pair]]
     dict set d MPB [mos $pmos no nb nt vdd $wpair [dict get $sp l_pair]]
     set lload [dict get $sp l_load]
-    set vload [dict get [::gmid::for_gmid $nmos tt 27 $lload [dict get $sp gmid_load] 0.8 0] vgs]
-    set wload [width_at_vgs $nmos $lload $vload [expr {$u / 2.0}]]
-    dict set d MNA [mos $nmos nm nm vss vss $wload $lload]
-    dict set d MNB [mos $nmos no nm vss vss $wload $lload]
-    dict set d MND [mos $nmos vp no vss vss [expr {$wload * $ic / ($u / 2.0)}] $lload]
+    set vdeg [dict get $sp v_degen_v]
+    set rl [::gmid::for_gmid $nmos tt 27 $lload [dict get $sp gmid_load] 0.8 $vdeg]
+    set vload [dict get $rl vgs]
+    set wload [expr {$u / 2.0 / [dict get $rl idw]}]
+    dict set d MNA [mos $nmos nm nm sa vss $wload $lload]
+    dict set d MNB [mos $nmos no nm sb vss $wload $lload]
+    set lmnd [dict get $sp l_mnd]
+    dict set d MND [mos $nmos vp no sd vss [width_at_vgs $nmos $lmnd $vload $ic $vdeg] $lmnd]
+    set rd [expr {$vdeg / ($u / 2.0)}]
+    set rdd [expr {$vdeg / $ic}]
 
+    set isf [expr {[dict get $sp msf_units] * $u}]
+    dict set d MSF [mos $pmos sr vp vdd vdd [expr {$wsrc * $isf / $ic}] $lsrc]
     dict set d MSP [mos $pmos st vss vdd vdd [dict get $sp msp_w_um] [dict get $sp msp_l_um]]
-    dict set d MSN [mos $nmos st vn vss vss [dict get $sp msn_w_um] [dict get $sp msn_l_um]]
+    dict set d MSN [mos $nmos st sr vss vss [dict get $sp msn_w_um] [dict get $sp msn_l_um]]
     dict set d MSI [mos $nmos vp st vss vss [dict get $sp msi_w_um] [dict get $sp msi_l_um]]
+    set rsu [expr {[dict get $sp v_start_v] / $isf}]
 
     set lmir [dict get $sp l_mir]
     set lcas [dict get $sp l_casc]
@@ -362,7 +375,7 @@ proc ::bias_ref::size_mos {sp} {
         dict set d [dict get $o mirror] [mos $nmos [dict get $o drain] [dict get $o gate] vss vss $wmir $lmir $units]
         dict set d [dict get $o cascode] [mos $nmos [dict get $o pin] vcasn [dict get $o drain] vss $wcas $lcas $units]
     }
-    return [dict create devices $d vcasn $vcasn]
+    return [dict create devices $d vcasn $vcasn r_degen $rd r_degen_mnd $rdd r_start $rsu]
 }
 
 # ---------------------------------------------------------------- prediction
@@ -512,13 +525,18 @@ proc ::bias_ref::check_ib_out {sp {file ""}} {
 proc ::bias_ref::sizes_dict {sp a mos} {
     variable outputs
     set d [dict get $mos devices]
-    set w [dict get $a r_w]
     set pw [dict get $sp pnp_w_um]
     set pl [dict get $sp pnp_l_um]
     dict set d Q1 [dict create model pnpMPA c vss b vss e va w $pw l $pl m 1]
     dict set d Q2 [dict create model pnpMPA c vss b vss e ve2 w $pw l $pl m [dict get $a n_pnp]]
-    foreach {name p n key} {RSA na va rs RSB nb vb rs R1A va vss r1a R1B vb vss r1b R2 vb ve2 r2} {
-        dict set d $name [dict create model rppd p $p n $n body vss w $w l [dict get $a l_$key]]
+    foreach {name p n key wkey} {RSA na va rs rs_w RSB nb vb rs rs_w R1A va vss r1a r_w R1B vb vss r1b r_w R2 vb ve2 r2 r_w} {
+        dict set d $name [dict create model rppd p $p n $n body vss w [dict get $a $wkey] l [dict get $a l_$key]]
+    }
+    foreach {name p n rkey wkey} {RDA sa vss r_degen rd_w_um RDB sb vss r_degen rd_w_um RDD sd vss r_degen_mnd rd_w_um
+                                  RSU sr vss r_start rsu_w_um} {
+        set w [dict get $sp $wkey]
+        set l [grid_um [::kitdev::rppd_length typ 27 $w [dict get $mos $rkey]]]
+        dict set d $name [dict create model rppd p $p n $n body vss w $w l $l]
     }
     dict set d CC [dict create model cap_cmim p no n vss w [dict get $sp cc_um] l [dict get $sp cc_um]]
     set rfl [grid_um [::kitdev::rppd_length typ 27 [dict get $sp rf_w_um] [dict get $sp rf_ohm]]]
@@ -528,8 +546,8 @@ proc ::bias_ref::sizes_dict {sp a mos} {
     }
     set groups [dict create \
         core {MP1 MP2 MPD MP3 MP4 MPT} \
-        ota {MPA MPB MNA MNB MND CC} \
-        startup {MSP MSN MSI} \
+        ota {MPA MPB MNA MNB RDA RDB MND RDD CC} \
+        startup {MSF RSU MSP MSN MSI} \
         bandgap {RSA RSB R1A R1B R2 Q1 Q2} \
         mirror {MCN MN0 MCD MOUT MCOUT MHG MCHG MLG MCLG MTRIG MCTRIG} \
         filter {RFOUT RFHG RFLG RFTRIG CFOUT CFHG CFLG CFTRIG}]
@@ -627,7 +645,8 @@ proc ::bias_ref::split_dev {sp cmd pt} {
 # Predicted loop of the core, one pole at the OTA output
 # A rise di of both branch currents moves nb - na by di*(ZB - ZA). The OTA turns that into
 # a current into its output, CC and MND's gate integrate it, and MND through MPD moves
-# the pmos sources by the same di, so T = (ZB - ZA) gm_pair gm_MND / (s C_no).
+# the pmos sources by the same di, so T = (ZB - ZA) gm_pair gm_MND / (s C_no), where RDD
+# divides MND's gm by 1 + gm RDD.
 proc ::bias_ref::predict_loop {sp a mos pt} {
     variable nmos
     variable pmos
@@ -638,10 +657,13 @@ proc ::bias_ref::predict_loop {sp a mos pt} {
     set d [dict get $mos devices]
     set u [dict get $sp unit_a]
     set gpair [expr {[dict get $sp gmid_pair] * $u / 2.0}]
-    set gmnd [expr {[dict get $sp gmid_load] * [dict get $core i]}]
     set mnd [dict get $d MND]
-    set vg [::gmid::vgs_for_idw $nmos tt 27 [dict get $mnd l] [expr {[dict get $core i] / [wtot $mnd]}] 1.0 0]
-    set cg [expr {[dict get [::gmid::lookup $nmos tt 27 [dict get $mnd l] $vg 1.0 0] cgg] * [wtot $mnd]}]
+    set vdeg [dict get $sp v_degen_v]
+    set vg [::gmid::vgs_for_idw $nmos tt 27 [dict get $mnd l] [expr {[dict get $core i] / [wtot $mnd]}] 1.0 $vdeg]
+    set lk [::gmid::lookup $nmos tt 27 [dict get $mnd l] $vg 1.0 $vdeg]
+    set gm [expr {[dict get $lk gmid] * [dict get $core i]}]
+    set gmnd [expr {$gm / (1.0 + $gm * [dict get $mos r_degen_mnd])}]
+    set cg [expr {[dict get $lk cgg] * [wtot $mnd]}]
     set s [dict get $sp cc_um]
     set cc [expr {$cmim_area * $s * $s + $cmim_edge * 4 * $s}]
     set c [expr {$cc + $cg}]
@@ -651,7 +673,8 @@ proc ::bias_ref::predict_loop {sp a mos pt} {
 }
 
 # Supply current of bias_ref itself at tt, outputs excluded
-# The core branches, MPD and MP3 carry i_core_a each, MP4 and the tail one unit each.
+# The core branches, MPD and MP3 carry i_core_a each, MP4 and the tail one unit each, and
+# the start-up's copy MSF msf_units.
 # The start-up's pull-up MSP conducts with st held low. It is longer than the tables
 # reach, so its current is taken at their longest L and scaled as 1/L.
 proc ::bias_ref::own_current {sp mos} {
@@ -661,7 +684,7 @@ proc ::bias_ref::own_current {sp mos} {
     set lmax [lindex [dict get $::gmid::lengths $pmos] end]
     set l [dict get $msp l]
     set isp [expr {[::gmid::idw $pmos tt 27 [expr {min($l, $lmax)}] $vdd $vdd 0] * [wtot $msp] * min($l, $lmax) / $l}]
-    return [expr {4 * [dict get $sp i_core_a] + 2 * [dict get $sp unit_a] + $isp}]
+    return [expr {4 * [dict get $sp i_core_a] + (2 + [dict get $sp msf_units]) * [dict get $sp unit_a] + $isp}]
 }
 
 # Lowest pin voltage each output's cascode needs, at tt, 27 C
@@ -714,19 +737,23 @@ proc ::bias_ref::size {} {
     set loop [predict_loop $sp $a $mos $nom]
     set own [own_current $sp $mos]
     set vmin [compliance $sp $mos]
-    set fails [limit_fails $sp $own $vmin]
+    set sizes [sizes_dict $sp $a $mos]
+    set budget [mismatch_budget $sp $sizes]
+    set thresholds [start_thresholds $sp $sizes $corners]
+    set fails [concat [limit_fails $sp $own $vmin] [sigma_fails $sp [dict get $budget outputs]] [start_fails $sp $thresholds]]
     if {[llength $fails]} { error "size bias_ref: [join $fails {; }]" }
 
-    set sizes [sizes_dict $sp $a $mos]
     set dir [file join $::abs::root designs bias_ref]
     file mkdir $dir
     write_sizes $sizes [file join $dir sizes.tcl]
     set md [sizing_md $sp $a $b $mos $study_a $study_b $pred_nom $loop $own $vmin $points]
+    append md [budget_md $sp $sizes $budget $thresholds]
     set fh [open [file join $dir sizing.md] w]
     puts -nonewline $fh $md
     close $fh
 
     puts "size bias_ref: A worst [format %+.2f [dict get $study_a worst]] % ([pt_name [dict get $study_a point]]), B worst [format %+.2f [dict get $study_b worst]] % ([pt_name [dict get $study_b point]])"
+    puts "size bias_ref: predicted mismatch sigma [format %.3f [tcl::mathfunc::max {*}[dict values [dict get $budget outputs]]]] % at most, estimated area [format %.0f [area_estimate [areas $sizes]]] um2"
     puts "size bias_ref: wrote designs/bias_ref/sizes.tcl and sizing.md"
 }
 
@@ -792,9 +819,10 @@ proc ::bias_ref::sizing_md {sp a b mos study_a study_b pred_nom loop own vmin po
 
     append t "## Candidate A\n\n"
     append t "| device | value | at tt, 27 C |\n|---|---|---|\n"
-    foreach {name key} {R1A r1a R1B r1b R2 r2 RSA rs RSB rs} {
+    foreach {name key wkey} {R1A r1a r_w R1B r1b r_w R2 r2 r_w RSA rs rs_w RSB rs rs_w} {
         set l [dict get $a l_$key]
-        append t "| $name | rppd [dict get $a r_w] x $l um | [num [expr {[::kitdev::rppd typ 27 [dict get $a r_w] $l] / 1e3}]] kohm |\n"
+        set w [dict get $a $wkey]
+        append t "| $name | rppd $w x $l um | [num [expr {[::kitdev::rppd typ 27 $w $l] / 1e3}]] kohm |\n"
     }
     append t "| Q1, Q2 | pnpMPA [dict get $sp pnp_w_um] x [dict get $sp pnp_l_um] um, 1 and [dict get $a n_pnp] | |\n"
     append t "| R1A/R2 | [num [dict get $a ratio]] | equal current at tt, [join [dict get $sp flat_temps_c] { and }] C |\n"
@@ -944,7 +972,7 @@ proc ::bias_ref::crossings {} {
 # Candidate A as sizes.tcl draws it, as core_solve takes it
 proc ::bias_ref::drawn_core {sizes} {
     set d [dict get $sizes devices]
-    set a [dict create r_w [dict get $d R1A w] n_pnp [dict get $d Q2 m]]
+    set a [dict create r_w [dict get $d R1A w] rs_w [dict get $d RSA w] n_pnp [dict get $d Q2 m]]
     foreach {name key} {R1A r1a R1B r1b R2 r2 RSA rs} {
         dict set a l_$key [dict get $d $name l]
     }

@@ -165,7 +165,9 @@ proc ::bias_ref::iref_bench {sp mibd nets {schdir ""} {benchdir ""}} {
 # ripple_pct is the peak-to-peak of the core current over the window in % of its mean.
 # The core current is the drop across RSA over its nominal value, ahead of the output
 # filters. max and min are measured in place of pp, because a pp of exactly 0 reads as
-# a window outside the run.
+# a window outside the run. settle_us is the time from the ramp's end to the core
+# current's last exit from settle_band_pct of that mean: the whole run after the ramp
+# when it ends outside the band, and 0 when it was last outside before the ramp ended.
 proc ::bias_ref::iref_control {sp} {
     variable bench_steps
     variable bench_window_s
@@ -187,6 +189,15 @@ proc ::bias_ref::iref_control {sp} {
     }
     append t "let ripple_pct = 100 * (icore_max - icore_min) / icore_avg\n"
     append t "print ripple_pct\n"
+    set ramp [seconds [dict get $sp iref_ramp_s]]
+    append t "* Time from the ramp's end until the core current stays within the band\n"
+    append t "let off = abs(icore / icore_avg - 1) gt [expr {[dict get $sp settle_band_pct] / 100.0}]\n"
+    append t "meas tran t_off when off=0.5 fall=LAST\n"
+    append t "let n_end = length(time) - 1\n"
+    append t "let off_end = off\[n_end\]\n"
+    append t "let late = t_off gt $ramp\n"
+    append t "let settle_us = 1e6 * (off_end * ($to - $ramp) + (1 - off_end) * late * (t_off - $ramp))\n"
+    append t "print settle_us\n"
     append t [bench_tail]
     return $t
 }

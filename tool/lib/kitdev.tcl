@@ -10,7 +10,7 @@ namespace eval ::kitdev {
     variable pnp_w 1.0
     variable pnp_l 2.0
     # rppd widths in um, and two lengths that separate the sheet term from the heads
-    variable rppd_widths {0.5 1.0}
+    variable rppd_widths {0.5 1.0 2.0}
     variable rppd_lengths {20 200}
     # Format of the table files; bump it when a deck or a grid changes
     variable format 1

@@ -3,10 +3,12 @@ namespace eval ::mismatch {
     variable devices {sg13_hv_nmos sg13_hv_pmos}
     variable par_file sg13g2_moshv_mismatch.lib
     variable mod_file sg13g2_moshv_mod_mismatch.lib
+    variable res_file resistors_mod_mismatch.lib
     # Model folder, empty for the kit's
     variable dir {}
-    # Cache: P(folder) parameters
+    # Cache: P(folder) parameters, R(file) rppd parameters
     variable P
+    variable R
 }
 
 # Return ::mismatch::dir or the kit's model folder
@@ -150,6 +152,53 @@ proc ::mismatch::sigma {dev w l {m 1}} {
     set beta [expr {sqrt([dict get $p af_um] ** 2 / $area + ([dict get $p dw_um] / $w) ** 2
                          + ([dict get $p dl_um] / $l) ** 2)}]
     return [dict create vt $vt beta $beta]
+}
+
+# Return the kit's rppd mismatch: smm_rsh (%), smm_w and smm_l (um)
+# Only the subckt rppd is read, and each of the three must stand there once.
+proc ::mismatch::rppd_params {} {
+    variable res_file
+    variable R
+    set f [file join [file normalize [::mismatch::base]] $res_file]
+    if {[info exists R($f)]} { return $R($f) }
+    set on 0
+    set values [dict create]
+    foreach line [split [::mismatch::slurp $f] \n] {
+        set line [string tolower $line]
+        if {[regexp {^\s*\.subckt\s+rppd\s} $line]} { set on 1; continue }
+        if {!$on} continue
+        if {[regexp {^\s*\.ends} $line]} break
+        foreach {-> name value} [regexp -all -inline {\m(smm_rsh|smm_w|smm_l)\s*=\s*([^\s;]+)} $line] {
+            dict lappend values $name $value
+        }
+    }
+    if {!$on} { error "mismatch: $f has no subckt rppd" }
+    set out [dict create]
+    foreach name {smm_rsh smm_w smm_l} {
+        if {![dict exists $values $name]} { error "mismatch: $f: subckt rppd sets no $name" }
+        set vs [dict get $values $name]
+        if {[llength $vs] > 1} { error "mismatch: $f: subckt rppd sets $name [llength $vs] times" }
+        set v [lindex $vs 0]
+        if {![::ngspice::is_number $v] || $v <= 0} {
+            error "mismatch: $f gives $name the value '$v', not a positive number"
+        }
+        dict set out $name $v
+    }
+    set R($f) $out
+    return $out
+}
+
+# Return the relative sigma of an rppd of W_UM by L_UM in M parallel
+# The sheet term goes as 1/sqrt(area), the width term as smm_w/(W sqrt(L)) and the
+# length term as smm_l/(L sqrt(W)), each over M.
+proc ::mismatch::rppd_sigma {w l {m 1}} {
+    ::mismatch::check_number W $w
+    ::mismatch::check_number L $l
+    ::mismatch::check_number M $m
+    set p [::mismatch::rppd_params]
+    return [expr {sqrt((0.01 * [dict get $p smm_rsh]) ** 2 / ($m * $w * $l)
+                       + ([dict get $p smm_w] / ($w * sqrt($m * $l))) ** 2
+                       + ([dict get $p smm_l] / ($l * sqrt($m * $w))) ** 2)}]
 }
 
 # ---------------------------------------------------------------------------------------

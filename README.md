@@ -123,14 +123,17 @@ on, and the predictions for the chosen sizes.
 R1B across R2 and the eight Q2, rppd throughout, and pmos sources held at equal voltages by a
 pmos-input OTA that drives them through MND and the diode MPD. Its current, VEB/R1 +
 VT ln(N)/R2, feeds a pmos-nmos mirror pair and four cascoded nmos sinks, each with an RC
-low-pass (rppd and MIM) on its gate line. A start-up pulls the pmos gates down while the core
-carries no current.
+low-pass (rppd and MIM) on its gate line. The OTA's nmos loads MNA and MNB, and MND, stand on
+source resistors RDA, RDB and RDD. A start-up pulls the pmos gates down through MSI until the
+core current nears its nominal: MSF copies the pmos sources into RSU, and MSN on RSU's drop pulls
+MSI's gate st down against the weak pull-up MSP.
 
     tool/abs kitdev                 # build/kitdev/pnpMPA.tcl and rppd.tcl from direct ngspice runs of the kit's models
     tool/abs size bias_ref          # designs/bias_ref/sizes.tcl and sizing.md
     tool/abs schematic bias_ref     # designs/bias_ref/bias_ref.sch, .sym; build/netlist/bias_ref.spice
     tool/abs benches bias_ref       # designs/bias_ref/iref.sch, startup.sch, loop.sch; build/benches/*.spice
     tool/abs crossings bias_ref     # designs/bias_ref/crossings.md, runs outside CI
+    tool/abs mismatch bias_ref      # designs/bias_ref/mismatch.md, 100 mismatch samples a corner, runs outside CI
 
 The size step sets R1A/R2 so that the core current at tt is equal at -40 and 85 C, with
 rppd's own temperature coefficient and the curvature of VEB, and scales the resistors for
@@ -140,9 +143,17 @@ sizing.md gives both side by side, with the worst deviation split into the resis
 temperature, supply, and the MOS and pnp corners. ib_out must carry the input stage's IB/n,
 and the size step fails when `i_out_a` in `specs/bias_ref.tcl` differs from it.
 
+sizing.md also gives the mismatch budget, the start-up threshold and the area. The size step
+predicts each output's mismatch sigma at tt from the kit's A_VT and A_f and its rppd mismatch,
+split into the pmos sources, the OTA's input pair, loads and their resistors, the resistor
+pairs, MP3, MN0 and the output's own sink, and fails when an output passes `sigma_max_pct`.
+It gives the core current at which the start-up turns off, as a share of the core's own
+current at every corner, temperature and supply end, and fails outside `start_min_ratio` to
+`start_max_ratio`.
+
 | bench | prints | method |
 |---|---|---|
-| iref | dev_pct, ripple_pct | vdd ramps from 0 V in 10 us and settles for 50 us. ib_out is loaded by a replica of MIBD and each branch by a pmos diode. Every current is compared with its fixed nominal, and an output that sources counts as -100 %. ripple_pct is the core current's peak-to-peak over the last 10 us, read from the drop across RSA |
+| iref | dev_pct, ripple_pct, settle_us | vdd ramps from 0 V in 10 us and settles for 50 us. ib_out is loaded by a replica of MIBD and each branch by a pmos diode. Every current is compared with its fixed nominal, and an output that sources counts as -100 %. ripple_pct is the core current's peak-to-peak over the last 10 us, read from the drop across RSA. settle_us is the time from the ramp's end until the core current stays within 2 % of its mean over that window |
 | startup | dev_pct | as iref, with a 10 ms ramp and a 2 ms hold |
 | loop | icore_ua, pm_deg | a 10 us supply ramp seeds the op (every nodeset moved onto its last point), the run fails when the core current lies outside +-30 % of `i_core_a`, and the loop gain at the OTA output comes from Blackman's driving-point impedance with and without na and nb held |
 

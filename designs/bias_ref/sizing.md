@@ -20,14 +20,14 @@ row 4 allows on the resistor corner and temperature alone.
 
 | figure | A: Banba | B: beta multiplier |
 |---|---|---|
-| worst deviation | +11.50 % at ss_cold 27 C 3.0 V | +35.82 % at ss_cold 85 C 3.0 V |
-| least .. greatest | -9.69 .. +11.50 % | -26.75 .. +35.82 % |
-| split: resistor corner | +11.42 % | +16.60 % |
-| split: temperature | +0.03 % | +14.28 % |
-| split: supply | +0.03 % | -0.00 % |
-| split: MOS corner | +0.02 % | +1.96 % |
-| split: pnp corner | +0.10 % | -0.00 % |
-| split: together (rest) | -0.10 % | +2.98 % |
+| worst deviation | +11.44 % at ss_cold 27 C 3.6 V | +35.82 % at ss_cold 85 C 3.0 V |
+| least .. greatest | -9.73 .. +11.44 % | -26.75 .. +35.82 % |
+| split: resistor corner | +11.36 % | +16.60 % |
+| split: temperature | -0.03 % | +14.28 % |
+| split: supply | -0.02 % | -0.00 % |
+| split: MOS corner | -0.03 % | +1.96 % |
+| split: pnp corner | +0.04 % | -0.00 % |
+| split: together (rest) | +0.12 % | +2.98 % |
 | row 4, within +-15 % | met | missed |
 
 Each part of the split moves one condition of the nominal point (tt, 27 C, 3.3 V, res and hbt
@@ -59,8 +59,8 @@ VEB of one pnpMPA at Q1's emitter current at tt, 4.142 uA, from the pnpMPA table
 | R1A | rppd 1.0 x 514.91 um | 132.4 kohm |
 | R1B | rppd 1.0 x 499.45 um | 128.4 kohm |
 | R2 | rppd 1.0 x 55.16 um | 14.24 kohm |
-| RSA | rppd 1.0 x 77.57 um | 20 kohm |
-| RSB | rppd 1.0 x 77.57 um | 20 kohm |
+| RSA | rppd 2.0 x 38.42 um | 5 kohm |
+| RSB | rppd 2.0 x 38.42 um | 5 kohm |
 | Q1, Q2 | pnpMPA 1.0 x 2.0 um, 1 and 8 | |
 | R1A/R2 | 9.294 | equal current at tt, -40 and 85 C |
 | R1B/R1A | 0.97 | VB under VA while the pnps are off |
@@ -70,10 +70,10 @@ IE1 = 4.142 uA and IE2 = 3.96 uA. Predicted outputs at 3.3 V:
 
 | output | predicted | nominal | deviation |
 |---|---|---|---|
-| ib_out | 22.507 uA | 22.5 uA | +0.03 % |
-| ib_hg | 10.003 uA | 10 uA | +0.03 % |
-| ib_lg | 10.003 uA | 10 uA | +0.03 % |
-| ib_trig | 10.003 uA | 10 uA | +0.03 % |
+| ib_out | 22.494 uA | 22.5 uA | -0.03 % |
+| ib_hg | 9.997 uA | 10 uA | -0.03 % |
+| ib_lg | 9.997 uA | 10 uA | -0.03 % |
+| ib_trig | 9.997 uA | 10 uA | -0.03 % |
 
 Core current at tt and 3.3 V over temperature:
 
@@ -90,43 +90,43 @@ Core current at tt and 3.3 V over temperature:
 
 | figure | predicted |
 |---|---|
-| loop unity-gain frequency, one pole at the OTA output | 1.794 MHz |
+| loop unity-gain frequency, one pole at the OTA output | 0.4163 MHz |
 | ZB - ZA | 11.76 kohm |
-| capacitance at the OTA output | 1.566 pF |
-| own supply current at tt, outputs excluded | 46 uA (at most 60 uA) |
-| lowest output voltage of a cascoded sink | 0.47 V (compliance from 1.0 V) |
+| capacitance at the OTA output | 3.873 pF |
+| own supply current at tt, outputs excluded | 51 uA (at most 60 uA) |
+| lowest output voltage of a cascoded sink | 0.72 V (compliance from 1.0 V) |
 
 Predicted worst deviation of A at each corner and temperature, at 3.0, 3.3 and 3.6 V:
 
 | corner | temperature | 3.0 V | 3.3 V | 3.6 V |
 |---|---|---|---|---|
-| tt | -40 C | -0.21 % | -0.21 % | -0.22 % |
-| tt | 27 C | +0.03 % | +0.03 % | +0.03 % |
-| tt | 85 C | -0.23 % | -0.23 % | -0.23 % |
-| ss_hot | -40 C | -9.47 % | -9.47 % | -9.47 % |
-| ss_hot | 27 C | -9.22 % | -9.22 % | -9.22 % |
-| ss_hot | 85 C | -9.41 % | -9.42 % | -9.42 % |
-| ss_cold | -40 C | +11.08 % | +11.08 % | +11.08 % |
-| ss_cold | 27 C | +11.50 % | +11.50 % | +11.49 % |
-| ss_cold | 85 C | +11.34 % | +11.34 % | +11.34 % |
-| ff_hot | -40 C | +11.07 % | +11.06 % | +11.06 % |
-| ff_hot | 27 C | +11.31 % | +11.30 % | +11.30 % |
-| ff_hot | 85 C | +10.99 % | +10.99 % | +10.98 % |
-| ff_cold | -40 C | -9.46 % | -9.47 % | -9.47 % |
-| ff_cold | 27 C | -9.35 % | -9.35 % | -9.36 % |
-| ff_cold | 85 C | -9.68 % | -9.68 % | -9.69 % |
-| sf_hot | -40 C | -9.45 % | -9.45 % | -9.45 % |
-| sf_hot | 27 C | -9.27 % | -9.27 % | -9.27 % |
-| sf_hot | 85 C | -9.54 % | -9.54 % | -9.54 % |
-| sf_cold | -40 C | +11.10 % | +11.09 % | +11.09 % |
-| sf_cold | 27 C | +11.42 % | +11.42 % | +11.41 % |
-| sf_cold | 85 C | +11.17 % | +11.17 % | +11.17 % |
-| fs_hot | -40 C | +11.11 % | +11.10 % | +11.10 % |
-| fs_hot | 27 C | +11.43 % | +11.42 % | +11.42 % |
-| fs_hot | 85 C | +11.18 % | +11.18 % | +11.18 % |
-| fs_cold | -40 C | -9.44 % | -9.44 % | -9.45 % |
-| fs_cold | 27 C | -9.26 % | -9.26 % | -9.27 % |
-| fs_cold | 85 C | -9.53 % | -9.53 % | -9.54 % |
+| tt | -40 C | -0.27 % | -0.27 % | -0.27 % |
+| tt | 27 C | -0.03 % | -0.03 % | -0.02 % |
+| tt | 85 C | -0.29 % | -0.28 % | -0.28 % |
+| ss_hot | -40 C | -9.52 % | -9.52 % | -9.52 % |
+| ss_hot | 27 C | -9.27 % | -9.27 % | -9.26 % |
+| ss_hot | 85 C | -9.47 % | -9.46 % | -9.46 % |
+| ss_cold | -40 C | +11.01 % | +11.02 % | +11.02 % |
+| ss_cold | 27 C | +11.43 % | +11.43 % | +11.44 % |
+| ss_cold | 85 C | +11.27 % | +11.28 % | +11.28 % |
+| ff_hot | -40 C | +11.00 % | +11.00 % | +11.00 % |
+| ff_hot | 27 C | +11.24 % | +11.24 % | +11.24 % |
+| ff_hot | 85 C | +10.92 % | +10.92 % | +10.93 % |
+| ff_cold | -40 C | -9.52 % | -9.52 % | -9.52 % |
+| ff_cold | 27 C | -9.40 % | -9.40 % | -9.40 % |
+| ff_cold | 85 C | -9.73 % | -9.73 % | -9.72 % |
+| sf_hot | -40 C | -9.50 % | -9.50 % | -9.50 % |
+| sf_hot | 27 C | -9.32 % | -9.32 % | -9.31 % |
+| sf_hot | 85 C | -9.59 % | -9.59 % | -9.58 % |
+| sf_cold | -40 C | +11.03 % | +11.03 % | +11.04 % |
+| sf_cold | 27 C | +11.35 % | +11.35 % | +11.36 % |
+| sf_cold | 85 C | +11.10 % | +11.11 % | +11.12 % |
+| fs_hot | -40 C | +11.03 % | +11.04 % | +11.04 % |
+| fs_hot | 27 C | +11.36 % | +11.36 % | +11.37 % |
+| fs_hot | 85 C | +11.11 % | +11.12 % | +11.12 % |
+| fs_cold | -40 C | -9.50 % | -9.49 % | -9.49 % |
+| fs_cold | 27 C | -9.32 % | -9.31 % | -9.31 % |
+| fs_cold | 85 C | -9.58 % | -9.58 % | -9.58 % |
 
 ## Candidate B
 
@@ -144,3 +144,66 @@ RB an rppd 1.0 x 27.14 um (7.043 kohm at tt). Predicted worst deviation at each 
 | sf_cold | +1.78 % | +34.47 % |
 | fs_hot | -0.45 % | +31.77 % |
 | fs_cold | -25.99 % | -1.22 % |
+
+## Mismatch budget
+
+Each output's mismatch sigma at tt, 27 C, 3.3 V, from the kit's A_VT and A_f for the MOS devices and
+its rppd mismatch for the resistors. The loop holds na - nb at the OTA's offset, so a pair's error
+moves the core current by the voltage it puts between na and nb over (ZB - ZA) I, with ZB - ZA =
+11.76 kohm. MP3, MN0 and each output's sink then copy the core current with errors of their
+own. The terms add as squares. The size step fails when an output passes 0.7 %.
+
+| term | devices | sigma of the core current |
+|---|---|---|
+| pmos sources | MP1, MP2 | 0.242 % |
+| ota pair | MPA, MPB | 0.236 % |
+| ota loads | MNA, MNB | 0.141 % |
+| ota degeneration | RDA, RDB | 0.066 % |
+| rs pair | RSA, RSB | 0.114 % |
+| r1 pair | R1A, R1B | 0.078 % |
+| r2 | R2 | 0.100 % |
+| core, together | | 0.410 % |
+
+| output | core | MP3 | MN0 | own sink | sigma | bound |
+|---|---|---|---|---|---|---|
+| ib_out | 0.410 % | 0.112 % | 0.353 % | 0.261 % (MOUT) | 0.611 % | 0.7 % |
+| ib_hg | 0.410 % | 0.112 % | 0.353 % | 0.353 % (MHG) | 0.655 % | 0.7 % |
+| ib_lg | 0.410 % | 0.112 % | 0.353 % | 0.353 % (MLG) | 0.655 % | 0.7 % |
+| ib_trig | 0.410 % | 0.112 % | 0.353 % | 0.353 % (MTRIG) | 0.655 % | 0.7 % |
+
+The cascodes, MPD, MND and the tail MPT are left out, because their errors move no ratio of
+the copies. The kit gives the pnpMPA no mismatch.
+
+## Start-up threshold
+
+The start-up injects through MSI while st is high. MSN pulls st under vdd/2 once RSU's drop
+reaches MSN's switching VGS against the pull-up MSP, so the start-up turns off at the core current
+below, given as a share of the core's own current at the same point. It must lie from
+0.5 to 0.85 at every corner and temperature.
+
+| corner | -40 C, 3.0 V | 27 C, 3.0 V | 85 C, 3.0 V | -40 C, 3.6 V | 27 C, 3.6 V | 85 C, 3.6 V |
+|---|---|---|---|---|---|---|
+| tt | 0.69 | 0.64 | 0.59 | 0.73 | 0.67 | 0.62 |
+| ss_hot | 0.73 | 0.67 | 0.62 | 0.76 | 0.71 | 0.66 |
+| ss_cold | 0.72 | 0.67 | 0.62 | 0.76 | 0.70 | 0.65 |
+| ff_hot | 0.65 | 0.60 | 0.55 | 0.69 | 0.63 | 0.59 |
+| ff_cold | 0.65 | 0.60 | 0.55 | 0.69 | 0.64 | 0.59 |
+| sf_hot | 0.72 | 0.66 | 0.61 | 0.75 | 0.70 | 0.65 |
+| sf_cold | 0.71 | 0.66 | 0.61 | 0.75 | 0.69 | 0.65 |
+| fs_hot | 0.66 | 0.61 | 0.56 | 0.70 | 0.65 | 0.60 |
+| fs_cold | 0.67 | 0.61 | 0.56 | 0.70 | 0.65 | 0.60 |
+
+From 0.55 to 0.76 of the core current. RSU and the core both go as 1/R, so
+the share follows MSN's switching VGS and not the resistor corner.
+
+## Area
+
+| part | drawn |
+|---|---|
+| MOS gate | 2754 um2 (the study before the mismatch repair: 1696 um2) |
+| rppd bodies | 2581 um2 |
+| MIM | 5000 um2 |
+| pnp emitters | 18 um2 |
+| estimate, MIM over the rest | 5353 um2 (bias_ref's share 7500 um2) |
+
+The estimate leaves out spacing, dummies, rings and routing.
