@@ -236,8 +236,8 @@ build or CI time, and low where the measured effect lies far inside the limits.
        degrees at tt).
      - closed on the schematic in the clean-clone ``.ci/run`` of commit 522162b: ref_phase_margin/schematic 50.6 degrees at
        sf_cold, 3.0 V (18 values up to 62.7), ref_ripple/schematic at most 1.0e-4 %.
-       Both rows stay open under 'tool:' rows of signoff/pending until the layout,
-       because the lock admits no pending row for a project row.
+       Both rows stay open in signoff/pending until the layout. After the mismatch repair
+       (commit e69e74c) ref_phase_margin read 54.4 degrees at sf_cold, 3.0 V.
    * - F19
      - The iref nominal taken from the datasheet lets every rppd drawn 13.6 % long pass
        iref_nominal.
@@ -254,7 +254,7 @@ build or CI time, and low where the measured effect lies far inside the limits.
      - high
      - The loop bench ramps the supply from 0 V in 10 us, lets the core settle for
        50 us, moves every nodeset onto the last point (alterparam, reset) and runs op.
-       It prints icore_ua, the drop across RSA over its nominal 20 kohm, and fails when
+       It prints icore_ua, the drop across RSA over its nominal resistance, and fails when
        that lies outside +-30 % of i_core_a, or when the ramp never brought the core
        current up to the guard. The nodesets start at 0 V. The iref and startup benches
        start from the supply ramp and use no op at all. The bias_ref benches solve with
@@ -340,7 +340,9 @@ build or CI time, and low where the measured effect lies far inside the limits.
        at three points; bias_ref_bench-7.2 holds MSI's current at the op under 0.1 % of
        the core's; bias_ref_bench-8.1 to 8.3 hold settle_us against a hand calculation;
        bias_ref-7.7 to 7.9 the threshold bounds.
-     - @F25@
+     - closed on the schematic. In a local ``signoff run`` of commit e69e74c's tree the 720
+       samples of iref_mismatch lay from -11.34 to +13.22 % with no false state, and the
+       size step gives the threshold at 0.55 to 0.76 of the core current.
    * - F26
      - Started samples of the study spread with sigma 2.2 to 2.7 %, so 19 to 22 of 100 at
        each res bcs corner lay above +15 %. The OTA's nmos load pair, 2.2 x 4 um, has
@@ -353,15 +355,28 @@ build or CI time, and low where the measured effect lies far inside the limits.
      - bias_ref_bench-9.1 holds the prediction against a 100-sample ``signoff sim`` of
        iref at tt, 3.3 V within 15 %; bias_ref-7.1 and 7.6 hold the rppd and MOS sigmas
        against hand calculations; bias_ref-7.3 to 7.5 the bound.
-     - @F26@
+     - closed on the schematic. In the ``make test`` of commit e69e74c's tree the prediction
+       read 0.611 % (ib_out) and 0.655 % (each branch) against 0.582 to 0.645 % simulated.
    * - F27
      - One startup run of 1,800 of the study (ff, 85 C, 3.0 V) stopped at 4 ms with
        "Timestep too small" at Q1, and signoff voided it. Without mismatch the crossing
        of ff with res and hbt bcs, 27 C, 3.0 V aborted the same way.
      - high
-     - @F27FIX@
-     - @F27TEST@
-     - @F27@
+     - None adopted. The study's startup bench was rerun outside CI with seeds 41 to 100 at
+       every corner, 3.0 and 3.6 V (1,080 runs a variant): as it stands it aborted once
+       (ff_hot, 3.0 V, seed 71, at 4.0 ms, the case of the finding), with a largest step
+       of 10 us three times, abstol 1e-10 twice, reltol 1e-4 once, gear with reltol 1e-4
+       or with abstol 1e-10 never, but gear with abstol 1e-10 twice more with seeds 101 to
+       160. On the repaired design the bench as it stands aborted none of the 1,080, and
+       gear with abstol 1e-10 once (ss_hot, 3.6 V, seed 91). No change removed the aborts
+       everywhere, so the bench keeps its numerics. Why the step collapses at Q1 was not
+       found.
+     - Row iref_mismatch (720 runs); the 1,080 reruns above; designs/bias_ref/mismatch.md.
+       The crossing without mismatch was not rerun on the repaired design.
+     - open: no run of the repaired design has aborted (720 of iref_mismatch, 1,080
+       reruns and the 1,800 startup runs of designs/bias_ref/mismatch.md), but an abort of
+       about one in a thousand runs, as the study showed, would void a sample of
+       iref_mismatch.
    * - F28
      - iref_mismatch judges one set of 40 chips, four outputs each, at eight res bcs
        conditions with about 2.5 points left, so at 1 % an output the set fails the row
@@ -371,7 +386,8 @@ build or CI time, and low where the measured effect lies far inside the limits.
        (``sigma_max_pct``), with the rppd pairs in the prediction.
      - Row iref_mismatch on the schematic; the largest deviation of the 40 samples at the
        res bcs corners at least 1 point inside +15 %.
-     - @F28@
+     - closed on the schematic: the largest sample, +13.22 % (sf_cold, 3.6 V, sample 27),
+       lies 1.78 points inside, and the predicted worst sigma is 0.655 %.
    * - F29
      - The ramp seed of the channel benches pays for every microsecond of the reference's
        start-up on the extracted channel.
@@ -380,7 +396,11 @@ build or CI time, and low where the measured effect lies far inside the limits.
        after the ramp at every corner and sample (``settle_max_s``).
      - designs/bias_ref/mismatch.md, ``tool/abs mismatch bias_ref`` (100 samples a
        corner, outside CI); the channel bench's iteration totals when it lands.
-     - @F29@
+     - open until the channel bench lands. In designs/bias_ref/mismatch.md (commit e69e74c,
+       100 samples at every corner, 3.0 and 3.6 V) the core settled within 4.90 us of the
+       ramp's end at every sample, and no sample of iref or startup lay outside +-15 %.
+       The outputs' sigma reached 0.726 % at ff_cold, where the prediction at tt gives
+       0.655 %.
    * - F30
      - input_stage and bias_ref must share the stretch row's 20,000 um2 with the wiring,
        and bias_ref's devices alone took about 7,100 um2 in the study.
@@ -388,7 +408,9 @@ build or CI time, and low where the measured effect lies far inside the limits.
      - bias_ref within 7,500 um2 with its MIM over its resistors or devices. The size
        step prints the estimated area, and sizing.md splits it.
      - bias_ref-7.10 and 7.11; the layout report's split when bias_ref is drawn.
-     - @F30@
+     - open until bias_ref is drawn. sizing.md of commit e69e74c estimates 5,353 um2 with
+       2,754 um2 of MOS gate (1,696 um2 in the study), 2,581 um2 of rppd and 5,000 um2 of
+       MIM.
    * - F31
      - signoff voids any run whose log holds "Timestep too small", so one abort among
        iref_mismatch's 720 samples fails the row.
@@ -396,7 +418,7 @@ build or CI time, and low where the measured effect lies far inside the limits.
      - Every sample must reach its stop time (F27). The benches carry no stop-time check
        of their own, since signoff's would only be repeated.
      - As F27.
-     - @F31@
+     - open, as F27.
    * - P1
      - Magic's extraction omits the junction between M4's isolated p-well and its
        nBuLay, about 0.4 pF from x to vdd.

@@ -188,19 +188,27 @@ zin-1.2, and every op of the 125 bench logs converged by Newton, with no gmin,
 source-stepping or transient-op note.
 
 bias_ref is sized and drawn as a schematic, and its layout comes next. The size step set
-R1A/R2 to 9.29 for a core current at tt that is equal at -40 and 85 C, and predicts -9.69 to
-+11.50 % over the 81 points of row 4, against -26.8 to +35.8 % for the beta multiplier
-(designs/bias_ref/sizing.md). In the clean-clone `.ci/run` of commit 522162b, signoff judged
-its rows on the schematic, where each stays open in `signoff/pending` until the layout exists:
+R1A/R2 to 9.29 for a core current at tt that is equal at -40 and 85 C, and predicts -9.73 to
++11.44 % over the 81 points of row 4, against -26.8 to +35.8 % for the beta multiplier
+(designs/bias_ref/sizing.md). Commit e69e74c repaired the reference under mismatch: the study
+before it (commit 5a096f1) left mismatch samples in a false state at 3.0 V and spread them
+with sigma 2.2 to 2.7 %. The size step now predicts a sigma of 0.611 to 0.655 % an output
+and a start-up threshold of 0.55 to 0.76 of the core current. signoff judges the rows on the
+schematic, where each stays open in `signoff/pending` until the layout exists. In the
+clean-clone `.ci/run` of commit e69e74c on two cores:
 
 | row | figure | limit | schematic |
 |---|---|---|---|
-| iref_spread (row 4) | every delivered current against its nominal, 9 corners x 3 temperatures x 3 supplies | -15 to 15 % | -9.46 to +11.82 % (ss_cold, 27 C, 3.6 V) |
-| iref_nominal (row 4) | the same at tt, 27 C, 3.3 V | -1 to 1 % | +0.28 % |
-| iref_startup (row 4) | the same after a 10 ms supply ramp, 3.0 and 3.6 V | -15 to 15 % | -9.33 to +11.53 % (fs_hot, 3.6 V) |
-| ref_phase_margin (project) | phase margin of the core's OTA loop, 3.0 and 3.6 V | at least 45 degrees | 50.6 (sf_cold, 3.0 V) to 62.7 degrees |
-| ref_ripple (project) | peak-to-peak core current over the last 10 us of iref | at most 1 % | 1.0e-4 % at most |
+| iref_spread (row 4) | every delivered current against its nominal, 9 corners x 3 temperatures x 3 supplies | -15 to 15 % | -9.69 to +11.50 % (ss_cold, 27 C, 3.6 V) |
+| iref_nominal (row 4) | the same at tt, 27 C, 3.3 V | -1 to 1 % | +0.02 % |
+| iref_startup (row 4) | the same after a 10 ms supply ramp, 3.0 and 3.6 V | -15 to 15 % | -9.55 to +11.19 % (fs_hot, 3.6 V) |
+| iref_mismatch (row 4) | the same on 40 mismatch samples at every corner, 3.0 and 3.6 V | -15 to 15 % | -11.34 to +13.22 % (sf_cold, 3.6 V, sample 27) |
+| ref_phase_margin (project) | phase margin of the core's OTA loop, 3.0 and 3.6 V | at least 45 degrees | 54.4 (sf_cold, 3.0 V) to 66.4 degrees |
+| ref_ripple (project) | peak-to-peak core current over the last 10 us of iref | at most 1 % | 0.014 % at most |
 
+@CI@
+
+The figures below come from the runs of commit 522162b, before the repair.
 The tool's predicted worst deviation lay 0.3 points from ngspice's and its core current at tt
 within 0.01 % (tests/bias_ref.test). On two cores that run took 1,430 s: tables 335 s, the rest
 of the build 183 s, tests 241 s and `signoff run` 671 s (drc 19 s, lvs 4 s, pex 69 s, spec
