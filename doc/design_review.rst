@@ -322,7 +322,11 @@ build or CI time, and low where the measured effect lies far inside the limits.
        lands with a 2-core run's group times.
      - Clean-clone ``.ci/run`` on 2 cores (``taskset -c 0,1``) as each bench lands; the
        times stand in F17.
-     - open: the channel and yield benches do not exist yet. @F24@
+     - open: the channel and yield benches do not exist yet. The 2-core clean-clone run of
+       the mismatch repair (commit e69e74c) took 441 s for the tables and 389 s for the
+       rest of the build, beside a 6-core study, and stopped in the tests on the study's
+       test cases, which .gitignore had left out; the 8-core run of the next commit took
+       158 s, 135 s and 343 s. No 2-core time of iref_mismatch exists yet.
    * - F25
      - At 3.0 V, 1 to 3 of 100 mismatch samples at six of nine corners of the study's
        reference (commit 5a096f1) rested at 1.5 to 2.5 uA of core current after the 10 ms

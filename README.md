@@ -195,7 +195,8 @@ before it (commit 5a096f1) left mismatch samples in a false state at 3.0 V and s
 with sigma 2.2 to 2.7 %. The size step now predicts a sigma of 0.611 to 0.655 % an output
 and a start-up threshold of 0.55 to 0.76 of the core current. signoff judges the rows on the
 schematic, where each stays open in `signoff/pending` until the layout exists. In the
-clean-clone `.ci/run` of commit e69e74c on two cores:
+local `signoff run` of commit e69e74c's tree and the clean-clone `.ci/run` of its fixture
+commit:
 
 | row | figure | limit | schematic |
 |---|---|---|---|
@@ -206,7 +207,14 @@ clean-clone `.ci/run` of commit e69e74c on two cores:
 | ref_phase_margin (project) | phase margin of the core's OTA loop, 3.0 and 3.6 V | at least 45 degrees | 54.4 (sf_cold, 3.0 V) to 66.4 degrees |
 | ref_ripple (project) | peak-to-peak core current over the last 10 us of iref | at most 1 % | 0.014 % at most |
 
-@CI@
+The clean-clone `.ci/run` on two cores (`taskset -c 0,1`, beside the mismatch study on six
+others) took 441 s for the tables and 389 s for the rest of the build, then failed in the tests,
+because .gitignore had left the study's test cases (*.log) out of commit e69e74c. With them
+committed, the clean-clone run on eight cores took 158 s for the tables, 135 s for the rest of
+the build and 343 s for the tests (342 passed beside the listed miss zin-1.2), then ran
+`signoff run` whole (see `issues ci` for its verdict). A two-core run of the repaired reference
+was not done, so the time that iref_mismatch adds on two cores is not known yet.
+designs/bias_ref/mismatch.md holds the 100-sample study at every corner.
 
 The figures below come from the runs of commit 522162b, before the repair.
 The tool's predicted worst deviation lay 0.3 points from ngspice's and its core current at tt
