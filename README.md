@@ -212,7 +212,8 @@ others) took 441 s for the tables and 389 s for the rest of the build, then fail
 because .gitignore had left the study's test cases (*.log) out of commit e69e74c. With them
 committed, the clean-clone run on eight cores took 158 s for the tables, 135 s for the rest of
 the build and 343 s for the tests (342 passed beside the listed miss zin-1.2), then ran
-`signoff run` whole (see `issues ci` for its verdict). A two-core run of the repaired reference
+`signoff run` whole in 553 s (spec 279 s, faults 273 s), 1,189 s in all, and exited 0 with
+SIGNOFF OPEN; its 962 bench logs held no gmin, source-stepping or transient-op note. A two-core run of the repaired reference
 was not done, so the time that iref_mismatch adds on two cores is not known yet.
 designs/bias_ref/mismatch.md holds the 100-sample study at every corner.
 
