@@ -9,7 +9,12 @@ source [file join $root tool abs]
 set work [file join $root build test bias_ref_study]
 file delete -force $work
 file mkdir $work
-set cases [file join $root tests cases bias_ref_study]
+
+# Copy the cases into the work folder under the names signoff writes
+# The logs are committed as NAME.log.txt, because the project never commits a .log.
+set cases [file join $work cases]
+file copy [file join $root tests cases bias_ref_study] $cases
+foreach f [exec find $cases -name *.log.txt] { file rename $f [file rootname $f] }
 set sp [::bias_ref::load_spec]
 set iref_names [::bias_ref::study_names iref]
 set startup_names [::bias_ref::study_names startup]

@@ -3,7 +3,8 @@
 These are the inputs of tests/bias_ref_study.test. Each is cut from a real run of `signoff sim`
 (signoff 1.6c) on the bias_ref schematic, with the node table of the initial transient left out
 of every run.log and each run.sp cut to its head and control section. The garbled and
-missing-figure variants change one line of a real file.
+missing-figure variants change one line of a real file. Each log is committed as NAME.log.txt,
+and the test copies the cases into its work folder as NAME.log.
 
 | case | cut from | change |
 |---|---|---|
