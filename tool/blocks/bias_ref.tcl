@@ -672,18 +672,22 @@ proc ::bias_ref::predict_loop {sp a mos pt} {
     return [dict create za [dict get $z za] zb [dict get $z zb] gm_pair $gpair gm_mnd $gmnd c_no $c fu $fu]
 }
 
-# Supply current of bias_ref itself at tt, outputs excluded
-# The core branches, MPD and MP3 carry i_core_a each, MP4 and the tail one unit each, and
-# the start-up's copy MSF msf_units.
-# The start-up's pull-up MSP conducts with st held low. It is longer than the tables
-# reach, so its current is taken at their longest L and scaled as 1/L.
-proc ::bias_ref::own_current {sp mos} {
+# Current of the start-up's pull-up MSP, its gate at vss, at VSD
+# MSP is longer than the tables reach, so its current is taken at their longest L and
+# scaled as 1/L.
+proc ::bias_ref::msp_current {msp proc temp vdd vsd} {
     variable pmos
-    set msp [dict get $mos devices MSP]
-    set vdd [dict get $sp vdd_nom_v]
     set lmax [lindex [dict get $::gmid::lengths $pmos] end]
     set l [dict get $msp l]
-    set isp [expr {[::gmid::idw $pmos tt 27 [expr {min($l, $lmax)}] $vdd $vdd 0] * [wtot $msp] * min($l, $lmax) / $l}]
+    return [expr {[::gmid::idw $pmos $proc $temp [expr {min($l, $lmax)}] $vdd $vsd 0] * [wtot $msp] * min($l, $lmax) / $l}]
+}
+
+# Supply current of bias_ref itself at tt, outputs excluded
+# The core branches, MPD and MP3 carry i_core_a each, MP4 and the tail one unit each, and
+# the start-up's copy MSF msf_units. MSP conducts with st held low.
+proc ::bias_ref::own_current {sp mos} {
+    set vdd [dict get $sp vdd_nom_v]
+    set isp [msp_current [dict get $mos devices MSP] tt 27 $vdd $vdd]
     return [expr {4 * [dict get $sp i_core_a] + (2 + [dict get $sp msf_units]) * [dict get $sp unit_a] + $isp}]
 }
 

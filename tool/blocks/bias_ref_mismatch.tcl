@@ -99,20 +99,15 @@ proc ::bias_ref::sigma_fails {sp sigmas} {
 # Core current at which the start-up turns off, at a point
 # MSN holds st at vdd/2 when it sinks the pull-up MSP's current, which happens at its
 # switching VGS. RSU then drops that VGS, so MSF carries V_sw/RSU and the core current is
-# that over MSF's share of the pmos sources' width. MSP is longer than the tables reach,
-# so its current is taken at their longest L and scaled as 1/L. Returns the threshold,
-# the core's own current at the point and their ratio.
+# that over MSF's share of the pmos sources' width. Returns the threshold, the core's own
+# current at the point and their ratio.
 proc ::bias_ref::start_threshold {sp sizes pt} {
     variable nmos
-    variable pmos
     set d [dict get $sizes devices]
     set proc [dict get $pt process]
     set temp [dict get $pt temp]
     set vdd [dict get $pt vdd]
-    set msp [dict get $d MSP]
-    set lmax [lindex [dict get $::gmid::lengths $pmos] end]
-    set l [dict get $msp l]
-    set isp [expr {[::gmid::idw $pmos $proc $temp [expr {min($l, $lmax)}] $vdd [expr {$vdd / 2.0}] 0] * [wtot $msp] * min($l, $lmax) / $l}]
+    set isp [msp_current [dict get $d MSP] $proc $temp $vdd [expr {$vdd / 2.0}]]
     set msn [dict get $d MSN]
     set vsw [::gmid::vgs_for_idw $nmos $proc $temp [dict get $msn l] [expr {$isp / [wtot $msn]}] [expr {$vdd / 2.0}] 0]
     set rsu [dict get $d RSU]
