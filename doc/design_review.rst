@@ -506,3 +506,10 @@ build or CI time, and low where the measured effect lies far inside the limits.
        root with conducting pnps and takes R1B into R1A/R2.
      - Row iref_startup at every corner, 3.0 and 3.6 V; bias_ref_bench-4.1.
      - closed on the schematic in the clean-clone ``.ci/run`` of commit 522162b.
+   * - P8
+     - vdac driven from a high-impedance source: after an input pulse the stage does not
+       settle, and after a large one it can oscillate.
+     - high
+     - Datasheet notes, section Driving vdac, asks for a low-impedance source.
+     - None: documents only.
+     - closed.

@@ -79,7 +79,8 @@ designs/gmid/report.md gives gm/ID and VT at every corner, the mismatch paramete
 
 Every operating point of a bench starts from nodesets that the tool writes from its own
 operating point at tt, 27 C, the nominal supply and the nominal VDAC. The supply and VDAC reach
-the block through 1 mOhm, so that their nodesets hold the block's pins as well. Before its first
+the block through 1 mOhm, so that their nodesets hold the block's pins as well (for vdac in use,
+see Datasheet notes: input_stage, section Driving vdac). Before its first
 op every bench moves the nodesets of the block's inner nets to the tool's operating point at tt
 and the temperature of its tables nearest to the run's, because from the 27 C values Newton did
 not reach the op at ss, -40 C. The tuning bench

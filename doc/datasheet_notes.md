@@ -3,6 +3,13 @@
 These notes go into the datasheet of input_stage when it is written. Each figure names the run
 that made it.
 
+## Driving vdac
+
+Drive vdac from a low-impedance voltage source, as the benches do (1 mOhm). With a
+high-impedance source, such as a DAC that works in sub-threshold, the loop fails: it does not
+settle after an input pulse, and it can oscillate after a large one. The source must hold the
+gate of the follower M4, about 1 mm wide, at the loop's own frequencies.
+
 ## Follower in its own isolated p-well
 
 The follower M4 (drain vdd, gate vdac, source x) stands in its own isolated p-well with its bulk
